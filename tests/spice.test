@@ -111,6 +111,34 @@ test pool-8 {SL_JOBS that is not a positive integer fails, naming it} -setup {
     array set ::env $saved
 } -returnCodes error -result {pool::run: SL_JOBS is '0'; it must be a positive integer}
 
+# The cores this process may use, read from /proc/self/status (Cpus_allowed_list), not by
+# nproc: the count pool::jobs_limit must give when SL_JOBS is unset.
+proc allowed_cpus {} {
+    set f [open /proc/self/status]
+    set t [read $f]
+    close $f
+    if {![regexp -line {^Cpus_allowed_list:\s*(\S+)} $t - list]} { error "no Cpus_allowed_list in /proc/self/status" }
+    set n 0
+    foreach r [split $list ,] {
+        lassign [split $r -] a b
+        if {$b eq ""} { set b $a }
+        incr n [expr {$b - $a + 1}]
+    }
+    return $n
+}
+
+test pool-8b {with OMP_NUM_THREADS=1 and OMP_THREAD_LIMIT=1, as signoff sets for a bench, the default is still every core this process may use (review R6)} -setup {
+    set saved [array get ::env]
+    unset -nocomplain ::env(SL_JOBS)
+    set ::env(OMP_NUM_THREADS) 1
+    set ::env(OMP_THREAD_LIMIT) 1
+} -body {
+    list [exec nproc] [::stray_ledger::pool::jobs_limit] [allowed_cpus] $::env(OMP_NUM_THREADS)
+} -cleanup {
+    unset -nocomplain ::env(OMP_NUM_THREADS) ::env(OMP_THREAD_LIMIT)
+    array set ::env $saved
+} -result [list 1 [allowed_cpus] [allowed_cpus] 1]
+
 test pool-9 {a job name that is not a folder name, or is given twice, fails} -body {
     list [catch {::stray_ledger::pool::run [file join $::spice_dir pool9] [list [list a/b [rc_deck 1k 1p]]]} m1] $m1 \
          [catch {::stray_ledger::pool::run [file join $::spice_dir pool9] [list [list a [rc_deck 1k 1p]] [list a [rc_deck 1k 1p]]]} m2] $m2

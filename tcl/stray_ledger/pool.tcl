@@ -13,7 +13,8 @@
 # (ngspice -o lets go of its output pipe at once, so the pipe alone cannot tell when a
 # run has ended); one thread a run: the environment sets OMP_NUM_THREADS=1 and the run folder holds a
 # .spiceinit with 'set num_threads=1', which ngspice reads from its working folder.
-# At most SL_JOBS runs are under way at once (default: the count nproc prints). The runs
+# At most SL_JOBS runs are under way at once (default: the cores this process may use, by
+# nproc without OMP_NUM_THREADS and OMP_THREAD_LIMIT; see jobs_limit). The runs
 # are driven by Tcl's own event loop over 'open |' pipes; no threads package is used.
 #
 # Options
@@ -131,8 +132,12 @@ namespace eval ::stray_ledger::pool {
     variable calls 0
 }
 
-# jobs_limit: SL_JOBS, or nproc when SL_JOBS is unset. A value that is not a positive
-# integer fails, naming it.
+# jobs_limit: SL_JOBS, or, when SL_JOBS is unset, the cores this process may use. Those
+# are counted by nproc with OMP_NUM_THREADS and OMP_THREAD_LIMIT taken out of its
+# environment: coreutils' nproc honours both, and signoff sets OMP_NUM_THREADS=1 for its
+# benches, so a plain nproc there prints 1 on an 8-core machine (review R6). Each ngspice
+# run still keeps one thread (OMP_NUM_THREADS=1 in its own environment, below). A value
+# that is not a positive integer fails, naming it.
 proc ::stray_ledger::pool::jobs_limit {} {
     if {[info exists ::env(SL_JOBS)] && $::env(SL_JOBS) ne ""} {
         set n $::env(SL_JOBS)
@@ -141,7 +146,8 @@ proc ::stray_ledger::pool::jobs_limit {} {
         }
         return $n
     }
-    if {[catch {exec nproc} n] || ![string is integer -strict [string trim $n]]} {
+    if {[catch {exec env -u OMP_NUM_THREADS -u OMP_THREAD_LIMIT nproc} n] ||
+        ![string is integer -strict [string trim $n]]} {
         fail "pool::run: SL_JOBS is not set and nproc failed: $n"
     }
     return [string trim $n]
