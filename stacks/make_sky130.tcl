@@ -40,6 +40,7 @@
 set here [file dirname [file normalize [info script]]]
 source [file join $here .. tcl stray_ledger session.tcl]
 source [file join $here .. tcl stray_ledger read_kit.tcl]
+source [file join $here .. tcl stray_ledger magic_tech.tcl]
 
 namespace eval ::make_sky130 {
     variable kit sky130A
@@ -70,9 +71,6 @@ namespace eval ::make_sky130 {
         via4 {from met4 to met5 height v4   cif VIA4 rescap rcvia4 contact via4}
     }
     variable built {tt}
-    # Magic's technology file sections (a line holding only the name opens one; "end" closes it).
-    variable sections {tech version planes types contact styles compose connect cifoutput
-        cifinput mzrouter drc extract wiring router plowing plot}
 }
 
 proc ::make_sky130::die {msg} {
@@ -97,62 +95,18 @@ proc ::make_sky130::lines {rel} {
     return $cache($rel)
 }
 
-# The lines of one section of Magic's technology file, as {lineno text} pairs.
+# The lines of one section of Magic's technology file, as {lineno text} pairs, and the
+# lines of the extract section that apply to STYLE (for example ngspice()), as {lineno
+# words} pairs: read by the package's tech reader (tcl/stray_ledger/magic_tech.tcl).
 proc ::make_sky130::tech_section {name} {
     variable tech
-    variable sections
-    set out {}
-    set in ""
-    set n 0
-    foreach line [lines $tech] {
-        incr n
-        set t [string trim $line]
-        if {$in eq ""} {
-            if {$t in $sections} { set in $t }
-            continue
-        }
-        if {$t eq "end"} { set in ""; continue }
-        if {$in eq $name} { lappend out $n $t }
-    }
-    if {![llength $out]} { die "$tech has no $name section" }
-    return $out
+    variable kit_root
+    return [::stray_ledger::tech::section [file join $kit_root $tech] $name]
 }
-
-# The lines of the extract section that apply to STYLE (for example ngspice()), as
-# {lineno words} pairs; comments dropped.
 proc ::make_sky130::extract_lines {style} {
     variable tech
-    if {![regexp {^(\w+)(\(\w*\))$} $style -> sname variant]} {
-        die "extraction style '$style' is not of the form NAME(VARIANT)"
-    }
-    set out {}
-    set found 0
-    set cur ""
-    set active {}
-    foreach {n t} [tech_section extract] {
-        if {$t eq "" || [string index $t 0] eq "#"} continue
-        set w [regexp -all -inline {\S+} $t]
-        if {[lindex $w 0] eq "style"} {
-            set cur [lindex $w 1]
-            set all [expr {[lindex $w 2] eq "variants" ? [split [lindex $w 3] ,] : {()}}]
-            if {$cur eq $sname} {
-                if {$variant ni $all} {
-                    die "$tech:$n: style $sname has no variant $variant (it has [join $all {, }])"
-                }
-                set found 1
-            }
-            set active *
-            continue
-        }
-        if {$cur ne $sname} continue
-        if {[lindex $w 0] eq "variants"} {
-            set active [split [lindex $w 1] ,]
-            continue
-        }
-        if {$active eq "*" || $variant in $active} { lappend out $n $w }
-    }
-    if {!$found} { die "$tech has no extract style $sname" }
-    return $out
+    variable kit_root
+    return [::stray_ledger::tech::extract_lines [file join $kit_root $tech] $style]
 }
 
 # The one line among PAIRS ({lineno words}) whose words match MATCH (a command prefix

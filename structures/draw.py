@@ -124,6 +124,8 @@ def cross_m1m2(length=50.0):
     """Net a on met1 along x, 0 to LENGTH um; net b on met2 along y, -LENGTH/2 to LENGTH/2 at
     x = LENGTH/2, crossing a at 90 degrees in its middle. Both 0.14 um wide. Each end of b
     turns by a 5 um met2 stub, so that its terminals face along x like a's.
+    Each net carries a label NET.x1 at the crossing, so that Magic's resistance extraction
+    has a node of each net where their coupling sits.
     Drivers inv_4 (Y) at a.drv and b.drv, receivers nand3_1 (A) at a.l1 and b.l1."""
     w, stub = 0.14, 5.0
     xc, half = length / 2, length / 2
@@ -137,6 +139,7 @@ def cross_m1m2(length=50.0):
     bl, k = run_labels("b", "met2", -half, half, xc, vertical=True)
     labels += bl
     labels.append(("b", "met2", xc, half / 2))
+    labels += [("a.x1", "met1", xc, w / 2), ("b.x1", "met2", xc, w / 2)]
     labels += [("b.drv", "met2", xc - stub + w / 2, -half + w / 2),
                ("b.l1", "met2", xc + stub - w / 2, half - w / 2)]
     annotation = ("driver a.drv sky130_fd_sc_hd__inv_4 Y; load a.l1 sky130_fd_sc_hd__nand3_1 A; "

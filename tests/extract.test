@@ -5,27 +5,6 @@ set tmp [file join $::sl_root build tests extract]
 file delete -force $tmp
 file mkdir $tmp
 
-# A figure of Magic's technology file (libs.tech/magic/sky130A.tech), read here, not copied:
-# the first line in the extraction style ngspice() that matches PATTERN; its field FIELD.
-proc tech_figure {pattern field} {
-    set tech [file join $::env(PDK_ROOT) sky130A libs.tech magic sky130A.tech]
-    set f [open $tech]; set text [read $f]; close $f
-    set start [string first "variants (),(orig),(si)" $text]
-    if {$start < 0} { error "no extraction style ngspice() in sky130A.tech" }
-    foreach line [split [string range $text $start end] \n] {
-        if {[regexp $pattern $line]} { return [lindex $line $field] }
-    }
-    error "no line matching '$pattern' in sky130A.tech"
-}
-proc tech_resist {pattern field} {
-    set tech [file join $::env(PDK_ROOT) sky130A libs.tech magic sky130A.tech]
-    set f [open $tech]; set text [read $f]; close $f
-    foreach line [split $text \n] {
-        if {[regexp $pattern $line]} { return [lindex $line $field] }
-    }
-    error "no line matching '$pattern' in sky130A.tech"
-}
-
 read_kit -pdk sky130A -corner tt
 load_structure -gds $gds -cell line_m1
 set ex [extract_rc -cell line_m1 -with magic]
@@ -168,29 +147,38 @@ test extract-16 {every structure extracts, each net's network equal to the plain
     set out
 } -result {pair_m1/victim tree 1 1 pair_m1/agg1 tree 1 1 pair_m1/agg2 tree 1 1 cross_m1m2/a tree 1 1 cross_m1m2/b tree 1 1 fanout4/f tree 4 1 ladder_via/v tree 1 1}
 
-test extract-17 {ladder_via by hand: ten 10 um rungs of 0.14 um at the sheet resistance, nine via1 cuts, an mcon at the driver and via1 with mcon at the receiver} -body {
-    # Sheet resistance of met1 and met2 and the cut resistances, from the technology file
-    # (mohm): R = 10 x (10 / 0.14) x Rs + 9 Rvia1 + Rmcon + (Rvia1 + Rmcon). The via pads
-    # widen the wire at each junction, so the extraction may be a little lower.
-    load_structure -gds [file join $::sl_root tests cases ladder_via.gds] -cell ladder_via
-    set e [extract_rc -cell ladder_via -with magic]
-    set g [dict get $e nets v]
+# ladder_via by hand: ten 10 um rungs of 0.14 um at the sheet resistance, nine via1 cuts,
+# an mcon at the driver and via1 with mcon at the receiver, from the technology file's
+# figures (mohm): R = 5 x (10 / 0.14) x Rs1 + 5 x (10 / 0.14) x Rs2 + 10 Rvia1 + 2 Rmcon,
+# less the via pads: at each of the nine junctions the pads (0.27 um square, structures/
+# draw.py) widen the last 0.135 um of the rung on each side from 0.14 um to 0.27 um, which
+# takes 0.135/0.14 - 0.135/0.27 = 0.464 squares off each side.
+# extract-17 holds the extraction to it within ladder_bound; extract-18 shows that a via1
+# lost from the extraction, or any via worth 1% of the net, would break that bound.
+set ladder_bound 0.005
+proc ladder_hand {} {
     set rs1 [expr {[tech_resist {^\s*resist \(allm1\)/metal1} 2] / 1000.0}]
     set rs2 [expr {[tech_resist {^\s*resist \(allm2\)/metal2} 2] / 1000.0}]
     set rv [expr {[tech_resist {^\s*contact m2c} 2] / 1000.0}]
     set rc [expr {[tech_resist {^\s*contact mcon} 2] / 1000.0}]
-    set hand [expr {5 * (10 / 0.14) * $rs1 + 5 * (10 / 0.14) * $rs2 + 10 * $rv + 2 * $rc}]
+    set pads [expr {9 * (0.135 / 0.14 - 0.135 / 0.27) * ($rs1 + $rs2)}]
+    return [dict create total [expr {5 * (10 / 0.14) * $rs1 + 5 * (10 / 0.14) * $rs2 + 10 * $rv + 2 * $rc - $pads}] via1 $rv]
+}
+
+test extract-17 {ladder_via by hand: the driver-to-load resistance within 0.5% of the hand figure} -body {
+    load_structure -gds [file join $::sl_root tests cases ladder_via.gds] -cell ladder_via
+    set e [extract_rc -cell ladder_via -with magic]
+    set g [dict get $e nets v]
+    set hand [dict get [ladder_hand] total]
     set r [path_r $g [lindex [dict keys [dict get $g loads]] 0]]
     set err [expr {abs($r / $hand - 1)}]
-    expr {$err < 0.01 ? "ok" : "extracted $r ohm, by hand $hand ohm"}
+    expr {$err <= $::ladder_bound ? "ok" : "extracted $r ohm, by hand $hand ohm ([format %.2f [expr {100 * $err}]]%)"}
 } -result ok
 
-test extract-18 {a via lost from ladder_via would show: the hand figure less one via1 is more than 0.4% away} -body {
-    set rv [expr {[tech_resist {^\s*contact m2c} 2] / 1000.0}]
-    set rs1 [expr {[tech_resist {^\s*resist \(allm1\)/metal1} 2] / 1000.0}]
-    set rc [expr {[tech_resist {^\s*contact mcon} 2] / 1000.0}]
-    set hand [expr {10 * (10 / 0.14) * $rs1 + 10 * $rv + 2 * $rc}]
-    expr {$rv / $hand > 0.004}
-} -result 1
+test extract-18 {a via1 lost from ladder_via (3.0% of the hand figure), or a via worth 1%, falls outside extract-17's bound} -body {
+    set h [ladder_hand]
+    set lost [expr {([dict get $h total] - [dict get $h via1]) / [dict get $h total]}]
+    list [expr {abs($lost - 1) > $::ladder_bound}] [expr {0.01 > $::ladder_bound}] [format %.1f [expr {100 * (1 - $lost)}]]
+} -result {1 1 3.0}
 
 cleanupTests

@@ -109,26 +109,6 @@ proc ::stray_ledger::check_capacitance {args} {
     return $result
 }
 
-# The structure's wires as boxes {net layer x0 y0 x1 y1}: each wire's net is the net of the
-# labels on it.
-proc ::stray_ledger::structure_boxes {st} {
-    set boxes {}
-    foreach w [dict get $st wires] {
-        lassign $w layer x0 y0 x1 y1
-        set net ""
-        foreach l [dict get $st labels] {
-            lassign $l text ll x y
-            if {$ll ne $layer || $x < $x0 || $x > $x1 || $y < $y0 || $y > $y1} continue
-            set n [lindex [split $text .] 0]
-            if {$net ne "" && $n ne $net} { fail "check_capacitance: a $layer wire carries labels of nets $net and $n" }
-            set net $n
-        }
-        if {$net eq ""} { fail "check_capacitance: a $layer wire at ($x0, $y0) carries no label" }
-        lappend boxes [list $net $layer $x0 $y0 $x1 $y1]
-    }
-    return $boxes
-}
-
 # The net's longest box: {along from to}.
 proc ::stray_ledger::longest_run {boxes net} {
     set best {}

@@ -234,37 +234,31 @@ proc ::stray_ledger::extract_rc {args} {
     set fcanon [dict get $full canon]
     set ccanon [dict get $cellsx canon]
 
+    # The drawing and Magic's rules, for the spread: every drawn box with its net, the
+    # pads of the via stacks at the terminals (um), and each structure net's class.
+    set boxes [structure_boxes $st]
+    set rules [tech::layer_caps [dict get $kit magic_tech] $style]
+    set pads [dict create]
+    foreach p $placements {
+        set lab ""
+        dict for {l pd} $pins { if {[dict get $pd inst] eq [lindex $p 0]} { set lab $l } }
+        set pl {}
+        foreach pt [lindex $p 7] {
+            set layer [dict get {viali "" metal1 met1 via1 "" metal2 met2} [lindex $pt 0]]
+            if {$layer eq ""} continue
+            lappend pl [list $layer {*}[lmap v [lrange $pt 1 4] {expr {$v * $u}}]]
+        }
+        dict set pads $lab $pl
+    }
+    set class_net [dict create]
+    foreach n [dict get $st nets] {
+        if {[dict exists $fcanon $n.drv]} { dict set class_net [dict get $fcanon $n.drv] $n }
+    }
     set nets [dict create]
     set report {}
     foreach net [dict get $st nets] {
-        # The net's class in the full view: the class holding its terminal labels.
-        if {![dict exists $fcanon $net.drv]} { fail "extract_rc: net $net: label $net.drv is not in Magic's extraction" }
-        set cls [dict get $fcanon $net.drv]
-        set members [lsort [dict keys [dict filter $fcanon value $cls]]]
-        # The same net's cell pins in the cells-only view.
-        set ccls {}
-        foreach m $members {
-            if {[dict exists $ccanon $m] && [dict get $ccanon $m] ni $ccls} { lappend ccls [dict get $ccanon $m] }
-        }
-        # Wire-only components: plain less cells-only.
-        set g_full [dget [dict get $full ground] $cls 0.0]
-        set g_cells 0.0
-        foreach c $ccls { set g_cells [expr {$g_cells + [dget [dict get $cellsx ground] $c 0.0]}] }
-        set coup_w [dict create]
-        if {[dict exists $full coup $cls]} {
-            dict for {other v} [dict get $full coup $cls] { dict set coup_w $other $v }
-        }
-        foreach c $ccls {
-            if {![dict exists $cellsx coup $c]} continue
-            dict for {other v} [dict get $cellsx coup $c] {
-                if {$other in $ccls} continue
-                set fo [expr {[dict exists $fcanon $other] ? [dict get $fcanon $other] : ""}]
-                if {$fo eq ""} { fail "extract_rc: net $net: the cells-only net $other has no net in the full view" }
-                dict set coup_w $fo [expr {[dget $coup_w $fo 0.0] - $v}]
-            }
-        }
-        set g_wire [expr {$g_full - $g_cells}]
-        if {$g_wire <= 0} { fail "extract_rc: net $net: its ground capacitance less the cells' is [format %.4g [expr {$g_wire*1e15}]] fF" }
+        set w [plain_less_cells $full $cellsx $net]
+        dict with w {}
         # The rnodes of this net: those joined by resistors to its driver label.
         set adj [dict create]
         foreach r $resistors {
@@ -289,7 +283,12 @@ proc ::stray_ledger::extract_rc {args} {
         # node. The pin node, where the stack lands on the cell's pin, is the chain's node
         # nearest the terminal point (extresist places a node anywhere on its tile, so the
         # footprint, not the exact point, decides; of two equally near, the one more
-        # resistors away from the label). The path from the label to it is kept; other
+        # resistors away from the label) among the chain's nodes on the cell's pin: the
+        # node of the cell's pin label INST.PIN, or a node joined to it by a resistor. The
+        # pin's locali may lie over the gate it drives, with a node of the poly below at
+        # the same point (fanout4's a221oi_1 A1: 152 ohm of licon below the landing), so
+        # the chain stops at the pin. Where no chain node is on the pin, the chain's node
+        # nearest the terminal point is taken. The path from the label to it is kept; other
         # nodes of the footprint lie in the cell and are dropped with it.
         set pinnode [dict create]
         set merged {}
@@ -301,6 +300,8 @@ proc ::stray_ledger::extract_rc {args} {
             if {![dict exists $rnodes $lab]} { fail "extract_rc: net $net: terminal $lab has no node in Magic's network" }
             set found ""
             set best {}
+            set best_pin {}
+            set pinlabel [dict get $pd inst].[dict get $pd pin]
             set prev [dict create $lab ""]
             set depth [dict create $lab 0]
             set front [list $lab]
@@ -324,10 +325,16 @@ proc ::stray_ledger::extract_rc {args} {
                             (abs($d - [lindex $best 0]) <= 1e-9 && [dict get $depth $m] > [lindex $best 1])} {
                             set best [list $d [dict get $depth $m] $m]
                         }
+                        if {($m eq $pinlabel || $pinlabel in [dict get $adj $m]) && ($best_pin eq "" ||
+                            $d < [lindex $best_pin 0] - 1e-9 ||
+                            (abs($d - [lindex $best_pin 0]) <= 1e-9 && [dict get $depth $m] > [lindex $best_pin 1]))} {
+                            set best_pin [list $d [dict get $depth $m] $m]
+                        }
                     }
                 }
                 set front $next
             }
+            if {$best_pin ne ""} { set best $best_pin }
             if {$best ne ""} {
                 set found [lindex $best 2]
                 for {set n $found} {$n ne ""} {set n [dict get $prev $n]} { dict set chain $n 1 }
@@ -374,24 +381,93 @@ proc ::stray_ledger::extract_rc {args} {
             lassign $r a b
             if {[dict exists $kept $a] && [dict exists $kept $b]} { lappend kres $r }
         }
-        # Spread the wire-only capacitance over the kept nodes by extresist's area weights.
+        # Spread the wire-only capacitance over the kept nodes by the drawing and Magic's
+        # rules of each layer (spread_weights): ground by layer, each coupling where the
+        # two nets meet. Couplings to a placed cell's own nets sit at that cell's terminal.
+        # The nodes of the via stacks below the terminal labels (the pin nodes, and a
+        # met1 node between via1 and mcon) take none of the drawn wire: they lie under the
+        # label at the same point, but behind the stack's cuts.
+        set xy [dict create]
+        dict for {n -} $kept {
+            if {[dict exists $chain $n] && $n ni $labelnames} continue
+            lassign [dict get $rnodes $n] - x y
+            dict set xy $n [list [expr {$x * $u}] [expr {$y * $u}]]
+        }
+        set own {}
+        set others [dict create]
+        foreach bx $boxes {
+            if {[lindex $bx 0] eq $net} {
+                lappend own [lrange $bx 1 end]
+            } else {
+                dict lappend others [lindex $bx 0] [lrange $bx 1 end]
+            }
+        }
+        dict for {lab pd} $pins {
+            if {[dict get $pd net] ne $net} continue
+            foreach pt [dict get $pads $lab] { lappend own $pt }
+        }
+        set wts [spread_weights $xy $own $others $boxes $rules]
         set wsum 0.0
-        dict for {n w} $kept { set wsum [expr {$wsum + $w}] }
-        if {$wsum <= 0} { fail "extract_rc: net $net: extresist gives its kept nodes no area" }
+        dict for {n w} [dict get $wts ground] { set wsum [expr {$wsum + $w}] }
+        if {$wsum <= 0} { fail "extract_rc: net $net: its drawn wires give its kept nodes no ground capacitance" }
         set caps [dict create]
+        dict for {n -} $kept {
+            dict set caps $n [expr {$g_wire * [dget $wts ground $n 0.0] / $wsum}]
+        }
+        set by_layer [dict create]
+        dict for {l w} [dict get $wts layers] { dict set by_layer $l [expr {$g_wire * $w / $wsum}] }
         set couplings {}
-        dict for {n w} $kept {
-            set share [expr {$w / $wsum}]
-            dict set caps $n [expr {$g_wire * $share}]
-            dict for {other v} $coup_w {
-                lappend couplings [list $n $other $other [expr {$v * $share}]]
+        set placed_on [dict create]
+        dict for {other v} $coup_w {
+            if {$v == 0} continue
+            if {[dict exists $class_net $other]} {
+                # another net of the structure: where the drawing puts the two side by side
+                set onet [dict get $class_net $other]
+                set cw [dget [dict get $wts couple] $onet {}]
+                set csum 0.0
+                foreach {n w} $cw { set csum [expr {$csum + $w}] }
+                if {$csum <= 0} {
+                    fail [format "extract_rc: net %s: Magic couples it to net %s by %.4f fF, but no part of its drawing faces %s within the sidehalo" \
+                              $net $onet [expr {$v * 1e15}] $onet]
+                }
+                foreach {n w} $cw { lappend couplings [list $n $other $other [expr {$v * $w / $csum}]] }
+                # the nodes that hold it, greatest share first, as {node share ...}
+                set shares {}
+                foreach {n w} $cw { lappend shares [list $n [expr {$w / $csum}]] }
+                dict set placed_on $onet [concat {*}[lsort -real -decreasing -index 1 [lsort -dictionary -index 0 $shares]]]
+            } else {
+                # a net of a placed cell: at the node of that cell's terminal, or the kept
+                # node nearest the cell when it is another net's terminal
+                set inst [cell_of_net $other $bbox_of $u]
+                set at ""
+                dict for {lab pd} $pins {
+                    if {[dict get $pd net] eq $net && [dict get $pd inst] eq $inst} {
+                        dict for {pn plab} $pinnode { if {$plab eq $lab} { set at $pn } }
+                    }
+                }
+                if {$at eq ""} {
+                    lassign [dict get $bbox_of $inst] bx0 by0 bx1 by1
+                    set cx [expr {($bx0 + $bx1) / 2.0 * $u}]
+                    set cy [expr {($by0 + $by1) / 2.0 * $u}]
+                    set best {}
+                    dict for {n p} $xy {
+                        set d [expr {hypot([lindex $p 0] - $cx, [lindex $p 1] - $cy)}]
+                        if {$best eq "" || $d < [lindex $best 1]} { set best [list $n $d] }
+                    }
+                    set at [lindex $best 0]
+                }
+                lappend couplings [list $at $other $other $v]
             }
         }
         set g [dict create net $net root [lindex $roots 0] caps $caps res $kres couplings $couplings loads $loads \
                    pins $pinnode]
         if {[llength $roots] != 1} { fail "extract_rc: net $net has [llength $roots] driver pin nodes" }
         rc::check $g
-        # O1: the network against the plain extraction less the cells, total and each coupling.
+        # The network's totals against the plain extraction less the cells, total and each
+        # coupling. Every node's share is a share of that same plain figure and the shares
+        # sum to 1, so these equal by construction: an assertion of the bookkeeping, not a
+        # check of the extraction (review R1). What can go wrong is the spread, which
+        # tests/spread.test checks against a hand model of each drawn net.
         set tot_net 0.0
         dict for {n c} $caps { set tot_net [expr {$tot_net + $c}] }
         set cnet [dict create]
@@ -414,13 +490,24 @@ proc ::stray_ledger::extract_rc {args} {
         dict set g figures [dict create plain_total [expr {$g_full + $c_full}] cells_total \
             [expr {$g_full + $c_full - $tot_ref}] wire_total $tot_ref network_total $tot_net \
             magic_rc_total [expr {$g_rc + $c_rc}] nodes [dict size $kept] resistors [llength $kres] \
-            dropped_nodes [expr {[dict size $seen] - [dict size $kept]}] merged_pins $merged]
+            dropped_nodes [expr {[dict size $seen] - [dict size $kept]}] merged_pins $merged \
+            ground_by_layer $by_layer coupling_nodes $placed_on]
         dict set nets $net $g
         lappend report [format "net %s: plain %.3f fF, cells only %.3f fF, wire %.3f fF, network %.3f fF (%d nodes, %d resistors);\
             extresist's own netlist %.3f fF (%+.2f%% of plain)" $net \
             [expr {($g_full + $c_full)*1e15}] [expr {($g_full + $c_full - $tot_ref)*1e15}] [expr {$tot_ref*1e15}] \
             [expr {$tot_net*1e15}] [dict size $kept] [llength $kres] [expr {($g_rc + $c_rc)*1e15}] \
             [expr {100.0*(($g_rc + $c_rc)/($g_full + $c_full) - 1)}]]
+        lappend report "net $net: ground by layer [join [lmap {l v} $by_layer {format {%s %.3f fF} $l [expr {$v*1e15}]}] {, }]"
+        dict for {onet ns} $placed_on {
+            set big {}
+            set rest 0.0
+            foreach {n f} $ns {
+                if {$f >= 0.01} { lappend big [format "%s %.1f%%" $n [expr {100 * $f}]] } else { set rest [expr {$rest + $f}] }
+            }
+            lappend report [format "net %s: coupling to net %s on %d of %d nodes: %s%s" $net $onet [expr {[llength $ns] / 2}] \
+                [dict size $kept] [join $big {, }] [expr {$rest > 0 ? [format "; %.2f%% on the others, each under 1%%" [expr {100 * $rest}]] : ""}]]
+        }
         if {[llength $merged]} {
             lappend report "net $net: extresist merged a via landing into the pin's locali, which stays in the net up to: [join $merged {, }]"
         }
@@ -446,4 +533,246 @@ proc ::stray_ledger::o1_check {net what have want} {
         fail [format "extract_rc: net %s: %s is %.4f fF in the network and %.4f fF in the plain extraction less the cells (%.2f%%, limit %.1f%%)" \
                   $net $what [expr {$have*1e15}] [expr {$want*1e15}] [expr {100*$err}] [expr {100*$o1_limit}]]
     }
+}
+
+# ---------------------------------------------------------------------------------------
+# The spread of a net's capacitance over its kept nodes.
+#
+# spread_weights NODES OWN OTHERS ALL RULES
+#   NODES   dict node -> {x y}, um: the net's kept nodes
+#   OWN     the net's boxes {layer x0 y0 x1 y1}, um: its drawn wires and the pads of the
+#           via stacks at its terminals
+#   OTHERS  dict net -> boxes {layer x0 y0 x1 y1}: the other nets of the structure
+#   ALL     every drawn box {net layer x0 y0 x1 y1}: what may shield a sidewall
+#   RULES   tech::layer_caps of the session's extraction style
+# Returns {ground {node aF ...} layers {layer aF ...} couple {net {node weight ...} ...}}.
+#
+# Each box is cut along its long axis at the midpoints between the nodes that lie on it
+# (within 0.01 um), so that each node takes the stretch nearest it; a box with no node on
+# it goes whole to the node nearest its centre. On its stretch a node takes:
+#   ground    Magic's rule for the box's layer: areacap x width + 2 x perimeter per um
+#             of length, and perimeter x width at each end of the box. A met2 um of the
+#             same width therefore weighs less than a met1 um (sky130A, ngspice(): 77.97
+#             against 84.75 aF/um at 0.14 um), as Magic's own extraction has it.
+#   coupling  to a net on the same layer: where a box of that net faces the stretch
+#             across a gap s within the style's sidehalo, with no box of the layer between
+#             them, sidewall / (s + offset) per um of facing length (Magic's sidewall
+#             rule); to a net on the other layer: 1 per um where the stretch lies within
+#             that net's box widened on every side by the layers' vertical gap (the
+#             overlap and its fringe, at a crossing).
+# Only the shares count: extract_rc scales the ground weights to the plain extraction's
+# ground capacitance of the net (less the cells alone), and each net's coupling weights
+# to the plain extraction's coupling to that net.
+proc ::stray_ledger::spread_weights {nodes own others all rules} {
+    set tol 0.01
+    set ground [dict create]
+    set layers [dict create]
+    set couple [dict create]
+    set halo [dict get $rules sidehalo]
+    set z1 [dict get $rules met1 zbot]
+    set gap [expr {[dict get $rules met2 zbot] - $z1 - [dict get $rules met1 thickness]}]
+    foreach b $own {
+        lassign $b layer x0 y0 x1 y1
+        if {![dict exists $rules $layer]} { fail "extract_rc: no capacitance rule of layer $layer" }
+        set part [box_partition $nodes $b $tol]
+        set axis [dict get $part axis]
+        set w [expr {$axis eq "x" ? $y1 - $y0 : $x1 - $x0}]
+        set r [dict get $rules $layer]
+        set dens [expr {[dict get $r areacap] * $w + 2.0 * [dict get $r perimeter]}]
+        set endw [expr {[dict get $r perimeter] * $w}]
+        foreach {n v} [partition_weights $part [list [list [dict get $part a0] [dict get $part a1] $dens]]] {
+            dict set ground $n [expr {[dget $ground $n 0.0] + $v}]
+            dict set layers $layer [expr {[dget $layers $layer 0.0] + $v}]
+        }
+        foreach n [list [dict get $part first] [dict get $part last]] {
+            dict set ground $n [expr {[dget $ground $n 0.0] + $endw}]
+            dict set layers $layer [expr {[dget $layers $layer 0.0] + $endw}]
+        }
+        dict for {other oboxes} $others {
+            set ivs {}
+            foreach c $oboxes {
+                lassign $c cl cx0 cy0 cx1 cy1
+                if {$cl eq $layer} {
+                    lappend ivs {*}[facing $b $c $axis $halo $all [dict get $r sidewall] [dict get $r offset]]
+                } else {
+                    # the other layer: the stretch within c widened by the layers' gap
+                    set ex [list [expr {$cx0 - $gap}] [expr {$cy0 - $gap}] [expr {$cx1 + $gap}] [expr {$cy1 + $gap}]]
+                    lassign $ex ex0 ey0 ex1 ey1
+                    if {$ex0 < $x1 && $x0 < $ex1 && $ey0 < $y1 && $y0 < $ey1} {
+                        if {$axis eq "x"} {
+                            lappend ivs [list [expr {max($x0, $ex0)}] [expr {min($x1, $ex1)}] 1.0]
+                        } else {
+                            lappend ivs [list [expr {max($y0, $ey0)}] [expr {min($y1, $ey1)}] 1.0]
+                        }
+                    }
+                }
+            }
+            foreach {n v} [partition_weights $part $ivs] {
+                dict set couple $other $n [expr {[dget $couple $other $n 0.0] + $v}]
+            }
+        }
+    }
+    return [dict create ground $ground layers $layers couple $couple]
+}
+
+# box_partition NODES BOX TOL: the box's long axis and the stretch of it nearest each
+# node on it: {axis x|y a0 A a1 A first NODE last NODE cuts {{node lo hi} ...}}. A box with
+# no node on it goes whole to the node nearest its centre.
+proc ::stray_ledger::box_partition {nodes b tol} {
+    lassign $b layer x0 y0 x1 y1
+    set axis [expr {($x1 - $x0) >= ($y1 - $y0) ? "x" : "y"}]
+    lassign [expr {$axis eq "x" ? [list $x0 $x1] : [list $y0 $y1]}] a0 a1
+    set on {}
+    dict for {n xy} $nodes {
+        lassign $xy x y
+        if {$x >= $x0 - $tol && $x <= $x1 + $tol && $y >= $y0 - $tol && $y <= $y1 + $tol} {
+            lappend on [list $n [expr {$axis eq "x" ? $x : $y}]]
+        }
+    }
+    if {![llength $on]} {
+        set cx [expr {($x0 + $x1) / 2.0}]
+        set cy [expr {($y0 + $y1) / 2.0}]
+        set best {}
+        dict for {n xy} $nodes {
+            set d [expr {hypot([lindex $xy 0] - $cx, [lindex $xy 1] - $cy)}]
+            if {$best eq "" || $d < [lindex $best 1]} { set best [list $n $d] }
+        }
+        if {$best eq ""} { fail "extract_rc: a net has no kept node to take its $layer box at ($x0, $y0)" }
+        set n [lindex $best 0]
+        return [dict create axis $axis a0 $a0 a1 $a1 first $n last $n cuts [list [list $n $a0 $a1]]]
+    }
+    set on [lsort -real -index 1 [lsort -index 0 $on]]
+    set cuts {}
+    set lo $a0
+    for {set i 0} {$i < [llength $on]} {incr i} {
+        lassign [lindex $on $i] n p
+        if {$i + 1 < [llength $on]} {
+            set hi [expr {($p + [lindex $on $i+1 1]) / 2.0}]
+        } else {
+            set hi $a1
+        }
+        lappend cuts [list $n $lo [expr {max($lo, $hi)}]]
+        set lo [expr {max($lo, $hi)}]
+    }
+    return [dict create axis $axis a0 $a0 a1 $a1 first [lindex $on 0 0] last [lindex $on end 0] cuts $cuts]
+}
+
+# partition_weights PART IVS: IVS is a list of {lo hi density} along the box's axis; each
+# node of PART takes density x the length of its stretch within each interval. Returns
+# {node weight ...} for the nodes that take a weight above 0.
+proc ::stray_ledger::partition_weights {part ivs} {
+    set out [dict create]
+    foreach cut [dict get $part cuts] {
+        lassign $cut n lo hi
+        foreach iv $ivs {
+            lassign $iv a b d
+            set len [expr {min($hi, $b) - max($lo, $a)}]
+            if {$len > 0} { dict set out $n [expr {[dget $out $n 0.0] + $d * $len}] }
+        }
+    }
+    return $out
+}
+
+# facing B C AXIS HALO ALL SIDEWALL OFFSET: the intervals {lo hi density} along B's axis
+# where box C of the same layer faces B's long sides across a gap of at most HALO with no
+# box of ALL on that layer between them; density SIDEWALL / (gap + OFFSET).
+proc ::stray_ledger::facing {b c axis halo all sidewall offset} {
+    lassign $b layer x0 y0 x1 y1
+    lassign $c - cx0 cy0 cx1 cy1
+    # across: the coordinate perpendicular to the axis; along: the axis
+    if {$axis eq "x"} {
+        set b_lo $y0; set b_hi $y1; set c_lo $cy0; set c_hi $cy1
+        set lo [expr {max($x0, $cx0)}]; set hi [expr {min($x1, $cx1)}]
+    } else {
+        set b_lo $x0; set b_hi $x1; set c_lo $cx0; set c_hi $cx1
+        set lo [expr {max($y0, $cy0)}]; set hi [expr {min($y1, $cy1)}]
+    }
+    if {!($hi > $lo)} { return {} }
+    if {$c_lo >= $b_hi} {
+        set g0 $b_hi; set g1 $c_lo
+    } elseif {$c_hi <= $b_lo} {
+        set g0 $c_hi; set g1 $b_lo
+    } else {
+        return {}
+    }
+    set s [expr {$g1 - $g0}]
+    if {$s <= 0 || $s > $halo} { return {} }
+    # Shields: boxes of the layer that lie in the gap; each takes its stretch out.
+    set ivs [list [list $lo $hi]]
+    foreach t $all {
+        lassign $t - tl tx0 ty0 tx1 ty1
+        if {$tl ne $layer || [list $tl $tx0 $ty0 $tx1 $ty1] in [list $b $c]} continue
+        if {$axis eq "x"} {
+            set t_lo $ty0; set t_hi $ty1; set ta $tx0; set tb $tx1
+        } else {
+            set t_lo $tx0; set t_hi $tx1; set ta $ty0; set tb $ty1
+        }
+        if {!($t_lo < $g1 && $t_hi > $g0)} continue
+        set next {}
+        foreach iv $ivs {
+            lassign $iv a z
+            if {$tb <= $a || $ta >= $z} { lappend next $iv; continue }
+            if {$ta > $a} { lappend next [list $a $ta] }
+            if {$tb < $z} { lappend next [list $tb $z] }
+        }
+        set ivs $next
+    }
+    set d [expr {$sidewall / ($s + $offset)}]
+    return [lmap iv $ivs { list {*}$iv $d }]
+}
+
+# cell_of_net NAME BBOXES U: the placed cell a net of Magic's view belongs to: the instance
+# named before its '.' (a_drv.VGND), or the one whose box holds the position its name
+# gives (a_19495_n8245#: x 19495, y -8245, internal units of U um). Else a failure.
+proc ::stray_ledger::cell_of_net {name bboxes u} {
+    set pre [lindex [split $name .] 0]
+    if {[string first . $name] > 0 && [dict exists $bboxes $pre]} { return $pre }
+    if {[regexp {^[a-z]+_(n?)(\d+)_(n?)(\d+)#$} $name - sx x sy y]} {
+        set x [expr {$sx eq "n" ? -$x : $x}]
+        set y [expr {$sy eq "n" ? -$y : $y}]
+        dict for {inst b} $bboxes {
+            lassign $b x0 y0 x1 y1
+            if {$x >= $x0 && $x <= $x1 && $y >= $y0 && $y <= $y1} { return $inst }
+        }
+    }
+    fail "extract_rc: Magic's net $name couples to the structure but is neither a net of the structure nor of a placed cell"
+}
+
+# plain_less_cells FULL CELLS NET: the wire-only capacitance of NET, from class_caps of the
+# plain extraction of the view (FULL) and of the cells alone (CELLS): the net's class in the
+# view (the class holding NET.drv) and its members, less the classes of the same names in
+# the cells alone. Returns {cls C g_full F g_cells F g_wire F coup_w {class F ...}}. A net
+# whose ground capacitance less the cells' is not above 0 fails, naming it.
+proc ::stray_ledger::plain_less_cells {full cellsx net} {
+    set fcanon [dict get $full canon]
+    set ccanon [dict get $cellsx canon]
+    # The net's class in the full view: the class holding its terminal labels.
+    if {![dict exists $fcanon $net.drv]} { fail "extract_rc: net $net: label $net.drv is not in Magic's extraction" }
+    set cls [dict get $fcanon $net.drv]
+    set members [lsort [dict keys [dict filter $fcanon value $cls]]]
+    # The same net's cell pins in the cells-only view.
+    set ccls {}
+    foreach m $members {
+        if {[dict exists $ccanon $m] && [dict get $ccanon $m] ni $ccls} { lappend ccls [dict get $ccanon $m] }
+    }
+    # Wire-only components: plain less cells-only.
+    set g_full [dget [dict get $full ground] $cls 0.0]
+    set g_cells 0.0
+    foreach c $ccls { set g_cells [expr {$g_cells + [dget [dict get $cellsx ground] $c 0.0]}] }
+    set coup_w [dict create]
+    if {[dict exists $full coup $cls]} {
+        dict for {other v} [dict get $full coup $cls] { dict set coup_w $other $v }
+    }
+    foreach c $ccls {
+        if {![dict exists $cellsx coup $c]} continue
+        dict for {other v} [dict get $cellsx coup $c] {
+            if {$other in $ccls} continue
+            set fo [expr {[dict exists $fcanon $other] ? [dict get $fcanon $other] : ""}]
+            if {$fo eq ""} { fail "extract_rc: net $net: the cells-only net $other has no net in the full view" }
+            dict set coup_w $fo [expr {[dget $coup_w $fo 0.0] - $v}]
+        }
+    }
+    set g_wire [expr {$g_full - $g_cells}]
+    if {$g_wire <= 0} { fail "extract_rc: net $net: its ground capacitance less the cells' is [format %.4g [expr {$g_wire*1e15}]] fF" }
+    return [dict create cls $cls g_full $g_full g_cells $g_cells g_wire $g_wire coup_w $coup_w]
 }

@@ -141,3 +141,71 @@ proc ::stray_ledger::load_structure {args} {
           nets [join [dict keys $nets] {, }], [llength $terminals] terminals"
     return [dict get $S structure]
 }
+
+# structure_boxes ST: the structure's wires as boxes {net layer x0 y0 x1 y1} (um), in the
+# order of ST's wires. Wires join when they lie on one layer and touch or overlap, and a
+# via1 cut joins the met1 and met2 wires it overlaps; a group's net is the net of the
+# labels on its wires (NET or NET.SUFFIX, on the label's layer). A group with no label,
+# or with labels of two nets, fails, naming a wire of it.
+proc ::stray_ledger::structure_boxes {st} {
+    set wires [dict get $st wires]
+    set n [llength $wires]
+    set up {}
+    for {set i 0} {$i < $n} {incr i} { lappend up $i }
+    for {set i 0} {$i < $n} {incr i} {
+        for {set j [expr {$i + 1}]} {$j < $n} {incr j} {
+            set a [lindex $wires $i]
+            set b [lindex $wires $j]
+            if {[lindex $a 0] eq [lindex $b 0] && [boxes_touch [lrange $a 1 4] [lrange $b 1 4]]} { uf_join up $i $j }
+        }
+    }
+    foreach c [dict get $st cuts] {
+        set hit {}
+        for {set i 0} {$i < $n} {incr i} {
+            set w [lindex $wires $i]
+            if {[lindex $w 0] in {met1 met2} && [boxes_touch [lrange $w 1 4] [lrange $c 1 4]]} { lappend hit $i }
+        }
+        foreach i [lrange $hit 1 end] { uf_join up [lindex $hit 0] $i }
+    }
+    set net_of [dict create]
+    for {set i 0} {$i < $n} {incr i} {
+        lassign [lindex $wires $i] layer x0 y0 x1 y1
+        set r [uf_root $up $i]
+        foreach l [dict get $st labels] {
+            lassign $l text ll x y
+            if {$ll ne $layer || $x < $x0 || $x > $x1 || $y < $y0 || $y > $y1} continue
+            set net [lindex [split $text .] 0]
+            if {[dict exists $net_of $r] && [dict get $net_of $r] ne $net} {
+                fail "load_structure: the wires joined to the $layer wire at ($x0, $y0) carry labels of nets [dict get $net_of $r] and $net"
+            }
+            dict set net_of $r $net
+        }
+    }
+    set boxes {}
+    for {set i 0} {$i < $n} {incr i} {
+        lassign [lindex $wires $i] layer x0 y0 x1 y1
+        set r [uf_root $up $i]
+        if {![dict exists $net_of $r]} { fail "load_structure: the $layer wire at ($x0, $y0) and the wires joined to it carry no label" }
+        lappend boxes [list [dict get $net_of $r] $layer $x0 $y0 $x1 $y1]
+    }
+    return $boxes
+}
+
+# boxes_touch A B: boxes {x0 y0 x1 y1} that overlap or touch.
+proc ::stray_ledger::boxes_touch {a b} {
+    lassign $a ax0 ay0 ax1 ay1
+    lassign $b bx0 by0 bx1 by1
+    expr {$ax0 <= $bx1 && $bx0 <= $ax1 && $ay0 <= $by1 && $by0 <= $ay1}
+}
+
+# Union-find over the list of parents in the variable UPVAR: uf_root UP I, uf_join UPVAR I J.
+proc ::stray_ledger::uf_root {up i} {
+    while {[lindex $up $i] != $i} { set i [lindex $up $i] }
+    return $i
+}
+proc ::stray_ledger::uf_join {upvar i j} {
+    upvar 1 $upvar up
+    set ri [uf_root $up $i]
+    set rj [uf_root $up $j]
+    if {$ri != $rj} { lset up $ri $rj }
+}

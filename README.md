@@ -101,8 +101,11 @@ sessions `examples/line_m1.tcl` and `examples/pair_m1.tcl` run them; the second 
 - Magic 8.3.629's extresist keeps a net's whole substrate capacitance on its original node
   and adds the couplings again on the new nodes (line_m1: +1.51% over the plain
   extraction; reports/line_m1_tt.md). extract_rc therefore takes the resistors from extresist and the capacitance
-  from the plain extraction less the cells alone, spread by extresist's node areas; see
-  docs/commands.md, extract_rc.
+  from the plain extraction less the cells alone, spread over the nodes by the drawing and
+  Magic's rules of each layer; see docs/commands.md, extract_rc. The network's totals then
+  equal the plain figures by construction: that equality is asserted, and is no check of
+  the extraction. The spread is checked against a hand model of every drawn net
+  (tests/spread.test: each load's Elmore delay and the net's y2 within 2%).
 - Magic extracts a straight run between two nodes as one resistor; the NET.sK labels, at
   most 10 µm apart, bound that length.
 - Couplings are grounded (quiet aggressors) until the crosstalk release.

@@ -120,7 +120,7 @@ committed files byte for byte (tests/structure.test checks line_m1).
 |---|---|---|---|---|
 | line_m1 | w | met1, 0.14 µm wide, 1000 µm long, labels w.sK every 10 µm | inv_4 Y at w.drv | nand3_1 A at w.l1 |
 | pair_m1 | victim, agg1, agg2 | met1, 0.14 µm wide and apart, 200 µm, victim in the middle; at each end the victim runs on 5 µm and each aggressor turns 4 µm away and runs on 5 µm, so that the cells of one end clear each other | inv_4 Y at each NET.drv | nand3_1 A at each NET.l1 |
-| cross_m1m2 | a, b | a on met1 along x, 50 µm; b on met2 along y, 50 µm, crossing a at 90° in its middle; b's ends turn by 5 µm met2 stubs | inv_4 Y at a.drv, b.drv | nand3_1 A at a.l1, b.l1 |
+| cross_m1m2 | a, b | a on met1 along x, 50 µm; b on met2 along y, 50 µm, crossing a at 90° in its middle, with labels a.x1 and b.x1 at the crossing; b's ends turn by 5 µm met2 stubs | inv_4 Y at a.drv, b.drv | nand3_1 A at a.l1, b.l1 |
 | fanout4 | f | met1 trunk along x, 95 µm; four met2 branches through via1 at x = 20, 45, 70, 95 µm, of 10, 20, 30 and 40 µm, alternately up and down, each ending in a 5 µm met2 stub | inv_4 Y at f.drv | nand3_1 A (f.l1), a221oi_1 A1 (f.l2), mux2i_2 A0 (f.l3), sdfxtp_1 D (f.l4) |
 | ladder_via | v | ten 10 µm rungs, 0.14 µm wide, alternating met1 (the first) and met2, joined by one via1 cut at each of the nine junctions | inv_4 Y at v.drv (met1) | nand3_1 A at v.l1 (met2) |
 
@@ -157,15 +157,44 @@ The network of a net:
 - Resistors: extresist's network (`VIEW.res.ext`) between the pin nodes. A pin node is the
   node where the terminal's via stack lands on the cell's pin: of the nodes reached from
   the terminal's label within the stack's footprint (the pads' square), the one nearest the
-  terminal point. Where extresist has merged the landing into a node further along the
-  pin's locali (fanout4's f.l3), that node is taken and extract_rc reports it. Nodes inside
-  a placed cell's bounding box, other than labels and the path to the pin node, belong to
-  the cell and are dropped, with the cells' devices; the cells enter every playback as their
-  own netlists. A name that extresist gives two nodes (a pin labelled twice, as a221oi_1's
-  A1) is never a pin node.
+  terminal point among those on the cell's pin (the node of the pin's label INST.PIN, or a
+  node joined to it by a resistor); where none is on the pin, the one nearest the terminal
+  point. The pin's locali may lie over the gate it drives, with a node of the poly below
+  at the same point: on fanout4's a221oi_1 A1 that node sits 152 Ω of licon below the
+  landing, and the rule without the pin's label took it (Elmore at f.l2 1.601 ps against
+  the hand model's 1.251 ps; tests/spread.test). Where extresist has merged the landing
+  into a node further along the pin's locali, that node is taken and extract_rc reports
+  it. Nodes inside a placed cell's bounding box, other than labels and the path to the pin
+  node, belong to the cell and are dropped, with the cells' devices; the cells enter every
+  playback as their own netlists. A name that extresist gives two nodes (a pin labelled
+  twice, as a221oi_1's A1) is never a pin node.
 - Capacitance: each component of the plain extraction (ground, and each coupling to
-  another net) less the same component of the cells-only extraction, spread over the kept
-  nodes in proportion to the areas that extresist gives them.
+  another net) less the same component of the cells-only extraction. It is spread over the
+  kept nodes by the drawing and Magic's rules of each layer (`spread_weights`):
+  - Each drawn box of the net, and each pad of its terminals' via stacks, is cut along its
+    long axis at the midpoints between the nodes that lie on it; each node takes the
+    stretch nearest it. The nodes of the via stacks below the labels (the pin nodes) take
+    none: they lie under the label, behind the stack's cuts.
+  - Ground: by the layer's rule in the corner's extraction style, areacap × width + 2 ×
+    perimeter per µm (`defaultareacap`, `defaultperimeter` of Magic's technology file). At
+    0.14 µm a met1 µm weighs 84.75 aF and a met2 µm 77.97 aF (sky130A, ngspice()), so a
+    met2 node of a met1/met2 net does not take its area share of the met1 figure.
+  - A coupling to another net of the structure: on the same layer, where that net's box
+    faces the stretch across a gap s within the style's sidehalo (8 µm) with no box of
+    the layer between, weighted sidewall / (s + offset) (`defaultsidewall`); on the other
+    layer, where the stretch lies within that net's box widened by the layers' vertical
+    gap (0.27 µm between met1 and met2). cross_m1m2's coupling between a and b therefore
+    sits on the nodes a.x1 and b.x1 at the crossing, none along the rest of either wire.
+  - A coupling to a placed cell's own net: at that cell's terminal, or at the kept node
+    nearest the cell when it is another net's terminal.
+  - Each share is then scaled to the plain figure of its component, so the network's
+    total and each coupling equal the plain extraction less the cells alone by
+    construction. extract_rc asserts that equality within 0.5%; it is bookkeeping, not a
+    check of the extraction (review R1: a 1.3x error in the wire's ground capacitance
+    passes it on all eight nets). The spread is checked by tests/spread.test against a
+    hand model of every net of the five structures, written from the drawing: each
+    load's Elmore delay and the net's y2 within 2%, and the planted 1.3x error
+    (tests/faults/ground_1p3.patch) fails it.
 
 The resistors are read from `VIEW.res.ext`, not from extresist's SPICE netlist, because
 ext2spice folds every label of a net into one node name through the `.ext` file's
@@ -177,20 +206,23 @@ used: Magic 8.3.629 keeps the net's whole substrate capacitance on its original 
 adds the couplings again on the nodes it makes. extract_rc reports that figure beside the
 plain one (line_m1: 87.537 fF against 86.236 fF, +1.51%; reports/line_m1_tt.md).
 
-Checks, each failing with a message that names the net: the network's total and each
-coupling equal the plain extraction less the cells alone within 0.5% (design review O1;
-second review, case 5); a net with no resistor; a terminal without a node in Magic's
+Failures, each with a message that names the net: the assertion that the network's total
+and each coupling equal the plain extraction less the cells alone within 0.5%, which holds
+by construction (above); a coupling to another net of the structure where no part of the
+drawing faces that net within the sidehalo; a coupling to a net of Magic's view that is
+neither the structure's nor a placed cell's; a net with no resistor; a terminal without a node in Magic's
 network; no pin node where a terminal's mcon lands; a floating node; a ground capacitance
 less the cells' that is not positive; a Magic run that exits non-zero or writes no netlist
 (naming the run folder and its log); an unparsed line of Magic's output.
 
 Result: per net a graph (`net`, `root`, `caps`, `res`, `couplings`, `loads`, `pins`,
-`figures`), written to `out/CELL/CORNER/rc.tcl`.
+`figures`, which holds ground_by_layer and, per other net of the structure, coupling_nodes: the nodes that take the coupling and their shares), written to `out/CELL/CORNER/rc.tcl`.
 
 Example:
 
     extract_rc -cell line_m1 -with magic
     extract_rc: net w: plain 86.236 fF, cells only 1.434 fF, wire 84.802 fF, network 84.802 fF (104 nodes, 103 resistors); extresist's own netlist 87.537 fF (+1.51% of plain)
+    extract_rc: net w: ground by layer met1 84.714 fF
 
 ## check_capacitance
 
