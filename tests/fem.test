@@ -108,6 +108,42 @@ test fem-1.4 {proof 4: the closed form is reported, not compared, and says why} 
         [::femt::within [dict get $t formula_coupling] [expr {3.9 * 8.8541878128e-12 * (0.03 + 0.83 - 0.07)}] 1e-12]
 } -result {0 {the formula's stated accuracy and range of validity were not found in the search corpus} ok ok}
 
+# Two coplanar strips of zero thickness (fem::exact_strips, the conformal-mapping result):
+# C' = eps K(k') / K(k), k = S / (S + 2W), K by the arithmetic-geometric mean. Hand values:
+# K(0) = pi / 2; K(1/sqrt 2) = 1.8540746773013719, the lemniscate constant over sqrt 2.
+test fem-1.5 {K by the AGM: K(0) = pi/2, K(1/sqrt 2) = 1.8540746773013719} -body {
+    list [::femt::within [::stray_ledger::fem::ellip_k 0] [expr {acos(-1) / 2}] 1e-15] \
+        [::femt::within [::stray_ledger::fem::ellip_k [expr {1 / sqrt(2)}]] 1.8540746773013719 1e-15]
+} -result {ok ok}
+
+test fem-1.6 {the strip form at W = S = 1 um: 1.5634 eps} -body {
+    ::femt::within [expr {[::stray_ledger::fem::exact_strips 1.0 1.0 1.0] / 8.8541878128e-12}] 1.5634 1e-4
+} -result ok
+
+# The FEM steps are the strips drawn T = W/20, W/40, W/80 thick; the limit T -> 0 is the
+# three-term fit C0 + a T + b T ln T (fem::limit_t0), compared with fem::agrees.
+test fem-1.7 {proof 4: coplanar strips, the FEM limit T -> 0 within 0.5% of eps K(k')/K(k)} -body {
+    set s [dict get $::proof4 strips]
+    list [dict get $s thicknesses] [::stray_ledger::fem::agrees [dict get $s limit] [dict get $s exact]]
+} -result {{0.05 0.025 0.0125} 1}
+
+# The fit is exact on C0 + a T + b T ln T: C0 = 2, a = 3, b = 5 at the three thicknesses.
+test fem-1.8 {limit T -> 0: the three-term fit returns C0 of an exact C0 + a T + b T ln T} -body {
+    set ts {0.05 0.025 0.0125}
+    ::femt::within [::stray_ledger::fem::limit_t0 $ts [lmap t $ts {expr {2 + 3 * $t + 5 * $t * log($t)}}]] 2.0 1e-12
+} -result ok
+
+test fem-1.9 {the comparison: 0.49% off passes, 0.51% off fails, on both sides} -body {
+    set ex 1.0e-10
+    lmap f {1.0049 0.9951 1.0051 0.9949} { ::stray_ledger::fem::agrees [expr {$f * $ex}] $ex }
+} -result {1 1 0 0}
+
+test fem-1.10 {garbled input to K, the strip form and the fit fails, naming the value} -body {
+    list [::femt::err {::stray_ledger::fem::ellip_k 1}] [::femt::err {::stray_ledger::fem::ellip_k -0.1}] \
+        [::femt::err {::stray_ledger::fem::exact_strips 3.9 0 1}] [::femt::err {::stray_ledger::fem::exact_strips 3.9 1 -1}] \
+        [::femt::err {::stray_ledger::fem::limit_t0 {0.05 0.05 0.0125} {1 2 3}}]
+} -result {{fem::ellip_k: k '1' must be at least 0 and below 1} {fem::ellip_k: k '-0.1' must be at least 0 and below 1} {fem::exact_strips: W '0' must be greater than 0} {fem::exact_strips: S '-1' must be greater than 0} {fem::limit_t0: the thicknesses '0.05 0.05 0.0125' are not distinct}}
+
 # ---- 2. Rows of the Maxwell matrix -------------------------------------------------------
 
 # Three met1 wires at minimum width 0.14 um and space 0.14 um in the sky130-like stack,

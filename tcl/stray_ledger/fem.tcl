@@ -148,6 +148,8 @@
 #   - Cross sections only: wires infinitely long, no line ends, no crossings.
 #   - Conductors are rectangles (and circles for proof 4); conformal shells have no
 #     bottom growth (BW_T is not read).
+#   - No conductor of zero thickness is meshed: proof 4's coplanar strips are solved at
+#     three thicknesses and taken to T = 0 by a fit whose form is assumed (fem::proof4).
 #   - The outer boundary is grounded at a finite distance; its effect is measured by
 #     fem::settle_boundary, not removed.
 #   - The reference wires of fem::settle_boundary are as wide as they are thick unless
@@ -1250,6 +1252,75 @@ proc ::stray_ledger::fem::exact_plane {er a h} {
     return [expr {2.0 * acos(-1) * $er * $eps0 / [acosh [expr {$h / $a}]]}]
 }
 
+# Two coplanar strips of zero thickness, each of width W, with a gap S between them, in a
+# uniform dielectric, far from any other conductor: the conformal-mapping result for
+# coplanar strips,
+#                         C' = eps K(k') / K(k),   k = S / (S + 2 W),   k' = sqrt(1 - k^2)
+# (between the two strips). K is the complete elliptic integral of the first kind,
+#   K(k) = pi / (2 AGM(1, k')),
+# AGM the arithmetic-geometric mean: a, b -> (a + b) / 2, sqrt(a b), until the two
+# agree to 1e-15 relative, within a fixed count of 60 steps (measured: 3 steps at
+# k = 1/3, 4 at 1/sqrt 2, 6 at 0.999999). K(0) = pi / 2; K(1/sqrt 2) =
+# 1.8540746773013719, the lemniscate constant over sqrt 2, and this code gives
+# 1.8540746773013717. At W = S = 1 um, k = 1/3 and C' / eps = 1.5634019 (a midpoint
+# sum of K's integral over 200000 intervals gives the same to 1e-14).
+# A k below 0 or not below 1, an er, a W or an S not above 0, fails, naming the value.
+proc ::stray_ledger::fem::agm {a b} {
+    for {set i 0} {$i < 60} {incr i} {
+        if {abs($a - $b) <= 1e-15 * $a} { return $a }
+        lassign [list [expr {($a + $b) / 2.0}] [expr {sqrt($a * $b)}]] a b
+    }
+    fail "fem: the arithmetic-geometric mean did not converge in 60 steps ($a, $b)"
+}
+
+proc ::stray_ledger::fem::ellip_k {k} {
+    set v [need_num fem::ellip_k k $k]
+    if {!($v >= 0.0 && $v < 1.0)} { fail "fem::ellip_k: k '$k' must be at least 0 and below 1" }
+    return [expr {acos(-1) / (2.0 * [agm 1.0 [expr {sqrt(1.0 - $v * $v)}]])}]
+}
+
+proc ::stray_ledger::fem::exact_strips {er W S} {
+    variable eps0
+    set er [need_num fem::exact_strips er $er >0]
+    set W [need_num fem::exact_strips W $W >0]
+    set S [need_num fem::exact_strips S $S >0]
+    set k [expr {$S / ($S + 2.0 * $W)}]
+    set kp [expr {sqrt(1.0 - $k * $k)}]
+    return [expr {$er * $eps0 * [ellip_k $kp] / [ellip_k $k]}]
+}
+
+# agrees FEM EXACT ?TOL?: 1 when |FEM - EXACT| <= TOL |EXACT|, else 0. TOL is the
+# solver's own, 0.005 (0.5%), unless given. tests/fem.test judges proof 4's strips with
+# it. A value that is not a number fails, naming it.
+proc ::stray_ledger::fem::agrees {fem exact {tol 0.005}} {
+    foreach {what v} [list FEM $fem exact $exact tolerance $tol] { need_num fem::agrees $what $v }
+    return [expr {abs($fem - $exact) <= $tol * abs($exact)}]
+}
+
+# limit_t0 TS CS: the value at T = 0 of C(T) = C0 + a T + b T ln T through the three
+# points (TS, CS), TS three distinct thicknesses above 0 in um (solved by Cramer's rule).
+# For thicknesses that halve, T, T/2, T/4, it is C0 = C(T) - 4 C(T/2) + 4 C(T/4).
+proc ::stray_ledger::fem::limit_t0 {ts cs} {
+    if {[llength $ts] != 3 || [llength $cs] != 3} {
+        fail "fem::limit_t0: three thicknesses and three values are needed, not '$ts' and '$cs'"
+    }
+    foreach t $ts { need_num fem::limit_t0 thickness $t >0 }
+    foreach c $cs { need_num fem::limit_t0 value $c }
+    if {[llength [lsort -unique -real $ts]] != 3} { fail "fem::limit_t0: the thicknesses '$ts' are not distinct" }
+    set det [list apply {{m} {
+        lassign $m r0 r1 r2
+        expr {[lindex $r0 0] * ([lindex $r1 1] * [lindex $r2 2] - [lindex $r1 2] * [lindex $r2 1])
+            - [lindex $r0 1] * ([lindex $r1 0] * [lindex $r2 2] - [lindex $r1 2] * [lindex $r2 0])
+            + [lindex $r0 2] * ([lindex $r1 0] * [lindex $r2 1] - [lindex $r1 1] * [lindex $r2 0])}
+    }}]
+    set a {}; set a0 {}
+    foreach t $ts c $cs {
+        lappend a [list 1.0 $t [expr {$t * log($t)}]]
+        lappend a0 [list $c $t [expr {$t * log($t)}]]
+    }
+    return [expr {[{*}$det $a0] / [{*}$det $a]}]
+}
+
 # sakurai_tamaru ER W T H S: the two-line closed form of T. Sakurai and K. Tamaru,
 # "Simple formulas for two- and three-dimensional capacitances", IEEE Transactions on
 # Electron Devices, vol. 30, no. 2, 1983, pp. 183-185, section "B. Two or Three Lines on
@@ -1276,10 +1347,39 @@ proc ::stray_ledger::fem::sakurai_tamaru {er W T H S} {
 #             (p at +1/2 V, n at -1/2 V, everything else at 0 V).
 #   plane     one round wire, a = 0.5 um, centre at h = 2 um, boundary 100 um:
 #             {a h boundary fem exact error}.
+#   strips    two coplanar strips, W = 1 um wide, S = 1 um apart, centred 40 um above
+#             the plane, boundary 40 um: {W S height boundary thicknesses {T ...}
+#             fem_steps {C ...} nodes {N ...} limit exact error}; each step is the
+#             capacitance between the strips drawn T thick, found as for the pair;
+#             limit is its value at T = 0, exact is fem::exact_strips.
 #   two_wire  two rectangular wires W = T = H = S = 1 um, boundary from
 #             fem::settle_boundary on the uniform dielectric written 10 um thick: {W T H S boundary fem_ground fem_coupling
 #             formula_ground formula_coupling diff_ground diff_coupling compared 0 why ...}.
 # Errors and differences are relative, (fem - reference) / reference. Values in F/m.
+#
+# The strips. The 2D solver meshes no zero thickness, so the strips are rectangles of
+# thickness T = W/20, W/40 and W/80 (0.05, 0.025 and 0.0125 um), a fixed list, each
+# solved by fem::solve (its first near size is T/2, so the thinnest mesh is the largest:
+# 7834 nodes at refinement 1). The limit T -> 0 is C0 of C(T) = C0 + a T + b T ln T
+# through the three steps (fem::limit_t0), that is C(W/20) - 4 C(W/40) + 4 C(W/80). The
+# form is assumed, not derived here: a thickness adds a plate pair T high across the gap
+# (a term in T), and at each edge, where the zero-thickness field grows as r^(-1/2), it
+# widens the strip by an amount of order T ln(1/T).
+#
+# Measured at -node_cap 20000: C / eps = 1.654689, 1.613933 and 1.591391 at the three
+# steps (+5.84%, +3.23% and +1.79% off the exact 1.563402). The change from W/40 to W/80
+# is 1/1.808 of the one from W/20 to W/40 (1/1.815 from W/80 to W/160, below), where a
+# term in T alone would give 1/2. A straight line through the last two steps gives
+# 1.568849 (+0.35%); the three-term form gives 1.564521 (+0.072%). One step thinner,
+# T = W/160 (14493 nodes, solved with -tol 0.0003 and -node_cap 200000, which left the
+# W/40 and W/80 steps unchanged to 7 digits), gives 1.578971: the straight line through
+# the last two steps then gives +0.20%, the three-term form over W/40 to W/160 +0.054%.
+#
+# Ground: the strips are centred 40 um above the plane and the boundary is 40 um out, as
+# for the pair. Moving both to 80 um lowered every step by 0.032% to 0.034% and the limit
+# by 0.031%, to 1.564029 (+0.040%); moving the boundary alone to 80 um lowered every
+# step by 0.026% to 0.028%. The plane and the boundary hold the limit high by an amount
+# of that order, more than ten times under the 0.5% tolerance.
 proc ::stray_ledger::fem::proof4 {args} {
     set o [parse_options fem::proof4 $args {-dir required -node_cap 200000}]
     set dir [file normalize [dict get $o dir]]
@@ -1304,6 +1404,24 @@ proc ::stray_ledger::fem::proof4 {args} {
     set ex [exact_plane $er $a $h]
     dict set out plane [dict create a $a h $h boundary $B fem $fem exact $ex \
         error [expr {($fem - $ex) / $ex}] nodes [dict get $r w nodes]]
+
+    # Coplanar strips: p at x from -(S/2 + W) to -S/2, n mirrored, each T thick about
+    # z = 40 um; T from the fixed list, the limit T -> 0 by fem::limit_t0.
+    set W 1.0; set S 1.0; set hc 40.0; set B 40.0
+    set ts [list [expr {$W / 20}] [expr {$W / 40}] [expr {$W / 80}]]
+    set steps {}; set nodes {}
+    foreach T $ts {
+        set z0 [expr {$hc - $T / 2}]; set z1 [expr {$hc + $T / 2}]
+        set r [solve -rects [list [list p box [expr {-$S / 2 - $W}] $z0 [expr {-$S / 2}] $z1] \
+                                  [list n box [expr {$S / 2}] $z0 [expr {$S / 2 + $W}] $z1]] \
+            -stack $stack -targets p -boundary $B -node_cap $cap -dir [file join $dir strips_[g $T]]]
+        lappend steps [expr {([dict get $r p total] + [dict get $r p couplings n]) / 2.0}]
+        lappend nodes [dict get $r p nodes]
+    }
+    set lim [limit_t0 $ts $steps]
+    set ex [exact_strips $er $W $S]
+    dict set out strips [dict create W $W S $S height $hc boundary $B thicknesses $ts \
+        fem_steps $steps nodes $nodes limit $lim exact $ex error [expr {($lim - $ex) / $ex}]]
 
     # The uniform dielectric is written as one layer 10 um thick, so that the boundary
     # steps of fem::settle_boundary run from 20 to 320 um (5 to 80 times the pair's width).
