@@ -5,9 +5,10 @@
 # One met1 line, 0.14 um by 1000 um, net w: inv_4 (pin Y) drives it into nand3_1 (pin A),
 # at sky130A corner tt. Results go under out/line_m1/tt/.
 #
-# The plan's session also reads a stack (read_stack), checks capacitance against a field
-# solution (check_capacitance), drives the net through the driver's tables (drive_net) and
-# writes SPEF (write_spef). Those commands are not built yet; signoff/pending lists them.
+# Built and run here: read_kit, load_structure, extract_rc, reduce_net, correlate.
+# Built and run in examples/pair_m1.tcl: read_stack, check_capacitance.
+# Not built yet: drive_net, write_spef; signoff/pending lists them.
+# (tests/launcher.test holds these three lines to the package's commands.)
 
 read_kit -pdk sky130A -corner tt
 load_structure -gds tests/cases/line_m1.gds -cell line_m1

@@ -32,4 +32,12 @@ test pending-5 {a missing pending file fails} -body {
     list $rc [lindex [split $out \n] 0]
 } -match glob -result {1 {check_pending: cannot read */build/tests/pending/none}}
 
+test pending-6 {a key without the configuration's name fails too (review R5), and so does the same key with it} -body {
+    list [check "spec:pi_delay_err  5.2%\n"] [check "sky130_nets:spec:pi_delay_err  5.2%\n"]
+} -result {{1 spec:pi_delay_err} {1 sky130_nets:spec:pi_delay_err}}
+
+test pending-7 {a key whose check merely starts with spec is the project's own} -body {
+    lindex [check "stray-ledger:specimen:x  not built yet\nspecimen:x  not built yet\n"] 0
+} -result 0
+
 cleanupTests
