@@ -12,6 +12,24 @@
 # last interval above y1 among the load axis's intervals. The list does not move when a
 # net changes; a net whose y1 leaves fewer than two intervals above it has no full set of
 # points, and unseen_points fails.
+#
+# Deck timing (architecture.md, Characterisation, its last paragraph; review R4): beside
+# each driver stand three figures measured by liberty/drive_resistance.tcl, from which
+# correlate times its playback decks (correlate.tcl, playback_timing):
+#   r_drive      ohm: the driver's resistance, from its output 20-80% slews at
+#                max_capacitance / 4 and max_capacitance (slew = ln 4 R C), the slower
+#                edge at the input slew (10 ps or 1.5 ns) that gives the larger figure.
+#   r_fast       ohm: the same for the faster edge, the least of the four figures.
+#   t_intrinsic  s: at 0.5 fF, the time from the end of the input ramp to the output's 50%
+#                crossing plus 20 of the output's own time constants (20-80% slew / ln 4),
+#                the greatest over both edges and both input slews.
+# The window after each input edge is ramp + t_intrinsic + 20 (r_drive C_total + T_net),
+# T_net the net's own greatest Elmore delay. r_drive C_total + T_net is the greatest Elmore
+# delay of the net behind a resistance r_drive, and no time constant of an RC network
+# exceeds its greatest Elmore delay; 20 of them leave exp(-20) = 2e-9 of a linear
+# response, far below the settle check's 1% of vdd. The first run's greatest time step is
+# ln 4 r_fast C_total / 50, 1/50 of the fastest output edge expected; correlate checks it
+# against the edges it measures and runs a point again when it is too coarse.
 
 namespace eval ::stray_ledger::grid {
     namespace path ::stray_ledger
@@ -81,7 +99,8 @@ proc ::stray_ledger::grid::unseen_points {cell y1} {
 }
 
 # driver CELL: the driver's grid and pins: dict {input PIN output PIN inverting 0|1
-# n_slew N n_load N max_capacitance F}; a cell that is not a driver here fails.
+# n_slew N n_load N max_capacitance F r_drive OHM r_fast OHM t_intrinsic S}; a cell that is
+# not a driver here fails.
 proc ::stray_ledger::grid::driver {cell} {
     variable drivers
     if {![dict exists $drivers $cell]} {
@@ -94,11 +113,22 @@ proc ::stray_ledger::grid::driver {cell} {
 # max_capacitance 564.725 fF: measured by liberty/max_capacitance.tcl
 # (bin/stray-ledger liberty/max_capacitance.tcl, run 2026-12-20), printed 5.647253024368225e-13,
 # the same to the last digit in a second run.
+# r_drive 1891.54 ohm, r_fast 600.867 ohm, t_intrinsic 642.461 ps: measured by
+# liberty/drive_resistance.tcl (bin/stray-ledger liberty/drive_resistance.tcl, run
+# 2026-12-20), the same to the last digit printed in a second run. r_drive is the rising
+# output at a 10 ps input (1.5 ns gives 1573 ohm); r_fast the falling output at a 1.5 ns
+# input; t_intrinsic the rising output at a 1.5 ns input (its 116.1 ps slew at 0.5 fF).
 dict set ::stray_ledger::grid::drivers sky130_fd_sc_hd__inv_4 [dict create input A output Y inverting 1 \
-    n_slew 7 n_load 7 max_capacitance 564.725e-15]
+    n_slew 7 n_load 7 max_capacitance 564.725e-15 r_drive 1891.54 r_fast 600.867 t_intrinsic 642.461e-12]
 
 # sky130_fd_sc_hd__clkbuf_8, pin A to X (not inverting), sky130A corner tt.
 # max_capacitance 1137.298 fF: measured by liberty/max_capacitance.tcl
 # (bin/stray-ledger liberty/max_capacitance.tcl, run 2026-12-20), printed 1.137298367229292e-12.
+# r_drive 945.918 ohm, r_fast 604.064 ohm, t_intrinsic 285.133 ps: measured by
+# liberty/drive_resistance.tcl (bin/stray-ledger liberty/drive_resistance.tcl, run
+# 2026-12-20), the same to the last digit printed in a second run. r_drive is the rising
+# output at a 10 ps input (1.5 ns gives 944 ohm); r_fast the falling output at a 1.5 ns
+# input; t_intrinsic the falling output at a 10 ps input (83.6 ps from the input's 50% to
+# the output's at 0.5 fF: the cell's two stages).
 dict set ::stray_ledger::grid::drivers sky130_fd_sc_hd__clkbuf_8 [dict create input A output X inverting 0 \
-    n_slew 7 n_load 7 max_capacitance 1137.298e-15]
+    n_slew 7 n_load 7 max_capacitance 1137.298e-15 r_drive 945.918 r_fast 604.064 t_intrinsic 285.133e-12]

@@ -47,7 +47,9 @@ test correlate-8 {the playback deck's delay and slew, by hand: a linear 1 kohm d
     set deck [::stray_ledger::spice::fill [file join $::sl_root decks pi_playback.sp] [dict create \
         title "linear driver, hand check" includes [::stray_ledger::spice::kit_includes] vdd $vdd \
         driver_line "bdrv inx 0 V=$vdd-v(in)\nrdrv inx root $R" net_model "cload root 0 $C" \
-        t_edge1 $t1 t_edge1_end [expr {$t1 + $T}] t_edge2 $t2 t_edge2_end [expr {$t2 + $T}] \
+        input_pwl [::stray_ledger::playback_pwl [dict create t_edge1 $t1 t_edge1_end [expr {$t1 + $T}] \
+                       t_edge2 $t2 t_edge2_end [expr {$t2 + $T}] fine 0.1e-12 span 0.0] $vdd] \
+        t_edge1 $t1 t_edge2 $t2 \
         v20 [expr {0.2*$vdd}] v50 [expr {0.5*$vdd}] v80 [expr {0.8*$vdd}] tstop $tstop \
         t_end [expr {$tstop - 1e-12}] tmax 0.1e-12]]
     set r [dict get [::stray_ledger::pool::run [file join $::env(SL_OUT) hand_playback] [list [list lin $deck]] \
@@ -154,5 +156,177 @@ test correlate-22 {the receivers' side levels: the first switching state, and sd
     list [::stray_ledger::receiver_side sky130_fd_sc_hd__nand3_1 A] [::stray_ledger::receiver_side sky130_fd_sc_hd__mux2i_2 A0] \
          [::stray_ledger::receiver_side sky130_fd_sc_hd__sdfxtp_1 D]
 } -result {{B 1 C 1} {A1 0 S 0} {CLK 0 SCD 0 SCE 0}}
+
+
+# ---- Deck timing of the pi playback (design review R4) ---------------------------------------
+
+test correlate-23 {the playback window by hand: clkbuf_8 at 73.1 ps and 1033 fF, T_net 902.7 ps} -body {
+    # liberty/grid.tcl: r_drive 945.918 ohm, r_fast 604.064 ohm, t_intrinsic 285.133 ps.
+    #   ramp   = 73.1 ps / 0.6                                   = 121.83 ps
+    #   tau    = 945.918 ohm x 1033 fF + 902.7 ps = 977.13 + 902.7 = 1879.83 ps
+    #   window = 121.83 + 285.13 + 20 x 1879.83                  = 38003.63 ps
+    #   edge   = ln 4 x 604.064 ohm x 1033 fF                    = 865.05 ps
+    #   tmax   = edge / 50                                       = 17.30 ps
+    # A first run has no span of fine steps (fine = tmax, span 0).
+    # Edges: t_edge1 100 ps, t_edge1_end 221.83 ps, t_edge2 = 100 + window = 38103.63 ps,
+    # t_edge2_end 38225.47 ps, tstop = 100 + 2 window = 76107.26 ps, t_end = tstop - 2 tmax
+    # = 76072.66 ps.
+    set t [::stray_ledger::playback_timing sky130_fd_sc_hd__clkbuf_8 73.1e-12 1033e-15 902.7e-12]
+    set out {}
+    foreach k {ramp tau window edge tmax fine span t_edge1 t_edge1_end t_edge2 t_edge2_end tstop t_end} {
+        lappend out $k [format %.2f [expr {[dict get $t $k] * 1e12}]]
+    }
+    set out
+} -result {ramp 121.83 tau 1879.83 window 38003.63 edge 865.05 tmax 17.30 fine 17.30 span 0.00 t_edge1 100.00 t_edge1_end 221.83 t_edge2 38103.63 t_edge2_end 38225.47 tstop 76107.26 t_end 76072.66}
+
+test correlate-23b {a rerun's fine steps: every 1 ps through 300 ps of each edge, the ramp's own corners kept} -body {
+    set t [::stray_ledger::playback_timing sky130_fd_sc_hd__clkbuf_8 73.1e-12 1033e-15 902.7e-12 1e-12 300e-12]
+    set pwl [::stray_ledger::playback_pwl $t 1.8]
+    set times {}
+    foreach {tt v} $pwl { lappend times $tt }
+    # corners of edge 1 from 100 to 400 ps: the ramp's 51 (100 to 221.83 ps, every
+    # 2.4367 ps) and the fine grid's 300 (101 to 400 ps, every 1 ps); none coincide, since
+    # the ramp's corners after 100 ps fall on no whole ps and the grid starts at 101 ps.
+    set n1 [llength [lmap tt $times {expr {$tt >= 100e-12 && $tt <= 400.0001e-12 ? 1 : [continue]}}]]
+    list [format %.2f [expr {[dict get $t fine]*1e12}]] [format %.2f [expr {[dict get $t span]*1e12}]] $n1 \
+        [expr {[lsort -real $times] eq $times}] [lrange $pwl 0 3]
+} -result {1.00 300.00 351 1 {0 0 1e-10 0}}
+test correlate-24 {a point with a total load of 0 fails, naming the value} -body {
+    ::stray_ledger::playback_timing sky130_fd_sc_hd__clkbuf_8 73.1e-12 0 902.7e-12
+} -returnCodes error -result {correlate: sky130_fd_sc_hd__clkbuf_8: the point's total load is '0' F; it must be a number greater than 0}
+
+test correlate-25 {a point with a negative input slew fails, naming the value} -body {
+    ::stray_ledger::playback_timing sky130_fd_sc_hd__inv_4 -15e-12 100e-15 40e-12
+} -returnCodes error -result {correlate: sky130_fd_sc_hd__inv_4: the point's input slew is '-15e-12' s; it must be a number greater than 0}
+
+test correlate-26 {the input ramps as 50 collinear segments each: corners, first and last} -body {
+    set pwl [::stray_ledger::playback_pwl [dict create t_edge1 100e-12 t_edge1_end 200e-12 t_edge2 1e-9 \
+        t_edge2_end 1.1e-9 fine 1e-12 span 0.0] 1.8]
+    # 0 0, then 51 corners a ramp: 1 + 2 x 51 = 103 pairs; the 26th corner of the first ramp
+    # (pair 26) is half way, 150 ps at 0.9 V; the second ramp starts at pair 52.
+    list [expr {[llength $pwl] / 2}] [lrange $pwl 0 3] [lrange $pwl 52 53] [lrange $pwl 104 105] [lrange $pwl end-1 end]
+} -result {103 {0 0 1e-10 0} {1.5e-10 0.9} {1e-09 1.8} {1.1e-09 0}}
+
+test correlate-27 {the net's greatest Elmore delay, by hand: a uniform line of R and C has R C / 2 at its far end} -body {
+    # 10 segments of R/10, end caps C/20: the resistor k from the root sees (10 - k + 1/2) C/10
+    # downstream, so the far end's Elmore is R C / 100 x sum (j + 1/2), j = 0..9, = R C / 2;
+    # 1 kohm, 200 fF: 100 ps. The line's pi has R c_far = 0.48 R x 0.833 C = 0.4 R C, less.
+    set g [::stray_ledger::rc::uniform_ladder v 1000.0 200e-15 10]
+    set pi [::stray_ledger::rc::pi {*}[::stray_ledger::rc::admittance_moments $g]]
+    format %.6f [expr {[::stray_ledger::net_elmore_max $g $pi] * 1e12}]
+} -result 100.000000
+
+# ---- The step deck's time step and the two-pole figures (design review R2) -----------------------
+
+test correlate-28 {the step deck's time step is fine: tmax 1.391 fs against a least delay of 0.2782 ps (1/100 is 2.782 fs)} -body {
+    ::stray_ledger::step_tmax_next 1.391e-15 {{f.l1 0.2782e-12} {f.l2 0.776e-12}}
+} -result {}
+
+test correlate-29 {the step deck's time step is too coarse: 4.03 fs against 0.2782 ps; the next run takes 0.2782 ps / 200, in both orders} -body {
+    list [format %.4e [::stray_ledger::step_tmax_next 4.03e-15 {{f.l1 0.2782e-12} {f.l2 0.776e-12}}]] \
+         [format %.4e [::stray_ledger::step_tmax_next 4.03e-15 {{f.l2 0.776e-12} {f.l1 0.2782e-12}}]]
+} -result {1.3910e-15 1.3910e-15}
+
+test correlate-30 {a step delay of 0 fails, naming its load} -body {
+    ::stray_ledger::step_tmax_next 1e-15 {{f.l1 0.2782e-12} {f.l3 0.0}}
+} -returnCodes error -result {correlate: the simulated 50% step delay at f.l3 is '0.0' s; a delay must be greater than 0}
+
+# Two nodes: root -R1- a (Ca, load l1) -R2- b (Cb, load l2); R1 = R2 = 100 ohm, Ca = 10 fF,
+# Cb = 40 fF. Elmore at a: R1 (Ca + Cb) = 5 ps; at b: 5 + R2 Cb = 9 ps. The first tmax is 5 ps /
+# 200 = 25 fs. By hand, the step response at a: den(s) = a s^2 + b s + 1 with a = R1 R2 Ca Cb =
+# 4e-24 s^2, b = R1 Ca + R1 Cb + R2 Cb = 9e-12 s; poles p = (-9 -+ sqrt(65)) / 8 x 1e12 1/s;
+# H_a(s) = (1 + s R2 Cb) / den(s), so v_a(t) = 1 + sum_i (1 + p_i R2 Cb) exp(p_i t) / (p_i a (p_i - p_j)).
+# Its 50% time, by bisection below, is 1.391 ps: 1/100 of it is 13.9 fs, under 25 fs, so the deck
+# runs again with tmax = t50 / 200 = 6.96 fs.
+proc ::ctest_va {t} {
+    set a 4e-24; set R2Cb 4e-12
+    set p1 [expr {(-9 + sqrt(65)) / 8 * 1e12}]
+    set p2 [expr {(-9 - sqrt(65)) / 8 * 1e12}]
+    return [expr {1 + (1 + $p1 * $R2Cb) * exp($p1 * $t) / ($p1 * $a * ($p1 - $p2)) \
+                    + (1 + $p2 * $R2Cb) * exp($p2 * $t) / ($p2 * $a * ($p2 - $p1))}]
+}
+proc ::ctest_two_node {} {
+    set caps [dict create v.drv 0.0 v.a 10e-15 v.b 40e-15]
+    set res [list {v.drv v.a 100.0} {v.a v.b 100.0}]
+    set loads [dict create v.a [dict create cell "" pin "" cpin 0.0 label v.l1] v.b [dict create cell "" pin "" cpin 0.0 label v.l2]]
+    return [dict create net v root v.drv caps $caps res $res couplings {} loads $loads]
+}
+
+test correlate-31 {the rerun rule in ngspice: the first tmax (25 fs) is too coarse for the 1.391 ps delay at v.l1; the second run meets 1/100} -body {
+    set lo 0.0; set hi 10e-12
+    for {set i 0} {$i < 100} {incr i} {
+        set m [expr {($lo + $hi) / 2}]
+        if {[::ctest_va $m] < 0.5} { set lo $m } else { set hi $m }
+    }
+    set hand $lo
+    set r [::stray_ledger::proof_elmore v [::ctest_two_node] [dict create kind tree] [dict get $::stray_ledger::S kit]]
+    set t50 [dict get $r least_t50]
+    set err [expr {abs($t50 / $hand - 1)}]
+    if {$err > 0.002} { error "simulated [expr {$t50*1e12}] ps, by hand [expr {$hand*1e12}] ps" }
+    # The second run's tmax is the first run's measured delay / 200, within 1% of 6.96 fs.
+    list [format %.3f [expr {$hand * 1e12}]] [dict get $r runs] [dict get $r least_t50_load] \
+        [expr {[dict get $r tmax] <= $t50 / 100}] [expr {abs([dict get $r tmax] / ($hand / 200) - 1) < 0.01}] \
+        [expr {[dict get $r t_rise] == [dict get $r tmax]}]
+} -result {1.391 2 v.l1 1 1 1}
+
+test correlate-32 {the rerun rule in ngspice: one segment, 1 kohm into 100 fF (Elmore 100 ps, delay 100 ps x ln 2 = 69.3 ps), is fine at the first tmax, 0.5 ps} -body {
+    # uniform_ladder puts C/2 at each end: 100 fF at the root (driven) and 100 fF at the load.
+    # The first tmax is 100 ps / 200 = 0.5 ps, under 69.3 ps / 100 = 0.693 ps: one run.
+    set g [::stray_ledger::rc::uniform_ladder v 1000.0 200e-15 1]
+    set r [::stray_ledger::proof_elmore v $g [dict create kind tree] [dict get $::stray_ledger::S kit]]
+    list [dict get $r runs] [format %.3f [expr {[dict get $r tmax] * 1e12}]] [expr {[dict get $r tmax] <= [dict get $r least_t50] / 100}]
+} -result {1 0.500 1}
+
+test correlate-33 {the two-pole error in % of ngspice, no floor, by hand: 0.291 ps against 0.273 ps is 6.593%} -body {
+    # 100 x 0.018 / 0.273 = 6.5934%; the floored figure is 100 x 0.018 / 40 = 0.045%.
+    list [format %.4f [::stray_ledger::rel_error 0.291e-12 0.273e-12]] [format %.4f [::stray_ledger::point_error 0.291e-12 0.273e-12]]
+} -result {6.5934 0.0450}
+
+test correlate-34 {the greatest two-pole errors, unequal values, in both orders: floored and relative pick different loads} -body {
+    # f.l1: 0.291 against 0.273 ps: 6.5934% of ngspice, 0.045% floored.
+    # f.l2: 20.5 against 20.0 ps: 2.5% of ngspice, 100 x 0.5 / 40 = 1.25% floored.
+    set a [::stray_ledger::twopole_errors {{f.l1 0.291e-12 0.273e-12} {f.l2 20.5e-12 20.0e-12}}]
+    set b [::stray_ledger::twopole_errors {{f.l2 20.5e-12 20.0e-12} {f.l1 0.291e-12 0.273e-12}}]
+    lmap d [list $a $b] {list [dict get $d rel_worst] [format %.4f [dict get $d rel_err_pct]] \
+        [dict get $d worst] [format %.4f [dict get $d err_pct]] [format %.4f [dict get $d rows f.l2 rel_err_pct]]}
+} -result {{f.l1 6.5934 f.l2 1.2500 2.5000} {f.l1 6.5934 f.l2 1.2500 2.5000}}
+
+test correlate-35 {a relative error against a delay of 0 fails} -body {
+    ::stray_ledger::rel_error 0.291e-12 0.0
+} -returnCodes error -result {rel_error: the reference is '0.0' and the model '0.291e-12'; a relative error needs a reference that is a number other than 0}
+
+# ---- The review's failing case (R4): clkbuf_8 on line_m1 at 73.1 ps and 1033 fF ----------------------
+
+test correlate-36 {clkbuf_8 on line_m1 at 73.1 ps and 1033 fF: both edges measured and settled, with the pi and the full net} -body {
+    load_structure -gds [file join $::sl_root tests cases line_m1.gds] -cell line_m1
+    extract_rc -cell line_m1 -with magic
+    set red [reduce_net -net w]
+    set r [::stray_ledger::proof_pi w [dict get $red graph] [dict get $::stray_ledger::S kit] sky130_fd_sc_hd__clkbuf_8 \
+        [list [dict create id r4 slew 73.1e-12 total 1033e-15]]]
+    # Settled: the pin within 1% of vdd (18 mV) of its rail before each edge and at the end;
+    # clkbuf_8 does not invert, so low before the rise and at the end, high before the fall.
+    set out {}
+    foreach row [dict get $r rows] {
+        set want [expr {[dict get $row edge] eq "rise" ? 0.0 : 1.8}]
+        set ok 1
+        foreach m {pi full} {
+            if {abs([dict get $row levels $m] - $want) > 0.018 || abs([dict get $row end_levels $m]) > 0.018} { set ok 0 }
+            foreach k {delay slew} { if {!([dict get $row ${k}_$m] > 0)} { set ok 0 } }
+        }
+        lappend out [dict get $row edge] $ok
+    }
+    set out
+} -result {rise 1 fall 1}
+
+test correlate-37 {a given point below the net's own y1 fails, naming the load} -body {
+    set red [dict get $::stray_ledger::S reduce w]
+    ::stray_ledger::proof_pi w [dict get $red graph] [dict get $::stray_ledger::S kit] sky130_fd_sc_hd__clkbuf_8 \
+        [list [dict create id q1 slew 73.1e-12 total 50e-15]]
+} -returnCodes error -match glob -result {correlate: point q1: total load 50.0000 fF is below net w's own y1, 8*.* fF}
+
+test correlate-38 {the settle check shared by both decks: 0.99% of vdd off a level passes, 1.01% fails, on either side} -body {
+    list [::stray_ledger::at_level 1.78218 1.8 1.8] [::stray_ledger::at_level 1.78182 1.8 1.8] \
+         [::stray_ledger::at_level 0.01782 0.0 1.8] [::stray_ledger::at_level 0.01818 0.0 1.8]
+} -result {1 0 1 0}
 
 cleanupTests

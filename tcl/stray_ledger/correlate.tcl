@@ -9,13 +9,82 @@
 #           drivers, whose output pin then takes the terminal.
 #   elmore  proof 2, Elmore bound: an ideal step at the root of the full extracted net,
 #           loads as their receivers' pin capacitance; Elmore / simulated 50% delay at
-#           every load.
+#           every load, and the two-pole model's step delay against the same run.
 # Couplings are grounded at their far ends in every deck (quiet aggressors).
 # A point error is |model - ngspice| / max(ngspice, 40 ps), in %: the specification's
-# "5% or 2 ps".
+# "5% or 2 ps". The two-pole step delay is also given in % of ngspice's own step delay,
+# with no floor (design review R2): a wire's step delay is often under 1 ps.
+#
+# Playback timing (playback_timing; design review R4). Every deck's stop time and level
+# checks follow from the point. After each input edge the deck runs a window of
+#   ramp + t_intrinsic + 20 (r_drive C_total + T_net)
+# ramp the input's 0-100% time (slew / 0.6); r_drive and t_intrinsic the driver's figures
+# in liberty/grid.tcl (liberty/drive_resistance.tcl measured them: r_drive from the
+# slower output edge's 20-80% slews at two loads, slew = ln 4 R C); C_total the point's
+# total load; T_net the net's greatest Elmore delay over every node, with the point's extra
+# load, or the pi's R c_far when that is greater. r_drive C_total + T_net is the greatest
+# Elmore delay of the net behind r_drive, and no time constant of an RC network exceeds
+# its greatest Elmore delay (the time constants are the eigenvalues of the positive
+# matrix R C, whose greatest row sum is that Elmore delay); 20 of them take each mode of a
+# linear response down by exp(-20) = 2e-9, so the pin is within the settle check's 1% of
+# vdd with room for the driver's nonlinearity. t_intrinsic covers the cell's own delay and
+# output edge at small loads. The input ramp is written as 50 collinear PWL segments, a
+# time point on each corner; tmax is 1/50 of ln 4 r_fast C_total, the fastest 20-80% output
+# edge expected into the lumped load (r_fast: the faster edge's resistance). A pin behind
+# which the wire's resistance hides the far load moves faster than that at first, so after
+# a run each half of each edge at the pin (20-50% and 50-80%), in either deck, must be
+# resolved by a time step of at most 1/20 of it: tmax, or the fine step where a rerun
+# placed one. A point that misses is run again with input PWL corners (the input's level
+# unchanged) every 1/50 of the fastest missed half-edge, from each input edge's start
+# through 1.25 times the latest end of a missed half-edge; ngspice puts a time point on
+# every corner, so the fine step is paid where the edge is, not over the long window. A
+# point that still misses after 2 runs fails. (line_m1, inv_4, point p3: the pin falls
+# 80-50% in 50 ps and 50-20% in 230 ps; with the step at 5.24 ps the pi's delay is 0.47 ps
+# short of its value at 0.05 ps, at 1.5 ps 0.04 ps short.)
+#
+# Step deck time step (proof 2; design review R2). ngspice's greatest time step is at
+# most 1/100 of the smallest 50% delay the deck measures. The first run takes tmax = the
+# smallest Elmore delay at a load / 200: that meets the rule wherever Elmore is at most
+# twice the 50% delay (a single RC gives 1/ln 2 = 1.44); nothing bounds that ratio near the
+# root of a branched tree (fanout4's f.l1 is near 3), so the run is checked: when tmax is
+# over 1/100 of the smallest measured 50% delay, the deck is run again with tmax = that
+# delay / 200, and fails after 2 runs, naming the load and the figures. The step rises
+# in t_rise = tmax, so the rise is at most 1/100 of the smallest delay whenever tmax is;
+# it starts at 100 tmax, and the run stops 20 times the greatest Elmore delay after it.
 
 namespace eval ::stray_ledger {
     variable floor_ps 40.0    ;# the specification's max(ngspice, 40 ps)
+    # Playback timing: time constants in each window; the first input edge; the PWL
+    # segments of a ramp; tmax as a fraction of the output edge expected; the step accepted
+    # through a measured half-edge, and a rerun's fine step, as fractions of it; a rerun's
+    # span of fine steps as a multiple of the latest end of a missed half-edge; runs at most.
+    variable window_tau 20
+    variable t_edge1 100e-12
+    variable ramp_segments 50
+    variable pi_points_first 50
+    variable pi_points_accept 20
+    variable pi_points_rerun 50
+    variable pi_span_margin 1.25
+    variable pwl_corners 100000
+    variable pi_attempts 2
+    # Step deck: first tmax = least Elmore / step_points_first; accepted when tmax is at
+    # most the least 50% delay / step_points_accept; a rerun takes that delay /
+    # step_points_rerun; the step starts step_lead time steps in; runs at most.
+    variable step_points_first 200
+    variable step_points_accept 100
+    variable step_points_rerun 200
+    variable step_lead 100
+    variable step_attempts 2
+}
+
+# rel_error MODEL REF: |model - ref| / |ref| in %, no floor. A reference of 0 (or not a
+# number) fails: no relative error is taken against it.
+proc ::stray_ledger::rel_error {model ref} {
+    if {![string is double -strict $ref] || ![string is double -strict $model] || $ref == 0} {
+        fail "rel_error: the reference is '$ref' and the model '$model'; a relative error needs a\
+              reference that is a number other than 0"
+    }
+    return [expr {100.0 * abs($model - $ref) / abs($ref)}]
 }
 
 # point_error MODEL REF: |model - ref| / max(|ref|, 40 ps) in %; times in s.
@@ -142,9 +211,127 @@ proc ::stray_ledger::correlate {args} {
     return $result
 }
 
-# Proof 1: pi playback at the unseen points.
-proc ::stray_ledger::proof_pi {net g kit dcell} {
+# playback_timing CELL SLEW TOTAL TNET ?FINE SPAN?: the timing of a pi_playback.sp deck for
+# driver CELL at input slew SLEW (s, 20-80%) and total load TOTAL (F) on a net whose
+# greatest Elmore delay is TNET (s). Returns a dict, times in s:
+#   ramp         SLEW / 0.6, the input's 0-100% time
+#   r_drive r_fast t_intrinsic   the driver's figures from liberty/grid.tcl
+#   tau          r_drive TOTAL + TNET
+#   window       ramp + t_intrinsic + 20 tau, from the start of each input edge
+#   edge         ln 4 r_fast TOTAL, the fastest 20-80% output edge expected
+#   tmax         edge / 50, the .tran greatest step
+#   fine span    a time point every FINE from each input edge's start through SPAN after
+#                it (input PWL corners); by default FINE = tmax and SPAN = 0 (none): a
+#                rerun gives both; SPAN at most 0.9 window
+#   t_edge1 t_edge1_end t_edge2 t_edge2_end   the input ramps' corners: t_edge1 100 ps,
+#                t_edge2 = t_edge1 + window
+#   tstop        t_edge2 + window;  t_end  tstop - 2 tmax, the final level check
+# The edge times are rounded as the deck writes them (spice::num). A SLEW or TOTAL that is
+# not a number greater than 0, or a TNET below 0, fails, naming the value.
+proc ::stray_ledger::playback_timing {cell slew total tnet {fine ""} {span ""}} {
+    variable window_tau
+    variable t_edge1
+    variable pi_points_first
+    foreach {what v unit} [list "input slew" $slew s "total load" $total F] {
+        if {![string is double -strict $v] || !($v > 0) || !($v < 1e300)} {
+            fail "correlate: $cell: the point's $what is '$v' $unit; it must be a number greater than 0"
+        }
+    }
+    if {![string is double -strict $tnet] || !($tnet >= 0) || !($tnet < 1e300)} {
+        fail "correlate: $cell: the net's greatest Elmore delay is '$tnet' s; it must be a number of 0 or more"
+    }
+    set d [grid::driver $cell]
+    set rd [dict get $d r_drive]
+    set rf [dict get $d r_fast]
+    set ti [dict get $d t_intrinsic]
+    set ramp [expr {$slew / 0.6}]
+    set tau [expr {$rd * $total + $tnet}]
+    set window [expr {$ramp + $ti + $window_tau * $tau}]
+    set edge [expr {log(4.0) * $rf * $total}]
+    set tmax [spice::num [expr {$edge / $pi_points_first}]]
+    if {$fine eq ""} { set fine $tmax }
+    if {$span eq ""} { set span 0.0 }
+    set span [expr {min($span, 0.9 * $window)}]
+    set t1 [spice::num $t_edge1]
+    set t1e [spice::num [expr {$t1 + $ramp}]]
+    set t2 [spice::num [expr {$t1 + $window}]]
+    set t2e [spice::num [expr {$t2 + $ramp}]]
+    set tstop [spice::num [expr {$t2 + $window}]]
+    set t_end [spice::num [expr {$tstop - 2 * $tmax}]]
+    return [dict create ramp $ramp r_drive $rd r_fast $rf t_intrinsic $ti tau $tau window $window \
+        edge $edge tmax $tmax fine $fine span $span \
+        t_edge1 $t1 t_edge1_end $t1e t_edge2 $t2 t_edge2_end $t2e tstop $tstop t_end $t_end]
+}
+
+# playback_pwl TIMING VDD: the PWL corners of the playback input, from playback_timing's
+# dict: 0 V until t_edge1, a straight ramp to VDD at t_edge1_end, VDD until t_edge2, a
+# straight ramp back to 0 V at t_edge2_end. Each ramp is written as $ramp_segments
+# collinear segments, and when span is above 0, a corner stands every fine from each
+# edge's start through span after it. ngspice puts a time point on every corner, so the
+# deck's step is at most fine there and at most tmax elsewhere. More than $pwl_corners
+# corners of fine steps an edge fails, naming the step and the span.
+proc ::stray_ledger::playback_pwl {tm vdd} {
+    variable ramp_segments
+    variable pwl_corners
+    set fine [dict get $tm fine]
+    set span [dict get $tm span]
+    set pwl [list 0 0]
+    foreach {a b v0 v1} [list [dict get $tm t_edge1] [dict get $tm t_edge1_end] 0 $vdd \
+                              [dict get $tm t_edge2] [dict get $tm t_edge2_end] $vdd 0] {
+        set times {}
+        for {set k 0} {$k <= $ramp_segments} {incr k} {
+            lappend times [expr {$k == $ramp_segments ? $b : $a + double($k) / $ramp_segments * ($b - $a)}]
+        }
+        if {$span > 0} {
+            if {$span / $fine > $pwl_corners} {
+                fail [format "correlate: a time point every %.4g ps through %.4g ns of an edge is over %d input\
+                    corners" [expr {$fine*1e12}] [expr {$span*1e9}] $pwl_corners]
+            }
+            for {set j 1} {$j * $fine <= $span} {incr j} { lappend times [expr {$a + $j * $fine}] }
+        }
+        set last -1
+        foreach t [lsort -real $times] {
+            set tt [spice::num $t]
+            if {$tt <= $last} { continue }
+            set f [expr {$t >= $b ? 1.0 : ($t - $a) / ($b - $a)}]
+            lappend pwl $tt [spice::num [expr {$v0 + $f * ($v1 - $v0)}]]
+            set last $tt
+        }
+    }
+    return [join $pwl { }]
+}
+
+# half_edges R E T_EDGE: the two halves of edge E (e1 or e2) of a pi_playback.sp run's
+# measurements R: {duration end} for 20-50% and for 50-80%, end the later crossing less the
+# input edge's start T_EDGE; s.
+proc ::stray_ledger::half_edges {r e t_edge} {
+    set t20 [dict get $r ${e}_t20]
+    set t50 [dict get $r ${e}_t50]
+    set t80 [dict get $r ${e}_t80]
+    return [list [list [expr {abs($t50 - $t20)}] [expr {max($t20, $t50) - $t_edge}]] \
+                 [list [expr {abs($t80 - $t50)}] [expr {max($t50, $t80) - $t_edge}]]]
+}
+
+# net_elmore_max G PI: the greatest Elmore delay of the net G over every node (the root
+# held at the source; nodal analysis, so a mesh too), or the pi's R c_far when that is
+# greater; s.
+proc ::stray_ledger::net_elmore_max {g pi} {
+    set t [expr {[dict get $pi R] * [dict get $pi c_far]}]
+    dict for {n m} [dict get [rc::nodal $g 1] moments] {
+        set t [expr {max($t, -[lindex $m 0])}]
+    }
+    return $t
+}
+
+# Proof 1: pi playback at the unseen points of liberty/grid.tcl, or at POINTS when given:
+# a list of dicts {id ID slew S total F}, each total at least the net's y1 (internal; the
+# user-facing correlate -points stays unseen).
+proc ::stray_ledger::proof_pi {net g kit dcell {points ""}} {
     variable root
+    variable pi_points_accept
+    variable pi_points_rerun
+    variable pi_span_margin
+    variable pi_attempts
     set vdd [dict get $kit vdd]
     if {$dcell eq ""} {
         foreach t [dict get $::stray_ledger::S structure terminals] {
@@ -155,36 +342,43 @@ proc ::stray_ledger::proof_pi {net g kit dcell} {
     set loads [dict get $g loads]
     set nl [dict size $loads]
     lassign [rc::admittance_moments $g] y1
-    set points [grid::unseen_points $dcell $y1]
+    if {$points eq ""} {
+        set points [grid::unseen_points $dcell $y1]
+        set which unseen
+    } else {
+        set which given
+        set ids {}
+        foreach p $points {
+            foreach k {id slew total} {
+                if {[catch {dict exists $p $k} ok] || !$ok} { fail "correlate: point '$p' has no $k" }
+            }
+            if {[dict get $p id] in $ids} { fail "correlate: point id [dict get $p id] is given twice" }
+            lappend ids [dict get $p id]
+            # playback_timing checks both figures; a total below y1 would take load away.
+            playback_timing $dcell [dict get $p slew] [dict get $p total] 0.0
+            if {[dict get $p total] < $y1} {
+                fail [format "correlate: point %s: total load %.4f fF is below net %s's own y1, %.4f fF" \
+                          [dict get $p id] [expr {[dict get $p total]*1e15}] $net [expr {$y1*1e15}]]
+            }
+        }
+    }
     set includes [spice::kit_includes]
     set dline [cell_line drv $dcell [dict create [dict get $dd input] in [dict get $dd output] root]]
-    set jobs {}
-    set plan {}
+    set plan [dict create]
     foreach p $points {
         set id [dict get $p id]
         set slew [dict get $p slew]
         set extra [expr {([dict get $p total] - $y1) / $nl}]
-        # The pi of the net with the extra load shared over its loads.
+        # The net with the extra load shared over its loads, and its pi.
         set gp $g
         set lp $loads
         dict for {n ld} $lp { dict set lp $n cpin [expr {[dict get $ld cpin] + $extra}] }
         dict set gp loads $lp
         lassign [rc::admittance_moments $gp] a1 a2 a3
         set pi [rc::pi $a1 $a2 $a3]
-        # Timing of the input ramp and the window.
-        set ramp [expr {$slew / 0.6}]
-        set win [expr {5e-9 + 4 * $ramp}]
-        set t1 100e-12
-        set t2 [expr {$t1 + $ramp + $win}]
-        set tstop [expr {$t2 + $ramp + $win}]
-        set tmax [expr {min(1e-12, $ramp / 50.0)}]
-        set common [dict create includes $includes vdd $vdd driver_line $dline \
-            t_edge1 $t1 t_edge1_end [expr {$t1 + $ramp}] t_edge2 $t2 t_edge2_end [expr {$t2 + $ramp}] \
-            v20 [expr {0.2 * $vdd}] v50 [expr {0.5 * $vdd}] v80 [expr {0.8 * $vdd}] tstop $tstop t_end [expr {$tstop - 2 * $tmax}] tmax $tmax]
+        set tnet [net_elmore_max $gp $pi]
         set pim [join [list "cnear root 0 [dict get $pi c_near]" "rpi root far [dict get $pi R]" \
                            "cfar far 0 [dict get $pi c_far]"] \n]
-        lappend jobs [list ${id}_pi [spice::fill [file join $root decks pi_playback.sp] [dict merge $common \
-            [dict create title "$dcell driving the pi of net $net, point $id" net_model $pim]]]]
         # The full net: the network, the receivers' netlists and the extra load at each load.
         set extracap [dict create]
         dict for {n ld} $loads { dict set extracap $n $extra }
@@ -197,32 +391,113 @@ proc ::stray_ledger::proof_pi {net g kit dcell} {
             foreach o [spice::cell_outputs [dict get $ld cell]] { dict set pm $o rcv${k}_[string tolower $o] }
             lappend nlines [cell_line rcv$k [dict get $ld cell] $pm]
         }
-        lappend jobs [list ${id}_full [spice::fill [file join $root decks pi_playback.sp] [dict merge $common \
-            [dict create title "$dcell driving the full extracted net $net, point $id" net_model [join $nlines \n]]]]]
-        lappend plan [dict create id $id slew $slew total [dict get $p total] extra $extra pi $pi t1 $t1 t2 $t2 ramp $ramp]
+        dict set plan $id [dict create id $id slew $slew total [dict get $p total] extra $extra pi $pi \
+            tnet $tnet timing [playback_timing $dcell $slew [dict get $p total] $tnet] runs 0 \
+            models [dict create pi $pim full [join $nlines \n]]]
     }
     set expect {e1_t20 e1_t50 e1_t80 e2_t20 e2_t50 e2_t80 e1_level e2_level end_level}
-    set res [pool::run [out_dir decks pi_playback $net $dcell] $jobs -expect $expect]
+    set dir [out_dir decks pi_playback $net $dcell]
+    set pending [dict keys $plan]
+    set res [dict create]
+    for {set attempt 1} {$attempt <= $pi_attempts && [llength $pending]} {incr attempt} {
+        set jobs {}
+        foreach id $pending {
+            set tm [dict get $plan $id timing]
+            set common [dict create includes $includes vdd $vdd driver_line $dline \
+                input_pwl [playback_pwl $tm $vdd] \
+                t_edge1 [dict get $tm t_edge1] t_edge2 [dict get $tm t_edge2] \
+                v20 [expr {0.2 * $vdd}] v50 [expr {0.5 * $vdd}] v80 [expr {0.8 * $vdd}] \
+                tstop [dict get $tm tstop] t_end [dict get $tm t_end] tmax [dict get $tm tmax]]
+            set suffix [expr {$attempt > 1 ? ".run$attempt" : ""}]
+            lappend jobs [list ${id}_pi$suffix [spice::fill [file join $root decks pi_playback.sp] [dict merge $common \
+                [dict create title "$dcell driving the pi of net $net, point $id" net_model [dict get $plan $id models pi]]]]]
+            lappend jobs [list ${id}_full$suffix [spice::fill [file join $root decks pi_playback.sp] [dict merge $common \
+                [dict create title "$dcell driving the full extracted net $net, point $id" \
+                 net_model [dict get $plan $id models full]]]]]
+        }
+        set out [pool::run $dir $jobs -expect $expect]
+        set still {}
+        foreach id $pending {
+            set suffix [expr {$attempt > 1 ? ".run$attempt" : ""}]
+            dict set plan $id runs $attempt
+            set tm [dict get $plan $id timing]
+            set fastest 1e300
+            set missed {}
+            foreach m {pi full} {
+                set r [dict get $out ${id}_$m$suffix]
+                foreach e {e1 e2} edge {rise fall} tin {t_edge1 t_edge2} {
+                    settled $r $e $edge $m $id $vdd [dict get $dd inverting]
+                    # Each half of the edge (20-50%, 50-80%) is resolved by the fine step when
+                    # it ends inside the span, by tmax after it.
+                    foreach h [half_edges $r $e [dict get $tm $tin]] part {20-50% 50-80%} {
+                        lassign $h dur end
+                        set fastest [expr {min($fastest, $dur)}]
+                        set step [expr {$end <= [dict get $tm span] ? [dict get $tm fine] : [dict get $tm tmax]}]
+                        if {$step > $dur / $pi_points_accept} {
+                            lappend missed [list $m $edge $part $dur $end $step]
+                        }
+                    }
+                }
+                dict set res $id $m $r
+            }
+            dict set plan $id fastest $fastest
+            dict set plan $id missed $missed
+            if {[llength $missed]} {
+                set fine [dict get $tm fine]
+                set span [dict get $tm span]
+                foreach ms $missed {
+                    lassign $ms - - - dur end
+                    set fine [expr {min($fine, $dur / $pi_points_rerun)}]
+                    set span [expr {max($span, $pi_span_margin * $end)}]
+                }
+                dict set plan $id timing [playback_timing $dcell [dict get $plan $id slew] [dict get $plan $id total] \
+                    [dict get $plan $id tnet] $fine $span]
+                lappend still $id
+            }
+        }
+        set pending $still
+    }
+    foreach id $pending {
+        set what {}
+        foreach ms [dict get $plan $id missed] {
+            lassign $ms m edge part dur end step
+            lappend what [format "%s, input %s, %s: %.4g ps, time step %.4g ps" $m $edge $part [expr {$dur*1e12}] [expr {$step*1e12}]]
+        }
+        fail "correlate: point $id: after $pi_attempts runs a half-edge at the driver pin is still resolved\
+              by a time step over 1/$pi_points_accept of it: [join $what {; }]"
+    }
     set derr {}
     set serr {}
     set rows {}
-    set report [list "proof 1 (pi playback), net $net, driver $dcell ([dict get $dd output]), [llength $points] unseen points, both input edges;\
+    set report [list "proof 1 (pi playback), net $net, driver $dcell ([dict get $dd output]), [llength $points] $which point[expr {[llength $points] == 1 ? "" : "s"}], both input edges;\
                      error in % of max(ngspice, 40 ps)"]
-    foreach p $plan {
-        set id [dict get $p id]
-        foreach e {e1 e2} edge {rise fall} tin {t1 t2} {
-            set tin50 [expr {[dict get $p $tin] + [dict get $p ramp] / 2}]
+    dict for {id p} $plan {
+        set tm [dict get $p timing]
+        set steps [format "tmax %.4g ps" [expr {[dict get $tm tmax]*1e12}]]
+        if {[dict get $tm span] > 0} {
+            set steps [format "a time point every %.4g ps through %.4g ns of each edge, %s after" \
+                [expr {[dict get $tm fine]*1e12}] [expr {[dict get $tm span]*1e9}] $steps]
+        }
+        lappend report [format "  %s: window %.4g ns after each input edge = ramp %.4g ps + t_intrinsic %.4g ps\
+            + 20 x (r_drive %.6g ohm x %.4g fF + T_net %.4g ps); %s; fastest half-edge %.4g ps; %d run(s)" \
+            $id [expr {[dict get $tm window]*1e9}] [expr {[dict get $tm ramp]*1e12}] [expr {[dict get $tm t_intrinsic]*1e12}] \
+            [dict get $tm r_drive] [expr {[dict get $p total]*1e15}] [expr {[dict get $p tnet]*1e12}] \
+            $steps [expr {[dict get $p fastest]*1e12}] [dict get $p runs]]
+        foreach e {e1 e2} edge {rise fall} tin {t_edge1 t_edge2} {
+            set tin50 [expr {[dict get $tm $tin] + [dict get $tm ramp] / 2}]
             foreach m {pi full} {
-                set r [dict get $res ${id}_$m]
-                settled $r $e $edge $m $id [dict get $kit vdd] [dict get $dd inverting]
-                lassign [edge_figures $r $e $tin50] d($m) s($m)
+                lassign [edge_figures [dict get $res $id $m] $e $tin50] d($m) s($m)
             }
             set de [point_error $d(pi) $d(full)]
             set se [point_error $s(pi) $s(full)]
             lappend derr [list "$id input $edge" $de]
             lappend serr [list "$id input $edge" $se]
             lappend rows [dict create id $id edge $edge slew [dict get $p slew] total [dict get $p total] \
-                delay_pi $d(pi) delay_full $d(full) slew_pi $s(pi) slew_full $s(full) delay_err_pct $de slew_err_pct $se]
+                delay_pi $d(pi) delay_full $d(full) slew_pi $s(pi) slew_full $s(full) delay_err_pct $de slew_err_pct $se \
+                window [dict get $tm window] tmax [dict get $tm tmax] fine [dict get $tm fine] span [dict get $tm span] \
+                runs [dict get $p runs] \
+                levels [dict create pi [dict get $res $id pi ${e}_level] full [dict get $res $id full ${e}_level]] \
+                end_levels [dict create pi [dict get $res $id pi end_level] full [dict get $res $id full end_level]]]
             lappend report [format "  %s input %s: slew %.1f ps, load %.2f fF: delay pi %.2f ps, full %.2f ps (%.2f%%);\
                 slew pi %.2f ps, full %.2f ps (%.2f%%)" $id $edge [expr {[dict get $p slew]*1e12}] \
                 [expr {[dict get $p total]*1e15}] [expr {$d(pi)*1e12}] [expr {$d(full)*1e12}] $de \
@@ -245,6 +520,11 @@ proc ::stray_ledger::edge_figures {r e tin50} {
     return [list $delay $slew]
 }
 
+# at_level V WANT VDD: V is within the settle check's 1% of VDD of the level WANT.
+proc ::stray_ledger::at_level {v want vdd} {
+    return [expr {abs($v - $want) <= 0.01 * $vdd}]
+}
+
 # A run whose pin had not settled before an edge, or at the end, is no measurement. The
 # input is low before edge 1 (e1, rising) and at the end; an inverting driver's pin is
 # then high, a non-inverting one's low.
@@ -252,19 +532,64 @@ proc ::stray_ledger::settled {r e edge model id vdd {inverting 1}} {
     set lv [dict get $r ${e}_level]
     set high [expr {$inverting ? ($e eq "e1") : ($e ne "e1")}]
     set want [expr {$high ? $vdd : 0.0}]
-    if {abs($lv - $want) > 0.01 * $vdd} {
+    if {![at_level $lv $want $vdd]} {
         fail "correlate: point $id ($model): the driver pin is at [format %.3f $lv] V before the input $edge edge, not settled"
     }
     set end [dict get $r end_level]
     set wend [expr {$inverting ? $vdd : 0.0}]
-    if {abs($end - $wend) > 0.01 * $vdd} {
+    if {![at_level $end $wend $vdd]} {
         fail "correlate: point $id ($model): the driver pin ends at [format %.3f $end] V, not settled"
     }
 }
 
-# Proof 2: Elmore bound.
+# step_tmax_next TMAX T50S: the step deck's time-step rule after a run. T50S is a list of
+# {load delay} (s), the measured 50% delays. Returns {} when TMAX is at most the least delay
+# / 100, else the time step of the next run, that delay / 200. A delay that is not above 0
+# fails, naming its load.
+proc ::stray_ledger::step_tmax_next {tmax t50s} {
+    variable step_points_accept
+    variable step_points_rerun
+    foreach it $t50s {
+        lassign $it lab t
+        if {![string is double -strict $t] || !($t > 0)} {
+            fail "correlate: the simulated 50% step delay at $lab is '$t' s; a delay must be greater than 0"
+        }
+    }
+    set t [lindex [least $t50s] 1]
+    if {$tmax <= $t / $step_points_accept} { return {} }
+    return [expr {$t / $step_points_rerun}]
+}
+
+# twopole_errors ITEMS: ITEMS a list of {load model ngspice} step delays (s). Returns a dict:
+#   rows       load -> {err_pct E rel_err_pct R}: E in % of max(ngspice, 40 ps), R in % of
+#              ngspice's own delay, no floor (rel_error)
+#   err_pct worst          the greatest E and its load
+#   rel_err_pct rel_worst  the greatest R and its load
+proc ::stray_ledger::twopole_errors {items} {
+    set rows [dict create]
+    set e {}
+    set r {}
+    foreach it $items {
+        lassign $it lab model ref
+        set pe [point_error $model $ref]
+        set re [rel_error $model $ref]
+        dict set rows $lab [dict create err_pct $pe rel_err_pct $re]
+        lappend e [list $lab $pe]
+        lappend r [list $lab $re]
+    }
+    set ge [greatest $e]
+    set gr [greatest $r]
+    return [dict create rows $rows err_pct [lindex $ge 1] worst [lindex $ge 0] \
+        rel_err_pct [lindex $gr 1] rel_worst [lindex $gr 0]]
+}
+
+# Proof 2: Elmore bound, and the two-pole step delay against the same run.
 proc ::stray_ledger::proof_elmore {net g red kit} {
     variable root
+    variable step_points_first
+    variable step_points_accept
+    variable step_lead
+    variable step_attempts
     set vdd [dict get $kit vdd]
     set loads [dict get $g loads]
     set loadcap [dict create]
@@ -275,13 +600,17 @@ proc ::stray_ledger::proof_elmore {net g red kit} {
     } else {
         set elm [dict get $red elmore]
     }
-    set tmax 1e-12
-    set tstep 10e-12
-    set trise 1e-15
-    set maxe 0.0
-    dict for {n t} $elm { set maxe [expr {max($maxe, $t)}] }
-    set tstop [expr {$tstep + 20 * $maxe + 100e-12}]
-    set tmax [expr {min(1e-12, $maxe / 200.0)}]
+    set items {}
+    dict for {n t} $elm { lappend items [list [dget $loads $n label $n] $t] }
+    set minE [least $items]
+    if {!([lindex $minE 1] > 0)} {
+        fail "correlate: net $net: the Elmore delay at [lindex $minE 0] is [lindex $minE 1] s; the step deck's\
+              time step is taken from the least Elmore delay, which must be greater than 0"
+    }
+    set maxe [lindex [greatest $items] 1]
+    set far ""
+    dict for {n t} $elm { if {[dict exists $loads $n] && ($far eq "" || $t > [dict get $elm $far])} { set far $n } }
+    set tmax [spice::num [expr {[lindex $minE 1] / $step_points_first}]]
     set meas {}
     set names [dict create]
     set k 0
@@ -290,31 +619,82 @@ proc ::stray_ledger::proof_elmore {net g red kit} {
         dict set names $n $nm
         lappend meas ".meas tran $nm WHEN v([dict get $map $n])=[expr {0.5 * $vdd}] RISE=1"
     }
-    set deck [spice::fill [file join $root decks elmore_step.sp] [dict create \
-        title "ideal step at the root of net $net" vdd $vdd t_step $tstep t_step_end [expr {$tstep + $trise}] \
-        network [join $nlines \n] measures [join $meas \n] tstop $tstop t_end [expr {$tstop - 2 * $tmax}] tmax $tmax]]
-    set res [pool::run [out_dir decks elmore_step $net] [list [list step $deck]] -expect [concat [dict values $names] end_level]]
-    set r [dict get $res step]
+    set tried {}
+    for {set run 1} {$run <= $step_attempts} {incr run} {
+        # The step starts step_lead time steps in and rises in one time step.
+        set trise $tmax
+        set tstep [spice::num [expr {$step_lead * $tmax}]]
+        set tstop [spice::num [expr {$tstep + $trise + 20 * $maxe}]]
+        set deck [spice::fill [file join $root decks elmore_step.sp] [dict create \
+            title "ideal step at the root of net $net" vdd $vdd t_step $tstep \
+            t_step_end [spice::num [expr {$tstep + $trise}]] \
+            network [join $nlines \n] measures [join $meas \n] tstop $tstop \
+            t_end [spice::num [expr {$tstop - 2 * $tmax}]] tmax $tmax far [dict get $map $far]]]
+        set name [expr {$run > 1 ? "step.run$run" : "step"}]
+        set res [pool::run [out_dir decks elmore_step $net] [list [list $name $deck]] \
+            -expect [concat [dict values $names] end_level]]
+        set r [dict get $res $name]
+        # The load with the greatest Elmore delay ends at vdd, within the settle check's 1%.
+        if {![at_level [dict get $r end_level] $vdd $vdd]} {
+            fail [format "correlate: net %s: the step run's load %s is at %.4f V at the end, not settled within 1%% of %.3f V" \
+                      $net [dget $loads $far label $far] [dict get $r end_level] $vdd]
+        }
+        set t50 [dict create]
+        set t50s {}
+        dict for {n nm} $names {
+            dict set t50 $n [expr {[dict get $r $nm] - $tstep - $trise / 2}]
+            lappend t50s [list [dget $loads $n label $n] [dict get $t50 $n]]
+        }
+        set least_t50 [least $t50s]
+        lappend tried [list $tmax $least_t50]
+        set next [step_tmax_next $tmax $t50s]
+        if {$next eq ""} { break }
+        set tmax [spice::num $next]
+    }
+    if {$next ne ""} {
+        set what {}
+        foreach tr $tried {
+            lassign $tr tm lt
+            lappend what [format "tmax %.4g fs against %.4g fs at %s" [expr {$tm*1e15}] \
+                [expr {[lindex $lt 1]*1e15}] [lindex $lt 0]]
+        }
+        fail "correlate: net $net: after $step_attempts runs the step deck's time step is still more than\
+              1/$step_points_accept of the least 50% delay: [join $what {; }]"
+    }
+    set runs [llength $tried]
     set items {}
-    set tperr {}
+    set tpitems {}
     set rows {}
     set report [list "proof 2 (Elmore bound), net $net ([dict get $red kind]): ideal step at the root, loads as pin capacitance"]
+    lappend report [format "  time step %.4g fs, rise %.4g fs: at most 1/%d of the least 50%% delay, %.4g ps (%s); %d run(s)" \
+        [expr {$tmax*1e15}] [expr {$trise*1e15}] $step_points_accept [expr {[lindex $least_t50 1]*1e12}] \
+        [lindex $least_t50 0] $runs]
     dict for {n nm} $names {
-        set t50 [expr {[dict get $r $nm] - $tstep - $trise / 2}]
+        set lab [dget $loads $n label $n]
+        if {[dict exists $red twopole $n]} {
+            lappend tpitems [list $lab [dict get $red twopole $n step t50] [dict get $t50 $n]]
+        }
+    }
+    if {[llength $tpitems]} { set tpe [twopole_errors $tpitems] }
+    dict for {n nm} $names {
+        set t [dict get $t50 $n]
         set e [dict get $elm $n]
-        set ratio [expr {$e / $t50}]
+        set ratio [expr {$e / $t}]
         set lab [dget $loads $n label $n]
         lappend items [list $lab $ratio]
-        set row [dict create load $lab node $n elmore $e t50 $t50 ratio $ratio]
-        set line [format "  %s: Elmore %.3f ps, simulated 50%% %.3f ps, ratio %.4f" $lab [expr {$e*1e12}] [expr {$t50*1e12}] $ratio]
+        set row [dict create load $lab node $n elmore $e t50 $t ratio $ratio]
+        set line [format "  %s: Elmore %.3f ps, simulated 50%% %.3f ps, ratio %.4f" $lab [expr {$e*1e12}] [expr {$t*1e12}] $ratio]
         if {[dict exists $red twopole $n]} {
-            # the two-pole model's step delay against the same run, in % of max(ngspice, 40 ps)
+            # the two-pole model's step delay against the same run: in % of max(ngspice, 40 ps),
+            # and in % of ngspice's own delay
             set tp [dict get $red twopole $n step t50]
-            set te [point_error $tp $t50]
+            set te [dict get $tpe rows $lab err_pct]
+            set tr [dict get $tpe rows $lab rel_err_pct]
             dict set row twopole_t50 $tp
             dict set row twopole_err_pct $te
-            lappend tperr [list $lab $te]
-            append line [format "; two-pole \[%s\] %.3f ps (%.3f%%)" [dict get $red twopole $n model form] [expr {$tp*1e12}] $te]
+            dict set row twopole_rel_err_pct $tr
+            append line [format "; two-pole \[%s\] %.3f ps (%.3f%% of max(ngspice, 40 ps); %.3f%% of ngspice)" \
+                [dict get $red twopole $n model form] [expr {$tp*1e12}] $te $tr]
         }
         lappend rows $row
         lappend report $line
@@ -322,13 +702,16 @@ proc ::stray_ledger::proof_elmore {net g red kit} {
     set lm [least $items]
     set gates [expr {[dict get $red kind] eq "tree"}]
     lappend report [format "least ratio %.4f (%s)%s" [lindex $lm 1] [lindex $lm 0] [expr {$gates ? "" : "; the net is a mesh: reported, gates nothing"}]]
-    set out [dict create ratio_min [lindex $lm 1] worst [lindex $lm 0] rows $rows report $report gates $gates]
-    if {[llength $tperr]} {
-        set gt [greatest $tperr]
-        dict set out twopole_delay_err_pct [lindex $gt 1]
-        dict set out twopole_worst [lindex $gt 0]
-        lappend report [format "greatest two-pole step delay error %.3f%% (%s)" [lindex $gt 1] [lindex $gt 0]]
-        dict set out report $report
+    set out [dict create ratio_min [lindex $lm 1] worst [lindex $lm 0] rows $rows gates $gates \
+        tmax $tmax t_rise $trise runs $runs least_t50 [lindex $least_t50 1] least_t50_load [lindex $least_t50 0]]
+    if {[llength $tpitems]} {
+        dict set out twopole_delay_err_pct [dict get $tpe err_pct]
+        dict set out twopole_worst [dict get $tpe worst]
+        dict set out twopole_delay_rel_err_pct [dict get $tpe rel_err_pct]
+        dict set out twopole_rel_worst [dict get $tpe rel_worst]
+        lappend report [format "greatest two-pole step delay error %.3f%% of max(ngspice, 40 ps) (%s); %.3f%% of ngspice's own step delay (%s)" \
+            [dict get $tpe err_pct] [dict get $tpe worst] [dict get $tpe rel_err_pct] [dict get $tpe rel_worst]]
     }
+    dict set out report $report
     return $out
 }
