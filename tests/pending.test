@@ -40,4 +40,20 @@ test pending-7 {a key whose check merely starts with spec is the project's own} 
     lindex [check "stray-ledger:specimen:x  not built yet\nspecimen:x  not built yet\n"] 0
 } -result 0
 
+# The figures that signoff/benches/structures.tcl leaves out of a gate each stand in
+# signoff/pending as stray-ledger:FIGURE:KEY, and every such row names a figure left out.
+test pending-8 {each figure left out of a bench's gate has its pending row, and each such row a left-out figure} -body {
+    set f [open [file join $::sl_root signoff benches structures.tcl]]; set t [read $f]; close $f
+    if {![regexp {\nset left_out (\{.*?\n\})\n} $t - body]} { error "structures.tcl has no left_out list" }
+    set want {}
+    dict for {fig keys} [lindex $body 0] { foreach k $keys { lappend want stray-ledger:$fig:$k } }
+    set f [open [file join $::sl_root signoff pending]]; set p [read $f]; close $f
+    set have {}
+    foreach line [split $p \n] {
+        set k [lindex [split [string trim $line]] 0]
+        if {[regexp {^stray-ledger:(pi_delay|pi_slew|twopole_step):} $k]} { lappend have $k }
+    }
+    list [lsort [lmap k $want {expr {$k in $have ? [continue] : $k}}]] [lsort [lmap k $have {expr {$k in $want ? [continue] : $k}}]] [llength $want]
+} -result {{} {} 6}
+
 cleanupTests

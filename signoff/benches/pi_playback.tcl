@@ -1,8 +1,9 @@
 # Bench pi_playback (signoff/sky130_nets.toml): proof 1 on every net of the bench structures
 # (signoff/benches/structures.tcl), with each driver; couplings grounded at their far ends.
 # Run as: bin/stray-ledger signoff/benches/pi_playback.tcl
-# Prints: delay_err_pct, slew_err_pct (greatest over every net, driver, unseen point and
-# edge), leaving out the pairs of pi_left_out, which it names.
+# Prints: delay_err_pct, slew_err_pct, the greatest error in % of max(ngspice, 40 ps) over
+# every net, driver, unseen point and input edge, each leaving out the figures of its list
+# in structures.tcl (left_out pi_delay, pi_slew), which it names with their errors.
 source signoff/benches/structures.tcl
 set results [bench_each {
     set rs {}
@@ -16,15 +17,15 @@ set s {}
 foreach rs $results {
     foreach r $rs {
         lassign $r cell net drv pi
-        set key $cell/$net/$drv
-        if {$key in $pi_left_out} {
-            puts [format "left out (signoff/pending): %s: delay error %.3f%%, slew error %.3f%%" $key \
-                [dict get $pi delay_err_pct] [dict get $pi slew_err_pct]]
-            continue
+        foreach row [dict get $pi rows] {
+            set key $cell/$net/$drv/[dict get $row id]/[dict get $row edge]
+            lappend d [list $key [dict get $row delay_err_pct]]
+            lappend s [list $key [dict get $row slew_err_pct]]
         }
-        lappend d [list $key [dict get $pi delay_err_pct]]
-        lappend s [list $key [dict get $pi slew_err_pct]]
     }
 }
-puts "delay_err_pct = [format %.4f [lindex [::stray_ledger::greatest $d] 1]]"
-puts "slew_err_pct = [format %.4f [lindex [::stray_ledger::greatest $s] 1]]"
+set gd [gate pi_delay $d [locked_max pi_delay_err]]
+set gs [gate pi_slew $s [locked_max pi_slew_err]]
+puts "greatest delay error: [lindex $gd 0]; greatest slew error: [lindex $gs 0]"
+puts "delay_err_pct = [format %.4f [lindex $gd 1]]"
+puts "slew_err_pct = [format %.4f [lindex $gs 1]]"

@@ -17,14 +17,29 @@ set bench_structures {
     ladder_via {v}
 }
 set bench_drivers {sky130_fd_sc_hd__inv_4 sky130_fd_sc_hd__clkbuf_8}
-# Reduced models that miss their bound are left out of the gate and stand in
-# signoff/pending by name with their measured error, until they pass:
-#   STRUCTURE/NET/DRIVER for the pi playback.
-set pi_left_out {
-    cross_m1m2/a/sky130_fd_sc_hd__inv_4
-    cross_m1m2/b/sky130_fd_sc_hd__inv_4
-    fanout4/f/sky130_fd_sc_hd__inv_4
-    ladder_via/v/sky130_fd_sc_hd__inv_4
+
+# Figures of reduced models that miss their bound are left out of that one figure's gate
+# and stand in signoff/pending by name with their measured error, until they pass
+# (architecture.md, Proof; review R3). A figure is one point of one net:
+#   pi_delay, pi_slew   STRUCTURE/NET/DRIVER/POINT/EDGE of the pi playback: the 50% delay
+#                       or the 20-80% slew at the driver pin, EDGE the input's (rise, fall);
+#                       a delay left out keeps its slew in the gate, and every other point
+#   twopole_step        STRUCTURE/NET/LOAD of the two-pole step delay
+# pending key: stray-ledger:FIGURE:KEY (tests/pending.test holds the two lists equal). A
+# figure left out that meets its bound fails the bench, so that it comes back.
+set left_out {
+    pi_delay {
+        cross_m1m2/a/sky130_fd_sc_hd__inv_4/p7/rise
+        cross_m1m2/b/sky130_fd_sc_hd__inv_4/p7/rise
+        fanout4/f/sky130_fd_sc_hd__inv_4/p7/rise
+        ladder_via/v/sky130_fd_sc_hd__inv_4/p7/rise
+    }
+    pi_slew {
+    }
+    twopole_step {
+        fanout4/f/f.l1
+        fanout4/f/f.l2
+    }
 }
 
 if {[info exists ::env(SL_BENCH_STRUCTURES)] && $::env(SL_BENCH_STRUCTURES) ne ""} {
@@ -38,6 +53,49 @@ if {[info exists ::env(SL_BENCH_STRUCTURES)] && $::env(SL_BENCH_STRUCTURES) ne "
     set bench_structures $keep
 }
 read_kit -pdk sky130A -corner [expr {[info exists ::env(SIGNOFF_CORNER)] ? $::env(SIGNOFF_CORNER) : "tt"}]
+
+# locked_max ROW: the bound 'max' of the [[spec]] row ROW in the locked limits,
+# signoff/sky130_nets.limits.toml. A row that is not there, or has no max, fails.
+proc locked_max {row} {
+    set f [open signoff/sky130_nets.limits.toml]
+    set t [read $f]
+    close $f
+    foreach block [lrange [split [string map [list "\[\[spec\]\]" \x01] $t] \x01] 1 end] {
+        if {[regexp -line "^name = \"$row\"\$" $block] && [regexp -line {^max = ([0-9.eE+-]+)$} $block - v]} {
+            return $v
+        }
+    }
+    error "signoff/sky130_nets.limits.toml has no \[\[spec\]\] row $row with a max"
+}
+
+# gate FIGURE ITEMS BOUND: ITEMS is a list of {key value}. Prints each item of FIGURE that
+# is left out, with its value, and returns the greatest of the others. A left-out item
+# that meets BOUND, or one that the run did not produce, fails: it must leave the list.
+proc gate {figure items bound} {
+    set out {}
+    set seen {}
+    foreach it $items {
+        lassign $it key v
+        if {$key in [dict get $::left_out $figure]} {
+            lappend seen $key
+            if {$v <= $bound} {
+                error [format "%s %s is left out (signoff/pending) but meets its bound: %.3f against %s" $figure $key $v $bound]
+            }
+            puts [format "left out (signoff/pending): %s %s: %.3f" $figure $key $v]
+            continue
+        }
+        lappend out $it
+    }
+    foreach key [dict get $::left_out $figure] {
+        if {$key ni $seen} {
+            # a left-out item of a structure this run skipped is not judged here
+            if {[lindex [split $key /] 0] in [dict keys $::bench_structures]} {
+                error "$figure $key is left out (signoff/pending) but this run has no such figure"
+            }
+        }
+    }
+    return [::stray_ledger::greatest $out]
+}
 
 # bench_each SCRIPT: for every net of every bench structure, after extraction and reduction,
 # runs SCRIPT with cell and net set; returns the list of its results.
