@@ -6,7 +6,8 @@
 * Elmore delay at the end, so that the caller can check that the net settled.
 *
 * Timing (correlate.tcl, proof_elmore): tmax is at most 1/100 of the least 50% delay the
-* deck measures. The first run takes tmax = the least Elmore delay at a load / 200; when
+* deck measures. The first run takes tmax = the least Elmore delay at a load (the
+* network's own, by nodal analysis) / 200; when
 * the measured least delay is under 100 tmax, the deck is run again with tmax = that delay
 * / 200 (2 runs at most). The rise time equals tmax, so it is at most 1/100 of the least
 * delay too; t_step is 100 tmax and tstop is t_step + t_rise + 20 times the greatest

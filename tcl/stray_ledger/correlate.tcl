@@ -51,6 +51,10 @@
 # delay / 200, and fails after 2 runs, naming the load and the figures. The step rises
 # in t_rise = tmax, so the rise is at most 1/100 of the smallest delay whenever tmax is;
 # it starts at 100 tmax, and the run stops 20 times the greatest Elmore delay after it.
+# These Elmore delays are the network's own, -m1 by nodal analysis (rc::nodal), not the
+# ones the proof judges (rc::elmore): a wrong Elmore model (the fault elmore_no_downstream)
+# must fail the bound on a value, not cut the reference run short. The load with the
+# greatest of them must end within 1% of vdd.
 
 namespace eval ::stray_ledger {
     variable floor_ps 40.0    ;# the specification's max(ngspice, 40 ps)
@@ -347,13 +351,8 @@ proc ::stray_ledger::proof_pi {net g kit dcell {points ""}} {
         set which unseen
     } else {
         set which given
-        set ids {}
+        records correlate point $points {id slew total} id
         foreach p $points {
-            foreach k {id slew total} {
-                if {[catch {dict exists $p $k} ok] || !$ok} { fail "correlate: point '$p' has no $k" }
-            }
-            if {[dict get $p id] in $ids} { fail "correlate: point id [dict get $p id] is given twice" }
-            lappend ids [dict get $p id]
             # playback_timing checks both figures; a total below y1 would take load away.
             playback_timing $dcell [dict get $p slew] [dict get $p total] 0.0
             if {[dict get $p total] < $y1} {
@@ -600,16 +599,20 @@ proc ::stray_ledger::proof_elmore {net g red kit} {
     } else {
         set elm [dict get $red elmore]
     }
+    # The deck's timing comes from the network itself by nodal analysis (-m1 at each
+    # load, rc::nodal), never from the Elmore delays under test, so that a wrong model
+    # cannot cut the reference run short.
+    set nodal [dict get [rc::nodal $g 1] moments]
     set items {}
-    dict for {n t} $elm { lappend items [list [dget $loads $n label $n] $t] }
+    dict for {n ld} $loads { lappend items [list [dget $ld label $n] [expr {-[lindex [dict get $nodal $n] 0]}] $n] }
     set minE [least $items]
     if {!([lindex $minE 1] > 0)} {
         fail "correlate: net $net: the Elmore delay at [lindex $minE 0] is [lindex $minE 1] s; the step deck's\
               time step is taken from the least Elmore delay, which must be greater than 0"
     }
-    set maxe [lindex [greatest $items] 1]
-    set far ""
-    dict for {n t} $elm { if {[dict exists $loads $n] && ($far eq "" || $t > [dict get $elm $far])} { set far $n } }
+    set maxE [greatest $items]
+    set maxe [lindex $maxE 1]
+    set far [lindex $maxE 2]
     set tmax [spice::num [expr {[lindex $minE 1] / $step_points_first}]]
     set meas {}
     set names [dict create]
