@@ -328,13 +328,8 @@ proc ::stray_ledger::pool::batch {dir runs limit args} {
     }
     set need {/bin/sh dash /bin/kill procps}
     if {$session} { lappend need /usr/bin/setsid util-linux }
-    set names {}
+    set names [records pool::batch run $runs {name folder argv} name]
     foreach run $runs {
-        foreach k {name folder argv} {
-            if {[catch {dict exists $run $k} e] || !$e} { fail "pool::batch: a run has no $k: '$run'" }
-        }
-        if {[dict get $run name] in $names} { fail "pool::batch: run name '[dict get $run name]' is given twice" }
-        lappend names [dict get $run name]
         if {![llength [dict get $run argv]]} { fail "pool::batch: run '[dict get $run name]' has an empty argv" }
         if {[dict exists $run time] && [dict get $run time] ni {0 1}} {
             fail "pool::batch: run '[dict get $run name]' has time '[dict get $run time]'; it must be 0 or 1"

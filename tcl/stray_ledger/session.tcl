@@ -140,3 +140,18 @@ proc ::stray_ledger::which {tool} {
     }
     return ""
 }
+
+# records CMD WHAT LIST KEYS NAMEKEY: every element of LIST is a dict holding KEYS, and
+# their NAMEKEY values are unique, or a failure naming the record or the name. Returns
+# the NAMEKEY values in order.
+proc ::stray_ledger::records {cmd what list keys namekey} {
+    set names {}
+    foreach r $list {
+        foreach k $keys {
+            if {[catch {dict exists $r $k} ok] || !$ok} { fail "$cmd: a $what has no $k: '$r'" }
+        }
+        if {[dict get $r $namekey] in $names} { fail "$cmd: $what $namekey '[dict get $r $namekey]' is given twice" }
+        lappend names [dict get $r $namekey]
+    }
+    return $names
+}
