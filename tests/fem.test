@@ -321,11 +321,18 @@ test fem-5.8 {a failing run ends the runs still under way} -body {
         -stack $::femt::uniform -targets {a b} -boundary 20 -dir [file join $::tmp killer]}]
     set took [expr {[clock seconds] - $t0}]
     set pidfile [file join $::tmp killer L0_t2_b pid.txt]
+    # SIGKILL is delivered asynchronously: on a loaded machine the process may still be
+    # listed for a moment after the call returns, so its state is read up to 100 times,
+    # 10 ms apart, until it is gone or a zombie.
     set gone 1
     if {[file exists $pidfile]} {
         set p [string trim [::stray_ledger::read_text $pidfile]]
         set st [file join /proc $p status]
-        if {[file exists $st] && ![regexp -line {^State:\s+Z} [::stray_ledger::read_text $st]]} { set gone 0 }
+        for {set i 0} {$i < 100} {incr i} {
+            if {[catch {::stray_ledger::read_text $st} text] || [regexp -line {^State:\s+Z} $text]} { set gone 1; break }
+            set gone 0
+            after 10
+        }
     }
     list $msg [expr {$took < 30}] $gone
 } -result [list "fem::solve: run [file join $tmp killer L0_t1_a] failed: getdp exited with status 3" 1 1]
