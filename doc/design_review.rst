@@ -13,8 +13,9 @@ wrong sheet or via resistance moves them all together. Now: tests/extract.test (
 holds line_m1's driver-to-load resistance, 911.25 ohm extracted (``bin/stray-ledger
 examples/line_m1.tcl``), to a hand calculation
 from the technology file (1000 um / 0.14 um squares at 0.125 ohm, and two mcon at 9.3 ohm:
-911.46 ohm) within 0.5%; extract-17 holds ladder_via's, nine via1 cuts of 4.5 ohm
-included, within 1%, so a lost via (2.9% of that net) shows. A check of every net against
+911.46 ohm) within 0.5%; extract-17 holds ladder_via's, nine via1 cuts of 4.5 ohm and the
+via pads' widening included, within 0.5%, so a lost via (3.0% of that net), or any via
+worth 1% of it, shows (extract-18). A check of every net against
 a conduction solution (check_resistance) is not built yet and stands in signoff/pending.
 
 Case 2: one Ceff matched at 50% cannot give the driver's slew on a shielded net
@@ -49,8 +50,11 @@ net's own pi at 86.86 fF (reports/line_m1_tt.md).
 Case 5: the 0.5% capacitance check cannot guard the net left after the cells are dropped
 ----------------------------------------------------------------------------------------
 
-Held for the plan. Fixed: extract_rc extracts the placed cells without the wires, and the
-kept network's total and each coupling must equal the plain extraction less the cells-only
-extraction within 0.5%. On line_m1 (reports/line_m1_tt.md): plain 86.236 fF, cells only
-1.434 fF, network 84.802 fF. The network takes no capacitance from the resistance pass, so none can be left
-on a dropped node.
+Held for the plan. extract_rc extracts the placed cells without the wires, and the kept
+network's capacitance is the plain extraction less the cells-only extraction. On line_m1
+(reports/line_m1_tt.md): plain 86.236 fF, cells only 1.434 fF, network 84.802 fF. The
+network takes no capacitance from the resistance pass, so none can be left on a dropped
+node. The 0.5% comparison of the network with that figure holds by construction (each
+node takes a share of it; review R1 at commit dcc70a5), so it is an assertion, not a
+check. What guards the net is tests/spread.test: every net of the five structures against
+a hand model of its drawing, each load's Elmore delay and the net's y2 within 2%.

@@ -35,6 +35,16 @@ proc write_report {cell nets capnets} {
             [fmt_ff [dict get $f network_total]] [dict get $f nodes] [dict get $f resistors] \
             [fmt_ff [dict get $f magic_rc_total]] [expr {100*([dict get $f magic_rc_total]/[dict get $f plain_total]-1)}]]
     }
+    lappend L "" "The network's totals equal the plain extraction less the cells alone by construction. Its capacitance is spread over the nodes by the drawing and Magic's rules of each layer (docs/commands.md, extract_rc):" ""
+    dict for {net g} [dict get $ex nets] {
+        set f [dict get $g figures]
+        set line "- $net: ground [join [lmap {l v} [dict get $f ground_by_layer] {format {%s %s fF} $l [fmt_ff $v]}] {, }]"
+        dict for {o ns} [dict get $f coupling_nodes] {
+            set top [lrange $ns 0 5]
+            append line "; coupling to $o on [expr {[llength $ns] / 2}] nodes, the greatest shares [join [lmap {n sh} $top {format {%s %.1f%%} $n [expr {100 * $sh}]}] {, }]"
+        }
+        lappend L "$line."
+    }
     if {[llength $caps]} {
         lappend L "" "## Capacitance against the field solution (check_capacitance -solver fem)" ""
         lappend L "The stack's permittivities are derived from the kit's area rules (stacks/make_sky130.tcl), so these" \
@@ -92,10 +102,13 @@ proc write_report {cell nets capnets} {
                 [dict get $pi delay_err_pct] [dict get $pi worst_delay] [dict get $pi slew_err_pct] [dict get $pi worst_slew]]
         }
         lappend L "" "### Proof 2: Elmore bound" "" "Ideal step at the root of the full network; limit: ratio at least 1.0." ""
-        lappend L "| Load | Elmore | Simulated 50% | Ratio | Two-pole step 50% | Two-pole error |" "|---|---|---|---|---|---|"
+        lappend L [format "ngspice's time step %.4g fs, at most 1/100 of the least 50%% delay (%.4g ps). Two-pole error in %% of ngspice's own step delay, limit 5 (twopole_step_rel_err); in %% of max(ngspice, 40 ps) beside." \
+            [expr {[dict get $cor elmore tmax]*1e15}] [expr {[dict get $cor elmore least_t50]*1e12}]] ""
+        lappend L "| Load | Elmore | Simulated 50% | Ratio | Two-pole step 50% | Two-pole error | Of max(ngspice, 40 ps) |" "|---|---|---|---|---|---|---|"
         foreach r [dict get $cor elmore rows] {
-            lappend L [format "| %s | %.3f ps | %.3f ps | %.4f | %.3f ps | %.3f%% |" [dict get $r load] [expr {[dict get $r elmore]*1e12}] \
-                [expr {[dict get $r t50]*1e12}] [dict get $r ratio] [expr {[dict get $r twopole_t50]*1e12}] [dict get $r twopole_err_pct]]
+            lappend L [format "| %s | %.3f ps | %.3f ps | %.4f | %.3f ps | %.3f%% | %.3f%% |" [dict get $r load] [expr {[dict get $r elmore]*1e12}] \
+                [expr {[dict get $r t50]*1e12}] [dict get $r ratio] [expr {[dict get $r twopole_t50]*1e12}] \
+                [dict get $r twopole_rel_err_pct] [dict get $r twopole_err_pct]]
         }
     }
     lappend L ""

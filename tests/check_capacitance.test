@@ -87,4 +87,13 @@ test check_capacitance-13 {a net whose compared length holds a crossing conducto
     dict set ::stray_ledger::S structure $saved
 } -returnCodes error -match glob -result {*victim*x*}
 
+test check_capacitance-14 {cross_m1m2's net a, the structure of L2, fails the cross-section solver, naming b} -setup {
+    set saved [dict get $::stray_ledger::S structure]
+    load_structure -gds [file join $::sl_root tests cases cross_m1m2.gds] -cell cross_m1m2
+} -body {
+    check_capacitance -net a -solver fem
+} -cleanup {
+    dict set ::stray_ledger::S structure $saved
+} -returnCodes error -match glob -result {*net a*b*}
+
 cleanupTests

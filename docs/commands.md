@@ -265,6 +265,25 @@ Example:
 
     check_capacitance -net victim -tol_total 0.005 -seed 1 -solver fem
 
+Proof 4, the fem solver against exact forms (`fem::proof4`, run by tests/fem.test with
+`-node_cap 20000`; figures from that run at commit b52b289). With a uniform permittivity,
+each two-wire cross section is compared with a closed form that is exact, so the
+tolerance is the solver's own, 0.5%:
+
+| Case | Exact form | Field solution |
+|---|---|---|
+| two round wires, a = 0.5 µm, d = 2 µm | π ε / acosh(d / 2a) | within 0.5% (fem-1.2) |
+| a round wire over the plane, a = 0.5 µm, h = 2 µm | 2π ε / acosh(h / a) | within 0.5% (fem-1.3) |
+| two coplanar strips of zero thickness, W = S = 1 µm, far from ground | ε K(k′)/K(k) = 1.5634 ε, k = S/(S + 2W) | limit over T = 0.05, 0.025, 0.0125 µm: 1.5645 ε, +0.072% (fem-1.7) |
+
+K is the complete elliptic integral of the first kind, by the arithmetic–geometric mean
+(the conformal-mapping result for coplanar strips). The 2D solver cannot mesh a strip of
+zero thickness, so the strips are drawn at three thicknesses, each half the last, and the
+value at T = 0 is taken from C(T) = C0 + a T + b T ln T through the three (the steps
+shrink by 1/1.81 each, not by 1/2 as a term in T alone would give). The two-line formula
+of Sakurai and Tamaru (1983) is recomputed and printed beside the field solution, and not
+compared: its stated accuracy and range of validity are not at hand.
+
 ## reduce_net
 
 Reduces one extracted net to the load that timing sees.
@@ -325,9 +344,28 @@ input is a straight ramp of the point's 20–80% slew. The extra load of a point
 less the net's y1) is shared equally over the loads, in the full network and in the pi
 (whose moments are taken again with it).
 
-Proof 2, Elmore bound: an ideal step (1 fs rise) at the root of the full network, each
-load its receiver's pin capacitance; Elmore / simulated 50% delay at every load. The bound
-gates only trees. The same run judges the two-pole model's step delay at every load.
+Proof 2, Elmore bound: an ideal step at the root of the full network, each load its
+receiver's pin capacitance; Elmore / simulated 50% delay at every load. The bound gates
+only trees. The same run judges the two-pole model's step delay at every load, in % of
+ngspice's own step delay with no floor (the locked row twopole_step_rel_err; a wire's step
+delay is often under 1 ps), and also in % of max(ngspice, 40 ps), printed beside.
+
+Deck timing follows from the point (review R4):
+
+| Deck | Window or stop time | Greatest time step |
+|---|---|---|
+| proof 1 (pi_playback.sp) | after each input edge: ramp + t_intrinsic + 20 (r_drive C_total + T_net) | ln 4 r_fast C_total / 50; a half-edge at the pin (20–50% or 50–80%) that gets fewer than 20 steps is run again with input corners every 1/50 of it over the edge; 2 runs at most |
+| proof 2 (elmore_step.sp) | the step at 100 tmax, rising in tmax; stop 20 times the greatest Elmore delay after it | the least Elmore delay / 200, then at most 1/100 of the least measured 50% delay (run again at 1/200 of it when over); 2 runs at most |
+
+ramp is the input's 0–100% time (slew / 0.6); C_total the point's total load; T_net the
+net's greatest Elmore delay over every node (or the pi's R c_far when greater); r_drive,
+r_fast and t_intrinsic the driver's figures in `liberty/grid.tcl`, measured by
+`liberty/drive_resistance.tcl` (inv_4: 1891.54 Ω, 600.867 Ω, 642.461 ps; clkbuf_8:
+945.918 Ω, 604.064 Ω, 285.133 ps; run 2026-12-20). r_drive C_total + T_net is the
+greatest Elmore delay of the net behind r_drive, which no time constant of the network
+exceeds. clkbuf_8 on line_m1 at 73.1 ps and 1033 fF, which did not settle under the old
+fixed window of 5 ns + 4 ramps, settles and measures both edges (tests/correlate.test
+correlate-36). The step run's farthest load must end within 1% of VDD.
 
 Receivers' side inputs, in playback and for their pin capacitance: the first combination,
 in port order, at which the pin switches the output (nand3_1 A: B, C high; a221oi_1 A1;
@@ -336,7 +374,9 @@ SCE and SCD low.
 
 A point error is |model − ngspice| / max(ngspice, 40 ps), in %: the specification's "5% or
 2 ps". A run whose driver pin has not settled (within 1% of VDD) before an edge or at the
-end fails.
+end fails. The benches gate each figure of each point on its own: a figure that misses
+(one point, one input edge, the delay or the slew) is left out of that gate alone, named
+in `signoff/benches/structures.tcl` and in signoff/pending with its error (review R3).
 
 Unseen points (`liberty/grid.tcl`): three input slews, the geometric midpoints of the
 first, the middle and the last interval of the driver's slew axis (10 ps to 1.5 ns, 7
@@ -358,9 +398,15 @@ Example:
 - Cells are turned only about the vertical axis when placed; a terminal on a vertical wire
   end keeps the cell unturned (the structures end every run in a stub along x).
 - The receivers enter the reduced models as linear pin capacitances (charge over swing).
-  On a short net driven slowly this misstates the driver's delay: four nets miss the pi
-  bound with inv_4 for that reason and stand in signoff/pending (docs/findings.md).
+  On a short net driven slowly this misstates the driver's delay: the delay at one point
+  (p7, input rise, 988 ps) of four nets with inv_4 misses the pi bound for that reason, and
+  each of those four figures stands in signoff/pending (docs/findings.md).
+- The two-pole model misses 5% of ngspice's step delay at fanout4's f.l1 (6.86%) and f.l2
+  (6.11%), the loads on the first two branches, whose responses carry the rest of the tree
+  behind them; both stand in signoff/pending.
 - A wire node that lies inside a placed cell's bounding box, other than a label or a pin
   node, is dropped with the cell.
-- Couplings of a net are spread over its nodes by area, like its ground capacitance; a
-  coupling that is local (to a cell's net near the pad) is spread along the whole net.
+- The spread of capacitance over a net's nodes cuts each drawn box at the midpoints between
+  the nodes on it; boxes of one net that overlap (a via pad on a wire, a stub on a branch)
+  count their overlap twice in the weights, before the weights are scaled to Magic's
+  figure. A met2 box over another net's met1 keeps its ground weight there.

@@ -46,20 +46,22 @@ against 0.029 Ω/sq. The stack follows rescap; Magic's extraction uses its own.
 
 ## Receivers as linear pin capacitances
 
-Run: `signoff run signoff/sky130_nets.toml`, bench pi_playback
-(build/signoff/sky130_nets/spec/pi_playback/tt/command.log).
+Run: `bin/stray-ledger signoff/benches/pi_playback.tcl` at commit f5d2193 (the extraction
+of review R1's fix and the deck timing of R4); the same bench under `signoff run
+signoff/sky130_nets.toml` (build/signoff/sky130_nets/spec/pi_playback/tt/command.log).
 
 Proof 1 compares the driver on the pi, whose loads carry each receiver's pin capacitance
 (charge over swing, the definition Liberty's `capacitance` has), with the driver on the
 full extracted net and the receivers' own netlists. With inv_4 and the slowest unseen input
-(988 ps) at the net's own load, four short nets miss the 5% bound:
+(988 ps, rising) at the net's own load, the delay of four short nets misses the 5% bound;
+their slews, and every other point, pass:
 
 | Net | Load on inv_4 | Delay, pi | Delay, full net | Error |
 |---|---|---|---|---|
-| cross_m1m2 a | 6.38 fF | 17.45 ps | 14.14 ps | 8.26% |
-| cross_m1m2 b | 6.88 fF | 21.19 ps | 17.99 ps | 8.00% |
-| ladder_via v | 10.74 fF | 46.84 ps | 44.21 ps | 5.94% |
-| fanout4 f | 27.54 fF | 126.44 ps | 118.80 ps | 6.43% |
+| cross_m1m2 a | 6.38 fF | 17.45 ps | 14.14 ps | 8.27% |
+| cross_m1m2 b | 6.88 fF | 21.19 ps | 17.99 ps | 8.01% |
+| ladder_via v | 10.74 fF | 46.85 ps | 44.22 ps | 5.94% |
+| fanout4 f | 27.54 fF | 126.46 ps | 118.82 ps | 6.43% |
 
 On cross_m1m2 a at that point, the full net with nand3_1 replaced by a 2.056 fF capacitor
 reaches 50% at the pi's time to 0.01 ps (`ngspice -b` on the point's full deck with the
@@ -67,5 +69,17 @@ receiver's instance line replaced; build/cr). The pi reduction is exact there; t
 is the receiver's load. nand3_1 A takes less charge than its charge-over-swing figure
 while its input falls slowly through the first half of the swing, and on a net of a few
 femtofarads the receiver is a third of the load. A timing tool that loads the net with
-Liberty's pin capacitance makes the same error. The nets stand in signoff/pending; the same
-nets pass with clkbuf_8, and every other net passes with both drivers.
+Liberty's pin capacitance makes the same error (the cause was measured at commit dcc70a5).
+Each of the four figures stands in signoff/pending; the same nets pass with clkbuf_8, and
+every other net passes with both drivers.
+
+## The two-pole model near the root of a tree
+
+Run: `bin/stray-ledger signoff/benches/twopole_step.tcl` at commit f5d2193. With ngspice's
+time step at most 1/100 of the least delay it measures (1.391 fs on fanout4), the [1/2]
+Padé model's step delay is within 0.13% of ngspice at every load but two: fanout4's f.l1,
+0.297 ps against 0.278 ps (6.86%), and f.l2, 0.823 ps against 0.776 ps (6.11%). Those
+loads sit on the first two branches, with the rest of the tree behind the trunk: Elmore
+is 2.90 and 1.70 times their 50% delay, against 1.32 to 1.34 at every other load. Both
+stand in signoff/pending. At the old time step (0.5 ps on fanout4) the 0.27 ps delay of
+f.l1 was sampled, not measured (review R2).
