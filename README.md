@@ -54,16 +54,27 @@ signoff on each configuration, and prints `signoff/pending`.
 
 ## Run time
 
-`.ci/run` took 12 min 30 s wall-clock and 14 min 7 s of CPU (user 13 min 42 s, sys 26 s)
-on this machine (8 cores), measured on 2026-12-20 at commit 9c1e0d5 with
+`.ci/run` on a clean clone with an empty HOME, on this machine (8 cores), measured with
 
     git clone main ci/main && cp -r shared ci/shared && cd ci/main
-    time (HOME=$(mktemp -d) CI=true bash .ci/run)
+    HOME=$(mktemp -d) CI=true /usr/bin/time -v bash .ci/run
 
-Of that, tests/run took 77 s and `signoff run signoff/sky130_nets.toml` 672 s: its six
-benches 596 s (pi_playback runs 16 pairs of net and driver at nine points, two decks a
-point with both edges in each, 288 ngspice runs) and the three faults' re-runs 75 s. It was
-not measured on 2 cores.
+| Commit | Wall clock | CPU (user + sys) | tests/run | signoff run (spec, faults) | Verdict |
+|---|---|---|---|---|---|
+| dcc70a5 (before review R6's fix) | 23 min 58 s | 27 min 59 s (1609 s + 70 s) | 189 s | 1222 s (1096 s, 124 s) | SIGNOFF FAIL on lock: the specification had gained twopole_step_rel_err since |
+| e957222 (after) | 7 min 2 s | 18 min 58 s (1072 s + 66 s) | 227 s | 190 s (158 s, 30 s) | SIGNOFF PASS |
+
+Both ran on 2026-12-20. The run at dcc70a5 shared the machine with this session's other
+work (test runs and ngspice sessions of two helpers); the run at e957222 had it to
+itself, so part of the difference in wall clock is the load, not the change. The change
+that makes most of it is review R6's: signoff runs each bench with OMP_NUM_THREADS=1, and
+nproc honours that variable, so the pool's default was one ngspice at a time. It now
+counts the cores with that variable and OMP_THREAD_LIMIT left out (pool::jobs_limit); the
+spec stage went from 1096 s to 158 s. The benches also run fewer and shorter transients
+than before (deck timing from the point, review R4: the pi_playback bench alone took
+250.6 s of wall clock and 1284 s of CPU outside signoff before, 132.9 s and 594 s after,
+measured on a copy of the bench at the two states of correlate.tcl). Neither run was
+repeated on 2 cores.
 
 ## Commands
 
