@@ -3,19 +3,21 @@
 # Builds the extraction view (the structure with each terminal's kit cell placed and
 # joined to it through mcon), runs Magic's resistance extraction and its plain extraction
 # of the same view, and a plain extraction of the cells alone. For every net it keeps the
-# network between pin nodes and checks its capacitance against the plain extraction.
+# network between pin nodes and gives it the plain extraction's capacitance.
 #
 # The network of a net:
 #   resistors   extresist's network (VIEW.res.ext), between the pin nodes; nodes inside
 #               the placed cells and the cells' devices are dropped.
 #   capacitance each component of the plain extraction (ground, and each coupling to another
 #               net), less the same component of the cells-only extraction, spread over the
-#               kept nodes in proportion to the areas extresist gives them.
-# The network's total and each coupling must equal (plain - cells only) within 0.5% (design
-# review O1; second review, case 5), else extract_rc fails naming the net. The capacitance
-# that extresist itself writes into its netlist is reported beside the plain figure: Magic
-# 8.3.629 keeps the whole substrate capacitance on the original node and adds the couplings
-# again on the new nodes, so it is not used.
+#               kept nodes by the drawing and Magic's rules of each layer (spread_weights,
+#               below): ground by layer, each coupling where the two nets meet.
+# The network's total and each coupling then equal (plain - cells only) by construction;
+# extract_rc asserts it within 0.5%, which is bookkeeping, not a check of the extraction
+# (review R1). tests/spread.test checks the spread against a hand model of each drawn net.
+# The capacitance that extresist itself writes into its netlist is reported beside the
+# plain figure: Magic 8.3.629 keeps the whole substrate capacitance on the original node
+# and adds the couplings again on the new nodes, so it is not used.
 
 namespace eval ::stray_ledger {
     variable magic_unit 0.005   ;# um per Magic internal unit (sky130A, magscale 1 2)
