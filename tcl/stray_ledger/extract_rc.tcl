@@ -323,14 +323,10 @@ proc ::stray_ledger::extract_rc {args} {
                         dict set depth $m [expr {[dict get $depth $n] + 1}]
                         lappend next $m
                         set d [expr {hypot($dx, $dy)}]
-                        if {$best eq "" || $d < [lindex $best 0] - 1e-9 ||
-                            (abs($d - [lindex $best 0]) <= 1e-9 && [dict get $depth $m] > [lindex $best 1])} {
-                            set best [list $d [dict get $depth $m] $m]
-                        }
-                        if {($m eq $pinlabel || $pinlabel in [dict get $adj $m]) && ($best_pin eq "" ||
-                            $d < [lindex $best_pin 0] - 1e-9 ||
-                            (abs($d - [lindex $best_pin 0]) <= 1e-9 && [dict get $depth $m] > [lindex $best_pin 1]))} {
-                            set best_pin [list $d [dict get $depth $m] $m]
+                        set cand [list $d [dict get $depth $m] $m]
+                        if {[nearer $cand $best]} { set best $cand }
+                        if {($m eq $pinlabel || $pinlabel in [dict get $adj $m]) && [nearer $cand $best_pin]} {
+                            set best_pin $cand
                         }
                     }
                 }
@@ -449,14 +445,7 @@ proc ::stray_ledger::extract_rc {args} {
                 }
                 if {$at eq ""} {
                     lassign [dict get $bbox_of $inst] bx0 by0 bx1 by1
-                    set cx [expr {($bx0 + $bx1) / 2.0 * $u}]
-                    set cy [expr {($by0 + $by1) / 2.0 * $u}]
-                    set best {}
-                    dict for {n p} $xy {
-                        set d [expr {hypot([lindex $p 0] - $cx, [lindex $p 1] - $cy)}]
-                        if {$best eq "" || $d < [lindex $best 1]} { set best [list $n $d] }
-                    }
-                    set at [lindex $best 0]
+                    set at [nearest_node $xy [expr {($bx0 + $bx1) / 2.0 * $u}] [expr {($by0 + $by1) / 2.0 * $u}]]
                 }
                 lappend couplings [list $at $other $other $v]
             }
@@ -632,15 +621,8 @@ proc ::stray_ledger::box_partition {nodes b tol} {
         }
     }
     if {![llength $on]} {
-        set cx [expr {($x0 + $x1) / 2.0}]
-        set cy [expr {($y0 + $y1) / 2.0}]
-        set best {}
-        dict for {n xy} $nodes {
-            set d [expr {hypot([lindex $xy 0] - $cx, [lindex $xy 1] - $cy)}]
-            if {$best eq "" || $d < [lindex $best 1]} { set best [list $n $d] }
-        }
-        if {$best eq ""} { fail "extract_rc: a net has no kept node to take its $layer box at ($x0, $y0)" }
-        set n [lindex $best 0]
+        set n [nearest_node $nodes [expr {($x0 + $x1) / 2.0}] [expr {($y0 + $y1) / 2.0}]]
+        if {$n eq ""} { fail "extract_rc: a net has no kept node to take its $layer box at ($x0, $y0)" }
         return [dict create axis $axis a0 $a0 a1 $a1 first $n last $n cuts [list [list $n $a0 $a1]]]
     }
     set on [lsort -real -index 1 [lsort -index 0 $on]]
@@ -657,6 +639,17 @@ proc ::stray_ledger::box_partition {nodes b tol} {
         set lo [expr {max($lo, $hi)}]
     }
     return [dict create axis $axis a0 $a0 a1 $a1 first [lindex $on 0 0] last [lindex $on end 0] cuts $cuts]
+}
+
+# nearest_node NODES X Y: the node of NODES (dict node -> {x y}) nearest the point (X, Y),
+# the first in the dict's order of two equally near; "" when NODES is empty.
+proc ::stray_ledger::nearest_node {nodes x y} {
+    set best {}
+    dict for {n p} $nodes {
+        set d [expr {hypot([lindex $p 0] - $x, [lindex $p 1] - $y)}]
+        if {$best eq "" || $d < [lindex $best 1]} { set best [list $n $d] }
+    }
+    return [lindex $best 0]
 }
 
 # partition_weights PART IVS: IVS is a list of {lo hi density} along the box's axis; each
@@ -721,6 +714,16 @@ proc ::stray_ledger::facing {b c axis halo all sidewall offset} {
     }
     set d [expr {$sidewall / ($s + $offset)}]
     return [lmap iv $ivs { list {*}$iv $d }]
+}
+
+# nearer CAND BEST: 1 when the candidate pin node CAND {distance depth node} beats BEST
+# (or BEST is ""): nearer the terminal point, or as near (within 1e-9) and more resistors
+# away from the label.
+proc ::stray_ledger::nearer {cand best} {
+    if {$best eq ""} { return 1 }
+    lassign $cand d k
+    lassign $best bd bk
+    return [expr {$d < $bd - 1e-9 || (abs($d - $bd) <= 1e-9 && $k > $bk)}]
 }
 
 # cell_of_net NAME BBOXES U: the placed cell a net of Magic's view belongs to: the instance
