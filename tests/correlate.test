@@ -329,4 +329,19 @@ test correlate-38 {the settle check shared by both decks: 0.99% of vdd off a lev
          [::stray_ledger::at_level 0.01782 0.0 1.8] [::stray_ledger::at_level 0.01818 0.0 1.8]
 } -result {1 0 1 0}
 
+test correlate-39 {a bench gate: the left-out item is named and skipped, the greatest of the others picked in both orders} -body {
+    list [::stray_ledger::left_out_gate pi_delay {{line_m1/w/p1 4.2} {cross_m1m2/a/p7 8.3} {line_m1/w/p3 4.7}} 5 {cross_m1m2/a/p7} {line_m1 cross_m1m2}] \
+         [::stray_ledger::left_out_gate pi_delay {{line_m1/w/p3 4.7} {cross_m1m2/a/p7 8.3} {line_m1/w/p1 4.2}} 5 {cross_m1m2/a/p7} {line_m1 cross_m1m2}]
+} -result {{line_m1/w/p3 4.7} {line_m1/w/p3 4.7}}
+
+test correlate-40 {a bench gate: a left-out item just inside its bound fails; one just past it is left out} -body {
+    list [catch {::stray_ledger::left_out_gate pi_delay {{a/x 1.0} {b/y 5.0}} 5 {b/y} {a b}} m] $m \
+         [::stray_ledger::left_out_gate pi_delay {{a/x 1.0} {b/y 5.001}} 5 {b/y} {a b}]
+} -result {1 {pi_delay b/y is left out (signoff/pending) but meets its bound: 5.000 against 5} {a/x 1.0}}
+
+test correlate-41 {a bench gate: a left-out item that the run lacks fails, unless its structure was not run} -body {
+    list [catch {::stray_ledger::left_out_gate pi_delay {{a/x 1.0}} 5 {b/y} {a b}} m] $m \
+         [::stray_ledger::left_out_gate pi_delay {{a/x 1.0}} 5 {b/y} {a}]
+} -result {1 {pi_delay b/y is left out (signoff/pending) but this run has no such figure} {a/x 1.0}}
+
 cleanupTests

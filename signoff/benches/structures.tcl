@@ -68,33 +68,11 @@ proc locked_max {row} {
     error "signoff/sky130_nets.limits.toml has no \[\[spec\]\] row $row with a max"
 }
 
-# gate FIGURE ITEMS BOUND: ITEMS is a list of {key value}. Prints each item of FIGURE that
-# is left out, with its value, and returns the greatest of the others. A left-out item
-# that meets BOUND, or one that the run did not produce, fails: it must leave the list.
+# gate FIGURE ITEMS BOUND: ::stray_ledger::left_out_gate on this file's list of FIGURE and
+# the structures this run takes.
 proc gate {figure items bound} {
-    set out {}
-    set seen {}
-    foreach it $items {
-        lassign $it key v
-        if {$key in [dict get $::left_out $figure]} {
-            lappend seen $key
-            if {$v <= $bound} {
-                error [format "%s %s is left out (signoff/pending) but meets its bound: %.3f against %s" $figure $key $v $bound]
-            }
-            puts [format "left out (signoff/pending): %s %s: %.3f" $figure $key $v]
-            continue
-        }
-        lappend out $it
-    }
-    foreach key [dict get $::left_out $figure] {
-        if {$key ni $seen} {
-            # a left-out item of a structure this run skipped is not judged here
-            if {[lindex [split $key /] 0] in [dict keys $::bench_structures]} {
-                error "$figure $key is left out (signoff/pending) but this run has no such figure"
-            }
-        }
-    }
-    return [::stray_ledger::greatest $out]
+    return [::stray_ledger::left_out_gate $figure $items $bound [dict get $::left_out $figure] \
+        [dict keys $::bench_structures]]
 }
 
 # bench_each SCRIPT: for every net of every bench structure, after extraction and reduction,

@@ -109,6 +109,35 @@ proc ::stray_ledger::greatest {items} {
     return $best
 }
 
+# left_out_gate FIGURE ITEMS BOUND LEFT STRUCTURES: a bench's gate of one figure. ITEMS is
+# a list of {key value}, keys STRUCTURE/...; LEFT the keys left out of this gate (each in
+# signoff/pending). Prints each item left out, with its value, and returns the greatest
+# {key value} of the others. A left-out item that meets BOUND (value at most BOUND), or one
+# of a structure in STRUCTURES that ITEMS lacks, fails: it must leave the list.
+proc ::stray_ledger::left_out_gate {figure items bound left structures} {
+    set out {}
+    set seen {}
+    foreach it $items {
+        lassign $it key v
+        if {$key in $left} {
+            lappend seen $key
+            if {$v <= $bound} {
+                fail [format "%s %s is left out (signoff/pending) but meets its bound: %.3f against %s" $figure $key $v $bound]
+            }
+            puts [format "left out (signoff/pending): %s %s: %.3f" $figure $key $v]
+            continue
+        }
+        lappend out $it
+    }
+    foreach key $left {
+        # a left-out item of a structure this run skipped is not judged here
+        if {$key ni $seen && [lindex [split $key /] 0] in $structures} {
+            fail "$figure $key is left out (signoff/pending) but this run has no such figure"
+        }
+    }
+    return [greatest $out]
+}
+
 # least ITEMS: the item {key value} with the least value (the first such, in order).
 proc ::stray_ledger::least {items} {
     if {![llength $items]} { fail "least: no values to pick from" }
