@@ -14,7 +14,8 @@
 *   cell_line       the cell's instance line
 *   t_rise t_rise_end t_fall t_fall_end   the ramp's corners, s
 *   rise_from rise_to fall_from fall_to   the integration windows, s
-*   rise_tail fall_tail                   start of the last part of each window, s
+*   rise_next fall_next                   the end of a second window as long as the settle
+*                                         span, right after each edge's window, s
 *   out_node        the output whose level is recorded before and after the rising edge
 *   tstep tstop tmax                      .tran settings, s
 *
@@ -43,9 +44,9 @@ vpin pin 0 PWL(0 0 @t_rise@ 0 @t_rise_end@ @vdd@ @t_fall@ @vdd@ @t_fall_end@ 0)
 * charge delivered into the pin is minus the integral of i(vpin).
 .meas tran q_rise INTEG i(vpin) FROM=@rise_from@ TO=@rise_to@
 .meas tran q_fall INTEG i(vpin) FROM=@fall_from@ TO=@fall_to@
-* The charge over the last part of each window: near zero when the window is long enough.
-.meas tran q_rise_tail INTEG i(vpin) FROM=@rise_tail@ TO=@rise_to@
-.meas tran q_fall_tail INTEG i(vpin) FROM=@fall_tail@ TO=@fall_to@
+* The charge over a second span after each window: near zero when the window is long enough.
+.meas tran q_rise_tail INTEG i(vpin) FROM=@rise_to@ TO=@rise_next@
+.meas tran q_fall_tail INTEG i(vpin) FROM=@fall_to@ TO=@fall_next@
 * The output before the rising edge and after it.
 .meas tran out_pin_low FIND v(@out_node@) AT=@rise_from@
 .meas tran out_pin_high FIND v(@out_node@) AT=@rise_to@

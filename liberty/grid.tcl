@@ -1,39 +1,53 @@
-# grid.tcl -- the characterisation grid of each driver and its unseen points.
+# grid.tcl -- the characterisation grid of each cell, and each driver's unseen points.
 #
-# Axes are geometric: input_net_transition from 10 ps to 1.5 ns, and
-# total_output_net_capacitance from 0.5 fF to the driver's max_capacitance, the load at which
-# its slower output slew (20-80%) reaches 1.5 ns with a 1.5 ns input, measured in ngspice
-# (the figure and the command that measured it are beside each driver).
+# Characterisation grid (grid::table_axes): geometric axes, input_net_transition from
+# 10 ps to 1.5 ns and total_output_net_capacitance from 0.5 fF to the cell's
+# max_capacitance, the load at which its slowest arc's slower output slew (20-80%) reaches
+# 1.5 ns with a 1.5 ns input, measured in ngspice by liberty/max_capacitance.tcl (the
+# figure and its run are beside each cell). The point counts stand beside each cell.
 #
 # Unseen points (architecture.md, Characterisation; second review, case 4): three input
-# slews, the geometric midpoints of the first, a middle and the last interval of the slew
+# slews, the geometric midpoints of the first, a middle and the last interval of a slew
 # axis; and three total loads on the driver for each net: the net's own y1 (no extra load:
 # the pi that the reduced SPEF ships), and the geometric midpoints of a middle and of the
-# last interval above y1 among the load axis's intervals. The list does not move when a
-# net changes; a net whose y1 leaves fewer than two intervals above it has no full set of
-# points, and unseen_points fails.
+# last interval above y1 among a load axis's intervals. The axes they are the midpoints of
+# (grid::unseen_axes) are fixed: 7 geometric points from 10 ps to 1.5 ns, and 7 from 0.5 fF
+# to the load written beside each driver as unseen_load_end, the driver's max_capacitance
+# as measured at issue 7 on the kit's SPICE netlist. They do not follow the
+# characterisation grid, so the list does not move when the grid grows or a figure is
+# measured again; tests/correlate.test holds that no unseen point is a grid value. A net
+# whose y1 leaves fewer than two intervals above it has no full set of points, and
+# unseen_points fails.
 #
 # Deck timing (architecture.md, Characterisation, its last paragraph; review R4): beside
-# each driver stand three figures measured by liberty/drive_resistance.tcl, from which
-# correlate times its playback decks (correlate.tcl, playback_timing):
-#   r_drive      ohm: the driver's resistance, from its output 20-80% slews at
+# each cell stand three figures measured by liberty/drive_resistance.tcl, from which
+# correlate times its playback decks and characterise its delay decks
+# (correlate.tcl, playback_timing):
+#   r_drive      ohm: the cell's resistance, from its output 20-80% slews at
 #                max_capacitance / 4 and max_capacitance (slew = ln 4 R C), the slower
-#                edge at the input slew (10 ps or 1.5 ns) that gives the larger figure.
-#   r_fast       ohm: the same for the faster edge, the least of the four figures.
+#                edge at the input slew (10 ps or 1.5 ns) that gives the larger figure,
+#                over every input.
+#   r_fast       ohm: the same for the faster edge, the least of the figures.
 #   t_intrinsic  s: at 0.5 fF, the time from the end of the input ramp to the output's 50%
 #                crossing plus 20 of the output's own time constants (20-80% slew / ln 4),
-#                the greatest over both edges and both input slews.
+#                the greatest over both edges, both input slews and every input.
 # The window after each input edge is ramp + t_intrinsic + 20 (r_drive C_total + T_net),
-# T_net the net's own greatest Elmore delay. r_drive C_total + T_net is the greatest Elmore
-# delay of the net behind a resistance r_drive, and no time constant of an RC network
-# exceeds its greatest Elmore delay; 20 of them leave exp(-20) = 2e-9 of a linear
-# response, far below the settle check's 1% of vdd. The first run's greatest time step is
-# ln 4 r_fast C_total / 50, 1/50 of the fastest output edge expected; correlate checks it
-# against the edges it measures and runs a point again when it is too coarse.
+# T_net the net's own greatest Elmore delay (0 for a lumped load). r_drive C_total + T_net
+# is the greatest Elmore delay of the net behind a resistance r_drive, and no time
+# constant of an RC network exceeds its greatest Elmore delay; 20 of them leave
+# exp(-20) = 2e-9 of a linear response, far below the settle check's 1% of vdd. The first
+# run's greatest time step is ln 4 r_fast C_total / 50, 1/50 of the fastest output edge
+# expected; correlate and characterise check it against the edges they measure and run a
+# point again when it is too coarse.
+#
+# Every figure below was measured with the cells as read_kit includes them: the kit's
+# layout extracted with its capacitance (build/extracted/CELL.spice, written by
+# signoff extract signoff/sky130_cells.toml), at sky130A corner tt.
 
 namespace eval ::stray_ledger::grid {
     namespace path ::stray_ledger
     variable drivers [dict create]
+    variable cells [dict create]
 }
 
 # geometric A B N: N values from A to B, geometric.
@@ -53,26 +67,46 @@ proc ::stray_ledger::grid::midpoints {axis} {
     return $out
 }
 
-# axes CELL: dict {slew LIST load LIST} in s and F.
-proc ::stray_ledger::grid::axes {cell} {
+# unseen_axes CELL: the fixed axes whose midpoints are the driver's unseen points: dict
+# {slew LIST load LIST} in s and F.
+proc ::stray_ledger::grid::unseen_axes {cell} {
     variable drivers
     if {![dict exists $drivers $cell]} {
-        fail "grid: no grid for cell $cell; cells with a grid: [join [dict keys $drivers] {, }]"
+        fail "grid: no unseen points for cell $cell; drivers: [join [dict keys $drivers] {, }]"
     }
     set d [dict get $drivers $cell]
+    return [dict create slew [geometric 10e-12 1.5e-9 7] \
+                load [geometric 0.5e-15 [dict get $d unseen_load_end] 7]]
+}
+
+# table_axes CELL: the characterisation grid of CELL: dict {slew LIST load LIST} in s and
+# F, input_net_transition and total_output_net_capacitance.
+proc ::stray_ledger::grid::table_axes {cell} {
+    set d [cell $cell]
     return [dict create slew [geometric 10e-12 1.5e-9 [dict get $d n_slew]] \
                 load [geometric 0.5e-15 [dict get $d max_capacitance] [dict get $d n_load]]]
 }
 
+# cell CELL: the characterised cell's figures: dict {output PIN max_capacitance F n_slew N
+# n_load N r_drive OHM r_fast OHM t_intrinsic S}; a cell with no grid fails, naming the
+# cells that have one.
+proc ::stray_ledger::grid::cell {cell} {
+    variable cells
+    if {![dict exists $cells $cell]} {
+        fail "grid: no grid for cell $cell; cells with a grid: [join [dict keys $cells] {, }]"
+    }
+    return [dict get $cells $cell]
+}
+
 # unseen_slews CELL: the three unseen input slews (s).
 proc ::stray_ledger::grid::unseen_slews {cell} {
-    set m [midpoints [dict get [axes $cell] slew]]
+    set m [midpoints [dict get [unseen_axes $cell] slew]]
     return [list [lindex $m 0] [lindex $m [expr {[llength $m] / 2}]] [lindex $m end]]
 }
 
 # unseen_loads CELL Y1: the three total loads on the driver for a net of first moment Y1 (F).
 proc ::stray_ledger::grid::unseen_loads {cell y1} {
-    set ax [dict get [axes $cell] load]
+    set ax [dict get [unseen_axes $cell] load]
     if {$y1 <= [lindex $ax 0] || $y1 >= [lindex $ax end]} {
         fail [format "grid: net y1 %.3f fF is outside %s's load axis (%.3f to %.3f fF)" \
                   [expr {$y1*1e15}] $cell [expr {[lindex $ax 0]*1e15}] [expr {[lindex $ax end]*1e15}]]
@@ -98,37 +132,44 @@ proc ::stray_ledger::grid::unseen_points {cell y1} {
     return $out
 }
 
-# driver CELL: the driver's grid and pins: dict {input PIN output PIN inverting 0|1
-# n_slew N n_load N max_capacitance F r_drive OHM r_fast OHM t_intrinsic S}; a cell that is
-# not a driver here fails.
+# driver CELL: the driver's pins, its unseen axes' end and its cell figures (cell): dict
+# {input PIN output PIN inverting 0|1 unseen_load_end F max_capacitance F n_slew N n_load N
+# r_drive OHM r_fast OHM t_intrinsic S}; a cell that is not a driver here fails.
 proc ::stray_ledger::grid::driver {cell} {
     variable drivers
     if {![dict exists $drivers $cell]} {
         fail "grid: $cell is not a driver; drivers: [join [dict keys $drivers] {, }]"
     }
-    return [dict get $drivers $cell]
+    return [dict merge [cell $cell] [dict get $drivers $cell]]
 }
 
-# sky130_fd_sc_hd__inv_4, pin A to Y, sky130A corner tt.
-# max_capacitance 564.725 fF: measured by liberty/max_capacitance.tcl
-# (bin/stray-ledger liberty/max_capacitance.tcl, run 2026-12-20), printed 5.647253024368225e-13,
-# the same to the last digit in a second run.
-# r_drive 1891.54 ohm, r_fast 600.867 ohm, t_intrinsic 642.461 ps: measured by
-# liberty/drive_resistance.tcl (bin/stray-ledger liberty/drive_resistance.tcl, run
-# 2026-12-20), the same to the last digit printed in a second run. r_drive is the rising
-# output at a 10 ps input (1.5 ns gives 1573 ohm); r_fast the falling output at a 1.5 ns
-# input; t_intrinsic the rising output at a 1.5 ns input (its 116.1 ps slew at 0.5 fF).
-dict set ::stray_ledger::grid::drivers sky130_fd_sc_hd__inv_4 [dict create input A output Y inverting 1 \
-    n_slew 7 n_load 7 max_capacitance 564.725e-15 r_drive 1891.54 r_fast 600.867 t_intrinsic 642.461e-12]
+# ---- Drivers: pins and the end of the unseen points' load axis ------------------------
+# unseen_load_end is the driver's max_capacitance as liberty/max_capacitance.tcl measured it
+# on the kit's SPICE netlist (run 2026-12-20, issue 7): fixed here so that the unseen points
+# do not move.
+dict set ::stray_ledger::grid::drivers sky130_fd_sc_hd__inv_4 \
+    [dict create input A output Y inverting 1 unseen_load_end 564.725e-15]
+dict set ::stray_ledger::grid::drivers sky130_fd_sc_hd__clkbuf_8 \
+    [dict create input A output X inverting 0 unseen_load_end 1137.298e-15]
 
-# sky130_fd_sc_hd__clkbuf_8, pin A to X (not inverting), sky130A corner tt.
-# max_capacitance 1137.298 fF: measured by liberty/max_capacitance.tcl
-# (bin/stray-ledger liberty/max_capacitance.tcl, run 2026-12-20), printed 1.137298367229292e-12.
-# r_drive 945.918 ohm, r_fast 604.064 ohm, t_intrinsic 285.133 ps: measured by
-# liberty/drive_resistance.tcl (bin/stray-ledger liberty/drive_resistance.tcl, run
-# 2026-12-20), the same to the last digit printed in a second run. r_drive is the rising
-# output at a 10 ps input (1.5 ns gives 944 ohm); r_fast the falling output at a 1.5 ns
-# input; t_intrinsic the falling output at a 10 ps input (83.6 ps from the input's 50% to
-# the output's at 0.5 fF: the cell's two stages).
-dict set ::stray_ledger::grid::drivers sky130_fd_sc_hd__clkbuf_8 [dict create input A output X inverting 0 \
-    n_slew 7 n_load 7 max_capacitance 1137.298e-15 r_drive 945.918 r_fast 604.064 t_intrinsic 285.133e-12]
+# ---- Characterised cells -------------------------------------------------------------
+# max_capacitance: bin/stray-ledger liberty/max_capacitance.tcl, run 2026-12-20 on the
+# extracted cells (build/extracted), its printed figure rounded to 0.001 fF.
+# r_drive, r_fast, t_intrinsic: bin/stray-ledger liberty/drive_resistance.tcl, run
+# 2026-12-20 on the extracted cells, its printed figures.
+
+# sky130_fd_sc_hd__inv_4, A to Y. max_capacitance printed 5.629191119679403e-13.
+dict set ::stray_ledger::grid::cells sky130_fd_sc_hd__inv_4 [dict create output Y \
+    max_capacitance 562.919e-15 n_slew 10 n_load 10 \
+    r_drive 1891.55 r_fast 599.905 t_intrinsic 986.368e-12]
+
+# sky130_fd_sc_hd__clkbuf_8, A to X. max_capacitance printed 1.1330419987347072e-12.
+dict set ::stray_ledger::grid::cells sky130_fd_sc_hd__clkbuf_8 [dict create output X \
+    max_capacitance 1133.042e-15 n_slew 10 n_load 10 \
+    r_drive 945.822 r_fast 600.901 t_intrinsic 416.895e-12]
+
+# sky130_fd_sc_hd__nand3_1, A, B and C to Y. max_capacitance printed 1.3913307186820887e-13
+# from A, 1.3831122091294802e-13 from B and 1.3757037450325401e-13 from C; the least, C's.
+dict set ::stray_ledger::grid::cells sky130_fd_sc_hd__nand3_1 [dict create output Y \
+    max_capacitance 137.570e-15 n_slew 10 n_load 10 \
+    r_drive 7570.6 r_fast 6029.29 t_intrinsic 2444.86e-12]

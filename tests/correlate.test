@@ -75,19 +75,26 @@ test correlate-9 {the Elmore step proof, by hand: one resistor and one capacitor
     list [dict get $r worst] [expr {abs($ratio / $hand - 1) < 0.005}]
 } -result {v.l1 1}
 
-test correlate-10 {no unseen point is a grid value} -body {
-    set ax [::stray_ledger::grid::axes sky130_fd_sc_hd__inv_4]
+test correlate-10 {no unseen point of inv_4 is a value of its unseen axes or of its characterisation grid, and each lies inside the grid} -body {
     set hits {}
+    foreach ax [list [::stray_ledger::grid::unseen_axes sky130_fd_sc_hd__inv_4] [::stray_ledger::grid::table_axes sky130_fd_sc_hd__inv_4]] {
+        foreach p [::stray_ledger::grid::unseen_points sky130_fd_sc_hd__inv_4 86.86e-15] {
+            foreach v [dict get $ax slew] { if {abs([dict get $p slew] / $v - 1) < 1e-9} { lappend hits [dict get $p id] } }
+            foreach v [dict get $ax load] { if {abs([dict get $p total] / $v - 1) < 1e-9} { lappend hits [dict get $p id] } }
+        }
+    }
+    set tab [::stray_ledger::grid::table_axes sky130_fd_sc_hd__inv_4]
     foreach p [::stray_ledger::grid::unseen_points sky130_fd_sc_hd__inv_4 86.86e-15] {
-        foreach v [dict get $ax slew] { if {abs([dict get $p slew] / $v - 1) < 1e-9} { lappend hits [dict get $p id] } }
-        foreach v [dict get $ax load] { if {abs([dict get $p total] / $v - 1) < 1e-9} { lappend hits [dict get $p id] } }
+        if {[dict get $p total] >= [lindex [dict get $tab load] end] || [dict get $p slew] >= [lindex [dict get $tab slew] end]} {
+            lappend hits outside:[dict get $p id]
+        }
     }
     set hits
 } -result {}
 
 test correlate-11 {nine unseen points, the slews inside 10 ps to 1.5 ns, the loads from y1 up} -body {
     set pts [::stray_ledger::grid::unseen_points sky130_fd_sc_hd__inv_4 86.86e-15]
-    set ax [::stray_ledger::grid::axes sky130_fd_sc_hd__inv_4]
+    set ax [::stray_ledger::grid::unseen_axes sky130_fd_sc_hd__inv_4]
     set ok 1
     foreach p $pts {
         if {[dict get $p slew] <= 10e-12 || [dict get $p slew] >= 1.5e-9} { set ok 0 }
@@ -97,21 +104,25 @@ test correlate-11 {nine unseen points, the slews inside 10 ps to 1.5 ns, the loa
 } -result {9 1 86.86}
 
 test correlate-12 {a net whose y1 leaves one interval above it has no full set of points, and fails} -body {
-    set ax [dict get [::stray_ledger::grid::axes sky130_fd_sc_hd__inv_4] load]
+    set ax [dict get [::stray_ledger::grid::unseen_axes sky130_fd_sc_hd__inv_4] load]
     set m [::stray_ledger::grid::midpoints $ax]
     # just past the last but one midpoint
     ::stray_ledger::grid::unseen_loads sky130_fd_sc_hd__inv_4 [expr {[lindex $m end-1] * 1.0001}]
 } -returnCodes error -match glob -result {grid: net y1 * fF leaves 1 interval(s) of sky130_fd_sc_hd__inv_4's load axis above it; 2 are planned}
 
 test correlate-13 {just below that limit, three loads} -body {
-    set ax [dict get [::stray_ledger::grid::axes sky130_fd_sc_hd__inv_4] load]
+    set ax [dict get [::stray_ledger::grid::unseen_axes sky130_fd_sc_hd__inv_4] load]
     set m [::stray_ledger::grid::midpoints $ax]
     llength [::stray_ledger::grid::unseen_loads sky130_fd_sc_hd__inv_4 [expr {[lindex $m end-1] * 0.9999}]]
 } -result 3
 
-test correlate-14 {a driver with no grid fails, naming it} -body {
-    ::stray_ledger::grid::axes sky130_fd_sc_hd__nocell
-} -returnCodes error -match glob -result {grid: no grid for cell sky130_fd_sc_hd__nocell*}
+test correlate-14 {a cell with no unseen points fails, naming it and the drivers} -body {
+    ::stray_ledger::grid::unseen_axes sky130_fd_sc_hd__nocell
+} -returnCodes error -result {grid: no unseen points for cell sky130_fd_sc_hd__nocell; drivers: sky130_fd_sc_hd__inv_4, sky130_fd_sc_hd__clkbuf_8}
+
+test correlate-14b {a cell with no characterisation grid fails, naming it and the cells that have one} -body {
+    ::stray_ledger::grid::table_axes sky130_fd_sc_hd__nocell
+} -returnCodes error -result {grid: no grid for cell sky130_fd_sc_hd__nocell; cells with a grid: sky130_fd_sc_hd__inv_4, sky130_fd_sc_hd__clkbuf_8, sky130_fd_sc_hd__nand3_1}
 
 test correlate-15 {correlate before reduce_net fails, naming the command to run} -body {
     ::stray_ledger::clear reduce
@@ -130,15 +141,16 @@ test correlate-18 {a driver pin that does not end at its level fails} -body {
     ::stray_ledger::settled {e2_level 0.0 end_level 1.7} e2 fall full p4 1.8
 } -returnCodes error -result {correlate: point p4 (full): the driver pin ends at 1.700 V, not settled}
 
-test correlate-19 {clkbuf_8's nine unseen points lie inside its axes and none is a grid value} -body {
-    set ax [::stray_ledger::grid::axes sky130_fd_sc_hd__clkbuf_8]
+test correlate-19 {clkbuf_8's nine unseen points lie inside its unseen axes and its characterisation grid, and none is a value of either} -body {
     set pts [::stray_ledger::grid::unseen_points sky130_fd_sc_hd__clkbuf_8 86.86e-15]
     set bad {}
-    foreach p $pts {
-        foreach v [concat [dict get $ax slew] [dict get $ax load]] {
-            if {abs([dict get $p slew] / $v - 1) < 1e-9 || abs([dict get $p total] / $v - 1) < 1e-9} { lappend bad [dict get $p id] }
+    foreach ax [list [::stray_ledger::grid::unseen_axes sky130_fd_sc_hd__clkbuf_8] [::stray_ledger::grid::table_axes sky130_fd_sc_hd__clkbuf_8]] {
+        foreach p $pts {
+            foreach v [concat [dict get $ax slew] [dict get $ax load]] {
+                if {abs([dict get $p slew] / $v - 1) < 1e-9 || abs([dict get $p total] / $v - 1) < 1e-9} { lappend bad [dict get $p id] }
+            }
+            if {[dict get $p total] >= [lindex [dict get $ax load] end]} { lappend bad [dict get $p id] }
         }
-        if {[dict get $p total] >= [lindex [dict get $ax load] end]} { lappend bad [dict get $p id] }
     }
     list [llength $pts] $bad
 } -result {9 {}}
@@ -161,23 +173,23 @@ test correlate-22 {the receivers' side levels: the first switching state, and sd
 # ---- Deck timing of the pi playback (design review R4) ---------------------------------------
 
 test correlate-23 {the playback window by hand: clkbuf_8 at 73.1 ps and 1033 fF, T_net 902.7 ps} -body {
-    # liberty/grid.tcl: r_drive 945.918 ohm, r_fast 604.064 ohm, t_intrinsic 285.133 ps.
+    # liberty/grid.tcl: r_drive 945.822 ohm, r_fast 600.901 ohm, t_intrinsic 416.895 ps.
     #   ramp   = 73.1 ps / 0.6                                   = 121.83 ps
-    #   tau    = 945.918 ohm x 1033 fF + 902.7 ps = 977.13 + 902.7 = 1879.83 ps
-    #   window = 121.83 + 285.13 + 20 x 1879.83                  = 38003.63 ps
-    #   edge   = ln 4 x 604.064 ohm x 1033 fF                    = 865.05 ps
-    #   tmax   = edge / 50                                       = 17.30 ps
+    #   tau    = 945.822 ohm x 1033 fF + 902.7 ps = 977.03 + 902.7 = 1879.73 ps
+    #   window = 121.83 + 416.90 + 20 x 1879.73                  = 38133.41 ps
+    #   edge   = ln 4 x 600.901 ohm x 1033 fF                    = 860.52 ps
+    #   tmax   = edge / 50                                       = 17.21 ps
     # A first run has no span of fine steps (fine = tmax, span 0).
-    # Edges: t_edge1 100 ps, t_edge1_end 221.83 ps, t_edge2 = 100 + window = 38103.63 ps,
-    # t_edge2_end 38225.47 ps, tstop = 100 + 2 window = 76107.26 ps, t_end = tstop - 2 tmax
-    # = 76072.66 ps.
+    # Edges: t_edge1 100 ps, t_edge1_end 221.83 ps, t_edge2 = 100 + window = 38233.41 ps,
+    # t_edge2_end 38355.24 ps, tstop = 100 + 2 window = 76366.82 ps, t_end = tstop - 2 tmax
+    # = 76332.40 ps.
     set t [::stray_ledger::playback_timing sky130_fd_sc_hd__clkbuf_8 73.1e-12 1033e-15 902.7e-12]
     set out {}
     foreach k {ramp tau window edge tmax fine span t_edge1 t_edge1_end t_edge2 t_edge2_end tstop t_end} {
         lappend out $k [format %.2f [expr {[dict get $t $k] * 1e12}]]
     }
     set out
-} -result {ramp 121.83 tau 1879.83 window 38003.63 edge 865.05 tmax 17.30 fine 17.30 span 0.00 t_edge1 100.00 t_edge1_end 221.83 t_edge2 38103.63 t_edge2_end 38225.47 tstop 76107.26 t_end 76072.66}
+} -result {ramp 121.83 tau 1879.73 window 38133.41 edge 860.52 tmax 17.21 fine 17.21 span 0.00 t_edge1 100.00 t_edge1_end 221.83 t_edge2 38233.41 t_edge2_end 38355.24 tstop 76366.82 t_end 76332.40}
 
 test correlate-23b {a rerun's fine steps: every 1 ps through 300 ps of each edge, the ramp's own corners kept} -body {
     set t [::stray_ledger::playback_timing sky130_fd_sc_hd__clkbuf_8 73.1e-12 1033e-15 902.7e-12 1e-12 300e-12]
@@ -343,5 +355,47 @@ test correlate-41 {a bench gate: a left-out item that the run lacks fails, unles
     list [catch {::stray_ledger::left_out_gate pi_delay {{a/x 1.0}} 5 {b/y} {a b}} m] $m \
          [::stray_ledger::left_out_gate pi_delay {{a/x 1.0}} 5 {b/y} {a}]
 } -result {1 {pi_delay b/y is left out (signoff/pending) but this run has no such figure} {a/x 1.0}}
+
+# ---- The receivers' load by edge (issue 9) --------------------------------------------------
+
+test correlate-42 {a characterised receiver takes its pin capacitance from the project's Liberty, by edge} -body {
+    set rc [::stray_ledger::receiver_capacitance sky130_fd_sc_hd__nand3_1 A]
+    set lib [::stray_ledger::liberty::read_file [file join $::sl_root liberty sky130_tt.lib]]
+    list [dict get $rc source] \
+        [expr {abs([dict get $rc rise] / ([::stray_ledger::liberty::pin_capacitance $lib sky130_fd_sc_hd__nand3_1 A rise] * 1e-12) - 1) < 1e-12}] \
+        [expr {abs([dict get $rc fall] / ([::stray_ledger::liberty::pin_capacitance $lib sky130_fd_sc_hd__nand3_1 A fall] * 1e-12) - 1) < 1e-12}]
+} -result {liberty 1 1}
+
+test correlate-43 {a receiver with no Liberty yet keeps its charge over swing, the same on both edges} -body {
+    set rc [::stray_ledger::receiver_capacitance sky130_fd_sc_hd__a221oi_1 A1]
+    list [dict get $rc source] [expr {[dict get $rc rise] == [dict get $rc fall]}] [expr {[dict get $rc rise] > 1e-15}]
+} -result {ngspice 1 1}
+
+test correlate-44 {a characterised receiver whose Liberty file is missing fails, naming the file} -body {
+    ::stray_ledger::project_liberty reduce_net [file join $::sl_root build tests no_such_dir sky130_tt.lib]
+} -returnCodes error -match glob -result {reduce_net: the project's Liberty sky130_tt.lib is missing*}
+
+test correlate-45 {each input edge takes the pi of its receivers' edge: cpin_rise 2 fF, cpin_fall 20 fF} -body {
+    # inv_4 inverts: its input rising (e1) drives the receivers down, so e1 runs on the pi
+    # with 20 fF at the load, e2 on the pi with 2 fF; the two decks differ in c_far.
+    set g [::stray_ledger::rc::uniform_ladder q 1000.0 50e-15 4]
+    set ld [dict get $g loads q.l1]
+    dict set ld cell sky130_fd_sc_hd__nand3_1
+    dict set ld pin A
+    dict set ld cpin 2e-15
+    dict set ld cpin_rise 2e-15
+    dict set ld cpin_fall 20e-15
+    dict set g loads q.l1 $ld
+    set r [::stray_ledger::proof_pi q $g [dict get $::stray_ledger::S kit] sky130_fd_sc_hd__inv_4 \
+        [list [dict create id q1 slew 100e-12 total 100e-15]]]
+    set dir [::stray_ledger::out_dir decks pi_playback q sky130_fd_sc_hd__inv_4]
+    set cf {}
+    foreach m {pi pi2} {
+        set f [open [file join $dir q1_$m deck.sp]]; set t [read $f]; close $f
+        regexp -line {^cfar far 0 (\S+)} $t -> c
+        lappend cf $c
+    }
+    list [lmap row [dict get $r rows] { dict get $row receiver_edge }] [expr {[lindex $cf 0] > [lindex $cf 1]}]
+} -result {{fall rise} 1}
 
 cleanupTests

@@ -296,7 +296,12 @@ test spread-3.1 {the planted 1.3x ground error fails the hand model on line_m1} 
     set top [file join $::sl_root build tests spread_fault]
     file delete -force $top
     file mkdir $top/copy
-    foreach d {tcl liberty magic structures decks} { file copy [file join $::sl_root $d] $top/copy/$d }
+    foreach d {tcl liberty magic structures decks signoff} { file copy [file join $::sl_root $d] $top/copy/$d }
+    # The extracted cells that read_kit includes (it extracts them in the copy if absent).
+    if {[file isdirectory [file join $::sl_root build extracted]]} {
+        file mkdir $top/copy/build
+        file copy [file join $::sl_root build extracted] $top/copy/build/extracted
+    }
     exec patch -p1 -s -d $top/copy -i [file join $::sl_root tests faults ground_1p3.patch]
     set script [file join $top child.tcl]
     set f [open $script w]

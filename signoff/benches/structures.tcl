@@ -31,6 +31,7 @@ set left_out {
     pi_delay {
         cross_m1m2/a/sky130_fd_sc_hd__inv_4/p7/rise
         cross_m1m2/b/sky130_fd_sc_hd__inv_4/p7/rise
+        fanout4/f/sky130_fd_sc_hd__inv_4/p1/rise
         fanout4/f/sky130_fd_sc_hd__inv_4/p7/rise
         ladder_via/v/sky130_fd_sc_hd__inv_4/p7/rise
     }

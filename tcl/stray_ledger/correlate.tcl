@@ -6,7 +6,10 @@
 #           loads; the 50% delay and the 20-80% slew at the driver pin are compared at
 #           every unseen point of liberty/grid.tcl, both input edges. The driver is the
 #           structure's (its annotation) or -driver CELL, a cell of liberty/grid.tcl's
-#           drivers, whose output pin then takes the terminal.
+#           drivers, whose output pin then takes the terminal. The pi of each input edge
+#           holds the receivers' capacitance for the edge they see (reduce_net's cpin_rise,
+#           cpin_fall); where the two pis differ, the input's two edges run in two pi
+#           decks, pi and pi2, each taking its own edge's figures.
 #   elmore  proof 2, Elmore bound: an ideal step at the root of the full extracted net,
 #           loads as their receivers' pin capacitance; Elmore / simulated 50% delay at
 #           every load, and the two-pole model's step delay against the same run.
@@ -259,21 +262,24 @@ proc ::stray_ledger::correlate {args} {
 #   t_edge1 t_edge1_end t_edge2 t_edge2_end   the input ramps' corners: t_edge1 100 ps,
 #                t_edge2 = t_edge1 + window
 #   tstop        t_edge2 + window;  t_end  tstop - 2 tmax, the final level check
+# CMD (default correlate) names the command in a failure; characterise times its delay
+# decks with the same rule, and the figures come from grid::cell, so any characterised
+# cell of liberty/grid.tcl may be timed.
 # The edge times are rounded as the deck writes them (spice::num). A SLEW or TOTAL that is
 # not a number greater than 0, or a TNET below 0, fails, naming the value.
-proc ::stray_ledger::playback_timing {cell slew total tnet {fine ""} {span ""}} {
+proc ::stray_ledger::playback_timing {cell slew total tnet {fine ""} {span ""} {cmd correlate}} {
     variable window_tau
     variable t_edge1
     variable pi_points_first
     foreach {what v unit} [list "input slew" $slew s "total load" $total F] {
         if {![string is double -strict $v] || !($v > 0) || !($v < 1e300)} {
-            fail "correlate: $cell: the point's $what is '$v' $unit; it must be a number greater than 0"
+            fail "$cmd: $cell: the point's $what is '$v' $unit; it must be a number greater than 0"
         }
     }
     if {![string is double -strict $tnet] || !($tnet >= 0) || !($tnet < 1e300)} {
-        fail "correlate: $cell: the net's greatest Elmore delay is '$tnet' s; it must be a number of 0 or more"
+        fail "$cmd: $cell: the net's greatest Elmore delay is '$tnet' s; it must be a number of 0 or more"
     }
-    set d [grid::driver $cell]
+    set d [grid::cell $cell]
     set rd [dict get $d r_drive]
     set rf [dict get $d r_fast]
     set ti [dict get $d t_intrinsic]
@@ -397,16 +403,33 @@ proc ::stray_ledger::proof_pi {net g kit dcell {points ""}} {
         set id [dict get $p id]
         set slew [dict get $p slew]
         set extra [expr {([dict get $p total] - $y1) / $nl}]
-        # The net with the extra load shared over its loads, and its pi.
-        set gp $g
-        set lp $loads
-        dict for {n ld} $lp { dict set lp $n cpin [expr {[dict get $ld cpin] + $extra}] }
-        dict set gp loads $lp
-        lassign [rc::admittance_moments $gp] a1 a2 a3
-        set pi [rc::pi $a1 $a2 $a3]
-        set tnet [net_elmore_max $gp $pi]
-        set pim [join [list "cnear root 0 [dict get $pi c_near]" "rpi root far [dict get $pi R]" \
-                           "cfar far 0 [dict get $pi c_far]"] \n]
+        # The net with the extra load shared over its loads, and its pi, for each edge at the
+        # receivers (their rise or fall capacitance; reduce_net's cpin_rise and cpin_fall).
+        # Input edge e1 rises at the driver; an inverting driver's pin, and so every receiver,
+        # falls then. Where the two pis differ, each input edge takes its own in a deck of
+        # its own (pi for e1, pi2 for e2); where they are equal, one deck holds both edges.
+        set tnet 0.0
+        foreach redge {rise fall} {
+            set gp $g
+            set lp $loads
+            dict for {n ld} $lp {
+                dict set lp $n cpin [expr {[dget $ld cpin_$redge [dict get $ld cpin]] + $extra}]
+            }
+            dict set gp loads $lp
+            lassign [rc::admittance_moments $gp] a1 a2 a3
+            set pis($redge) [rc::pi $a1 $a2 $a3]
+            set tnet [expr {max($tnet, [net_elmore_max $gp $pis($redge)])}]
+        }
+        set r1 [expr {[dict get $dd inverting] ? "fall" : "rise"}]
+        set r2 [expr {$r1 eq "rise" ? "fall" : "rise"}]
+        set pi $pis($r1)
+        set models [dict create]
+        foreach m {pi pi2} redge [list $r1 $r2] {
+            if {$m eq "pi2" && $pis($r1) eq $pis($r2)} { continue }
+            set q $pis($redge)
+            dict set models $m [join [list "cnear root 0 [dict get $q c_near]" "rpi root far [dict get $q R]" \
+                                    "cfar far 0 [dict get $q c_far]"] \n]
+        }
         # The full net: the network, the receivers' netlists and the extra load at each load.
         set extracap [dict create]
         dict for {n ld} $loads { dict set extracap $n $extra }
@@ -419,9 +442,11 @@ proc ::stray_ledger::proof_pi {net g kit dcell {points ""}} {
             foreach o [spice::cell_outputs [dict get $ld cell]] { dict set pm $o rcv${k}_[string tolower $o] }
             lappend nlines [cell_line rcv$k [dict get $ld cell] $pm]
         }
+        dict set models full [join $nlines \n]
         dict set plan $id [dict create id $id slew $slew total [dict get $p total] extra $extra pi $pi \
+            pi_e2 $pis($r2) redges [list $r1 $r2] \
             tnet $tnet timing [playback_timing $dcell $slew [dict get $p total] $tnet] runs 0 \
-            models [dict create pi $pim full [join $nlines \n]]]
+            models $models]
     }
     set expect {e1_t20 e1_t50 e1_t80 e2_t20 e2_t50 e2_t80 e1_level e2_level end_level}
     set dir [out_dir decks pi_playback $net $dcell]
@@ -437,8 +462,13 @@ proc ::stray_ledger::proof_pi {net g kit dcell {points ""}} {
                 v20 [expr {0.2 * $vdd}] v50 [expr {0.5 * $vdd}] v80 [expr {0.8 * $vdd}] \
                 tstop [dict get $tm tstop] t_end [dict get $tm t_end] tmax [dict get $tm tmax]]
             set suffix [expr {$attempt > 1 ? ".run$attempt" : ""}]
-            lappend jobs [list ${id}_pi$suffix [spice::fill [file join $root decks pi_playback.sp] [dict merge $common \
-                [dict create title "$dcell driving the pi of net $net, point $id" net_model [dict get $plan $id models pi]]]]]
+            foreach m {pi pi2} {
+                if {![dict exists $plan $id models $m]} { continue }
+                set which [expr {$m eq "pi" ? "input rising" : "input falling"}]
+                lappend jobs [list ${id}_$m$suffix [spice::fill [file join $root decks pi_playback.sp] [dict merge $common \
+                    [dict create title "$dcell driving the pi of net $net, point $id (the pi of the $which edge)" \
+                     net_model [dict get $plan $id models $m]]]]]
+            }
             lappend jobs [list ${id}_full$suffix [spice::fill [file join $root decks pi_playback.sp] [dict merge $common \
                 [dict create title "$dcell driving the full extracted net $net, point $id" \
                  net_model [dict get $plan $id models full]]]]]
@@ -451,7 +481,7 @@ proc ::stray_ledger::proof_pi {net g kit dcell {points ""}} {
             set tm [dict get $plan $id timing]
             set fastest 1e300
             set missed {}
-            foreach m {pi full} {
+            foreach m [dict keys [dict get $plan $id models]] {
                 set r [dict get $out ${id}_$m$suffix]
                 foreach e {e1 e2} edge {rise fall} tin {t_edge1 t_edge2} {
                     settled $r $e $edge $m $id $vdd [dict get $dd inverting]
@@ -513,8 +543,10 @@ proc ::stray_ledger::proof_pi {net g kit dcell {points ""}} {
             $steps [expr {[dict get $p fastest]*1e12}] [dict get $p runs]]
         foreach e {e1 e2} edge {rise fall} tin {t_edge1 t_edge2} {
             set tin50 [expr {[dict get $tm $tin] + [dict get $tm ramp] / 2}]
-            foreach m {pi full} {
-                lassign [edge_figures [dict get $res $id $m] $e $tin50] d($m) s($m)
+            # The input falling edge (e2) takes its own pi where it has one.
+            set pim [expr {$e eq "e2" && [dict exists $res $id pi2] ? "pi2" : "pi"}]
+            foreach m {pi full} deck [list $pim full] {
+                lassign [edge_figures [dict get $res $id $deck] $e $tin50] d($m) s($m)
             }
             set de [point_error $d(pi) $d(full)]
             set se [point_error $s(pi) $s(full)]
@@ -524,8 +556,9 @@ proc ::stray_ledger::proof_pi {net g kit dcell {points ""}} {
                 delay_pi $d(pi) delay_full $d(full) slew_pi $s(pi) slew_full $s(full) delay_err_pct $de slew_err_pct $se \
                 window [dict get $tm window] tmax [dict get $tm tmax] fine [dict get $tm fine] span [dict get $tm span] \
                 runs [dict get $p runs] \
-                levels [dict create pi [dict get $res $id pi ${e}_level] full [dict get $res $id full ${e}_level]] \
-                end_levels [dict create pi [dict get $res $id pi end_level] full [dict get $res $id full end_level]]]
+                receiver_edge [lindex [dict get $p redges] [expr {$e eq "e1" ? 0 : 1}]] \
+                levels [dict create pi [dict get $res $id $pim ${e}_level] full [dict get $res $id full ${e}_level]] \
+                end_levels [dict create pi [dict get $res $id $pim end_level] full [dict get $res $id full end_level]]]
             lappend report [format "  %s input %s: slew %.1f ps, load %.2f fF: delay pi %.2f ps, full %.2f ps (%.2f%%);\
                 slew pi %.2f ps, full %.2f ps (%.2f%%)" $id $edge [expr {[dict get $p slew]*1e12}] \
                 [expr {[dict get $p total]*1e15}] [expr {$d(pi)*1e12}] [expr {$d(full)*1e12}] $de \

@@ -278,9 +278,28 @@ proc ::stray_ledger::pool::run {dir jobs args} {
     return [batch $dir $runs $limit -check [list [namespace current]::check_ngspice $expect]]
 }
 
+# tally: dict {runs N seconds S}: the ngspice runs that pool::run has ended in this
+# process, and the sum of their wall-clock times (each run holds one core, so this is
+# their cost in core-seconds). characterise reports each cell's cost from it.
+namespace eval ::stray_ledger::pool {
+    variable tally_runs 0
+    variable tally_seconds 0.0
+}
+proc ::stray_ledger::pool::tally {} {
+    variable tally_runs
+    variable tally_seconds
+    return [dict create runs $tally_runs seconds $tally_seconds]
+}
+
 # check_ngspice EXPECT RUN END: pool::batch's check of an ngspice run: its measurements,
 # or the failure message naming the deck.
 proc ::stray_ledger::pool::check_ngspice {expect run end} {
+    variable tally_runs
+    variable tally_seconds
+    if {[dict exists $end seconds]} {
+        incr tally_runs
+        set tally_seconds [expr {$tally_seconds + [dict get $end seconds]}]
+    }
     set name [dict get $run name]
     set folder [dict get $run folder]
     set deck [file join $folder deck.sp]

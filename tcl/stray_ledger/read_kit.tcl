@@ -1,9 +1,21 @@
 # read_kit -pdk PDK -corner CORNER
 #
 # One kit and one corner: the device models (libs.tech/combined, the ones signoff uses),
-# the cells' SPICE netlists and Magic's technology. Under signoff (SIGNOFF_CORNER set)
-# the models header and cell netlist are signoff's own, and the corner's conditions must
+# the cells' netlists and Magic's technology. Under signoff (SIGNOFF_CORNER set) the
+# models header and cell netlist are signoff's own, and the corner's conditions must
 # equal signoff's (design review L1).
+#
+# The cells' netlists are the kit's layout extracted with its capacitance (architecture.md,
+# Cells in every simulation): every signoff configuration of the project sets
+# parasitics = "c", and outside signoff read_kit includes build/extracted/CELL.spice, one
+# file a cell, for the six cells of the plan (extracted_cells below). Those files are
+# written by
+#
+#   signoff extract signoff/sky130_cells.toml CELL ...
+#
+# which read_kit runs, from the checkout's root, for the cells whose file is missing. A
+# missing signoff command, a failed extraction or a file it did not write fails, naming
+# it. The kit's plain SPICE netlist is not used.
 
 namespace eval ::stray_ledger {
     # The corner table of the plan (architecture.md, Kit and corners).
@@ -19,6 +31,47 @@ namespace eval ::stray_ledger {
         }
     }
     variable cell_library sky130_fd_sc_hd
+    # The cells that the sessions, the characteriser and the benches simulate.
+    variable extracted_cells {
+        sky130_fd_sc_hd__inv_4 sky130_fd_sc_hd__clkbuf_8 sky130_fd_sc_hd__nand3_1
+        sky130_fd_sc_hd__a221oi_1 sky130_fd_sc_hd__mux2i_2 sky130_fd_sc_hd__sdfxtp_1
+    }
+    # The configuration whose cells `signoff extract` extracts.
+    variable extract_config signoff/sky130_cells.toml
+}
+
+# extracted_netlists: the paths of build/extracted/CELL.spice for extracted_cells, under
+# the checkout's root; `signoff extract` writes those that are missing.
+proc ::stray_ledger::extracted_netlists {} {
+    variable root
+    variable extracted_cells
+    variable extract_config
+    set dir [file join $root build extracted]
+    set missing {}
+    set paths {}
+    foreach cell $extracted_cells {
+        set p [file join $dir $cell.spice]
+        lappend paths $p
+        if {![file readable $p]} { lappend missing $cell }
+    }
+    if {[llength $missing]} {
+        if {[auto_execok signoff] eq ""} {
+            fail "read_kit: build/extracted lacks [join $missing {, }], and the signoff command                  that extracts them is not on PATH"
+        }
+        set here [pwd]
+        cd $root
+        set rc [catch {exec signoff extract $extract_config {*}$missing 2>@1} msg]
+        cd $here
+        if {$rc} {
+            fail "read_kit: signoff extract $extract_config [join $missing { }] failed: $msg"
+        }
+        foreach cell $missing {
+            if {![file readable [file join $dir $cell.spice]]} {
+                fail "read_kit: signoff extract wrote no build/extracted/$cell.spice: $msg"
+            }
+        }
+    }
+    return $paths
 }
 
 proc ::stray_ledger::read_kit {args} {
@@ -95,9 +148,7 @@ proc ::stray_ledger::read_kit {args} {
         lappend lines ".option seed=1" ".temp [dict get $row temp]" ".param vdd=[dict get $row vdd]"
         set header [file join $out header.spice]
         write_atomic $header "[join $lines \n]\n"
-        set sp [file join $kit_root libs.ref $cell_library spice $cell_library.spice]
-        if {![file readable $sp]} { fail "read_kit: cell netlist libs.ref/$cell_library/spice is missing" }
-        set netlists [list $sp]
+        set netlists [extracted_netlists]
     }
     set tech [file join $kit_root libs.tech magic $pdk.tech]
     set magicrc [file join $kit_root libs.tech magic $pdk.magicrc]
@@ -105,7 +156,7 @@ proc ::stray_ledger::read_kit {args} {
         if {![file readable $p]} { fail "read_kit: Magic file [file tail $p] is missing from libs.tech/magic" }
     }
     # A new kit or corner replaces every result made from the old one (L1).
-    clear kit structure extract reduce correlate stack capacitance magic_column
+    clear kit structure extract reduce correlate stack capacitance magic_column characterise
     dict set S kit [dict merge $row [dict create pdk $pdk corner $corner kit_root $kit_root \
         header $header netlists $netlists magic_tech $tech magicrc $magicrc \
         mag_path [file join $kit_root libs.ref $cell_library mag] cell_library $cell_library \
@@ -113,4 +164,73 @@ proc ::stray_ledger::read_kit {args} {
     puts "read_kit: $pdk corner $corner ([dict get $row process], [dict get $row vdd] V, [dict get $row temp] C,\
           extraction style [dict get $row style])"
     return [dict get $S kit]
+}
+
+# netlist_diff TEXT_A TEXT_B ?CELLS?: the elements that differ between two SPICE netlists,
+# subcircuit by subcircuit: dict {differ N cells {CELL N ...} first {LINE ...}}. An
+# element is a device line inside a .subckt, continuation lines joined; it is keyed by
+# its cell and its name (its first word, case-folded), and two are equal when their
+# words are equal. N counts the keys that one netlist lacks or whose lines differ.
+# CELLS (default: every .subckt of TEXT_A) are compared; a cell that either netlist
+# lacks fails, naming it and the netlist (a, b); so does a netlist with no .subckt, a
+# .subckt without its .ends, or a name given twice in one cell. first holds up to five
+# differing elements, as "CELL NAME: a LINE | b LINE".
+proc ::stray_ledger::netlist_diff {a b {cells ""}} {
+    set pa [netlist_elements a $a]
+    set pb [netlist_elements b $b]
+    if {$cells eq ""} { set cells [dict keys $pa] }
+    set differ 0
+    set per [dict create]
+    set first {}
+    foreach cell $cells {
+        foreach {side p} [list a $pa b $pb] {
+            if {![dict exists $p $cell]} { fail "netlist_diff: netlist $side has no .subckt $cell" }
+        }
+        set ea [dict get $pa $cell]
+        set eb [dict get $pb $cell]
+        set n 0
+        foreach key [lsort -unique [concat [dict keys $ea] [dict keys $eb]]] {
+            set la [expr {[dict exists $ea $key] ? [dict get $ea $key] : "(none)"}]
+            set lb [expr {[dict exists $eb $key] ? [dict get $eb $key] : "(none)"}]
+            if {$la ne $lb} {
+                incr n
+                if {[llength $first] < 5} { lappend first "$cell $key: a $la | b $lb" }
+            }
+        }
+        dict set per $cell $n
+        incr differ $n
+    }
+    return [dict create differ $differ cells $per first $first]
+}
+
+# netlist_elements SIDE TEXT: CELL -> {NAME LINE}, LINE the element's words joined by one
+# space (the ports of the .subckt line count as an element named .subckt).
+proc ::stray_ledger::netlist_elements {side text} {
+    set text [string map {"\r" ""} $text]
+    regsub -all {\n\+} $text " " text
+    set out [dict create]
+    set cur ""
+    foreach line [split $text \n] {
+        set line [string trim $line]
+        if {$line eq "" || [string index $line 0] eq "*"} { continue }
+        set words [regexp -all -inline {\S+} $line]
+        set key [string tolower [lindex $words 0]]
+        if {$key eq ".subckt"} {
+            if {$cur ne ""} { fail "netlist_diff: netlist $side: .subckt $cur has no .ends" }
+            set cur [lindex $words 1]
+            set elems [dict create .subckt [join $words " "]]
+        } elseif {$key eq ".ends"} {
+            if {$cur eq ""} { fail "netlist_diff: netlist $side: .ends outside a .subckt" }
+            dict set out $cur $elems
+            set cur ""
+        } elseif {$cur ne "" && [string index $key 0] ne "."} {
+            if {[dict exists $elems $key]} {
+                fail "netlist_diff: netlist $side: element $key is given twice in $cur"
+            }
+            dict set elems $key [join $words " "]
+        }
+    }
+    if {$cur ne ""} { fail "netlist_diff: netlist $side: .subckt $cur has no .ends" }
+    if {![dict size $out]} { fail "netlist_diff: netlist $side holds no .subckt" }
+    return $out
 }

@@ -1,8 +1,16 @@
 # reduce_net -net NET [-models {moments elmore pi twopole}] [-ramp TR]
 #
 # Reduces one extracted net to the load that timing sees. Couplings are grounded (quiet
-# aggressors, Miller factor 1); each load carries its receiver's input pin capacitance,
-# measured in ngspice as charge over swing (decks/pin_capacitance.sp).
+# aggressors, Miller factor 1); each load carries its receiver's input pin capacitance
+# (receiver_capacitance; architecture.md, Cells in every simulation): for a cell that the
+# project characterises (a cell of liberty/grid.tcl), the project's Liberty at the
+# session's corner, liberty/sky130_CORNER.lib, by edge: rise_capacitance for a rising edge
+# at the pin, fall_capacitance for a falling one; for a cell that has no Liberty yet, the
+# charge over swing measured in ngspice (decks/pin_capacitance.sp), the mean of its rise
+# and fall, on both edges. A load's cpin_rise and cpin_fall hold the two, cpin_source
+# says which it is (liberty or ngspice); its cpin, which every model here uses, is
+# cpin_rise: the models are those of a rising edge at the receivers, as the reduced SPEF
+# ships them (design review D1). correlate takes each input edge's own (proof 1).
 #   moments  y1, y2, y3 of the admittance at the driver's pin node (F, F s, F s^2)
 #   elmore   the Elmore delay at each load (s)
 #   pi       the O'Brien-Savarino pi: c_near (at the driver), R, c_far
@@ -32,12 +40,14 @@ proc ::stray_ledger::reduce_net {args} {
         fail "reduce_net: net '$net' is not in the extraction; nets: [join [dict keys [dict get $ex nets]] {, }]"
     }
     set g [dict get $ex nets $net]
-    # Receivers' pin capacitance at the loads.
+    # Receivers' pin capacitance at the loads, by edge.
     set loads [dict get $g loads]
     dict for {node ld} $loads {
-        set pc [spice::pin_capacitance -cell [dict get $ld cell] -pin [dict get $ld pin] \
-                    -side [receiver_side [dict get $ld cell] [dict get $ld pin]]]
-        dict set loads $node cpin [dict get $pc capacitance]
+        set rc [receiver_capacitance [dict get $ld cell] [dict get $ld pin]]
+        dict set loads $node cpin_rise [dict get $rc rise]
+        dict set loads $node cpin_fall [dict get $rc fall]
+        dict set loads $node cpin_source [dict get $rc source]
+        dict set loads $node cpin [dict get $rc rise]
     }
     dict set g loads $loads
     set kind [rc::check $g]
@@ -95,4 +105,44 @@ proc ::stray_ledger::reduce_net {args} {
     foreach l $lines { puts $l }
     write_atomic [file join [out_dir] reduce.tcl] "# reduce_net result, [join [stamp] { }]\n[list dict set reduce $net $res]\n"
     return $res
+}
+
+# receiver_capacitance CELL PIN: a receiver's input pin capacitance at the session's corner:
+# dict {rise F fall F source liberty|ngspice}. A cell of liberty/grid.tcl's characterised
+# cells takes its rise_capacitance and fall_capacitance from the project's Liberty,
+# liberty/sky130_CORNER.lib; that file missing or unreadable, or the cell or pin absent
+# from it, fails, naming it. Any other cell takes the charge over swing measured in
+# ngspice (spice::pin_capacitance, with the side levels of receiver_side), the mean of
+# its rise and fall, for both edges.
+proc ::stray_ledger::receiver_capacitance {cell pin} {
+    variable root
+    set kit [need reduce_net kit]
+    if {[catch {grid::cell $cell}]} {
+        set pc [spice::pin_capacitance -cell $cell -pin $pin -side [receiver_side $cell $pin]]
+        set c [dict get $pc capacitance]
+        return [dict create rise $c fall $c source ngspice]
+    }
+    set path [file join $root liberty sky130_[dict get $kit corner].lib]
+    set lib [project_liberty reduce_net $path]
+    set u [dict get [liberty::units $lib] cap_F]
+    set out [dict create source liberty]
+    foreach edge {rise fall} {
+        dict set out $edge [expr {[liberty::pin_capacitance $lib $cell $pin $edge] * $u}]
+    }
+    return $out
+}
+
+# project_liberty CMD PATH: the project's Liberty file PATH, parsed (liberty::read_file),
+# kept per path and modification time. A missing file fails, naming it.
+proc ::stray_ledger::project_liberty {cmd path} {
+    variable liberty_cache
+    if {![file readable $path]} {
+        fail "$cmd: the project's Liberty [file tail $path] is missing; a characterised cell's\
+              pin capacitance comes from it (bin/stray-ledger liberty/characterise_tt.tcl writes it)"
+    }
+    set key [list $path [file mtime $path]]
+    if {![info exists liberty_cache] || ![dict exists $liberty_cache $key]} {
+        dict set liberty_cache $key [liberty::read_file $path]
+    }
+    return [dict get $liberty_cache $key]
 }

@@ -30,10 +30,17 @@
 #   Returns {rise F fall F capacitance F side {...} deck PATH}. Liberty's definition,
 #   charge over swing: the pin is driven by a straight ramp from 0 V to vdd and back
 #   (20-80% slew 100 ps), the charge the source delivers over each edge (from 0.25 ns
-#   before the ramp to 1.83 ns after it) divided by vdd is rise and fall; capacitance is
+#   before the ramp to 1.83 ns after it, or for a cell with a grid in liberty/grid.tcl to
+#   its t_intrinsic after it where that is longer) divided by vdd is rise and fall; capacitance is
 #   their mean. Side inputs are held at their levels, outputs unloaded. Without -side
 #   the levels are default_side's, and the run must show the output switch rail to rail.
-#   Fails when the last half of a window still carries over 0.1% of the edge's charge.
+#   Fails when a second span right after a window still carries over 0.1% of the edge's
+#   charge: a longer window would change the figure by more than that. (Not the last part
+#   of the window itself: nand3_1 C, falling with A and B high, leaves the node between
+#   its NMOS stack's lower transistors floating, and the node drifts up in subthreshold
+#   with a current near 1/t, so each window's last half carries about 0.1% of the edge's
+#   charge at any length from 2.6 to 40 ns, while the whole figure moves 0.3% over that
+#   range; measured on the extracted cell at tt, 2026-12-20.)
 #   Results are kept in the session per kit, corner, models, netlists, cell, pin, side.
 #
 # spice::output_slew -cell CELL -in PIN -out PIN -slew S -load C ?-side {...}?
@@ -85,11 +92,12 @@
 #     reach a drain or a source. A port that reaches no transistor fails.
 #   - default_side evaluates static switch levels. A pin whose effect on the outputs
 #     needs a clock edge (a flip-flop's D or CLK) has no default; pass -side.
-#   - The kit's netlists of the cells measured here (nand3_1, inv_4) hold transistors
-#     only, no layout parasitics: pin capacitance is the devices' alone.
+#   - The cells are the kit's layout extracted with its capacitance (read_kit): a pin's
+#     capacitance holds its devices' and its wiring's, to ground, the supplies and the
+#     other pins.
 #   - For a nonlinear pin capacitance, charge over swing does not give the 50% time of
 #     the pin charged through a resistor: for nand3_1 A at tt, through 10 kOhm, that
-#     time is 0.80 (rise) and 0.72 (fall) of R C ln 2 (tests/spice.test).
+#     time is 0.83 (rise) and 0.75 (fall) of R C ln 2 (tests/spice.test, a listed miss).
 
 namespace eval ::stray_ledger::spice {
     namespace path ::stray_ledger
@@ -189,7 +197,8 @@ proc ::stray_ledger::spice::kit_includes {} {
 }
 
 # parse_netlist PATH: {CELL {ports {...} devices {{type d g s} ...}} ...}. A device is a
-# MOSFET subckt instance (X line) whose model name holds nfet or pfet; other device
+# MOSFET subckt instance (X line) whose model name holds nfet or pfet; a capacitor (a C
+# line, as Magic writes the layout's capacitance) is kept as {cap LINE}; other device
 # lines are kept as {other LINE}.
 proc ::stray_ledger::spice::parse_netlist {path} {
     variable netlists
@@ -232,6 +241,10 @@ proc ::stray_ledger::spice::parse_netlist {path} {
                     continue
                 }
             }
+            if {[string match c* $key]} {
+                lappend devices [list cap $line]
+                continue
+            }
             lappend devices [list other $line]
         }
     }
@@ -270,7 +283,7 @@ proc ::stray_ledger::spice::cell_pins {cmd cell} {
     set gate [dict create]
     set channel [dict create]
     foreach dev [dict get $sc devices] {
-        if {[lindex $dev 0] eq "other"} { continue }
+        if {[lindex $dev 0] in {other cap}} { continue }
         lassign $dev - d g s
         dict set gate $g 1
         dict set channel $d 1
@@ -322,6 +335,8 @@ proc ::stray_ledger::spice::switch_eval {cmd cell levels} {
     set devs {}
     set nodes [dict create]
     foreach dev [dict get $sc devices] {
+        # A capacitor conducts no DC current: it has no switch level.
+        if {[lindex $dev 0] eq "cap"} { continue }
         if {[lindex $dev 0] eq "other"} {
             fail "$cmd: $cell holds a device that is not a MOSFET: [lindex $dev 1]"
         }
@@ -507,38 +522,58 @@ proc ::stray_ledger::spice::side_suffix {side} {
 # Pin capacitance
 
 proc ::stray_ledger::spice::pin_capacitance {args} {
-    variable pin_slew
     set cmd spice::pin_capacitance
     set o [parse_options $cmd $args {-cell required -pin required -side {}}]
     set kit [need $cmd kit]
-    set cell [dict get $o cell]
-    set pins [cell_pins $cmd $cell]
-    set pin [pin_name $cmd $cell [dict get $o pin] [dict get $pins inputs] input]
-    set rs [resolve_side $cmd $cell $pin "" [dict get $o side]]
-    set side [dict get $rs side]
-    set out [dict get $rs out]
-
-    set key [list [dict get $kit pdk] [dict get $kit corner] [dict get $kit header] \
-                 [dict get $kit netlists] $cell $pin $side]
+    set job [pin_capacitance_job $cmd [dict get $o cell] [dict get $o pin] [dict get $o side]]
+    set key [dict get $job key]
     if {[dict exists $::stray_ledger::S pin_capacitance $key]} {
         return [dict get $::stray_ledger::S pin_capacitance $key]
     }
+    set dir [out_dir pin_capacitance]
+    set name [dict get $job name]
+    set r [dict get [pool::run $dir [list [list $name [dict get $job deck]]] \
+        -expect [dict get $job expect]] $name]
+    set result [pin_capacitance_result $cmd $job $r [file join $dir $name deck.sp]]
+    dict set ::stray_ledger::S pin_capacitance $key $result
+    return $result
+}
 
+# pin_capacitance_job CMD CELL PIN SIDE: the run of pin_capacitance.sp for one pin, as a
+# dict {name NAME deck TEXT expect NAMES key KEY cell CELL pin PIN side {...} out OUT
+# default 0|1 vdd V}, for a caller that pools it with other runs (characterise).
+proc ::stray_ledger::spice::pin_capacitance_job {cmd cell pin side} {
+    variable pin_slew
+    set kit [need $cmd kit]
+    set pins [cell_pins $cmd $cell]
+    set pin [pin_name $cmd $cell $pin [dict get $pins inputs] input]
+    set rs [resolve_side $cmd $cell $pin "" $side]
+    set side [dict get $rs side]
+    set out [dict get $rs out]
+    set key [list [dict get $kit pdk] [dict get $kit corner] [dict get $kit header] \
+                 [dict get $kit netlists] $cell $pin $side]
     set vdd [dict get $kit vdd]
     set ramp [expr {$pin_slew / 0.6}]
-    # A settle span after each edge: far longer than an unloaded cell's response.
+    # A settle span after each edge: far longer than an unloaded cell's response: 1 ns and 5
+    # ramps, or for a cell with a grid in liberty/grid.tcl, its ramp and t_intrinsic (20 of
+    # its output's own time constants at 0.5 fF) where that is longer.
     set span [expr {1e-9 + 5 * $ramp}]
+    if {![catch {grid::cell $cell} gc]} {
+        set span [expr {max($span, $ramp + [dict get $gc t_intrinsic])}]
+    }
     set t(rise_from) 0.25e-9
     set t(t_rise) 0.5e-9
     set t(t_rise_end) [expr {$t(t_rise) + $ramp}]
     set t(rise_to) [expr {$t(t_rise_end) + $span}]
-    set t(rise_tail) [expr {$t(rise_to) - $span / 2}]
-    set t(fall_from) $t(rise_to)
+    # A second span after each window, before the next edge: the charge it carries tells
+    # whether the window held the edge's charge.
+    set t(rise_next) [expr {$t(rise_to) + $span}]
+    set t(fall_from) $t(rise_next)
     set t(t_fall) [expr {$t(fall_from) + 0.25e-9}]
     set t(t_fall_end) [expr {$t(t_fall) + $ramp}]
     set t(fall_to) [expr {$t(t_fall_end) + $span}]
-    set t(fall_tail) [expr {$t(fall_to) - $span / 2}]
-    set t(tstop) [expr {$t(fall_to) + 0.1e-9}]
+    set t(fall_next) [expr {$t(fall_to) + $span}]
+    set t(tstop) [expr {$t(fall_next) + 0.1e-9}]
     set t(tmax) [expr {$ramp / 50}]
     set t(tstep) $t(tmax)
     set params [dict create includes [kit_includes] cell $cell pin $pin vdd $vdd \
@@ -548,14 +583,15 @@ proc ::stray_ledger::spice::pin_capacitance {args} {
     dict for {p v} $side { dict set nodemap $p side_[string tolower $p] }
     dict set params side_sources [side_sources $side $vdd]
     dict set params cell_line [instance $cmd $cell $nodemap]
-    set deck [fill decks/pin_capacitance.sp $params]
+    return [dict create name $cell.$pin[side_suffix $side] deck [fill decks/pin_capacitance.sp $params] \
+        expect {q_rise q_fall q_rise_tail q_fall_tail out_pin_low out_pin_high} key $key \
+        cell $cell pin $pin side $side out $out default [dict get $rs default] vdd $vdd]
+}
 
-    set dir [out_dir pin_capacitance]
-    set name $cell.$pin[side_suffix $side]
-    set deckpath [file join $dir $name deck.sp]
-    set r [dict get [pool::run $dir [list [list $name $deck]] \
-        -expect {q_rise q_fall q_rise_tail q_fall_tail out_pin_low out_pin_high}] $name]
-
+# pin_capacitance_result CMD JOB R DECKPATH: pin_capacitance's result from the run's
+# measurements R; the checks that fail name DECKPATH.
+proc ::stray_ledger::spice::pin_capacitance_result {cmd job r deckpath} {
+    dict with job {}
     set q_rise [expr {-[dict get $r q_rise]}]
     set q_fall [dict get $r q_fall]
     foreach edge {rise fall} q [list $q_rise $q_fall] {
@@ -565,11 +601,11 @@ proc ::stray_ledger::spice::pin_capacitance {args} {
         }
         set tail [expr {abs([dict get $r q_${edge}_tail])}]
         if {$tail > 1e-3 * $q} {
-            fail "$cmd: $cell pin $pin: the last half of the $edge window still carries\
+            fail "$cmd: $cell pin $pin: a second span after the $edge window still carries\
                   [num $tail] C of [num $q] C; the window is too short (deck $deckpath)"
         }
     }
-    if {[dict get $rs default]} {
+    if {$default} {
         # The default side levels must switch the output in the simulation too.
         set lo [dict get $r out_pin_low]
         set hi [dict get $r out_pin_high]
@@ -583,10 +619,8 @@ proc ::stray_ledger::spice::pin_capacitance {args} {
     }
     set rise [expr {$q_rise / $vdd}]
     set fall [expr {$q_fall / $vdd}]
-    set result [dict create rise $rise fall $fall capacitance [expr {($rise + $fall) / 2}] \
+    return [dict create rise $rise fall $fall capacitance [expr {($rise + $fall) / 2}] \
         side $side deck $deckpath]
-    dict set ::stray_ledger::S pin_capacitance $key $result
-    return $result
 }
 
 # ---------------------------------------------------------------------------------

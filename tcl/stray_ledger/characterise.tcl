@@ -1,0 +1,1026 @@
+# characterise -cells CELLS -corner CORNER -out FILE ?-label TEXT?
+#
+# NLDM Liberty of kit cells from the project's own ngspice runs, one library per corner
+# (architecture.md, Characterisation). The cells are simulated as read_kit includes them:
+# the kit's layout extracted with its capacitance, under signoff the netlist it gives.
+#
+# Options
+#
+#   Switch    Meaning
+#   -cells    cells of the session's netlists, each with a grid in liberty/grid.tcl, e.g.
+#             {sky130_fd_sc_hd__inv_4 sky130_fd_sc_hd__nand3_1}; combinational cells
+#   -corner   the session's corner (read_kit); another corner fails, naming both
+#   -out      the Liberty file to write; its folder is made
+#   -label    a line for the header comment: the command and commit that made the file
+#
+# What is written, per cell, in Liberty's own names
+#
+#   area                 from the kit's LEF (SIZE w BY h), um^2
+#   function             from a switch-level evaluation of the netlist over every input
+#                        state (spice::switch_eval), as a sum of products (Quine-McCluskey)
+#                        or its complement, whichever has fewer literals
+#   timing               one group per arc and side-state group: related_pin, timing_sense
+#                        from the function, timing_type combinational, when (the side
+#                        states it covers), cell_rise, cell_fall, rise_transition,
+#                        fall_transition on the grid of liberty/grid.tcl
+#                        (input_net_transition x total_output_net_capacitance)
+#   internal_power       per arc: rise_power and fall_power on the same grid, the energy
+#                        the supply delivers over the output edge's window, less the static
+#                        current's over the same window, less the load's C vdd^2 where the
+#                        supply charges it (the output rising)
+#   capacitance          per input: rise_capacitance and fall_capacitance, charge over
+#                        swing (spice::pin_capacitance, decks/pin_capacitance.sp), and
+#                        their mean
+#   leakage_power        per input state, with its when; cell_leakage_power their mean
+#   max_capacitance      per output: liberty/grid.tcl's figure, the last load of the grid;
+#                        the run checks it (below)
+#
+# Method
+#
+#   Delay decks (decks/characterise_delay.sp): the related pin rises, then falls, in one
+#   deck, a straight ramp of 20-80% slew the point's input_net_transition; the output
+#   drives a capacitor of the point's total_output_net_capacitance. Delay from the
+#   input's 50% to the output's 50%; transition 20-80%. Each deck's window after an edge
+#   is ramp + t_intrinsic + 20 r_drive C, its time step at most max(ln 4 r_fast C,
+#   slew) / 50 (correlate's playback_timing rule, with the cell's figures of
+#   liberty/grid.tcl); a point whose output edge is faster than 20 time steps runs again
+#   at 1/50 of it, at most 2 runs. The output must stand within 1% of vdd of its rail
+#   before each edge and at the end; a point that does not fails, naming its deck.
+#
+#   Side states. For each input and output, the states of the other inputs at which
+#   toggling the input toggles the output sensitise the arc. Where more than one does,
+#   each is run at the probe points (the grid's four corners and its centre); states
+#   whose delays differ by more than 5% at a probe, on either edge, go into separate arcs,
+#   each with its own when; within an arc, each edge's tables are taken from the slowest
+#   state (the greatest delay summed over the probes, each probe's delays divided by
+#   their greatest). The probes' runs are kept for the grid.
+#
+#   Leakage (decks/characterise_leakage.sp): the DC operating point of each input state,
+#   gmin 1e-15 S; the power of vvpwr and of the inputs held at vdd.
+#
+#   max_capacitance: at the grid's last point (1.5 ns, max_capacitance) the slowest arc's
+#   slower output slew must be 1.5 ns within 1%, or the run fails: grid.tcl's figure no
+#   longer fits the netlist, and liberty/max_capacitance.tcl must be run again.
+#
+#   Pool: all decks of a cell (every point and edge of every arc, the pin capacitances,
+#   the leakage states) go into one pool::run, so SL_JOBS cores stay busy; one ngspice
+#   thread a run. Progress goes to standard error: runs done of total, and the slowest.
+#
+# Returns a dict: cell -> {runs N core_seconds S wall_seconds S}, the cost of each cell's
+# characterisation (core-seconds: the sum of its runs' wall-clock times, one core a run).
+#
+# Example
+#
+#   read_kit -pdk sky130A -corner tt
+#   characterise -cells {sky130_fd_sc_hd__inv_4 sky130_fd_sc_hd__nand3_1} -corner tt \
+#       -out build/liberty/sample/sky130_tt.lib
+#
+# Limitations
+#
+#   - Combinational cells only. A non-unate arc (an input that raises the output in one
+#     side state and lowers it in another) and a cell with a sequential element fail,
+#     naming the cell.
+#   - The input is a straight ramp (the library's driver waveform is not modelled).
+#   - Internal energy is for the output's edges only; an input pin's own energy, when
+#     the output does not switch, is not characterised.
+#   - Pin capacitance is taken with the first sensitising side state
+#     (spice::default_side) and a 100 ps ramp at every point of the grid.
+
+namespace eval ::stray_ledger {
+    namespace export characterise write_liberty
+}
+
+namespace eval ::stray_ledger::char {
+    namespace path ::stray_ledger
+    # States whose delays differ by more than this share at a probe get separate arcs.
+    variable split 0.05
+    # A run is accepted when its time step is at most 1/20 of the fastest output 20-80%
+    # slew; a rerun takes 1/50; runs a point at most.
+    variable min_points_per_edge 20
+    variable rerun_points_per_edge 50
+    variable attempts 2
+    # The output must stand within this share of vdd of its rail before each edge.
+    variable settle_fraction 0.01
+    # max_capacitance: the slower output slew at the grid's last point, and its tolerance.
+    variable max_slew 1.5e-9
+    variable max_slew_tol 0.01
+    # Liberty units: time_unit 1ns, capacitive_load_unit 1pf, leakage_power_unit 1nW;
+    # internal energy in capacitive_load_unit x voltage_unit^2 = pJ.
+    variable unit {time 1e-9 cap 1e-12 leak 1e-9 energy 1e-12}
+}
+
+# ---------------------------------------------------------------------------------------
+# Logic: truth table, function, senses, side states
+
+# char::states INPUTS: every input state as a dict PIN -> 0|1, counted up in binary with
+# the first input the most significant bit.
+proc ::stray_ledger::char::states {inputs} {
+    set n [llength $inputs]
+    set out {}
+    for {set k 0} {$k < (1 << $n)} {incr k} {
+        set d [dict create]
+        for {set i 0} {$i < $n} {incr i} {
+            dict set d [lindex $inputs $i] [expr {($k >> ($n - 1 - $i)) & 1}]
+        }
+        lappend out $d
+    }
+    return $out
+}
+
+# char::truth CMD CELL: dict {inputs {...} outputs {...} values {OUT {v0 v1 ...}}}, the
+# output levels over char::states by switch-level evaluation. An output at X in some
+# state (a floating or fighting output, or a sequential cell) fails, naming it.
+proc ::stray_ledger::char::truth {cmd cell} {
+    set pins [spice::cell_pins $cmd $cell]
+    set inputs [dict get $pins inputs]
+    set outputs [dict get $pins outputs]
+    set values [dict create]
+    foreach st [states $inputs] {
+        set lv [spice::switch_eval $cmd $cell $st]
+        foreach o $outputs {
+            set v [dict get $lv $o]
+            if {$v eq "X"} {
+                fail "$cmd: $cell output $o is neither 0 nor 1 at [when $st] (switch-level\
+                      evaluation); only combinational cells are characterised"
+            }
+            dict lappend values $o $v
+        }
+    }
+    return [dict create inputs $inputs outputs $outputs values $values]
+}
+
+# char::when LEVELS: Liberty's when for a dict PIN -> 0|1: "A&!B&C"; "" for no pins.
+proc ::stray_ledger::char::when {levels} {
+    set lits {}
+    dict for {p v} $levels { lappend lits [expr {$v ? $p : "!$p"}] }
+    return [join $lits &]
+}
+
+# char::implicants N MINTERMS: the prime implicants of the function that is 1 on MINTERMS
+# (integers below 2^N), each {value mask}: mask bits are don't-cares.
+proc ::stray_ledger::char::implicants {n minterms} {
+    set current [lsort -unique [lmap m $minterms { list $m 0 }]]
+    set primes {}
+    while {[llength $current]} {
+        set used [dict create]
+        set next {}
+        set len [llength $current]
+        for {set i 0} {$i < $len} {incr i} {
+            lassign [lindex $current $i] vi mi
+            for {set j [expr {$i + 1}]} {$j < $len} {incr j} {
+                lassign [lindex $current $j] vj mj
+                if {$mi != $mj} { continue }
+                set diff [expr {$vi ^ $vj}]
+                if {$diff && !($diff & ($diff - 1))} {
+                    lappend next [list [expr {$vi & ~$diff}] [expr {$mi | $diff}]]
+                    dict set used $i 1
+                    dict set used $j 1
+                }
+            }
+        }
+        for {set i 0} {$i < $len} {incr i} {
+            if {![dict exists $used $i]} { lappend primes [lindex $current $i] }
+        }
+        set current [lsort -unique $next]
+    }
+    return $primes
+}
+
+# char::covers IMPLICANT M: the implicant {value mask} holds minterm M.
+proc ::stray_ledger::char::covers {imp m} {
+    lassign $imp v mask
+    return [expr {($m & ~$mask) == ($v & ~$mask)}]
+}
+
+# char::cover N MINTERMS: a cover of MINTERMS by prime implicants: the essential ones
+# first, then the one covering most of what is left (ties: fewer literals, then the
+# first found). Returns a list of {value mask}.
+proc ::stray_ledger::char::cover {n minterms} {
+    set primes [implicants $n $minterms]
+    set left $minterms
+    set chosen {}
+    foreach m $minterms {
+        set holders [lmap p $primes { if {![covers $p $m]} { continue }; set p }]
+        if {[llength $holders] == 1 && [lindex $holders 0] ni $chosen} { lappend chosen [lindex $holders 0] }
+    }
+    set left [lmap m $left { set hit 0; foreach p $chosen { if {[covers $p $m]} { set hit 1 } }
+                              expr {$hit ? [continue] : $m} }]
+    while {[llength $left]} {
+        set best ""
+        set best_n 0
+        set best_lits 0
+        foreach p $primes {
+            if {$p in $chosen} { continue }
+            set k 0
+            foreach m $left { if {[covers $p $m]} { incr k } }
+            set lits [expr {$n - [popcount [lindex $p 1]]}]
+            if {$k > $best_n || ($k == $best_n && $k > 0 && $lits < $best_lits)} {
+                set best $p
+                set best_n $k
+                set best_lits $lits
+            }
+        }
+        lappend chosen $best
+        set left [lmap m $left { expr {[covers $best $m] ? [continue] : $m} }]
+    }
+    return $chosen
+}
+
+proc ::stray_ledger::char::popcount {x} {
+    set c 0
+    while {$x} { incr c [expr {$x & 1}]; set x [expr {$x >> 1}] }
+    return $c
+}
+
+# char::sop INPUTS COVER: the cover as Liberty's sum of products, first input the most
+# significant bit: "(A1&A2) | (B1&B2) | C1"; its literal count. Returns {TEXT LITERALS}.
+proc ::stray_ledger::char::sop {inputs cover} {
+    set n [llength $inputs]
+    set terms {}
+    set lits 0
+    # Terms in the order of their first literal among the inputs.
+    set full [expr {(1 << $n) - 1}]
+    set cover [lsort -integer -decreasing -command [list apply {{full a b} {
+        set ka [expr {$full & ~[lindex $a 1]}]
+        set kb [expr {$full & ~[lindex $b 1]}]
+        expr {$ka < $kb ? -1 : ($ka > $kb ? 1 : 0)}
+    }} $full] $cover]
+    foreach imp $cover {
+        lassign $imp v mask
+        set t {}
+        for {set i 0} {$i < $n} {incr i} {
+            set bit [expr {1 << ($n - 1 - $i)}]
+            if {$mask & $bit} { continue }
+            if {$v & $bit} { lappend t [lindex $inputs $i] } else { lappend t "![lindex $inputs $i]" }
+            incr lits
+        }
+        lappend terms $t
+    }
+    set parts [lmap t $terms { expr {[llength $terms] > 1 && [llength $t] > 1 ? "([join $t &])" : [join $t &]} }]
+    return [list [join $parts { | }] $lits]
+}
+
+# char::function CMD CELL INPUTS VALUES: Liberty's function of one output from its values
+# over char::states INPUTS: the sum of products of its 1s, or the complement of that of
+# its 0s, whichever has fewer literals (the 1s on a tie). A constant output fails.
+proc ::stray_ledger::char::function {cmd cell inputs values} {
+    set n [llength $inputs]
+    set ones {}
+    set zeros {}
+    for {set k 0} {$k < [llength $values]} {incr k} {
+        if {[lindex $values $k]} { lappend ones $k } else { lappend zeros $k }
+    }
+    if {![llength $ones] || ![llength $zeros]} {
+        fail "$cmd: $cell has a constant output; it has no function to characterise"
+    }
+    lassign [sop $inputs [cover $n $ones]] t1 l1
+    lassign [sop $inputs [cover $n $zeros]] t0 l0
+    if {$l0 < $l1} { return "!($t0)" }
+    return $t1
+}
+
+# char::arcs CMD CELL TRUTH: the arcs of a combinational cell, a list of dicts {pin P out O
+# sense positive_unate|negative_unate states {SIDE ...}}, SIDE a dict of the other inputs'
+# levels that sensitise the arc, in char::states order. A non-unate arc fails.
+proc ::stray_ledger::char::arcs {cmd cell truth} {
+    set inputs [dict get $truth inputs]
+    set n [llength $inputs]
+    set out {}
+    foreach o [dict get $truth outputs] {
+        set vals [dict get $truth values $o]
+        for {set i 0} {$i < $n} {incr i} {
+            set pin [lindex $inputs $i]
+            set bit [expr {1 << ($n - 1 - $i)}]
+            set up 0
+            set down 0
+            set sides {}
+            for {set k 0} {$k < (1 << $n)} {incr k} {
+                if {$k & $bit} { continue }
+                set lo [lindex $vals $k]
+                set hi [lindex $vals [expr {$k | $bit}]]
+                if {$lo == $hi} { continue }
+                if {$hi > $lo} { incr up } else { incr down }
+                set side [dict create]
+                for {set j 0} {$j < $n} {incr j} {
+                    if {$j == $i} { continue }
+                    dict set side [lindex $inputs $j] [expr {($k >> ($n - 1 - $j)) & 1}]
+                }
+                lappend sides $side
+            }
+            if {!$up && !$down} { continue }
+            if {$up && $down} {
+                fail "$cmd: $cell pin $pin is non_unate to $o; non-unate arcs are not characterised yet"
+            }
+            lappend out [dict create pin $pin out $o sense [expr {$up ? "positive_unate" : "negative_unate"}] \
+                states $sides]
+        }
+    }
+    return $out
+}
+
+# ---------------------------------------------------------------------------------------
+# Side-state probes
+
+# char::probe_points SLEWS LOADS: the grid's four corners and its centre, as {si ci}
+# index pairs (the centre at the middle index, n / 2 rounded down).
+proc ::stray_ledger::char::probe_points {slews loads} {
+    set ns [expr {[llength $slews] - 1}]
+    set nl [expr {[llength $loads] - 1}]
+    return [list [list 0 0] [list 0 $nl] [list $ns 0] [list $ns $nl] \
+                 [list [expr {[llength $slews] / 2}] [expr {[llength $loads] / 2}]]]
+}
+
+# char::group_states PROBES: PROBES is a list of {STATE DELAYS}, STATE a when string and
+# DELAYS a list, one a probe point, of {rise D fall D} (s, the output edge's delay). States
+# whose delays differ by more than $split of the greater at any probe, on either edge, go
+# into separate groups. Each state joins the first group all of whose members it is
+# within $split of, taken slowest first. Slowness is the sum, over probes and edges, of
+# the state's delay divided by the greatest delay of any state at that probe and edge
+# (a delay at or below 0 counts its share as 0). Returns a list of groups, slowest first,
+# each {states {STATE ...} rise STATE fall STATE}: rise and fall the member slowest on
+# that edge by the same sum over that edge alone. An empty list or a probe count that
+# differs between states fails.
+proc ::stray_ledger::char::group_states {probes} {
+    variable split
+    if {![llength $probes]} { fail "characterise: no side state to group" }
+    set np [llength [lindex $probes 0 1]]
+    foreach it $probes {
+        if {[llength [lindex $it 1]] != $np} {
+            fail "characterise: side state [lindex $it 0] has [llength [lindex $it 1]] probe(s), not $np"
+        }
+    }
+    # The greatest delay per probe and edge.
+    foreach e {rise fall} {
+        for {set k 0} {$k < $np} {incr k} {
+            set top($e,$k) 0.0
+            foreach it $probes {
+                set top($e,$k) [expr {max($top($e,$k), [dict get [lindex $it 1 $k] $e])}]
+            }
+        }
+    }
+    set scored {}
+    set idx 0
+    foreach it $probes {
+        lassign $it st ds
+        set score(all) 0.0
+        foreach e {rise fall} {
+            set score($e) 0.0
+            for {set k 0} {$k < $np} {incr k} {
+                set d [dict get [lindex $ds $k] $e]
+                set sh [expr {$top($e,$k) > 0 && $d > 0 ? $d / $top($e,$k) : 0.0}]
+                set score($e) [expr {$score($e) + $sh}]
+            }
+            set score(all) [expr {$score(all) + $score($e)}]
+        }
+        lappend scored [list $st $ds $score(all) $score(rise) $score(fall) $idx]
+        incr idx
+    }
+    # Slowest first; a tie keeps the given order.
+    set scored [lsort -command [list apply {{a b} {
+        set c [expr {[lindex $b 2] - [lindex $a 2]}]
+        if {$c > 0} { return 1 } elseif {$c < 0} { return -1 }
+        return [expr {[lindex $a 5] - [lindex $b 5]}]
+    }}] $scored]
+    set groups {}
+    foreach it $scored {
+        set placed 0
+        for {set g 0} {$g < [llength $groups]} {incr g} {
+            set ok 1
+            foreach m [lindex $groups $g] {
+                if {![close_delays [lindex $it 1] [lindex $m 1]]} { set ok 0; break }
+            }
+            if {$ok} {
+                lset groups $g [concat [lindex $groups $g] [list $it]]
+                set placed 1
+                break
+            }
+        }
+        if {!$placed} { lappend groups [list $it] }
+    }
+    set out {}
+    foreach g $groups {
+        set pick [dict create]
+        foreach e {rise fall} col {3 4} {
+            set best [lindex $g 0]
+            foreach m $g {
+                if {[lindex $m $col] > [lindex $best $col]} { set best $m }
+            }
+            dict set pick $e [lindex $best 0]
+        }
+        lappend out [dict create states [lmap m $g { lindex $m 0 }] rise [dict get $pick rise] \
+            fall [dict get $pick fall]]
+    }
+    return $out
+}
+
+# char::close_delays A B: probe lists A and B are within $split of each other at every
+# probe on both edges.
+proc ::stray_ledger::char::close_delays {a b} {
+    variable split
+    foreach pa $a pb $b {
+        foreach e {rise fall} {
+            set x [dict get $pa $e]
+            set y [dict get $pb $e]
+            set big [expr {max(abs($x), abs($y))}]
+            if {$big > 0 && abs($x - $y) > $split * $big} { return 0 }
+        }
+    }
+    return 1
+}
+
+# ---------------------------------------------------------------------------------------
+# Decks
+
+# char::point_timing CELL SLEW LOAD ?TMAX?: playback_timing's window for a lumped load
+# (T_net 0), with the first time step max(ln 4 r_fast LOAD, SLEW) / 50, or TMAX.
+proc ::stray_ledger::char::point_timing {cell slew load {tmax ""}} {
+    variable rerun_points_per_edge
+    set tm [playback_timing $cell $slew $load 0.0 "" "" characterise]
+    if {$tmax eq ""} {
+        set tmax [expr {max([dict get $tm edge], $slew) / $rerun_points_per_edge}]
+    }
+    set tmax [spice::num $tmax]
+    dict set tm tmax $tmax
+    dict set tm fine $tmax
+    dict set tm t_end [spice::num [expr {[dict get $tm tstop] - 2 * $tmax}]]
+    return $tm
+}
+
+# char::delay_job CMD CELL ARC SIDE SI CI SLEW LOAD ?TMAX?: one delay deck: a dict {name
+# deck expect timing}.
+proc ::stray_ledger::char::delay_job {cmd cell arc side si ci slew load {tmax ""}} {
+    set kit [need $cmd kit]
+    set vdd [dict get $kit vdd]
+    set pin [dict get $arc pin]
+    set out [dict get $arc out]
+    set tm [point_timing $cell $slew $load $tmax]
+    set nodemap [dict create $pin in $out out]
+    dict for {p v} $side { dict set nodemap $p side_[string tolower $p] }
+    set params [dict create includes [spice::kit_includes] cell $cell pin $pin out $out \
+        state [expr {[dict size $side] ? [when $side] : "no side input"}] vdd $vdd \
+        slew [spice::num $slew] load [spice::num $load] \
+        side_sources [spice::side_sources $side $vdd] \
+        cell_line [spice::instance $cmd $cell $nodemap] \
+        input_pwl [playback_pwl $tm $vdd] \
+        t_edge1 [dict get $tm t_edge1] t_edge2 [dict get $tm t_edge2] \
+        v20 [spice::num [expr {0.2 * $vdd}]] v50 [spice::num [expr {0.5 * $vdd}]] \
+        v80 [spice::num [expr {0.8 * $vdd}]] t_end [dict get $tm t_end] \
+        tstep [dict get $tm tmax] tstop [dict get $tm tstop] tmax [dict get $tm tmax]]
+    set expect {end_level}
+    foreach e {e1 e2} {
+        foreach m {level t20 t50 t80 slew delay q i_static} { lappend expect ${e}_$m }
+    }
+    set name [format "%s.%s%s.s%02d.c%02d" $pin $out [spice::side_suffix $side] $si $ci]
+    return [dict create name $name deck [spice::fill decks/characterise_delay.sp $params] \
+        expect $expect timing $tm]
+}
+
+# char::delay_result CMD CELL ARC R TIMING LOAD VDD DECK: the point's figures from a
+# characterise_delay.sp run R: dict {rise {delay D transition S energy E} fall {...}
+# fastest S}, s and J, rise and fall the output's edges. An output not at its rail (1% of
+# vdd) before an edge or at the end fails, naming DECK; so does an output edge that the
+# arc's sense does not predict.
+proc ::stray_ledger::char::delay_result {cmd cell arc r tm load vdd deck} {
+    variable settle_fraction
+    set pos [expr {[dict get $arc sense] eq "positive_unate"}]
+    set out [dict create]
+    set t1 [dict get $tm t_edge1]
+    set t2 [dict get $tm t_edge2]
+    set tend [dict get $tm t_end]
+    set fastest ""
+    foreach e {e1 e2} from [list $t1 $t2] to [list $t2 $tend] {
+        # e1: the related pin rises; a positive_unate output rises with it.
+        set edge [expr {($e eq "e1") == $pos ? "rise" : "fall"}]
+        set start [expr {$edge eq "rise" ? 0.0 : $vdd}]
+        set lv [dict get $r ${e}_level]
+        if {abs($lv - $start) > $settle_fraction * $vdd} {
+            fail "$cmd: $cell [dict get $arc pin] to [dict get $arc out]: the output is at\
+                  [format %.3f $lv] V as the input's [expr {$e eq "e1" ? "rising" : "falling"}] edge\
+                  starts, not at [format %.3f $start] V (deck $deck)"
+        }
+        set tr [expr {abs([dict get $r ${e}_slew])}]
+        set q [dict get $r ${e}_q]
+        set i0 [dict get $r ${e}_i_static]
+        set energy [expr {-$vdd * ($q - $i0 * ($to - $from))}]
+        if {$edge eq "rise"} { set energy [expr {$energy - $load * $vdd * $vdd}] }
+        dict set out $edge [dict create delay [dict get $r ${e}_delay] transition $tr energy $energy]
+        if {$fastest eq "" || $tr < $fastest} { set fastest $tr }
+    }
+    set want [expr {$pos ? 0.0 : $vdd}]
+    set lv [dict get $r end_level]
+    if {abs($lv - $want) > $settle_fraction * $vdd} {
+        fail "$cmd: $cell [dict get $arc pin] to [dict get $arc out]: the output ends at\
+              [format %.3f $lv] V, not at [format %.3f $want] V (deck $deck)"
+    }
+    dict set out fastest $fastest
+    return $out
+}
+
+# char::leak_job CMD CELL STATE: the leakage deck of one input state: {name deck expect}.
+proc ::stray_ledger::char::leak_job {cmd cell state} {
+    set kit [need $cmd kit]
+    set vdd [dict get $kit vdd]
+    set nodemap [dict create]
+    set src {}
+    set lets {}
+    dict for {p v} $state {
+        set n in_[string tolower $p]
+        dict set nodemap $p $n
+        lappend src "vin_[string tolower $p] $n 0 [expr {$v ? $vdd : 0}]"
+        if {$v} { lappend lets "let i_inputs = i_inputs + i(vin_[string tolower $p])" }
+    }
+    set params [dict create includes [spice::kit_includes] cell $cell state [when $state] vdd $vdd \
+        input_sources [join $src \n] cell_line [spice::instance $cmd $cell $nodemap] \
+        high_currents [join $lets \n]]
+    set name leak[spice::side_suffix $state]
+    return [dict create name $name deck [spice::fill decks/characterise_leakage.sp $params] \
+        expect {i_vpwr i_inputs p_leak}]
+}
+
+# ---------------------------------------------------------------------------------------
+# One cell
+
+# char::run_pool DIR JOBS: pool::run over JOBS (dicts with name deck expect); returns
+# name -> measurements. Every run's expected names are required of it.
+proc ::stray_ledger::char::run_pool {dir jobs} {
+    set expect {}
+    foreach j $jobs {
+        foreach m [dict get $j expect] { if {$m ni $expect} { lappend expect $m } }
+    }
+    set out [dict create]
+    set list [lmap j $jobs { list [dict get $j name] [dict get $j deck] }]
+    set r [pool::run $dir $list]
+    foreach j $jobs {
+        set name [dict get $j name]
+        foreach m [dict get $j expect] {
+            if {![dict exists $r $name $m]} {
+                fail "characterise: run '$name' printed no $m (deck [file join $dir $name deck.sp])"
+            }
+        }
+        dict set out $name [dict get $r $name]
+    }
+    return $out
+}
+
+# char::cell_data CMD CELL: every figure of one cell: dict {cell area function {OUT F}
+# inputs {PIN ...} outputs {PIN ...} caps {PIN {rise C fall C capacitance C ...}} arcs
+# {ARC ...} leakage {{when W value P} ...} axes {...} max_capacitance F stats {runs N
+# core_seconds S wall_seconds S}}, SI units. Each arc:
+# {pin out sense when {W ...} tables {cell_rise {{row}...} cell_fall ... rise_transition
+# ... fall_transition ... rise_power ... fall_power ...}}, rows over the slew axis and
+# columns over the load axis.
+proc ::stray_ledger::char::cell_data {cmd cell} {
+    variable max_slew
+    variable max_slew_tol
+    variable min_points_per_edge
+    variable rerun_points_per_edge
+    variable attempts
+    set kit [need $cmd kit]
+    set vdd [dict get $kit vdd]
+    set g [grid::cell $cell]
+    set ax [grid::table_axes $cell]
+    set slews [dict get $ax slew]
+    set loads [dict get $ax load]
+    set truth [truth $cmd $cell]
+    set inputs [dict get $truth inputs]
+    set arcs [arcs $cmd $cell $truth]
+    set dir [out_dir characterise $cell]
+    set t0 [clock milliseconds]
+    set pool_before [pool::tally]
+
+    # Probes: the arcs with more than one sensitising side state.
+    set probes [probe_points $slews $loads]
+    set results [dict create]
+    set jobs {}
+    set jobinfo [dict create]
+    foreach arc $arcs {
+        if {[llength [dict get $arc states]] < 2} { continue }
+        foreach side [dict get $arc states] {
+            foreach p $probes {
+                lassign $p si ci
+                set j [delay_job $cmd $cell $arc $side $si $ci [lindex $slews $si] [lindex $loads $ci]]
+                lappend jobs $j
+                dict set jobinfo [dict get $j name] [list $arc $side $si $ci $j]
+            }
+        }
+    }
+    if {[llength $jobs]} {
+        set results [dict merge $results [points $cmd $cell $dir $jobs $jobinfo $loads $slews $vdd]]
+    }
+    # Each arc's groups of side states.
+    set plan {}
+    foreach arc $arcs {
+        set sts [dict get $arc states]
+        if {[llength $sts] < 2} {
+            set w [when [lindex $sts 0]]
+            lappend plan [dict merge $arc [dict create when [list $w] rise [lindex $sts 0] fall [lindex $sts 0]]]
+            continue
+        }
+        set list {}
+        foreach side $sts {
+            set ds {}
+            foreach p $probes {
+                lassign $p si ci
+                set key [format "%s.%s%s.s%02d.c%02d" [dict get $arc pin] [dict get $arc out] \
+                    [spice::side_suffix $side] $si $ci]
+                set f [dict get $results $key]
+                lappend ds [dict create rise [dict get $f rise delay] fall [dict get $f fall delay]]
+            }
+            lappend list [list [when $side] $ds]
+            set by_when([when $side]) $side
+        }
+        foreach grp [group_states $list] {
+            lappend plan [dict merge $arc [dict create when [dict get $grp states] \
+                rise $by_when([dict get $grp rise]) fall $by_when([dict get $grp fall])]]
+        }
+    }
+    # The grid, every chosen side state of every arc; the probes' runs are kept.
+    set jobs {}
+    set jobinfo [dict create]
+    foreach arc $plan {
+        foreach side [lsort -unique [list [dict get $arc rise] [dict get $arc fall]]] {
+            for {set si 0} {$si < [llength $slews]} {incr si} {
+                for {set ci 0} {$ci < [llength $loads]} {incr ci} {
+                    set name [format "%s.%s%s.s%02d.c%02d" [dict get $arc pin] [dict get $arc out] \
+                        [spice::side_suffix $side] $si $ci]
+                    if {[dict exists $results $name] || [dict exists $jobinfo $name]} { continue }
+                    set j [delay_job $cmd $cell $arc $side $si $ci [lindex $slews $si] [lindex $loads $ci]]
+                    lappend jobs $j
+                    dict set jobinfo $name [list $arc $side $si $ci $j]
+                }
+            }
+        }
+    }
+    # Pin capacitances and leakage states join the same pool.
+    set others {}
+    foreach pin $inputs {
+        set pj [spice::pin_capacitance_job $cmd $cell $pin ""]
+        dict set pj name cap.[dict get $pj name]
+        lappend others $pj
+        dict set pinjob $pin $pj
+    }
+    foreach st [states $inputs] {
+        set lj [leak_job $cmd $cell $st]
+        lappend others $lj
+        dict set leakjob [when $st] $lj
+    }
+    set results [dict merge $results [points $cmd $cell $dir $jobs $jobinfo $loads $slews $vdd $others]]
+
+    # Tables.
+    set arcs_out {}
+    foreach arc $plan {
+        set tables [dict create]
+        foreach edge {rise fall} {
+            set side [dict get $arc $edge]
+            foreach kind {cell transition power} { set rows($kind) {} }
+            for {set si 0} {$si < [llength $slews]} {incr si} {
+                foreach kind {cell transition power} { set row($kind) {} }
+                for {set ci 0} {$ci < [llength $loads]} {incr ci} {
+                    set name [format "%s.%s%s.s%02d.c%02d" [dict get $arc pin] [dict get $arc out] \
+                        [spice::side_suffix $side] $si $ci]
+                    set f [dict get $results $name $edge]
+                    lappend row(cell) [dict get $f delay]
+                    lappend row(transition) [dict get $f transition]
+                    lappend row(power) [dict get $f energy]
+                }
+                foreach kind {cell transition power} { lappend rows($kind) $row($kind) }
+            }
+            dict set tables cell_$edge $rows(cell)
+            dict set tables ${edge}_transition $rows(transition)
+            dict set tables ${edge}_power $rows(power)
+        }
+        lappend arcs_out [dict create pin [dict get $arc pin] out [dict get $arc out] \
+            sense [dict get $arc sense] when [dict get $arc when] tables $tables]
+    }
+
+    # max_capacitance: the slowest arc's slower slew at the grid's last point.
+    set worst 0.0
+    set worst_arc ""
+    foreach a $arcs_out {
+        foreach t {rise_transition fall_transition} {
+            set v [lindex [dict get $a tables $t] end end]
+            if {$v > $worst} { set worst $v; set worst_arc "[dict get $a pin] to [dict get $a out] $t" }
+        }
+    }
+    set cmax [lindex $loads end]
+    if {abs($worst / $max_slew - 1) > $max_slew_tol} {
+        fail [format "%s: %s: at 1.5 ns and max_capacitance %.3f fF the slowest arc's slower output\
+            slew (%s) is %.2f ps, not 1.5 ns within 1%%: liberty/grid.tcl's max_capacitance does not\
+            fit the netlist; run liberty/max_capacitance.tcl again" $cmd $cell [expr {$cmax*1e15}] \
+            $worst_arc [expr {$worst*1e12}]]
+    }
+
+    # Pins and leakage.
+    set caps [dict create]
+    foreach pin $inputs {
+        set pj [dict get $pinjob $pin]
+        set name [dict get $pj name]
+        dict set caps $pin [spice::pin_capacitance_result $cmd $pj [dict get $results $name] \
+            [file join $dir $name deck.sp]]
+    }
+    set leak {}
+    foreach st [states $inputs] {
+        set w [when $st]
+        set name [dict get $leakjob $w name]
+        set p [dict get $results $name p_leak]
+        if {!($p > 0)} {
+            fail "$cmd: $cell leakage at $w is [spice::num $p] W, not above 0\
+                  (deck [file join $dir $name deck.sp])"
+        }
+        lappend leak [dict create when $w value $p]
+    }
+    set functions [dict create]
+    foreach o [dict get $truth outputs] {
+        dict set functions $o [function $cmd $cell $inputs [dict get $truth values $o]]
+    }
+    set tally [pool::tally]
+    set stats [dict create runs [expr {[dict get $tally runs] - [dict get $pool_before runs]}] \
+        core_seconds [expr {[dict get $tally seconds] - [dict get $pool_before seconds]}] \
+        wall_seconds [expr {([clock milliseconds] - $t0) / 1000.0}]]
+    return [dict create cell $cell area [lef_area $cmd $cell] function $functions inputs $inputs \
+        outputs [dict get $truth outputs] caps $caps arcs $arcs_out leakage $leak \
+        axes $ax max_capacitance $cmax stats $stats]
+}
+
+# char::points CMD CELL DIR JOBS JOBINFO LOADS SLEWS VDD ?OTHERS?: runs the delay JOBS
+# (and OTHERS, whose raw measurements are returned as they are) in one pool, checks each
+# delay point and reruns those whose time step was too coarse for their output edge, at
+# most $attempts runs a point. Returns name -> figures (delay_result) or measurements.
+proc ::stray_ledger::char::points {cmd cell dir jobs jobinfo loads slews vdd {others {}}} {
+    variable min_points_per_edge
+    variable rerun_points_per_edge
+    variable attempts
+    set out [dict create]
+    set todo $jobs
+    for {set run 1} {[llength $todo] || [llength $others]} {incr run} {
+        set r [run_pool $dir [concat $todo $others]]
+        foreach j $others { dict set out [dict get $j name] [dict get $r [dict get $j name]] }
+        set others {}
+        set again {}
+        foreach j $todo {
+            set name [dict get $j name]
+            lassign [dict get $jobinfo $name] arc side si ci
+            set tm [dict get $j timing]
+            set load [lindex $loads $ci]
+            set f [delay_result $cmd $cell $arc [dict get $r $name] $tm $load $vdd \
+                [file join $dir $name deck.sp]]
+            set fast [dict get $f fastest]
+            if {[dict get $tm tmax] > $fast / $min_points_per_edge} {
+                if {$run >= $attempts} {
+                    fail [format "%s: %s point %s: the output's fastest 20-80%% edge is %.4g ps and the\
+                        time step %.4g ps after %d runs (deck %s)" $cmd $cell $name [expr {$fast*1e12}] \
+                        [expr {[dict get $tm tmax]*1e12}] $run [file join $dir $name deck.sp]]
+                }
+                lappend again [delay_job $cmd $cell $arc $side $si $ci [lindex $slews $si] $load \
+                    [expr {$fast / $rerun_points_per_edge}]]
+                continue
+            }
+            dict set out $name $f
+        }
+        set todo $again
+    }
+    return $out
+}
+
+# char::lef_area CMD CELL: the cell's area from the kit's LEF (SIZE w BY h), um^2.
+proc ::stray_ledger::char::lef_area {cmd cell} {
+    set kit [need $cmd kit]
+    set lib [dict get $kit cell_library]
+    set lef [file join [dict get $kit kit_root] libs.ref $lib lef $lib.lef]
+    if {![file readable $lef]} { fail "$cmd: the kit's LEF libs.ref/$lib/lef/$lib.lef is missing" }
+    set text [read_text $lef]
+    set at [string first "MACRO $cell\n" $text]
+    if {$at < 0} { fail "$cmd: cell $cell has no MACRO in the kit's LEF $lib.lef" }
+    set end [string first "END $cell" $text $at]
+    if {![regexp {SIZE\s+([0-9.]+)\s+BY\s+([0-9.]+)\s*;} [string range $text $at $end] -> w h]} {
+        fail "$cmd: MACRO $cell of $lib.lef has no SIZE"
+    }
+    return [expr {$w * $h}]
+}
+
+# ---------------------------------------------------------------------------------------
+# The command
+
+proc ::stray_ledger::characterise {args} {
+    set cmd characterise
+    set o [parse_options $cmd $args {-cells required -corner required -out required -label ""}]
+    set kit [need $cmd kit]
+    if {[dict get $o corner] ne [dict get $kit corner]} {
+        fail "$cmd: -corner '[dict get $o corner]' is not the session's corner [dict get $kit corner] (read_kit)"
+    }
+    set cells [dict get $o cells]
+    if {[catch {llength $cells} n] || !$n} { fail "$cmd: -cells '$cells' names no cell" }
+    set data {}
+    set stats [dict create]
+    foreach cell $cells {
+        # A cell that no netlist holds fails here, naming it.
+        spice::subckt $cmd $cell
+        grid::cell $cell
+    }
+    foreach cell $cells {
+        set d [char::cell_data $cmd $cell]
+        dict set ::stray_ledger::S characterise $cell [dict merge $d [dict create stamp [stamp]]]
+        lappend data $d
+        dict set stats $cell [dict get $d stats]
+        puts stderr [format "characterise: %s: %d runs, %.2f core-minutes, %.1f s wall clock" $cell \
+            [dict get $d stats runs] [expr {[dict get $d stats core_seconds] / 60.0}] [dict get $d stats wall_seconds]]
+    }
+    write_atomic [dict get $o out] [char::liberty $kit $data [dict get $o label] [file tail [dict get $o out]]]
+    return $stats
+}
+
+# ---------------------------------------------------------------------------------------
+# The Liberty writer
+
+# char::fmt X SCALE: X / SCALE with 6 significant digits, as the file writes its numbers.
+proc ::stray_ledger::char::fmt {x scale} {
+    set v [format %.6g [expr {double($x) / $scale}]]
+    if {$v eq "-0"} { set v 0 }
+    return $v
+}
+
+# char::index LIST SCALE: a Liberty index string "a, b, c".
+proc ::stray_ledger::char::index {list scale} {
+    return [join [lmap v $list { fmt $v $scale }] {, }]
+}
+
+# char::table_lines TYPE TEMPLATE AXES ROWS SCALE INDENT: the lines of one table group.
+proc ::stray_ledger::char::table_lines {type template axes rows scale ind} {
+    variable unit
+    set lines [list "$ind$type (\"$template\") \{"]
+    lappend lines "$ind    index_1 (\"[index [dict get $axes slew] [dict get $unit time]]\");"
+    lappend lines "$ind    index_2 (\"[index [dict get $axes load] [dict get $unit cap]]\");"
+    set rs [lmap row $rows { string cat \" [index $row $scale] \" }]
+    lappend lines "$ind    values ([join $rs ", \\\n$ind            "]);"
+    lappend lines "$ind\}"
+    return $lines
+}
+
+# char::liberty KIT DATA LABEL ?NAME?: the Liberty text of the cells DATA (char::cell_data
+# dicts) at the session's corner KIT; NAME (default sky130_CORNER.lib) opens the header.
+proc ::stray_ledger::char::liberty {kit data label {name ""}} {
+    variable unit
+    set corner [dict get $kit corner]
+    set opc [dict get $kit lib]
+    set vdd [dict get $kit vdd]
+    set temp [dict get $kit temp]
+    set lines {}
+    lappend lines "/*" \
+        " * [expr {$name eq "" ? "sky130_$corner.lib" : $name}]: NLDM Liberty of [llength $data] [dict get $kit cell_library] cell(s) at\
+           [dict get $kit pdk] corner $corner ([format %.2f $vdd] V, $temp C)," \
+        " * from stray-ledger's own ngspice runs. Generated file: made by characterise\
+           (tcl/stray_ledger/characterise.tcl); do not edit." \
+        " * Made by: [expr {$label eq "" ? "characterise, with no label" : $label}]" \
+        " * Cells: the kit's layout extracted with its capacitance (signoff extract), with the models of" \
+        " * libs.tech/combined. Delay from the input's 50% to the output's 50%; transition 20-80%;" \
+        " * the input a straight ramp. A delay is the slowest side state's that its when allows." \
+        " * rise_power and fall_power: the supply's energy over the output edge, less the static current's," \
+        " * less C vdd^2 of the load where the supply charges it (pJ). Leakage at gmin 1e-15 S (nW)." \
+        " * Grids: liberty/grid.tcl. Cells: [join [lmap d $data { dict get $d cell }] {, }]." \
+        " */"
+    lappend lines "library (\"stray_ledger_[dict get $kit cell_library]__$opc\") \{"
+    foreach l {
+        {technology ("cmos");}
+        {delay_model : "table_lookup";}
+        {time_unit : "1ns";}
+        {voltage_unit : "1V";}
+        {current_unit : "1mA";}
+        {leakage_power_unit : "1nW";}
+        {pulling_resistance_unit : "1kohm";}
+        {capacitive_load_unit (1, "pf");}
+        {input_threshold_pct_rise : 50;}
+        {input_threshold_pct_fall : 50;}
+        {output_threshold_pct_rise : 50;}
+        {output_threshold_pct_fall : 50;}
+        {slew_lower_threshold_pct_rise : 20;}
+        {slew_lower_threshold_pct_fall : 20;}
+        {slew_upper_threshold_pct_rise : 80;}
+        {slew_upper_threshold_pct_fall : 80;}
+        {slew_derate_from_library : 1;}
+        {default_max_transition : 1.5;}
+        {default_cell_leakage_power : 0;}
+        {default_input_pin_cap : 0;}
+        {default_output_pin_cap : 0;}
+        {default_inout_pin_cap : 0;}
+        {default_fanout_load : 1;}
+    } { lappend lines "    $l" }
+    lappend lines "    nom_process : 1;" "    nom_voltage : [format %g $vdd];" "    nom_temperature : [format %g $temp];"
+    lappend lines "    default_operating_conditions : \"$opc\";"
+    lappend lines "    operating_conditions (\"$opc\") \{" "        process : 1;" \
+        "        voltage : [format %g $vdd];" "        temperature : [format %g $temp];" \
+        "        tree_type : \"balanced_tree\";" "    \}"
+    foreach {n v} [list VPWR $vdd VPB $vdd VGND 0 VNB 0] {
+        lappend lines "    voltage_map (\"$n\", [format %g $v]);"
+    }
+    foreach d $data {
+        set short [string map [list "[dict get $kit cell_library]__" ""] [dict get $d cell]]
+        set ax [dict get $d axes]
+        set n1 [llength [dict get $ax slew]]
+        set n2 [llength [dict get $ax load]]
+        foreach {kind tmpl v1} [list lu_table_template del_$short input_net_transition \
+                                     power_lut_template pwr_$short input_transition_time] {
+            lappend lines "    $kind (\"$tmpl\") \{" "        variable_1 : $v1;" \
+                "        variable_2 : total_output_net_capacitance;" \
+                "        index_1 (\"[index [dict get $ax slew] [dict get $unit time]]\");" \
+                "        index_2 (\"[index [dict get $ax load] [dict get $unit cap]]\");" "    \}"
+        }
+    }
+    foreach d $data {
+        set cell [dict get $d cell]
+        set short [string map [list "[dict get $kit cell_library]__" ""] $cell]
+        set ax [dict get $d axes]
+        lappend lines "    cell (\"$cell\") \{"
+        lappend lines "        area : [format %.6g [dict get $d area]];"
+        set sum 0.0
+        foreach l [dict get $d leakage] { set sum [expr {$sum + [dict get $l value]}] }
+        lappend lines "        cell_leakage_power : [fmt [expr {$sum / [llength [dict get $d leakage]]}] [dict get $unit leak]];"
+        foreach l [dict get $d leakage] {
+            lappend lines "        leakage_power () \{" "            when : \"[dict get $l when]\";" \
+                "            value : [fmt [dict get $l value] [dict get $unit leak]];" "        \}"
+        }
+        foreach {pg type extra} {VGND primary_ground {} VNB pwell {physical_connection : device_layer;}
+                                 VPB nwell {physical_connection : device_layer;} VPWR primary_power {}} {
+            lappend lines "        pg_pin (\"$pg\") \{" "            pg_type : $type;"
+            if {$extra ne ""} { lappend lines "            $extra" }
+            lappend lines "            voltage_name : \"$pg\";" "        \}"
+        }
+        foreach pin [dict get $d inputs] {
+            set c [dict get $d caps $pin]
+            lappend lines "        pin (\"$pin\") \{" "            direction : input;" \
+                "            capacitance : [fmt [dict get $c capacitance] [dict get $unit cap]];" \
+                "            rise_capacitance : [fmt [dict get $c rise] [dict get $unit cap]];" \
+                "            fall_capacitance : [fmt [dict get $c fall] [dict get $unit cap]];" \
+                "            max_transition : 1.5;" \
+                "            related_power_pin : \"VPWR\";" "            related_ground_pin : \"VGND\";" "        \}"
+        }
+        foreach out [dict get $d outputs] {
+            lappend lines "        pin (\"$out\") \{" "            direction : output;" \
+                "            function : \"[dict get $d function $out]\";" \
+                "            max_capacitance : [fmt [dict get $d max_capacitance] [dict get $unit cap]];" \
+                "            max_transition : 1.5;" \
+                "            related_power_pin : \"VPWR\";" "            related_ground_pin : \"VGND\";"
+            foreach arc [dict get $d arcs] {
+                if {[dict get $arc out] ne $out} { continue }
+                set ws [dict get $arc when]
+                set w [expr {[llength $ws] == 1 ? [lindex $ws 0] : [join [lmap x $ws { string cat ( $x ) }] { | }]}]
+                lappend lines "            timing () \{" "                related_pin : \"[dict get $arc pin]\";" \
+                    "                timing_sense : [dict get $arc sense];" "                timing_type : combinational;"
+                if {$w ne ""} { lappend lines "                when : \"$w\";" }
+                foreach t {cell_rise cell_fall rise_transition fall_transition} {
+                    lappend lines {*}[table_lines $t del_$short $ax [dict get $arc tables $t] \
+                        [dict get $unit time] "                "]
+                }
+                lappend lines "            \}"
+                lappend lines "            internal_power () \{" "                related_pin : \"[dict get $arc pin]\";"
+                if {$w ne ""} { lappend lines "                when : \"$w\";" }
+                foreach t {rise_power fall_power} {
+                    lappend lines {*}[table_lines $t pwr_$short $ax [dict get $arc tables $t] \
+                        [dict get $unit energy] "                "]
+                }
+                lappend lines "            \}"
+            }
+            lappend lines "        \}"
+        }
+        lappend lines "    \}"
+    }
+    lappend lines "\}"
+    return "[join $lines \n]\n"
+}
+
+# write_liberty -cells CELLS -out FILE ?-label TEXT?
+#
+# Writes the Liberty of CELLS, as characterise wrote them in this session, to FILE: the
+# same text that characterise writes for those cells, in the order given. It serves a
+# committed subset of a library, such as CI's sample (liberty/sample/sky130_tt.lib), that
+# must equal the full library's cells.
+#
+#   Switch    Meaning
+#   -cells    cells that characterise ran in this session, at the session's corner
+#   -out      the Liberty file to write
+#   -label    the header comment's line: the command and commit that made the file
+#
+# A cell that characterise has not run in the session, or ran at another kit or corner,
+# fails, naming it.
+#
+# Example
+#
+#   characterise -cells {sky130_fd_sc_hd__inv_4 sky130_fd_sc_hd__nand3_1} -corner tt -out a.lib
+#   write_liberty -cells {sky130_fd_sc_hd__nand3_1} -out b.lib
+proc ::stray_ledger::write_liberty {args} {
+    variable S
+    set cmd write_liberty
+    set o [parse_options $cmd $args {-cells required -out required -label ""}]
+    set kit [need $cmd kit]
+    set data {}
+    foreach cell [dict get $o cells] {
+        if {![dict exists $S characterise $cell]} {
+            fail "$cmd: cell $cell has not been characterised in this session; run characterise first"
+        }
+        set d [dict get $S characterise $cell]
+        check_stamp $cmd "characterisation of $cell" $d
+        lappend data $d
+    }
+    if {![llength $data]} { fail "$cmd: -cells names no cell" }
+    write_atomic [dict get $o out] [char::liberty $kit $data [dict get $o label] [file tail [dict get $o out]]]
+    return [dict get $o out]
+}

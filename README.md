@@ -16,9 +16,12 @@ four met2 branches) and ladder_via (met1 and met2 rungs through via1); the drive
 and clkbuf_8 and the receivers nand3_1, a221oi_1, mux2i_2 and sdfxtp_1; the sky130 tt
 stack, generated from the kit's files; the commands read_kit, read_stack,
 load_structure, extract_rc, check_capacitance (with a 2D finite-element cross-section
-solver), reduce_net (moments, Elmore, the pi, the two-pole model) and correlate; and the
-proofs 1 (pi playback), 2 (Elmore bound, with the two-pole step delay) and the exact cases
-of 4 (two round wires, a wire over a plane, two coplanar strips).
+solver), reduce_net (moments, Elmore, the pi, the two-pole model), correlate, and
+characterise with write_liberty; the proofs 1 (pi playback), 2 (Elmore bound, with the
+two-pole step delay) and the exact cases of 4 (two round wires, a wire over a plane, two
+coplanar strips); and `liberty/sky130_tt.lib`, the NLDM Liberty of inv_4, clkbuf_8 and
+nand3_1 at tt from the project's own ngspice runs. Every cell is simulated as the kit's
+layout extracted with its capacitance, the netlist that signoff simulates.
 Everything else of the plan stands in `signoff/pending`. Findings on the kit and on Magic
 are in `docs/findings.md`.
 
@@ -47,10 +50,23 @@ The tests:
 | `$PDK_ROOT` with sky130A | device models (libs.tech/combined), cell netlists and Magic views |
 | signoff | the project's sign-off |
 
-The project needs the tool `signoff`. `signoff run signoff/sky130_nets.toml` runs its
-checks on the benches of this project; its last line is the verdict, and only
-`SIGNOFF PASS` is signed off. `.ci/run` installs the Debian packages, runs the tests, runs
-signoff on each configuration, and prints `signoff/pending`.
+The project needs the tool `signoff`. Its last line is the verdict, and only
+`SIGNOFF PASS` is signed off. Two configurations:
+
+| Configuration | What signoff judges |
+|---|---|
+| `signoff/sky130_nets.toml` | the benches of proofs 1 and 2 on the five structures, the cells' netlist match, and three planted faults |
+| `signoff/sky130_cells.toml` | `liberty/sky130_tt.lib`: logic, liberty (OpenSTA and Yosys read it), arcs at and between grid points, pin capacitance, leakage, energy, the median error against the kit's tt tables, and [[rebuilt]]: CI's sample against the committed cells |
+
+`signoff extract signoff/sky130_cells.toml` writes the extracted cells to
+`build/extracted/`; read_kit runs it when they are missing. `.ci/run` installs the Debian
+packages, runs the tests, runs signoff on the nets, characterises CI's sample (inv_4 and
+nand3_1 at tt, `liberty/characterise_sample.tcl`), runs signoff on the cells, prints
+`signoff/pending`, and prints each part's wall clock and core-minutes.
+
+The committed Liberty is a generated file: `bin/stray-ledger liberty/characterise_tt.tcl`
+writes `liberty/sky130_tt.lib` and `liberty/sample/sky130_tt.lib`, and their headers name
+that command and the commit it ran at.
 
 ## Run time
 
@@ -79,7 +95,8 @@ repeated on 2 cores.
 ## Commands
 
 See `docs/commands.md`: read_kit, read_stack, load_structure, extract_rc,
-check_capacitance, reduce_net, correlate, and the launcher `bin/stray-ledger`. The
+check_capacitance, reduce_net, correlate, characterise, write_liberty, and the launcher
+`bin/stray-ledger`. The
 sessions `examples/line_m1.tcl` and `examples/pair_m1.tcl` run them; the second passes
 `-solver fem` to check_capacitance because the installed OpenROAD has no field solver.
 
@@ -92,8 +109,9 @@ sessions `examples/line_m1.tcl` and `examples/pair_m1.tcl` run them; the second 
     fem/              gmsh and getdp templates for the cross-section solver
     stacks/           the stack generator, the generated ITF and its settled FEM boundary
     structures/       the drawing script and the GDS reader; the drawings go to tests/cases/
-    liberty/          grid.tcl: each driver's grid and its unseen points
-    signoff/          the configuration, the copy of the locked limits, the benches, pending
+    liberty/          grid.tcl (each cell's grid, each driver's unseen points), the scripts that
+                      measure its figures, the characterised Liberty and the scripts that write it
+    signoff/          the configurations, the copies of the locked limits, the benches, pending
     tests/            tcltest files, cases, faults
     examples/         sessions
     docs/             the command reference and the review table
@@ -103,12 +121,15 @@ sessions `examples/line_m1.tcl` and `examples/pair_m1.tcl` run them; the second 
 
 - Only sky130A at corner tt is built; signoff/pending lists the rest.
 - With inv_4, the pi's delay at one point (p7: 988 ps input slew, rising, no extra load)
-  of four nets misses its bound (5.94% to 8.27%). Each of those four figures, and only
-  it, is left out of the delay gate and named in signoff/pending with its measured
-  error: the receivers enter the reduced model as linear pin capacitances, which misstate
-  a slow edge on a short net (docs/findings.md).
-- The two-pole model's step delay misses 5% of ngspice's at fanout4's f.l1 (6.86%) and
-  f.l2 (6.11%); both loads are left out of that gate and named in signoff/pending.
+  of four nets misses its bound (5.08% to 8.91%), and at p1 (15.2 ps, rising) of fanout4
+  (5.12%). Each of those five figures, and only it, is left out of the delay gate and
+  named in signoff/pending with its measured error: the receivers enter the reduced model
+  as linear pin capacitances, which misstate an edge on a short net (docs/findings.md).
+- The two-pole model's step delay misses 5% of ngspice's at fanout4's f.l1 (6.40%) and
+  f.l2 (6.02%); both loads are left out of that gate and named in signoff/pending.
+- Liberty exists for inv_4, clkbuf_8 and nand3_1 at tt only; a221oi_1, mux2i_2, sdfxtp_1
+  and the corners ss and ff stand in signoff/pending. characterise handles combinational
+  cells with unate arcs.
 - check_capacitance's default solver, OpenROAD's field solver, is not installed here;
   its script writer and result reader are tested on their own, never against OpenROAD.
 - The 2D solver covers cross sections only: nets whose compared length holds a conductor

@@ -27,8 +27,8 @@ Example:
 
 ## read_kit
 
-One kit and one corner: device models from `libs.tech/combined`, the cells' SPICE
-netlists, Magic's technology.
+One kit and one corner: device models from `libs.tech/combined`, the cells' netlists,
+Magic's technology.
 
     read_kit -pdk PDK -corner CORNER
 
@@ -48,6 +48,18 @@ netlist (`SIGNOFF_HEADER`, `SIGNOFF_NETLIST`), and fails when `SIGNOFF_CORNER`,
 `SIGNOFF_PROCESS`, `SIGNOFF_VDD`, `SIGNOFF_TEMP`, `SIGNOFF_RES` or `SIGNOFF_CAP` differ from
 the corner's row. Outside signoff it writes a models header with the same files as
 signoff's. Only tt is in the specification and the benches so far.
+
+The cells are the kit's layout extracted with its capacitance, the netlist that signoff
+simulates for every configuration of the project (each sets `parasitics = "c"`;
+architecture.md, Cells in every simulation). Outside signoff read_kit includes
+`build/extracted/CELL.spice` for the six cells of the plan, and runs
+`signoff extract signoff/sky130_cells.toml CELL ...` from the checkout's root for those
+that are missing (about 2 s). A missing signoff command or a failed extraction fails,
+naming it. The kit's plain SPICE netlist is not used: the kit's Liberty differs from it by
+about 29% on inv_4's arcs. The bench netlist_match of signoff/sky130_nets.toml counts the
+elements that differ between signoff's netlist and these files (the project's own row
+netlist_elements_differ, at most 0; 0 of the six cells' elements differ at the run of
+reports/liberty_tt.md).
 
 Example:
 
@@ -297,8 +309,17 @@ Reduces one extracted net to the load that timing sees.
 | -ramp | The 0-100% time of the saturated ramp for which the two-pole figures are given. Default 100 ps. |
 
 Couplings are grounded (quiet aggressors, Miller factor 1). Each load carries its
-receiver's input pin capacitance, measured in ngspice as charge over swing
-(`decks/pin_capacitance.sp`; the mean of rise and fall, as Liberty's `capacitance`).
+receiver's input pin capacitance, by edge (architecture.md, Cells in every simulation):
+
+| Receiver | Rising edge at the pin | Falling edge at the pin |
+|---|---|---|
+| a cell the project characterises (nand3_1) | rise_capacitance of `liberty/sky130_CORNER.lib` | fall_capacitance |
+| any other (a221oi_1, mux2i_2, sdfxtp_1) | charge over swing in ngspice (`decks/pin_capacitance.sp`), the mean of rise and fall | the same |
+
+A characterised receiver whose Liberty file, cell or pin is missing fails, naming it.
+The models reduce_net returns are those of a rising edge at the receivers (each load's
+`cpin` is its `cpin_rise`), as the reduced SPEF ships them (design review D1); correlate's
+proof 1 takes each input edge's own.
 
 - moments: y1, y2, y3 of the admittance at the driver's pin node, bottom-up: a resistor R in
   front of a subtree with moments (a1, a2, a3) gives (a1, a2 − R a1², a3 − 2R a1 a2 + R² a1³).
@@ -338,7 +359,9 @@ The proof in ngspice.
 
 Proof 1, pi playback: the driver's netlist drives the pi; the same netlist drives the full
 extracted network with the receivers' netlists at the loads (side inputs at their
-non-controlling level). At every unseen point, for the input rising and falling, the 50%
+non-controlling level). Each input edge's pi holds the receivers' capacitance for the
+edge they see (reduce_net); where the two pis differ, the input's two edges run in two pi
+decks. At every unseen point, for the input rising and falling, the 50%
 delay (from the input's 50%) and the 20–80% slew at the driver's pin are compared. The
 input is a straight ramp of the point's 20–80% slew. The extra load of a point (its total
 less the net's y1) is shared equally over the loads, in the full network and in the pi
@@ -359,9 +382,9 @@ Deck timing follows from the point (review R4):
 
 ramp is the input's 0–100% time (slew / 0.6); C_total the point's total load; T_net the
 net's greatest Elmore delay over every node (or the pi's R c_far when greater); r_drive,
-r_fast and t_intrinsic the driver's figures in `liberty/grid.tcl`, measured by
-`liberty/drive_resistance.tcl` (inv_4: 1891.54 Ω, 600.867 Ω, 642.461 ps; clkbuf_8:
-945.918 Ω, 604.064 Ω, 285.133 ps; run 2026-12-20). r_drive C_total + T_net is the
+r_fast and t_intrinsic the driver's figures in `liberty/grid.tcl`, measured on the
+extracted cells by `liberty/drive_resistance.tcl` (inv_4: 1891.55 Ω, 599.905 Ω,
+986.368 ps; clkbuf_8: 945.822 Ω, 600.901 Ω, 416.895 ps; run 2026-12-20). r_drive C_total + T_net is the
 greatest Elmore delay of the net behind r_drive, which no time constant of the network
 exceeds. clkbuf_8 on line_m1 at 73.1 ps and 1033 fF, which did not settle under the old
 fixed window of 5 ns + 4 ramps, settles and measures both edges (tests/correlate.test
@@ -379,13 +402,15 @@ end fails. The benches gate each figure of each point on its own: a figure that 
 in `signoff/benches/structures.tcl` and in signoff/pending with its error (review R3).
 
 Unseen points (`liberty/grid.tcl`): three input slews, the geometric midpoints of the
-first, the middle and the last interval of the driver's slew axis (10 ps to 1.5 ns, 7
+first, the middle and the last interval of a fixed slew axis (10 ps to 1.5 ns, 7
 points); three total loads: the net's y1 (no extra load: the pi the reduced SPEF will ship)
-and the geometric midpoints of a middle and of the last interval above y1 of the driver's
-load axis (0.5 fF to its max_capacitance, 7 points). max_capacitance is the load at which
-the driver's slower output slew reaches 1.5 ns with a 1.5 ns input, measured by
-`liberty/max_capacitance.tcl`: inv_4 564.725 fF, clkbuf_8 1137.298 fF. A net that leaves fewer than two
-intervals above its y1 fails (second review, case 4).
+and the geometric midpoints of a middle and of the last interval above y1 of a fixed load
+axis (0.5 fF to unseen_load_end, 7 points). unseen_load_end is the driver's
+max_capacitance as measured at issue 7 on the kit's SPICE netlist (inv_4 564.725 fF,
+clkbuf_8 1137.298 fF), kept so that the list does not move when the characterisation grid
+or a cell figure changes. No unseen point is a value of the characterisation grid, and
+every one lies inside it (tests/correlate.test, correlate-10 and correlate-19). A net that
+leaves fewer than two intervals above its y1 fails (second review, case 4).
 
 Every deck grounds the couplings' far ends.
 
@@ -393,17 +418,113 @@ Example:
 
     correlate -net w -points unseen
 
+## characterise
+
+NLDM Liberty of kit cells from the project's own ngspice runs, one library per corner
+(architecture.md, Characterisation).
+
+    characterise -cells CELLS -corner CORNER -out FILE [-label TEXT]
+
+| Switch | Description |
+|---|---|
+| -cells | Cells of the session's netlists, each with a grid in `liberty/grid.tcl`. Combinational cells. A cell that no netlist holds fails, naming it. |
+| -corner | The session's corner (read_kit). Another corner fails, naming both. |
+| -out | The Liberty file to write. Its folder is made. |
+| -label | A line of the header comment: the command and commit that made the file. |
+
+The cells are simulated as read_kit includes them: the kit's layout extracted with its
+capacitance. What the library holds, in Liberty's own names:
+
+| Group or attribute | How it is measured |
+|---|---|
+| header | time_unit 1ns, capacitive_load_unit 1 pf, voltage_unit 1V, leakage_power_unit 1nW; input and output thresholds 50%; slew thresholds 20% and 80%; slew_derate_from_library 1; nom_process, nom_voltage, nom_temperature and operating_conditions of the corner |
+| area | the kit's LEF, SIZE w BY h (µm²) |
+| function | switch-level evaluation of the netlist over every input state; a sum of products (Quine–McCluskey) or its complement, whichever has fewer literals |
+| timing | per arc: related_pin, timing_sense from the function, timing_type combinational, when, and cell_rise, cell_fall, rise_transition, fall_transition on the cell's grid (input_net_transition × total_output_net_capacitance). Delay from the input's 50% to the output's 50%; transition 20–80%; the input a straight ramp |
+| internal_power | per arc: rise_power and fall_power (pJ) on the same grid: the energy vvpwr delivers from the input edge to the next, less its static current's over the same window, less the load's C·VDD² where the supply charges it (the output rising) |
+| pin capacitance | capacitance, rise_capacitance, fall_capacitance: charge over swing (`decks/pin_capacitance.sp`, a 100 ps ramp), with the first sensitising side state |
+| leakage_power | per input state with its when, at the DC operating point with gmin 1e-15 S (`decks/characterise_leakage.sp`); cell_leakage_power their mean (nW) |
+| max_capacitance | `liberty/grid.tcl`'s figure, the grid's last load |
+
+Method:
+
+- Delay decks (`decks/characterise_delay.sp`): both edges of an arc in one deck. The window
+  after each edge is ramp + t_intrinsic + 20 r_drive C, with the cell's figures of
+  `liberty/grid.tcl` (correlate's rule, review R4); the first time step at most
+  max(ln 4 r_fast C, slew) / 50; a point whose fastest output edge gets fewer than 20
+  steps runs again at 1/50 of it, 2 runs at most. The output must stand within 1% of VDD
+  of its rail before each edge and at the end, or the run fails naming its deck.
+- Side states: where more than one state of the other inputs sensitises an arc, each runs
+  at the grid's four corners and centre; states more than 5% apart on either edge at a
+  probe get separate arcs, each with its own when, and each edge's tables take the
+  slowest state of its arc. inv_4, clkbuf_8 and nand3_1 have one sensitising state an
+  arc.
+- max_capacitance: at the grid's last point (1.5 ns, max_capacitance) the slowest arc's
+  slower output slew must be 1.5 ns within 1%, or the run fails: the grid no longer fits
+  the netlist, and `liberty/max_capacitance.tcl` must run again.
+- One pool a cell: every point and edge of every arc, the pin capacitances and the leakage
+  states; one ngspice thread a run. Progress on standard error: runs done of total, and the
+  slowest run. Each cell's run count, core-minutes (the sum of its runs' wall clock) and
+  wall clock are printed and returned.
+
+Grids (`liberty/grid.tcl`), geometric, 10 points on each axis:
+
+| Cell | input_net_transition | total_output_net_capacitance | max_capacitance measured by |
+|---|---|---|---|
+| inv_4 | 10 ps to 1.5 ns | 0.5 fF to 562.919 fF | `liberty/max_capacitance.tcl`, 2026-12-20 |
+| clkbuf_8 | 10 ps to 1.5 ns | 0.5 fF to 1133.042 fF | the same run |
+| nand3_1 | 10 ps to 1.5 ns | 0.5 fF to 137.570 fF (pin C, the least of A, B, C) | the same run |
+
+signoff/sky130_cells.toml judges the library: logic, liberty (OpenSTA and Yosys read it),
+arcs at and between grid points, pin capacitance, leakage and energy, and the median error
+against the kit's tt tables (reference). Its figures are in reports/liberty_tt.md.
+tests/characterise_checks.test holds capacitance, leakage, energy and max_capacitance
+tighter than signoff's factor of 1.35, each at one point against a second simulation.
+
+Example:
+
+    read_kit -pdk sky130A -corner tt
+    characterise -cells {sky130_fd_sc_hd__inv_4 sky130_fd_sc_hd__nand3_1} -corner tt \
+        -out build/liberty/sample/sky130_tt.lib
+
+`liberty/characterise_tt.tcl` writes the committed `liberty/sky130_tt.lib`;
+`liberty/characterise_sample.tcl` writes CI's sample.
+
+## write_liberty
+
+Writes the Liberty of cells that characterise ran in this session, as it wrote them.
+
+    write_liberty -cells CELLS -out FILE [-label TEXT]
+
+| Switch | Description |
+|---|---|
+| -cells | Cells characterised in this session at the session's kit and corner. Any other fails, naming it. |
+| -out | The Liberty file to write. |
+| -label | A line of the header comment. |
+
+It writes `liberty/sample/sky130_tt.lib`, the committed side of CI's sample: inv_4 and
+nand3_1 of the same run as `liberty/sky130_tt.lib`, which signoff's [[rebuilt]] compares
+with the cells that CI characterises again (1% or 0.5 ps).
+
+Example:
+
+    write_liberty -cells {sky130_fd_sc_hd__nand3_1} -out b.lib
+
 ## Limitations
 
 - Cells are turned only about the vertical axis when placed; a terminal on a vertical wire
   end keeps the cell unturned (the structures end every run in a stub along x).
-- The receivers enter the reduced models as linear pin capacitances (charge over swing).
-  On a short net driven slowly this misstates the driver's delay: the delay at one point
-  (p7, input rise, 988 ps) of four nets with inv_4 misses the pi bound for that reason, and
-  each of those four figures stands in signoff/pending (docs/findings.md).
-- The two-pole model misses 5% of ngspice's step delay at fanout4's f.l1 (6.86%) and f.l2
-  (6.11%), the loads on the first two branches, whose responses carry the rest of the tree
+- The receivers enter the reduced models as linear pin capacitances (charge over swing,
+  or nand3_1's Liberty figure). On a short net this misstates the driver's delay: with
+  inv_4, the delay at p7 (input rise, 988 ps) of four nets and at p1 (input rise, 15.2 ps)
+  of fanout4 misses the pi bound for that reason, and each of those five figures stands in
+  signoff/pending (docs/findings.md).
+- The two-pole model misses 5% of ngspice's step delay at fanout4's f.l1 (6.40%) and f.l2
+  (6.02%), the loads on the first two branches, whose responses carry the rest of the tree
   behind them; both stand in signoff/pending.
+- characterise handles combinational cells whose arcs are unate. An input pin's own
+  internal energy (the output not switching) is not characterised. Pin capacitance is
+  taken with one side state.
 - A wire node that lies inside a placed cell's bounding box, other than a label or a pin
   node, is dropped with the cell.
 - The spread of capacitance over a net's nodes cuts each drawn box at the midpoints between

@@ -46,40 +46,53 @@ against 0.029 Ω/sq. The stack follows rescap; Magic's extraction uses its own.
 
 ## Receivers as linear pin capacitances
 
-Run: `bin/stray-ledger signoff/benches/pi_playback.tcl` at commit f5d2193 (the extraction
-of review R1's fix and the deck timing of R4); the same bench under `signoff run
-signoff/sky130_nets.toml` (build/signoff/sky130_nets/spec/pi_playback/tt/command.log).
+Run: `signoff run signoff/sky130_nets.toml` at commit @C@, with every cell the kit's layout
+extracted with its capacitance (build/signoff/sky130_nets/spec/pi_playback/tt/command.log).
+The figures of commit f5d2193, on the kit's SPICE netlists, stand beside.
 
 Proof 1 compares the driver on the pi, whose loads carry each receiver's pin capacitance
-(charge over swing, the definition Liberty's `capacitance` has), with the driver on the
-full extracted net and the receivers' own netlists. With inv_4 and the slowest unseen input
-(988 ps, rising) at the net's own load, the delay of four short nets misses the 5% bound;
-their slews, and every other point, pass:
+(nand3_1's rise_capacitance or fall_capacitance from liberty/sky130_tt.lib, the others'
+charge over swing), with the driver on the full extracted net and the receivers' own
+netlists. With inv_4, five delays miss the 5% bound; their slews, and every other point,
+pass:
 
-| Net | Load on inv_4 | Delay, pi | Delay, full net | Error |
-|---|---|---|---|---|
-| cross_m1m2 a | 6.38 fF | 17.45 ps | 14.14 ps | 8.27% |
-| cross_m1m2 b | 6.88 fF | 21.19 ps | 17.99 ps | 8.01% |
-| ladder_via v | 10.74 fF | 46.85 ps | 44.22 ps | 5.94% |
-| fanout4 f | 27.54 fF | 126.46 ps | 118.82 ps | 6.43% |
+| Net | Point | Load on inv_4 | Delay, pi | Delay, full net | Error | SPICE netlists |
+|---|---|---|---|---|---|---|
+| cross_m1m2 a | p7, 988 ps, rise | 6.82 fF | 34.38 ps | 30.82 ps | 8.91% | 8.27% |
+| cross_m1m2 b | p7, 988 ps, rise | 7.32 fF | 37.68 ps | 34.21 ps | 8.68% | 8.01% |
+| ladder_via v | p7, 988 ps, rise | 11.17 fF | 60.80 ps | 57.86 ps | 5.08% | 5.94% |
+| fanout4 f | p7, 988 ps, rise | 29.63 fF | 141.74 ps | 133.68 ps | 6.03% | 6.43% |
+| fanout4 f | p1, 15.2 ps, rise | 29.63 fF | 36.08 ps | 34.03 ps | 5.12% | passed (27.54 fF) |
 
-On cross_m1m2 a at that point, the full net with nand3_1 replaced by a 2.056 fF capacitor
-reaches 50% at the pi's time to 0.01 ps (`ngspice -b` on the point's full deck with the
-receiver's instance line replaced; build/cr). The pi reduction is exact there; the miss
-is the receiver's load. nand3_1 A takes less charge than its charge-over-swing figure
-while its input falls slowly through the first half of the swing, and on a net of a few
-femtofarads the receiver is a third of the load. A timing tool that loads the net with
-Liberty's pin capacitance makes the same error (the cause was measured at commit dcc70a5).
-Each of the four figures stands in signoff/pending; the same nets pass with clkbuf_8, and
+On fanout4 at p1, the full net with each receiver's instance replaced by its pin
+capacitance for a falling input (nand3_1 A 2.494 fF, a221oi_1 A1 2.508 fF, mux2i_2 A0
+4.812 fF, sdfxtp_1 D 1.798 fF) reaches 50% at 148.729 ps, the pi's own time to the
+printed digit (`ngspice -b` on the point's full deck with the instance lines replaced, run
+2026-12-20). On cross_m1m2 a at p7 the same replacement, with nand3_1 at 2.056 fF, met the
+pi's time to 0.01 ps at commit dcc70a5. The pi reduction is exact at both; the miss is the
+receivers' load. A receiver's charge over swing is the charge of a whole edge; its input
+takes a different share of it over the first half of the swing, when the delay is decided,
+and on a net of a few tens of femtofarads the receivers are a third of the load or more. A
+timing tool that loads the net with Liberty's pin capacitance makes the same error.
+Each of the five figures stands in signoff/pending; the same nets pass with clkbuf_8, and
 every other net passes with both drivers.
+
+## The kit's tt Liberty against the extracted cells
+
+Run: `signoff run signoff/sky130_cells.toml` at commit @C@ (reports/liberty_tt.md).
+signoff's reference check takes the median of the errors of every delay and slew entry of
+the project's liberty/sky130_tt.lib against the kit's sky130_fd_sc_hd__tt_025C_1v80 tables:
+7.99% over 1960 entries, under the bar of 10% for extracted cells; nand3_1 is furthest, at
+9.78%. The kit's tables are 7 x 7; the project's are 10 x 10 (liberty/grid.tcl).
 
 ## The two-pole model near the root of a tree
 
-Run: `bin/stray-ledger signoff/benches/twopole_step.tcl` at commit f5d2193. With ngspice's
-time step at most 1/100 of the least delay it measures (1.391 fs on fanout4), the [1/2]
-Padé model's step delay is within 0.13% of ngspice at every load but two: fanout4's f.l1,
-0.297 ps against 0.278 ps (6.86%), and f.l2, 0.823 ps against 0.776 ps (6.11%). Those
-loads sit on the first two branches, with the rest of the tree behind the trunk: Elmore
-is 2.90 and 1.70 times their 50% delay, against 1.32 to 1.34 at every other load. Both
-stand in signoff/pending. At the old time step (0.5 ps on fanout4) the 0.27 ps delay of
-f.l1 was sampled, not measured (review R2).
+Run: `signoff run signoff/sky130_nets.toml` at commit @C@, bench twopole_step, on the
+extracted cells (the figures of commit f5d2193, on the kit's SPICE netlists, in brackets).
+With ngspice's time step at most 1/100 of the least delay it measures (1.543 fs on
+fanout4), the [1/2] Padé model's step delay is within 0.13% of ngspice at every load but
+two: fanout4's f.l1, 0.328 ps against 0.309 ps, 6.40% (6.86%), and f.l2, 0.895 ps against
+0.844 ps, 6.02% (6.11%). Those loads sit on the first two branches, with the rest of the
+tree behind the trunk: Elmore is 2.84 and 1.70 times their 50% delay. Both stand in
+signoff/pending. At the old time step (0.5 ps on fanout4) the 0.27 ps delay of f.l1 was
+sampled, not measured (review R2).
