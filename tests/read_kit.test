@@ -44,4 +44,34 @@ test read_kit-6 {an unknown option fails, naming it} -body {
     read_kit -pdk sky130A -corner tt -temp 30
 } -returnCodes error -match glob -result {read_kit: unknown option '-temp'*}
 
+# ---- netlist_diff: signoff's cell netlist against build/extracted (bench netlist_match) ----
+
+set ::nl_a "* a\n.subckt inv A Y VGND VPWR\nX0 Y A VGND VGND nfet w=0.65 l=0.15\nX1 Y A VPWR VPWR pfet w=1\n+ l=0.15\nC0 A Y 1e-16\n.ends inv\n"
+
+test read_kit-7 {netlist_diff: equal netlists differ in 0 elements, continuation lines joined} -body {
+    set b "* b\n.subckt inv A Y VGND VPWR\nX0 Y A VGND VGND nfet w=0.65 l=0.15\nX1 Y A VPWR VPWR pfet w=1 l=0.15\nC0 A Y 1e-16\n.ends inv\n"
+    dict get [::stray_ledger::netlist_diff $::nl_a $b] differ
+} -result 0
+
+test read_kit-8 {netlist_diff: one changed value is 1 element, an extra element 1 more, in either order} -body {
+    set b [string map {"C0 A Y 1e-16" "C0 A Y 2e-16\nC1 A VGND 1e-17"} $::nl_a]
+    list [dict get [::stray_ledger::netlist_diff $::nl_a $b] differ] [dict get [::stray_ledger::netlist_diff $b $::nl_a] differ] \
+        [lindex [dict get [::stray_ledger::netlist_diff $::nl_a $b] first] 0]
+} -result {2 2 {inv c0: a C0 A Y 1e-16 | b C0 A Y 2e-16}}
+
+test read_kit-9 {netlist_diff: a cell that the other netlist lacks fails, naming it} -body {
+    ::stray_ledger::netlist_diff $::nl_a [string map {inv buf} $::nl_a]
+} -returnCodes error -result {netlist_diff: netlist b has no .subckt inv}
+
+test read_kit-10 {netlist_diff: a .subckt with no .ends, an element named twice and a netlist with no .subckt fail} -body {
+    list [catch {::stray_ledger::netlist_diff [string map {.ends *} $::nl_a] $::nl_a} m1] $m1 \
+         [catch {::stray_ledger::netlist_diff [string map {X1 X0} $::nl_a] $::nl_a} m2] $m2 \
+         [catch {::stray_ledger::netlist_diff "* nothing\n" $::nl_a} m3] $m3
+} -result {1 {netlist_diff: netlist a: .subckt inv has no .ends} 1 {netlist_diff: netlist a: element x0 is given twice in inv} 1 {netlist_diff: netlist a holds no .subckt}}
+
+test read_kit-11 {outside signoff the netlists are build/extracted/CELL.spice for the six cells} -body {
+    set k [read_kit -pdk sky130A -corner tt]
+    lmap p [dict get $k netlists] { file join [file tail [file dirname $p]] [file tail $p] }
+} -result {extracted/sky130_fd_sc_hd__inv_4.spice extracted/sky130_fd_sc_hd__clkbuf_8.spice extracted/sky130_fd_sc_hd__nand3_1.spice extracted/sky130_fd_sc_hd__a221oi_1.spice extracted/sky130_fd_sc_hd__mux2i_2.spice extracted/sky130_fd_sc_hd__sdfxtp_1.spice}
+
 cleanupTests

@@ -572,12 +572,8 @@ proc ::stray_ledger::char::run_pool {dir jobs} {
 proc ::stray_ledger::char::cell_data {cmd cell} {
     variable max_slew
     variable max_slew_tol
-    variable min_points_per_edge
-    variable rerun_points_per_edge
-    variable attempts
     set kit [need $cmd kit]
     set vdd [dict get $kit vdd]
-    set g [grid::cell $cell]
     set ax [grid::table_axes $cell]
     set slews [dict get $ax slew]
     set loads [dict get $ax load]

@@ -206,14 +206,9 @@ proc ::stray_ledger::netlist_diff {a b {cells ""}} {
 # netlist_elements SIDE TEXT: CELL -> {NAME LINE}, LINE the element's words joined by one
 # space (the ports of the .subckt line count as an element named .subckt).
 proc ::stray_ledger::netlist_elements {side text} {
-    set text [string map {"\r" ""} $text]
-    regsub -all {\n\+} $text " " text
     set out [dict create]
     set cur ""
-    foreach line [split $text \n] {
-        set line [string trim $line]
-        if {$line eq "" || [string index $line 0] eq "*"} { continue }
-        set words [regexp -all -inline {\S+} $line]
+    foreach words [spice::netlist_lines $text] {
         set key [string tolower [lindex $words 0]]
         if {$key eq ".subckt"} {
             if {$cur ne ""} { fail "netlist_diff: netlist $side: .subckt $cur has no .ends" }

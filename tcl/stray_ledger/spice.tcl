@@ -196,6 +196,20 @@ proc ::stray_ledger::spice::kit_includes {} {
     return [join $lines \n]
 }
 
+# netlist_lines TEXT: the SPICE text's lines as lists of words, continuation lines (+)
+# joined to the line before them; blank lines and comments (*) left out.
+proc ::stray_ledger::spice::netlist_lines {text} {
+    set text [string map {"\r" ""} $text]
+    regsub -all {\n\+} $text " " text
+    set out {}
+    foreach line [split $text \n] {
+        set line [string trim $line]
+        if {$line eq "" || [string index $line 0] eq "*"} { continue }
+        lappend out [regexp -all -inline {\S+} $line]
+    }
+    return $out
+}
+
 # parse_netlist PATH: {CELL {ports {...} devices {{type d g s} ...}} ...}. A device is a
 # MOSFET subckt instance (X line) whose model name holds nfet or pfet; a capacitor (a C
 # line, as Magic writes the layout's capacitance) is kept as {cap LINE}; other device
@@ -206,15 +220,10 @@ proc ::stray_ledger::spice::parse_netlist {path} {
     if {[dict exists $netlists $path] && [dict get $netlists $path mtime] == $mtime} {
         return [dict get $netlists $path cells]
     }
-    set text [string map {"\r" ""} [read_text $path]]
-    # Continuation lines join the line before them.
-    regsub -all {\n\+} $text " " text
     set cells [dict create]
     set cur ""
-    foreach line [split $text \n] {
-        set line [string trim $line]
-        if {$line eq "" || [string index $line 0] eq "*"} { continue }
-        set words [regexp -all -inline {\S+} $line]
+    foreach words [netlist_lines [read_text $path]] {
+        set line [join $words " "]
         set key [string tolower [lindex $words 0]]
         if {$key eq ".subckt"} {
             set cur [lindex $words 1]
