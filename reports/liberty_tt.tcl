@@ -2,11 +2,12 @@
 # cell of liberty/sky130_tt.lib and what signoff found when it simulated them again.
 #
 #   bin/stray-ledger liberty/characterise_tt.tcl      (writes build/liberty/sky130_tt.cost)
+#   bin/stray-ledger liberty/characterise_sample.tcl  (writes build/liberty/sample/cost)
 #   signoff run signoff/sky130_cells.toml             (writes build/signoff/sky130_cells/report.json)
 #   bin/stray-ledger reports/liberty_tt.tcl
 #
-# Reads build/liberty/sky130_tt.cost (one line a cell: CELL {runs N core_seconds S
-# wall_seconds S}), the header of liberty/sky130_tt.lib (the command and commit that made
+# Reads build/liberty/sky130_tt.cost and build/liberty/sample/cost (one line a cell: CELL
+# runs N core_seconds S wall_seconds S), the header of liberty/sky130_tt.lib (the command and commit that made
 # it) and build/signoff/sky130_cells/report.json. A missing file, a cost line that does not
 # parse, or a report whose verdict is not PASS fails. The report names the commit of the
 # checkout it ran in ('+changes' when tracked files differed from it).
@@ -19,10 +20,11 @@ set lib [must_read liberty/sky130_tt.lib]
 if {![regexp {Made by: ([^\n]*)} $lib -> made]} { error "reports/liberty_tt.tcl: liberty/sky130_tt.lib has no 'Made by' line" }
 set cost [dict create]
 foreach line [split [string trim [must_read build/liberty/sky130_tt.cost]] \n] {
-    if {[catch {dict get [lindex $line 1] runs; dict get [lindex $line 1] core_seconds; dict get [lindex $line 1] wall_seconds}]} {
+    set c [lrange $line 1 end]
+    if {[catch {dict get $c runs; dict get $c core_seconds; dict get $c wall_seconds}]} {
         error "reports/liberty_tt.tcl: build/liberty/sky130_tt.cost: cannot read '$line'"
     }
-    dict set cost [lindex $line 0] [lindex $line 1]
+    dict set cost [lindex $line 0] $c
 }
 set rep [::json::json2dict [must_read build/signoff/sky130_cells/report.json]]
 if {[dict get $rep verdict] ne "PASS"} {
@@ -48,6 +50,22 @@ dict for {cell c} $cost {
     set tw [expr {$tw + [dict get $c wall_seconds]}]
 }
 lappend L [format "| all | %d | %.2f | %.1f s |" $tr [expr {$tc/60.0}] $tw] ""
+# CI's sample, from its own run (bin/stray-ledger liberty/characterise_sample.tcl).
+lappend L "CI's sample, characterised again by \`bin/stray-ledger liberty/characterise_sample.tcl\`\
+    (build/liberty/sample/cost), and compared with liberty/sample/sky130_tt.lib by signoff's \[\[rebuilt\]\]\
+    ([dict get [lindex [dict get $rep checks rebuilt items] 0] text]):" "" \
+    "| Cell | ngspice runs | Core-minutes | Wall clock |" "|---|---|---|---|"
+set tc 0.0
+foreach line [split [string trim [must_read build/liberty/sample/cost]] \n] {
+    set c [lrange $line 1 end]
+    if {[catch {dict get $c runs; dict get $c core_seconds; dict get $c wall_seconds}]} {
+        error "reports/liberty_tt.tcl: build/liberty/sample/cost: cannot read '$line'"
+    }
+    lappend L [format "| %s | %d | %.2f | %.1f s |" [lindex $line 0] [dict get $c runs] \
+        [expr {[dict get $c core_seconds]/60.0}] [dict get $c wall_seconds]]
+    set tc [expr {$tc + [dict get $c core_seconds]}]
+}
+lappend L [format "| all | | %.2f | |" [expr {$tc/60.0}]] ""
 set ref [dict get $rep checks reference]
 lappend L "## Against the kit's tt tables (signoff's reference check)" ""
 foreach it [dict get $ref items] { lappend L "- [dict get $it name]: [dict get $it text] ([dict get $it status])." }
