@@ -46,7 +46,7 @@ against 0.029 Ω/sq. The stack follows rescap; Magic's extraction uses its own.
 
 ## Receivers as linear pin capacitances
 
-Run: `signoff run signoff/sky130_nets.toml` at commit @C@, with every cell the kit's layout
+Run: `signoff run signoff/sky130_nets.toml` at commit 065e790, with every cell the kit's layout
 extracted with its capacitance (build/signoff/sky130_nets/spec/pi_playback/tt/command.log).
 The figures of commit f5d2193, on the kit's SPICE netlists, stand beside.
 
@@ -79,7 +79,7 @@ every other net passes with both drivers.
 
 ## The kit's tt Liberty against the extracted cells
 
-Run: `signoff run signoff/sky130_cells.toml` at commit @C@ (reports/liberty_tt.md).
+Run: `signoff run signoff/sky130_cells.toml` at commit 065e790 (reports/liberty_tt.md).
 signoff's reference check takes the median of the errors of every delay and slew entry of
 the project's liberty/sky130_tt.lib against the kit's sky130_fd_sc_hd__tt_025C_1v80 tables:
 7.99% over 1960 entries, under the bar of 10% for extracted cells; nand3_1 is furthest, at
@@ -87,7 +87,7 @@ the project's liberty/sky130_tt.lib against the kit's sky130_fd_sc_hd__tt_025C_1
 
 ## The two-pole model near the root of a tree
 
-Run: `signoff run signoff/sky130_nets.toml` at commit @C@, bench twopole_step, on the
+Run: `signoff run signoff/sky130_nets.toml` at commit 065e790, bench twopole_step, on the
 extracted cells (the figures of commit f5d2193, on the kit's SPICE netlists, in brackets).
 With ngspice's time step at most 1/100 of the least delay it measures (1.543 fs on
 fanout4), the [1/2] Padé model's step delay is within 0.13% of ngspice at every load but
