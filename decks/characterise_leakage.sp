@@ -15,13 +15,22 @@
 *   cell_line       the cell's instance line
 *   high_currents   the let lines that add the currents of the inputs held at vdd
 *
-* Accuracy: reltol=1e-6 and abstol=1e-18 A, so that a current of pA is resolved.
+*   op_options      the tolerances of the operating point (below)
+*
+* Accuracy: the first run takes reltol=1e-6, abstol=1e-18 A and vntol=1e-9 V, so that a
+* current of fA is resolved (nand3_1 with every input low leaks 7.5 fA), with itl1=1000
+* and 100 gmin and source steps. At abstol 1e-18 A the sums of a node's currents, of mA
+* in the on devices, come near the double's own precision, and Newton iteration does not
+* always settle: mux2i_2 (A0, S high, A1 low) and a221oi_1 (every input high) fell back to
+* ngspice's transient operating point, whose answer was -0.63 uW and -0.33 uW (run
+* 2026-12-20). characterise fails a run whose log shows that fall-back and runs it again
+* with the next of its fixed list of tolerances (char::leak_options).
 *
 * cell @cell@, state @state@
 
 @includes@
 
-.options gmin=1e-15 reltol=1e-6 abstol=1e-18 vntol=1e-9
+.options gmin=1e-15 @op_options@
 
 vvpwr vpwr 0 @vdd@
 vvgnd vgnd 0 0

@@ -15,7 +15,8 @@ if {[string trim [exec git -C $::stray_ledger::root status --porcelain --untrack
     append commit +changes
 }
 set label "bin/stray-ledger liberty/characterise_tt.tcl at commit $commit"
-set cost [characterise -cells {sky130_fd_sc_hd__inv_4 sky130_fd_sc_hd__clkbuf_8 sky130_fd_sc_hd__nand3_1} \
+set cost [characterise -cells {sky130_fd_sc_hd__inv_4 sky130_fd_sc_hd__clkbuf_8 sky130_fd_sc_hd__nand3_1
+                                sky130_fd_sc_hd__a221oi_1 sky130_fd_sc_hd__mux2i_2} \
     -corner tt -out liberty/sky130_tt.lib -label $label]
 write_liberty -cells {sky130_fd_sc_hd__inv_4 sky130_fd_sc_hd__nand3_1} -out liberty/sample/sky130_tt.lib \
     -label "$label (CI's sample: these cells of liberty/sky130_tt.lib, from the same run)"

@@ -3,8 +3,9 @@
 # Characterisation grid (grid::table_axes): geometric axes, input_net_transition from
 # 10 ps to 1.5 ns and total_output_net_capacitance from 0.5 fF to the cell's
 # max_capacitance, the load at which its slowest arc's slower output slew (20-80%) reaches
-# 1.5 ns with a 1.5 ns input, measured in ngspice by liberty/max_capacitance.tcl (the
-# figure and its run are beside each cell). The point counts stand beside each cell.
+# 1.5 ns with a 1.5 ns input, over every input and side state that sensitises it, measured
+# in ngspice by liberty/max_capacitance.tcl (the figure and its run are beside each cell).
+# The point counts stand beside each cell.
 #
 # Unseen points (architecture.md, Characterisation; second review, case 4): three input
 # slews, the geometric midpoints of the first, a middle and the last interval of a slew
@@ -31,6 +32,11 @@
 #   t_intrinsic  s: at 0.5 fF, the time from the end of the input ramp to the output's 50%
 #                crossing plus 20 of the output's own time constants (20-80% slew / ln 4),
 #                the greatest over both edges, both input slews and every input.
+#   t_intrinsic_10ps, t_intrinsic_1500ps  s: the same at each end of the slew axis alone;
+#                characterise takes t_intrinsic at its point's slew, linear between them.
+#   edge_10ps, edge_1500ps  s: the fastest output 20-80% edge at 0.5 fF at each end of the
+#                slew axis; characterise's first time step is 1/50 of the greater of this
+#                (at its slew, linear between them) and ln 4 r_fast C.
 # The window after each input edge is ramp + t_intrinsic + 20 (r_drive C_total + T_net),
 # T_net the net's own greatest Elmore delay (0 for a lumped load). r_drive C_total + T_net
 # is the greatest Elmore delay of the net behind a resistance r_drive, and no time
@@ -88,8 +94,8 @@ proc ::stray_ledger::grid::table_axes {cell} {
 }
 
 # cell CELL: the characterised cell's figures: dict {output PIN max_capacitance F n_slew N
-# n_load N r_drive OHM r_fast OHM t_intrinsic S}; a cell with no grid fails, naming the
-# cells that have one.
+# n_load N r_drive OHM r_fast OHM t_intrinsic S t_intrinsic_10ps S t_intrinsic_1500ps S
+# edge_10ps S edge_1500ps S}; a cell with no grid fails, naming the cells that have one.
 proc ::stray_ledger::grid::cell {cell} {
     variable cells
     if {![dict exists $cells $cell]} {
@@ -154,22 +160,45 @@ dict set ::stray_ledger::grid::drivers sky130_fd_sc_hd__clkbuf_8 \
 
 # ---- Characterised cells -------------------------------------------------------------
 # max_capacitance: bin/stray-ledger liberty/max_capacitance.tcl, run 2026-12-20 on the
-# extracted cells (build/extracted), its printed figure rounded to 0.001 fF.
-# r_drive, r_fast, t_intrinsic: bin/stray-ledger liberty/drive_resistance.tcl, run
-# 2026-12-20 on the extracted cells, its printed figures.
+# extracted cells (build/extracted), its printed figure rounded to 0.001 fF; the run that
+# added a221oi_1 and mux2i_2 printed the first three cells' figures again to the last digit.
+# r_drive, r_fast, t_intrinsic, t_intrinsic_10ps, t_intrinsic_1500ps, edge_10ps,
+# edge_1500ps: bin/stray-ledger liberty/drive_resistance.tcl, run 2026-12-20 on the
+# extracted cells, its printed figures (r_drive, r_fast and t_intrinsic the same for the
+# first three cells in the earlier run, with fewer figures), over every input and side
+# state that sensitises it.
 
 # sky130_fd_sc_hd__inv_4, A to Y. max_capacitance printed 5.629191119679403e-13.
 dict set ::stray_ledger::grid::cells sky130_fd_sc_hd__inv_4 [dict create output Y \
     max_capacitance 562.919e-15 n_slew 10 n_load 10 \
-    r_drive 1891.55 r_fast 599.905 t_intrinsic 986.368e-12]
+    r_drive 1891.55 r_fast 599.905 t_intrinsic 986.368e-12 \
+    t_intrinsic_10ps 185.906e-12 t_intrinsic_1500ps 986.368e-12 edge_10ps 4.83635e-12 edge_1500ps 121.214e-12]
 
 # sky130_fd_sc_hd__clkbuf_8, A to X. max_capacitance printed 1.1330419987347072e-12.
 dict set ::stray_ledger::grid::cells sky130_fd_sc_hd__clkbuf_8 [dict create output X \
     max_capacitance 1133.042e-15 n_slew 10 n_load 10 \
-    r_drive 945.822 r_fast 600.901 t_intrinsic 416.895e-12]
+    r_drive 945.822 r_fast 600.901 t_intrinsic 416.895e-12 \
+    t_intrinsic_10ps 416.895e-12 t_intrinsic_1500ps 123.733e-12 edge_10ps 20.9491e-12 edge_1500ps 56.6856e-12]
 
 # sky130_fd_sc_hd__nand3_1, A, B and C to Y. max_capacitance printed 1.3913307186820887e-13
 # from A, 1.3831122091294802e-13 from B and 1.3757037450325401e-13 from C; the least, C's.
 dict set ::stray_ledger::grid::cells sky130_fd_sc_hd__nand3_1 [dict create output Y \
     max_capacitance 137.570e-15 n_slew 10 n_load 10 \
-    r_drive 7570.6 r_fast 6029.29 t_intrinsic 2444.86e-12]
+    r_drive 7570.6 r_fast 6029.29 t_intrinsic 2444.86e-12 \
+    t_intrinsic_10ps 750.106e-12 t_intrinsic_1500ps 2444.86e-12 edge_10ps 33.2447e-12 edge_1500ps 168.225e-12]
+
+# sky130_fd_sc_hd__a221oi_1, A1, A2, B1, B2 and C1 to Y, each in every side state that
+# sensitises it (21 arcs and states). max_capacitance printed 4.2112462250163016e-14, the
+# least, from C1 with A1&!A2&B1&!B2 (the most, 6.861e-14, from C1 with all others low).
+dict set ::stray_ledger::grid::cells sky130_fd_sc_hd__a221oi_1 [dict create output Y \
+    max_capacitance 42.112e-15 n_slew 10 n_load 10 \
+    r_drive 22536.1 r_fast 3047.59 t_intrinsic 4408.63e-12 \
+    t_intrinsic_10ps 2841.06e-12 t_intrinsic_1500ps 4408.63e-12 edge_10ps 16.0437e-12 edge_1500ps 178.233e-12]
+
+# sky130_fd_sc_hd__mux2i_2, A0, A1 and S to Y (S in both senses), each in every side state
+# that sensitises it (6). max_capacitance printed 1.3432839180741682e-13, the least, from A1
+# with !A0&S.
+dict set ::stray_ledger::grid::cells sky130_fd_sc_hd__mux2i_2 [dict create output Y \
+    max_capacitance 134.328e-15 n_slew 10 n_load 10 \
+    r_drive 7495.98 r_fast 2220.44 t_intrinsic 3536.85e-12 \
+    t_intrinsic_10ps 1296.47e-12 t_intrinsic_1500ps 3536.85e-12 edge_10ps 26.8413e-12 edge_1500ps 50.6604e-12]

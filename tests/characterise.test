@@ -65,10 +65,46 @@ test characterise-2.2 {arcs: a buffer's one arc is positive_unate with an empty 
     ::stray_ledger::char::arcs characterise sky130_fd_sc_hd__buf_1 $t
 } -result {{pin A out X sense positive_unate states {{}}}}
 
-test characterise-2.3 {arcs: an XOR fails as non_unate, naming the cell, the pin and the output} -body {
+test characterise-2.3 {arcs: a non-unate input (an XOR's A) gives two arcs, positive_unate where B is 0 and negative_unate where B is 1} -body {
     set t [dict create inputs {A B} outputs X values {X {0 1 1 0}}]
     ::stray_ledger::char::arcs characterise sky130_fd_sc_hd__xor2_1 $t
-} -returnCodes error -result {characterise: sky130_fd_sc_hd__xor2_1 pin A is non_unate to X; non-unate arcs are not characterised yet}
+} -result {{pin A out X sense positive_unate states {{B 0}}} {pin A out X sense negative_unate states {{B 1}}} {pin B out X sense positive_unate states {{A 0}}} {pin B out X sense negative_unate states {{A 1}}}}
+
+test characterise-2.5 {arcs: mux2i's S (Y = !(S ? A1 : A0)) has both output edges for each of its edges: rising Y where A0 & !A1, falling Y where !A0 & A1} -body {
+    # states in char::states order over {A0 A1 S}, A0 the most significant bit
+    set vals {}
+    foreach st [::stray_ledger::char::states {A0 A1 S}] {
+        dict with st {}
+        lappend vals [expr {!($S ? $A1 : $A0)}]
+    }
+    set out {}
+    foreach a [::stray_ledger::char::arcs characterise mux2i [dict create inputs {A0 A1 S} outputs Y values [list Y $vals]]] {
+        if {[dict get $a pin] eq "S"} {
+            lappend out [dict get $a sense] [lmap st [dict get $a states] { ::stray_ledger::char::when $st }]
+        }
+    }
+    set out
+} -result {positive_unate A0&!A1 negative_unate !A0&A1}
+
+test characterise-2.6 {when_states: a Liberty when holds the states it allows, in char::states order} -body {
+    lmap st [::stray_ledger::char::when_states {(A2&!B1&!B2&!C1) | (A2&B1&!B2&!C1)} {A2 B1 B2 C1}] { ::stray_ledger::char::when $st }
+} -result {A2&!B1&!B2&!C1 A2&B1&!B2&!C1}
+
+test characterise-2.7 {when_states: a name that is not a side pin, an unclosed parenthesis and a stray character fail} -body {
+    list [catch {::stray_ledger::char::when_states {A&Q} {A B}} m1] $m1 \
+         [catch {::stray_ledger::char::when_states {(A&B} {A B}} m2] $m2 \
+         [catch {::stray_ledger::char::when_states {A+B} {A B}} m3] $m3
+} -result {1 {characterise: when "A&Q" names Q, which is not one of A, B} 1 {characterise: when "(A&B" has an unclosed parenthesis} 1 {characterise: when "A+B" holds '+', which Liberty's boolean here does not read}}
+
+test characterise-2.8 {check_when: an arc whose when matches its simulated states passes; a when that allows a state never simulated fails, naming it} -body {
+    set ok {pin A1 out Y when {A2&!B1&!B2&!C1} states {{A2 1 B1 0 B2 0 C1 0}}}
+    set bad {pin A1 out Y when {A2&!B1&!C1} states {{A2 1 B1 0 B2 0 C1 0}}}
+    list [::stray_ledger::char::check_when a221oi $ok] [catch {::stray_ledger::char::check_when a221oi $bad} m] $m
+} -result {{} 1 {characterise: a221oi A1 to Y: when "A2&!B1&!C1" allows A2&!B1&B2&!C1, a side state that was not simulated for this arc}}
+
+test characterise-2.9 {check_when: a state simulated for an arc that its when does not allow fails, naming it} -body {
+    ::stray_ledger::char::check_when a221oi {pin A1 out Y when {A2&!B1&!B2&!C1} states {{A2 1 B1 0 B2 0 C1 0} {A2 1 B1 1 B2 0 C1 0}}}
+} -returnCodes error -result {characterise: a221oi A1 to Y: side state A2&B1&!B2&!C1 was simulated for this arc, but its when "A2&!B1&!B2&!C1" does not allow it}
 
 test characterise-2.4 {arcs: a221oi's A1 arc has the 3 side states with A2=1, B1&B2=0 and C1=0, in char::states order} -body {
     # B1 B2 in {00 01 10}: 3 states; 11 would hold Y at 0.
@@ -402,5 +438,18 @@ test characterise-9.1 {lef_area: inv_4 is 2.300 um x 2.720 um = 6.256 um^2 (the 
 test characterise-9.2 {lef_area: a cell the LEF lacks fails, naming it and the LEF} -body {
     ::stray_ledger::char::lef_area characterise sky130_fd_sc_hd__nokit_1
 } -returnCodes error -result {characterise: cell sky130_fd_sc_hd__nokit_1 has no MACRO in the kit's LEF sky130_fd_sc_hd.lef}
+
+test characterise-10.1 {a leakage run whose log shows the transient operating point is not converged; a log without it is} -body {
+    set d [file join $::env(SL_OUT) leak_conv]
+    file mkdir $d/bad $d/good
+    set f [open $d/bad/run.log w]; puts $f "Warning: source stepping failed\nNote: Transient op started\np_leak = -6.26317e-07"; close $f
+    set f [open $d/good/run.log w]; puts $f "Doing analysis at TEMP = 25.000000\np_leak = 3.456935e-12"; close $f
+    list [::stray_ledger::char::leak_converged characterise mux2i A0&!A1&S $d/good] \
+         [::stray_ledger::char::leak_converged characterise mux2i A0&!A1&S $d/bad]
+} -result {1 0}
+
+test characterise-10.2 {a leakage folder with no run.log fails} -body {
+    ::stray_ledger::char::leak_converged characterise mux2i A0 [file join $::env(SL_OUT) leak_conv nothing]
+} -returnCodes error -match glob -result {characterise: mux2i leakage at A0: no run.log in *}
 
 cleanupTests

@@ -122,7 +122,7 @@ test correlate-14 {a cell with no unseen points fails, naming it and the drivers
 
 test correlate-14b {a cell with no characterisation grid fails, naming it and the cells that have one} -body {
     ::stray_ledger::grid::table_axes sky130_fd_sc_hd__nocell
-} -returnCodes error -result {grid: no grid for cell sky130_fd_sc_hd__nocell; cells with a grid: sky130_fd_sc_hd__inv_4, sky130_fd_sc_hd__clkbuf_8, sky130_fd_sc_hd__nand3_1}
+} -returnCodes error -result {grid: no grid for cell sky130_fd_sc_hd__nocell; cells with a grid: sky130_fd_sc_hd__inv_4, sky130_fd_sc_hd__clkbuf_8, sky130_fd_sc_hd__nand3_1, sky130_fd_sc_hd__a221oi_1, sky130_fd_sc_hd__mux2i_2}
 
 test correlate-15 {correlate before reduce_net fails, naming the command to run} -body {
     ::stray_ledger::clear reduce
@@ -367,7 +367,7 @@ test correlate-42 {a characterised receiver takes its pin capacitance from the p
 } -result {liberty 1 1}
 
 test correlate-43 {a receiver with no Liberty yet keeps its charge over swing, the same on both edges} -body {
-    set rc [::stray_ledger::receiver_capacitance sky130_fd_sc_hd__a221oi_1 A1]
+    set rc [::stray_ledger::receiver_capacitance sky130_fd_sc_hd__sdfxtp_1 D]
     list [dict get $rc source] [expr {[dict get $rc rise] == [dict get $rc fall]}] [expr {[dict get $rc rise] > 1e-15}]
 } -result {ngspice 1 1}
 

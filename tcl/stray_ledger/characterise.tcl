@@ -41,10 +41,12 @@
 #   deck, a straight ramp of 20-80% slew the point's input_net_transition; the output
 #   drives a capacitor of the point's total_output_net_capacitance. Delay from the
 #   input's 50% to the output's 50%; transition 20-80%. Each deck's window after an edge
-#   is ramp + t_intrinsic + 20 r_drive C, its time step at most max(ln 4 r_fast C,
-#   slew) / 50 (correlate's playback_timing rule, with the cell's figures of
-#   liberty/grid.tcl); a point whose output edge is faster than 20 time steps runs again
-#   at 1/50 of it, at most 2 runs. The output must stand within 1% of vdd of its rail
+#   is ramp + t_intrinsic + 20 r_drive C (correlate's playback_timing rule, with the
+#   cell's figures of liberty/grid.tcl and t_intrinsic taken at the point's slew, linear
+#   between its values at 10 ps and 1.5 ns); its time step at most 1/50 of the greater of
+#   ln 4 r_fast C and the cell's fastest output edge at 0.5 fF at that slew (the same
+#   way); a point whose output edge is faster than 20 time steps runs again at 1/50 of
+#   it, at most 2 runs. The output must stand within 1% of vdd of its rail
 #   before each edge and at the end; a point that does not fails, naming its deck.
 #
 #   Side states. For each input and output, the states of the other inputs at which
@@ -53,14 +55,21 @@
 #   whose delays differ by more than 5% at a probe, on either edge, go into separate arcs,
 #   each with its own when; within an arc, each edge's tables are taken from the slowest
 #   state (the greatest delay summed over the probes, each probe's delays divided by
-#   their greatest). The probes' runs are kept for the grid.
+#   their greatest). The probes' runs are kept for the grid. Each arc's when must hold
+#   exactly the side states simulated for it (char::check_when), or the run fails.
+#
+#   Non-unate inputs. An input that raises the output in some side states and lowers it
+#   in others (mux2i_2's S) gives two arcs, a positive_unate one with the states that
+#   select it and a negative_unate one with the others, each with its when: each edge of
+#   the input has both output edges.
 #
 #   Leakage (decks/characterise_leakage.sp): the DC operating point of each input state,
 #   gmin 1e-15 S; the power of vvpwr and of the inputs held at vdd.
 #
 #   max_capacitance: at the grid's last point (1.5 ns, max_capacitance) the slowest arc's
-#   slower output slew must be 1.5 ns within 1%, or the run fails: grid.tcl's figure no
-#   longer fits the netlist, and liberty/max_capacitance.tcl must be run again.
+#   slower output slew, over every side state simulated there, must be 1.5 ns within 1%,
+#   or the run fails: grid.tcl's figure no longer fits the netlist, and
+#   liberty/max_capacitance.tcl must be run again.
 #
 #   Pool: all decks of a cell (every point and edge of every arc, the pin capacitances,
 #   the leakage states) go into one pool::run, so SL_JOBS cores stay busy; one ngspice
@@ -77,9 +86,8 @@
 #
 # Limitations
 #
-#   - Combinational cells only. A non-unate arc (an input that raises the output in one
-#     side state and lowers it in another) and a cell with a sequential element fail,
-#     naming the cell.
+#   - Combinational cells only. A cell whose output is neither 0 nor 1 in some input state
+#     (a sequential element, a three-state output) fails, naming the cell and the state.
 #   - The input is a straight ramp (the library's driver waveform is not modelled).
 #   - Internal energy is for the output's edges only; an input pin's own energy, when
 #     the output does not switch, is not characterised.
@@ -99,6 +107,13 @@ namespace eval ::stray_ledger::char {
     variable min_points_per_edge 20
     variable rerun_points_per_edge 50
     variable attempts 2
+    # The leakage deck's operating-point tolerances, tried in order: a run whose log shows
+    # ngspice's transient operating point runs again with the next (decks/characterise_leakage.sp).
+    variable leak_options {
+        {reltol=1e-6 abstol=1e-18 vntol=1e-9 itl1=1000 gminsteps=100 srcsteps=100}
+        {reltol=1e-5 abstol=1e-17 vntol=1e-9 itl1=1000}
+        {reltol=1e-6 abstol=1e-16 vntol=1e-9 itl1=1000}
+    }
     # The output must stand within this share of vdd of its rail before each edge.
     variable settle_fraction 0.01
     # max_capacitance: the slower output slew at the grid's last point, and its tolerance.
@@ -281,7 +296,10 @@ proc ::stray_ledger::char::function {cmd cell inputs values} {
 
 # char::arcs CMD CELL TRUTH: the arcs of a combinational cell, a list of dicts {pin P out O
 # sense positive_unate|negative_unate states {SIDE ...}}, SIDE a dict of the other inputs'
-# levels that sensitise the arc, in char::states order. A non-unate arc fails.
+# levels that sensitise the arc, in char::states order. A pin that raises the output in
+# some side states and lowers it in others (non-unate: mux2i_2's S) gives two arcs, one of
+# each sense, each with the side states that select it, so that each edge of the pin has
+# both output edges (the positive_unate arc first).
 proc ::stray_ledger::char::arcs {cmd cell truth} {
     set inputs [dict get $truth inputs]
     set n [llength $inputs]
@@ -291,31 +309,114 @@ proc ::stray_ledger::char::arcs {cmd cell truth} {
         for {set i 0} {$i < $n} {incr i} {
             set pin [lindex $inputs $i]
             set bit [expr {1 << ($n - 1 - $i)}]
-            set up 0
-            set down 0
-            set sides {}
+            set sides(up) {}
+            set sides(down) {}
             for {set k 0} {$k < (1 << $n)} {incr k} {
                 if {$k & $bit} { continue }
                 set lo [lindex $vals $k]
                 set hi [lindex $vals [expr {$k | $bit}]]
                 if {$lo == $hi} { continue }
-                if {$hi > $lo} { incr up } else { incr down }
                 set side [dict create]
                 for {set j 0} {$j < $n} {incr j} {
                     if {$j == $i} { continue }
                     dict set side [lindex $inputs $j] [expr {($k >> ($n - 1 - $j)) & 1}]
                 }
-                lappend sides $side
+                lappend sides([expr {$hi > $lo ? "up" : "down"}]) $side
             }
-            if {!$up && !$down} { continue }
-            if {$up && $down} {
-                fail "$cmd: $cell pin $pin is non_unate to $o; non-unate arcs are not characterised yet"
+            foreach way {up down} sense {positive_unate negative_unate} {
+                if {[llength $sides($way)]} {
+                    lappend out [dict create pin $pin out $o sense $sense states $sides($way)]
+                }
             }
-            lappend out [dict create pin $pin out $o sense [expr {$up ? "positive_unate" : "negative_unate"}] \
-                states $sides]
         }
     }
     return $out
+}
+
+# char::when_states WHEN PINS: the states of PINS (dicts PIN -> 0|1, in char::states order)
+# at which Liberty's boolean WHEN is true. WHEN holds pin names, !, &, |, parentheses, 1
+# and 0 (Liberty's ', ^, + and * are not read). A name that is not in PINS, or text that
+# does not parse, fails, naming it.
+proc ::stray_ledger::char::when_states {when pins} {
+    set toks [regexp -all -inline {[A-Za-z_][A-Za-z0-9_]*|[!&|()01]|\S} $when]
+    foreach t $toks {
+        if {[regexp {^[A-Za-z_]} $t] && $t ni $pins} {
+            fail "characterise: when \"$when\" names $t, which is not one of [join $pins {, }]"
+        }
+        if {![regexp {^([A-Za-z_][A-Za-z0-9_]*|[!&|()01])$} $t]} {
+            fail "characterise: when \"$when\" holds '$t', which Liberty's boolean here does not read"
+        }
+    }
+    set out {}
+    foreach st [states $pins] {
+        set pos 0
+        set v [when_or $toks pos $st $when]
+        if {$pos != [llength $toks]} {
+            fail "characterise: when \"$when\" does not parse after token [lindex $toks $pos]"
+        }
+        if {$v} { lappend out $st }
+    }
+    return $out
+}
+
+# when_or, when_not: the recursive descent of when_states, over the token list TOKS from
+# index POS (a variable of the caller), at the state ST. when_or reads a sum of products
+# (OP |, each term by when_or again with OP &), when_not a negation, a parenthesis, 0, 1
+# or a pin.
+proc ::stray_ledger::char::when_or {toks posv st when {op |}} {
+    upvar 1 $posv pos
+    set term [expr {$op eq "|" ? {when_or $toks pos $st $when &} : {when_not $toks pos $st $when}}]
+    set v [eval $term]
+    while {[lindex $toks $pos] eq $op} {
+        incr pos
+        set w [eval $term]
+        set v [expr {$op eq "|" ? ($v || $w) : ($v && $w)}]
+    }
+    return $v
+}
+proc ::stray_ledger::char::when_not {toks posv st when} {
+    upvar 1 $posv pos
+    set t [lindex $toks $pos]
+    incr pos
+    if {$t eq "!"} { return [expr {![when_not $toks pos $st $when]}] }
+    if {$t eq "("} {
+        set v [when_or $toks pos $st $when]
+        if {[lindex $toks $pos] ne ")"} { fail "characterise: when \"$when\" has an unclosed parenthesis" }
+        incr pos
+        return $v
+    }
+    if {$t in {0 1}} { return $t }
+    if {[dict exists $st $t]} { return [dict get $st $t] }
+    fail "characterise: when \"$when\" does not parse at '$t'"
+}
+
+# char::when_text WHENS: the when of an arc that covers the side states WHENS (each a
+# when_states-readable product): the one product, or their sum with each in parentheses.
+proc ::stray_ledger::char::when_text {ws} {
+    if {[llength $ws] == 1} { return [lindex $ws 0] }
+    return [join [lmap x $ws { string cat ( $x ) }] { | }]
+}
+
+# char::check_when CELL ARC: the arc's when holds exactly the side states simulated for it,
+# or a failure naming the state that one has and the other lacks.
+proc ::stray_ledger::char::check_when {cell arc} {
+    set w [when_text [dict get $arc when]]
+    if {$w eq ""} { return }
+    set sides [dict keys [lindex [dict get $arc states] 0]]
+    set by_when [lmap st [when_states $w $sides] { when $st }]
+    set sim [lmap st [dict get $arc states] { when $st }]
+    foreach x $by_when {
+        if {$x ni $sim} {
+            fail "characterise: $cell [dict get $arc pin] to [dict get $arc out]: when \"$w\" allows $x,\
+                  a side state that was not simulated for this arc"
+        }
+    }
+    foreach x $sim {
+        if {$x ni $by_when} {
+            fail "characterise: $cell [dict get $arc pin] to [dict get $arc out]: side state $x was\
+                  simulated for this arc, but its when \"$w\" does not allow it"
+        }
+    }
 }
 
 # ---------------------------------------------------------------------------------------
@@ -432,12 +533,19 @@ proc ::stray_ledger::char::close_delays {a b} {
 # Decks
 
 # char::point_timing CELL SLEW LOAD ?TMAX?: playback_timing's window for a lumped load
-# (T_net 0), with the first time step max(ln 4 r_fast LOAD, SLEW) / 50, or TMAX.
+# (T_net 0), with t_intrinsic at the point's own slew: linear in the slew between the
+# cell's t_intrinsic_10ps and t_intrinsic_1500ps (liberty/grid.tcl), clamped to the axis.
+# The first time step is 1/50 of the greater of ln 4 r_fast LOAD and the cell's fastest
+# output edge at 0.5 fF at this slew (edge_10ps to edge_1500ps, the same way), or TMAX.
 proc ::stray_ledger::char::point_timing {cell slew load {tmax ""}} {
     variable rerun_points_per_edge
-    set tm [playback_timing $cell $slew $load 0.0 "" "" characterise]
+    set g [grid::cell $cell]
+    set f [expr {min(1.0, max(0.0, ($slew - 10e-12) / (1.5e-9 - 10e-12)))}]
+    set ti [expr {[dict get $g t_intrinsic_10ps] + $f * ([dict get $g t_intrinsic_1500ps] - [dict get $g t_intrinsic_10ps])}]
+    set tm [playback_timing $cell $slew $load 0.0 "" "" characterise $ti]
     if {$tmax eq ""} {
-        set tmax [expr {max([dict get $tm edge], $slew) / $rerun_points_per_edge}]
+        set e0 [expr {[dict get $g edge_10ps] + $f * ([dict get $g edge_1500ps] - [dict get $g edge_10ps])}]
+        set tmax [expr {max([dict get $tm edge], $e0) / $rerun_points_per_edge}]
     }
     set tmax [spice::num $tmax]
     dict set tm tmax $tmax
@@ -516,8 +624,10 @@ proc ::stray_ledger::char::delay_result {cmd cell arc r tm load vdd deck} {
     return $out
 }
 
-# char::leak_job CMD CELL STATE: the leakage deck of one input state: {name deck expect}.
-proc ::stray_ledger::char::leak_job {cmd cell state} {
+# char::leak_job CMD CELL STATE ?ATTEMPT?: the leakage deck of one input state: {name deck
+# expect state attempt}, with the tolerances of leak_options' entry ATTEMPT (from 1).
+proc ::stray_ledger::char::leak_job {cmd cell state {attempt 1}} {
+    variable leak_options
     set kit [need $cmd kit]
     set vdd [dict get $kit vdd]
     set nodemap [dict create]
@@ -531,10 +641,62 @@ proc ::stray_ledger::char::leak_job {cmd cell state} {
     }
     set params [dict create includes [spice::kit_includes] cell $cell state [when $state] vdd $vdd \
         input_sources [join $src \n] cell_line [spice::instance $cmd $cell $nodemap] \
-        high_currents [join $lets \n]]
-    set name leak[spice::side_suffix $state]
+        high_currents [join $lets \n] op_options [lindex $leak_options [expr {$attempt - 1}]]]
+    set name leak[spice::side_suffix $state][expr {$attempt > 1 ? ".run$attempt" : ""}]
     return [dict create name $name deck [spice::fill decks/characterise_leakage.sp $params] \
-        expect {i_vpwr i_inputs p_leak}]
+        expect {i_vpwr i_inputs p_leak} state $state attempt $attempt]
+}
+
+# char::leak_converged CMD CELL WHEN FOLDER: 1 when the leakage run in FOLDER found its
+# operating point by Newton iteration, gmin stepping or source stepping; 0 when its log
+# shows the transient operating point (ngspice's last resort, whose answer for a leaking
+# cell at these tolerances was off by orders of magnitude, even of the wrong sign). A
+# folder with no run.log fails.
+proc ::stray_ledger::char::leak_converged {cmd cell w folder} {
+    set log [file join $folder run.log]
+    if {![file readable $log]} { fail "$cmd: $cell leakage at $w: no run.log in $folder" }
+    set text [read_text $log]
+    if {[string match -nocase "*transient op started*" $text] || [string match -nocase "*source stepping failed*" $text]} {
+        return 0
+    }
+    return 1
+}
+
+# char::leakage CMD CELL DIR RESULTS JOBS: each input state's leakage from the first runs
+# (RESULTS, name -> measurements; JOBS, when -> leak_job), running again with the next of
+# leak_options every state whose operating point fell back to the transient one. A state
+# that falls back at every entry fails, naming its last deck; so does a leakage that is not
+# above 0. Returns {when W value P} a state, in JOBS' order.
+proc ::stray_ledger::char::leakage {cmd cell dir results jobs} {
+    variable leak_options
+    set done [dict create]
+    set todo [dict keys $jobs]
+    for {set attempt 1} {[llength $todo]} {incr attempt} {
+        if {$attempt > 1} {
+            set again [lmap w $todo { leak_job $cmd $cell [dict get $jobs $w state] $attempt }]
+            set results [run_pool $dir $again]
+            foreach j $again { dict set jobs [when [dict get $j state]] $j }
+        }
+        set still {}
+        foreach w $todo {
+            set name [dict get $jobs $w name]
+            if {[leak_converged $cmd $cell $w [file join $dir $name]]} {
+                set p [dict get $results $name p_leak]
+                if {!($p > 0)} {
+                    fail "$cmd: $cell leakage at $w is [spice::num $p] W, not above 0\
+                          (deck [file join $dir $name deck.sp])"
+                }
+                dict set done $w $p
+            } elseif {$attempt >= [llength $leak_options]} {
+                fail "$cmd: $cell leakage at $w: the operating point fell back to ngspice's transient\
+                      one at each of [llength $leak_options] sets of tolerances (deck [file join $dir $name deck.sp])"
+            } else {
+                lappend still $w
+            }
+        }
+        set todo $still
+    }
+    return [lmap w [dict keys $jobs] { dict create when $w value [dict get $done $w] }]
 }
 
 # ---------------------------------------------------------------------------------------
@@ -627,9 +789,12 @@ proc ::stray_ledger::char::cell_data {cmd cell} {
         }
         foreach grp [group_states $list] {
             lappend plan [dict merge $arc [dict create when [dict get $grp states] \
+                states [lmap w [dict get $grp states] { set by_when($w) }] \
                 rise $by_when([dict get $grp rise]) fall $by_when([dict get $grp fall])]]
         }
     }
+    # Each arc's when must hold exactly the side states simulated for it.
+    foreach arc $plan { check_when $cell $arc }
     # The grid, every chosen side state of every arc; the probes' runs are kept.
     set jobs {}
     set jobinfo [dict create]
@@ -689,13 +854,17 @@ proc ::stray_ledger::char::cell_data {cmd cell} {
             sense [dict get $arc sense] when [dict get $arc when] tables $tables]
     }
 
-    # max_capacitance: the slowest arc's slower slew at the grid's last point.
+    # max_capacitance: the slowest arc's slower slew at the grid's last point, over every
+    # side state simulated there (the last point is a probe point, so every state of an
+    # arc with several has run it).
     set worst 0.0
     set worst_arc ""
-    foreach a $arcs_out {
-        foreach t {rise_transition fall_transition} {
-            set v [lindex [dict get $a tables $t] end end]
-            if {$v > $worst} { set worst $v; set worst_arc "[dict get $a pin] to [dict get $a out] $t" }
+    set last [format "s%02d.c%02d" [expr {[llength $slews] - 1}] [expr {[llength $loads] - 1}]]
+    dict for {name f} $results {
+        if {![string match *.$last $name] || ![dict exists $f rise transition]} { continue }
+        foreach edge {rise fall} {
+            set v [dict get $f $edge transition]
+            if {$v > $worst} { set worst $v; set worst_arc "[string range $name 0 end-8] ${edge}_transition" }
         }
     }
     set cmax [lindex $loads end]
@@ -714,17 +883,7 @@ proc ::stray_ledger::char::cell_data {cmd cell} {
         dict set caps $pin [spice::pin_capacitance_result $cmd $pj [dict get $results $name] \
             [file join $dir $name deck.sp]]
     }
-    set leak {}
-    foreach st [states $inputs] {
-        set w [when $st]
-        set name [dict get $leakjob $w name]
-        set p [dict get $results $name p_leak]
-        if {!($p > 0)} {
-            fail "$cmd: $cell leakage at $w is [spice::num $p] W, not above 0\
-                  (deck [file join $dir $name deck.sp])"
-        }
-        lappend leak [dict create when $w value $p]
-    }
+    set leak [leakage $cmd $cell $dir $results $leakjob]
     set functions [dict create]
     foreach o [dict get $truth outputs] {
         dict set functions $o [function $cmd $cell $inputs [dict get $truth values $o]]
@@ -957,8 +1116,7 @@ proc ::stray_ledger::char::liberty {kit data label {name ""}} {
                 "            related_power_pin : \"VPWR\";" "            related_ground_pin : \"VGND\";"
             foreach arc [dict get $d arcs] {
                 if {[dict get $arc out] ne $out} { continue }
-                set ws [dict get $arc when]
-                set w [expr {[llength $ws] == 1 ? [lindex $ws 0] : [join [lmap x $ws { string cat ( $x ) }] { | }]}]
+                set w [when_text [dict get $arc when]]
                 lappend lines "            timing () \{" "                related_pin : \"[dict get $arc pin]\";" \
                     "                timing_sense : [dict get $arc sense];" "                timing_type : combinational;"
                 if {$w ne ""} { lappend lines "                when : \"$w\";" }

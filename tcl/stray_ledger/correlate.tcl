@@ -264,10 +264,11 @@ proc ::stray_ledger::correlate {args} {
 #   tstop        t_edge2 + window;  t_end  tstop - 2 tmax, the final level check
 # CMD (default correlate) names the command in a failure; characterise times its delay
 # decks with the same rule, and the figures come from grid::cell, so any characterised
-# cell of liberty/grid.tcl may be timed.
+# cell of liberty/grid.tcl may be timed. TI, when given, is the t_intrinsic to use in
+# place of the cell's (characterise's, at the point's slew).
 # The edge times are rounded as the deck writes them (spice::num). A SLEW or TOTAL that is
 # not a number greater than 0, or a TNET below 0, fails, naming the value.
-proc ::stray_ledger::playback_timing {cell slew total tnet {fine ""} {span ""} {cmd correlate}} {
+proc ::stray_ledger::playback_timing {cell slew total tnet {fine ""} {span ""} {cmd correlate} {ti ""}} {
     variable window_tau
     variable t_edge1
     variable pi_points_first
@@ -282,7 +283,7 @@ proc ::stray_ledger::playback_timing {cell slew total tnet {fine ""} {span ""} {
     set d [grid::cell $cell]
     set rd [dict get $d r_drive]
     set rf [dict get $d r_fast]
-    set ti [dict get $d t_intrinsic]
+    if {$ti eq ""} { set ti [dict get $d t_intrinsic] }
     set ramp [expr {$slew / 0.6}]
     set tau [expr {$rd * $total + $tnet}]
     set window [expr {$ramp + $ti + $window_tau * $tau}]

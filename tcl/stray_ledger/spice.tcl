@@ -55,6 +55,11 @@
 #   reaches T, by bisection in log(load), N steps (default 20). Both bracket ends, 0.5 fF
 #   and C (default 2 pF), are simulated first and must straddle T, or it fails.
 #
+# spice::loads_for_slew -items ITEMS -slew S -target T ?-steps N? ?-high C?
+#   The same search for many arcs at once, ITEMS a list of dicts {cell C in PIN out PIN
+#   side {PIN level ...}}: every item's run of a step goes into one pool. Returns the
+#   loads in the order of ITEMS.
+#
 # Options
 #
 #   Switch   Meaning
@@ -842,11 +847,19 @@ proc ::stray_ledger::spice::evaluate {cmd p s m vdd deck} {
 # Load for a target slew
 
 proc ::stray_ledger::spice::load_for_slew {args} {
-    variable low_load
-    variable high_load
     set cmd spice::load_for_slew
     set o [parse_options $cmd $args {-cell required -in required -out required -slew required
                                      -target required -steps 20 -high {} -side {}}]
+    lassign [search_options $cmd $o] slew target steps hi
+    set item [dict create cell [dict get $o cell] in [dict get $o in] out [dict get $o out] side [dict get $o side]]
+    return [lindex [bisect_loads $cmd [list $item] $slew $target $steps $hi] 0]
+}
+
+# search_options CMD O: the checked -slew, -target, -steps and -high of a load search, as
+# {slew target steps high}; -high defaults to high_load and must be above low_load.
+proc ::stray_ledger::spice::search_options {cmd o} {
+    variable low_load
+    variable high_load
     set slew [positive $cmd -slew [dict get $o slew]]
     set target [positive $cmd -target [dict get $o target]]
     set steps [dict get $o steps]
@@ -854,35 +867,84 @@ proc ::stray_ledger::spice::load_for_slew {args} {
         fail "$cmd: -steps is '$steps'; it must be an integer of 1 or more"
     }
     set hi [expr {[dict get $o high] eq "" ? $high_load : [positive $cmd -high [dict get $o high]]}]
-    set lo $low_load
-    if {!($hi > $lo)} {
-        fail "$cmd: -high is [num $hi] F; it must be above the low end, [num $lo] F"
+    if {!($hi > $low_load)} {
+        fail "$cmd: -high is [num $hi] F; it must be above the low end, [num $low_load] F"
     }
-    set cell [dict get $o cell]
-    set in [dict get $o in]
-    set out [dict get $o out]
-    set side [dict get $o side]
-    # Both ends first; they must straddle the target.
-    set ends [slew_points $cmd [list [point $cmd $cell $in $out $slew $lo $side] \
-                                     [point $cmd $cell $in $out $slew $hi $side]]]
-    set s_lo [worst [lindex $ends 0]]
-    set s_hi [worst [lindex $ends 1]]
-    if {!($s_lo < $target && $s_hi >= $target)} {
-        fail "$cmd: $cell $in to $out at input slew [num $slew] s: the slower output slew is\
-              [num $s_lo] s at [num $lo] F and [num $s_hi] s at [num $hi] F; they do not\
-              straddle the target [num $target] s"
-    }
-    for {set k 1} {$k <= $steps} {incr k} {
-        set mid [expr {sqrt($lo * $hi)}]
-        set s [worst [lindex [slew_points $cmd [list [point $cmd $cell $in $out $slew $mid $side]]] 0]]
-        if {$s < $target} { set lo $mid } else { set hi $mid }
-        puts stderr [format "load_for_slew: step %d of %d: %.6g fF, slower slew %.6g ps" \
-            $k $steps [expr {$mid * 1e15}] [expr {$s * 1e12}]]
-    }
-    return [expr {sqrt($lo * $hi)}]
+    return [list $slew $target $steps $hi]
 }
 
 # worst R: the slower of the output's rise and fall 20-80% slews.
+# spice::loads_for_slew -items ITEMS -slew S -target T ?-steps N? ?-high C?
+#   load_for_slew for many arcs at once: ITEMS is a list of dicts {cell C in PIN out PIN
+#   side {PIN level ...}}; each is bisected in log(load) between 0.5 fF and -high, N steps,
+#   all items' runs of a step in one pool (slew_points). Returns the loads, in the order of
+#   ITEMS. An item whose two ends do not straddle T fails, naming it.
+proc ::stray_ledger::spice::loads_for_slew {args} {
+    set cmd spice::loads_for_slew
+    set o [parse_options $cmd $args {-items required -slew required -target required -steps 20 -high {}}]
+    lassign [search_options $cmd $o] slew target steps hi
+    set items [dict get $o items]
+    if {![llength $items]} { fail "$cmd: -items is empty" }
+    return [bisect_loads $cmd $items $slew $target $steps $hi]
+}
+
+# bisect_loads CMD ITEMS SLEW TARGET STEPS HIGH: the search of load_for_slew and
+# loads_for_slew: each item {cell in out side} is bisected in log(load) between low_load
+# and HIGH, STEPS steps, every item's run of a step in one slew_points call. Both ends are
+# simulated first and must straddle TARGET, or the call fails naming the item.
+proc ::stray_ledger::spice::bisect_loads {cmd items slew target steps hi0} {
+    variable low_load
+    set pts {}
+    foreach it $items {
+        foreach c [list $low_load $hi0] {
+            lappend pts [point $cmd [dict get $it cell] [dict get $it in] [dict get $it out] $slew $c \
+                [dict get $it side]]
+        }
+    }
+    set ends [slew_points $cmd $pts]
+    set lo {}
+    set hi {}
+    set k 0
+    foreach it $items {
+        set s_lo [worst [lindex $ends $k]]
+        set s_hi [worst [lindex $ends [expr {$k + 1}]]]
+        incr k 2
+        if {!($s_lo < $target && $s_hi >= $target)} {
+            set with [expr {[dict size [dict get $it side]] ? " with {[dict get $it side]}" : ""}]
+            fail "$cmd: [dict get $it cell] [dict get $it in] to [dict get $it out]$with at input slew\
+                  [num $slew] s: the slower output slew is [num $s_lo] s at [num $low_load] F and\
+                  [num $s_hi] s at [num $hi0] F; they do not straddle the target [num $target] s"
+        }
+        lappend lo $low_load
+        lappend hi $hi0
+    }
+    for {set step 1} {$step <= $steps} {incr step} {
+        set pts {}
+        foreach it $items l $lo h $hi {
+            lappend pts [point $cmd [dict get $it cell] [dict get $it in] [dict get $it out] $slew \
+                [expr {sqrt($l * $h)}] [dict get $it side]]
+        }
+        set rs [slew_points $cmd $pts]
+        set nlo {}
+        set nhi {}
+        set mids {}
+        foreach r $rs l $lo h $hi {
+            set mid [expr {sqrt($l * $h)}]
+            lappend mids $mid
+            if {[worst $r] < $target} { lappend nlo $mid; lappend nhi $h } else { lappend nlo $l; lappend nhi $mid }
+        }
+        set lo $nlo
+        set hi $nhi
+        if {[llength $items] == 1} {
+            puts stderr [format "%s: step %d of %d: %.6g fF, slower slew %.6g ps" $cmd $step $steps \
+                [expr {[lindex $mids 0] * 1e15}] [expr {[worst [lindex $rs 0]] * 1e12}]]
+        } else {
+            puts stderr "$cmd: step $step of $steps, [llength $items] arcs"
+        }
+    }
+    return [lmap l $lo h $hi { expr {sqrt($l * $h)} }]
+}
+
 proc ::stray_ledger::spice::worst {r} {
     return [expr {max([dict get $r rise_slew], [dict get $r fall_slew])}]
 }

@@ -313,8 +313,8 @@ receiver's input pin capacitance, by edge (architecture.md, Cells in every simul
 
 | Receiver | Rising edge at the pin | Falling edge at the pin |
 |---|---|---|
-| a cell the project characterises (nand3_1) | rise_capacitance of `liberty/sky130_CORNER.lib` | fall_capacitance |
-| any other (a221oi_1, mux2i_2, sdfxtp_1) | charge over swing in ngspice (`decks/pin_capacitance.sp`), the mean of rise and fall | the same |
+| a cell the project characterises (nand3_1, a221oi_1, mux2i_2) | rise_capacitance of `liberty/sky130_CORNER.lib` | fall_capacitance |
+| any other (sdfxtp_1) | charge over swing in ngspice (`decks/pin_capacitance.sp`), the mean of rise and fall | the same |
 
 A characterised receiver whose Liberty file, cell or pin is missing fails, naming it.
 The models reduce_net returns are those of a rising edge at the receivers (each load's
