@@ -1,7 +1,8 @@
 source [file join [file dirname [info script]] common.tcl]
 
-# characterise_checks.test -- the characteriser's capacitance, leakage and energy, each at
-# one point, against a second computation written here.
+# characterise_checks.test -- the characteriser's capacitance, leakage, energy and delay,
+# each at one point, against a second computation written here; the whens of the
+# project's Liberty against the cells' logic.
 #
 # signoff re-simulates the Liberty but holds capacitance, leakage and energy only within a
 # factor of 1.35. These tests hold each figure tighter, at one point, against a deck whose
@@ -19,6 +20,14 @@ source [file join [file dirname [info script]] common.tcl]
 #   char-check-maxcap-1      inv_4 max_capacitance           spice::output_slew        1%
 #   char-check-maxcap-2      nand3_1 max_capacitance (C)     spice::output_slew        1%
 #   char-check-pincap-1      inv_4 A rise_capacitance        a constant-current charge 5%
+#   char-check-delay-1       a221oi_1 A1 cell_rise and       a hand deck, every side   1% or 0.5 ps
+#                            cell_fall at one grid point     state of the group
+#   char-check-delay-2       mux2i_2 S (A0&!A1) cell_rise    a hand deck               1% or 0.5 ps
+#                            and cell_fall at one grid point
+#   char-check-nonunate-1    mux2i_2 Y's timing groups of S  their senses, whens and   exact
+#                                                            tables
+#   char-check-when-1        every timing group's when       char::when_states and     exact
+#                                                            char::arcs
 #
 # Each failure message names both figures and their units. Run folders go under $SL_OUT
 # (build/tests/out), in characterise_checks.
@@ -242,6 +251,292 @@ test char-check-pincap-1 {inv_4 A: pin_capacitance's rise equals a constant-curr
     expr {abs($c / $rise - 1) <= 0.05 ? "ok" : [format "rise_capacitance %.4f fF (charge over swing),\
         constant current %.4f fF (1 uA for %.4f ns), %s%%" [expr {$rise * 1e15}] [expr {$c * 1e15}] \
         [expr {$t * 1e9}] [cc_pct $rise $c]]}
+} -result ok
+
+# ---------------------------------------------------------------------------------
+# Delay: one arc at one grid point, every side state its when allows
+#
+# liberty/sky130_tt.lib gives each timing group the tables of the slowest side state its
+# when allows. The second deck below is written here: the related pin a straight ramp
+# from 0 V to vdd in ramp = slew / 0.6 (20-80% slew the point's input_net_transition),
+# held, then a straight ramp back to 0 V; the side inputs DC sources at the state; the
+# output into one capacitor, the point's total_output_net_capacitance. Delay is .meas
+# TRIG/TARG from the input's 50% crossing to the output's 50% crossing. Each edge has a
+# window of 5 ns; the output must stand within 1% of vdd of its rail as each edge
+# starts and at the end. The time step is at most 0.25 ps. Every side state of the
+# group runs in one pool::run. The table's value at the point is read as written (no
+# interpolation); it must equal the slowest state's delay within 1% or 0.5 ps,
+# whichever is larger, on each output edge.
+#
+#   Test                  Arc                              Point (index_1, index_2, from 0)
+#   char-check-delay-1    a221oi_1 A1 to Y, the first      4, 5
+#                         timing group of A1
+#   char-check-delay-2    mux2i_2 S to Y, when "A0&!A1"    4, 5
+#                         (positive_unate)
+#   char-check-nonunate-1 mux2i_2 Y's timing groups of S: two, each with its when and four tables
+#   char-check-when-1     every timing group's when in liberty/sky130_tt.lib: it parses, allows a
+#                         state; the whens of one related pin do not overlap and allow every
+#                         state that sensitises it
+#
+# Measured 2026-12-20 (extracted cells, sky130A tt, 1.80 V; liberty/sky130_tt.lib whose
+# header names commit 2a16593). a221oi_1 A1's first timing group has when
+# "A2&B1&!B2&!C1", one state. At 92.715 ps and 5.8702 fF: cell_rise 352.566 ps in the
+# table, 352.271 ps by the hand deck, +0.295 ps (+0.084%); cell_fall 103.961 ps and
+# 103.962 ps, -0.001 ps (-0.001%). mux2i_2 S at "A0&!A1", 92.715 ps and 11.1821 fF:
+# cell_rise 240.762 ps and 240.761 ps, +0.001 ps (0.000%); cell_fall 178.758 ps and
+# 178.868 ps, -0.110 ps (-0.062%). The four tests ran in 12.4 s of wall clock, read_kit
+# included.
+#
+# Limitations
+#
+#   - One grid point and one timing group per cell. The hand deck shares the kit's
+#     models and extracted netlist with the product's deck, so an error in those is
+#     common to both.
+#   - char-check-when-1 takes the states that sensitise a pin from char::arcs on
+#     char::truth, the product's own switch-level logic; an error there is common to the
+#     Liberty and the test.
+#
+# Parameters: includes, vdd, title (the deck's first line), side_sources, cell_line (the
+# related pin on node in, the output on out), load (F), t_rise and t_rise_end (the rising
+# ramp's corners, s), t_fall and t_fall_end (the falling ramp's), v50 (V), tmax and
+# tstop (s).
+
+set ::cc_delay_template {* @title@
+@includes@
+.options reltol=1e-4 abstol=1e-14 vntol=1e-7 method=gear
+vvpwr vpwr 0 @vdd@
+vvgnd vgnd 0 0
+@side_sources@
+vin in 0 PWL(0 0 @t_rise@ 0 @t_rise_end@ @vdd@ @t_fall@ @vdd@ @t_fall_end@ 0)
+@cell_line@
+cload out 0 @load@
+.tran @tmax@ @tstop@ 0 @tmax@
+.meas tran e1_level FIND v(out) AT=@t_rise@
+.meas tran e1_delay TRIG v(in) VAL=@v50@ RISE=1 TARG v(out) VAL=@v50@ TD=@t_rise@ CROSS=1
+.meas tran e2_level FIND v(out) AT=@t_fall@
+.meas tran e2_delay TRIG v(in) VAL=@v50@ FALL=1 TARG v(out) VAL=@v50@ TD=@t_fall@ CROSS=1
+.meas tran end_level FIND v(out) AT=@tstop@
+.end
+}
+
+# cc_lib: liberty/sky130_tt.lib, read once.
+proc cc_lib {} {
+    if {![info exists ::cc_lib_group]} {
+        set ::cc_lib_group [::stray_ledger::liberty::read_file [file join $::sl_root liberty sky130_tt.lib]]
+    }
+    return $::cc_lib_group
+}
+
+# cc_cell_line CELL PIN OUT SIDE: the instance line, its ports in the order of the cell's
+# .subckt (spice::cell_ports): PIN on in, OUT on out, each side input on side_PIN, the
+# supplies on vpwr and vgnd. A port that is none of these fails, naming it.
+proc cc_cell_line {cell pin out side} {
+    set nodes {}
+    foreach p [::stray_ledger::spice::cell_ports $cell] {
+        if {$p eq $pin} {
+            lappend nodes in
+        } elseif {$p eq $out} {
+            lappend nodes out
+        } elseif {[dict exists $side $p]} {
+            lappend nodes side_[string tolower $p]
+        } elseif {$p in {VPWR VPB}} {
+            lappend nodes vpwr
+        } elseif {$p in {VGND VNB}} {
+            lappend nodes vgnd
+        } else {
+            error "cc_cell_line: port '$p' of $cell is not $pin, $out, a side input or a supply"
+        }
+    }
+    return "xdut [join $nodes { }] $cell"
+}
+
+# cc_delay_check CELL PIN OUT WHEN SI CI DIR: the timing group of PIN on OUT whose when is
+# WHEN (WHEN "" picks the first group of PIN) against the hand deck at grid point SI, CI
+# (index_1 and index_2 positions from 0), every side state its when allows. "ok", or the
+# figures. The figures go into ::cc_delay_figures(CELL.PIN).
+proc cc_delay_check {cell pin out when si ci dir} {
+    set lib [cc_lib]
+    set units [::stray_ledger::liberty::units $lib]
+    set ts [dict get $units time_s]
+    set cf [dict get $units cap_F]
+    set pg [::stray_ledger::liberty::pin [::stray_ledger::liberty::cell $lib $cell] $out]
+    if {$when eq ""} {
+        set g [lindex [::stray_ledger::liberty::timing $pg $pin] 0]
+    } else {
+        set g [lindex [::stray_ledger::liberty::timing $pg $pin $when] 0]
+    }
+    set sense [::stray_ledger::liberty::attr $g timing_sense]
+    set w [expr {[dict exists $g attrs when] ? [dict get $g attrs when] : "1"}]
+    set inputs [dict get [::stray_ledger::spice::cell_pins characterise_checks $cell] inputs]
+    set sides [lmap p $inputs { expr {$p eq $pin ? [continue] : $p} }]
+    set states [::stray_ledger::char::when_states $w $sides]
+    if {![llength $states]} { return "$cell $pin: when \"$w\" allows no state of [join $sides {, }]" }
+    set ax [::stray_ledger::grid::table_axes $cell]
+    set slew [lindex [dict get $ax slew] $si]
+    set load [lindex [dict get $ax load] $ci]
+    # The table's value at the point, and its index values against the grid's (6 digits).
+    foreach edge {rise fall} {
+        set t [::stray_ledger::liberty::table [lindex [::stray_ledger::liberty::groups $g cell_$edge] 0] $lib]
+        set x1 [expr {[lindex [dict get $t index_1] $si] * $ts}]
+        set x2 [expr {[lindex [dict get $t index_2] $ci] * $cf}]
+        if {abs($x1 / $slew - 1) > 1e-5 || abs($x2 / $load - 1) > 1e-5} {
+            return [format "%s %s cell_%s: index_1 %.6g ps and index_2 %.6g fF at {%d %d}; the grid\
+                gives %.6g ps and %.6g fF" $cell $pin $edge [expr {$x1 * 1e12}] [expr {$x2 * 1e15}] \
+                $si $ci [expr {$slew * 1e12}] [expr {$load * 1e15}]]
+        }
+        set table($edge) [expr {[lindex [dict get $t values] $si $ci] * $ts}]
+    }
+    # One deck a side state; the windows and time step as above.
+    set vdd $::cc_vdd
+    set ramp [expr {$slew / 0.6}]
+    set win 5e-9
+    set t_rise 0.5e-9
+    set t_fall [expr {$t_rise + $ramp + $win}]
+    set tstop [expr {$t_fall + $ramp + $win}]
+    set runs {}
+    foreach st $states {
+        set src {}
+        dict for {p v} $st {
+            lappend src "vside_[string tolower $p] side_[string tolower $p] 0 [expr {$v ? $vdd : 0}]"
+        }
+        set name [string map {! n & _} [::stray_ledger::char::when $st]]
+        if {$name eq ""} { set name none }
+        lappend runs [list $name [::stray_ledger::spice::fill $::cc_delay_template [dict create \
+            title "$cell $pin to $out at [::stray_ledger::char::when $st], slew $slew s, load $load F" \
+            includes [::stray_ledger::spice::kit_includes] vdd $vdd side_sources [join $src \n] \
+            cell_line [cc_cell_line $cell $pin $out $st] load $load \
+            t_rise $t_rise t_rise_end [expr {$t_rise + $ramp}] \
+            t_fall $t_fall t_fall_end [expr {$t_fall + $ramp}] \
+            v50 [expr {0.5 * $vdd}] tmax 0.25e-12 tstop $tstop]]]
+    }
+    set r [::stray_ledger::pool::run [file join $::cc_dir $dir] $runs \
+        -expect {e1_level e1_delay e2_level e2_delay end_level}]
+    # e1: the related pin rises; a positive_unate output rises with it.
+    set e1 [expr {$sense eq "positive_unate" ? "rise" : "fall"}]
+    set e2 [expr {$e1 eq "rise" ? "fall" : "rise"}]
+    foreach edge {rise fall} { set slowest($edge) 0.0; set at($edge) "" }
+    set per {}
+    foreach run $runs st $states {
+        set name [lindex $run 0]
+        set m [dict get $r $name]
+        set start1 [expr {$e1 eq "rise" ? 0.0 : $vdd}]
+        foreach {key want} [list e1_level $start1 e2_level [expr {$vdd - $start1}] end_level $start1] {
+            if {abs([dict get $m $key] - $want) > 0.01 * $vdd} {
+                return [format "%s %s at %s: %s is %.4f V, not %.2f V (deck %s)" $cell $pin \
+                    [::stray_ledger::char::when $st] $key [dict get $m $key] $want \
+                    [file join $::cc_dir $dir $name deck.sp]]
+            }
+        }
+        foreach e {e1 e2} {
+            set edge [set $e]
+            set d [dict get $m ${e}_delay]
+            lappend per [format "%s cell_%s %.3f ps" [::stray_ledger::char::when $st] $edge [expr {$d * 1e12}]]
+            if {$d > $slowest($edge)} { set slowest($edge) $d; set at($edge) [::stray_ledger::char::when $st] }
+        }
+    }
+    set bad {}
+    set figs {}
+    foreach edge {rise fall} {
+        set diff [expr {$table($edge) - $slowest($edge)}]
+        set tol [expr {max(0.01 * $slowest($edge), 0.5e-12)}]
+        set line [format "cell_%s table %.3f ps, hand deck %.3f ps (slowest state %s), difference %+.3f ps\
+            (%s%%), tolerance %.3f ps" $edge [expr {$table($edge) * 1e12}] [expr {$slowest($edge) * 1e12}] \
+            $at($edge) [expr {$diff * 1e12}] [cc_pct $table($edge) $slowest($edge)] [expr {$tol * 1e12}]]
+        lappend figs $line
+        if {abs($diff) > $tol} { lappend bad $line }
+    }
+    set ::cc_delay_figures($cell.$pin) [list when $w slew_ps [expr {$slew * 1e12}] load_fF [expr {$load * 1e15}] \
+        figures $figs states $per]
+    if {![llength $bad]} { return ok }
+    return [format "%s %s to %s, when \"%s\", %.3f ps and %.4f fF: %s; every state: %s" $cell $pin $out $w \
+        [expr {$slew * 1e12}] [expr {$load * 1e15}] [join $bad {; }] [join $per {, }]]
+}
+
+test char-check-delay-1 {a221oi_1 A1 to Y, its first timing group, at index_1 4 and index_2 5: cell_rise and cell_fall equal the slowest allowed side state's delay in a hand deck within 1% or 0.5 ps} -body {
+    cc_delay_check sky130_fd_sc_hd__a221oi_1 A1 Y "" 4 5 delay_a221oi_1
+} -result ok
+
+test char-check-delay-2 {mux2i_2 S to Y with when "A0&!A1" (positive_unate), at index_1 4 and index_2 5: cell_rise and cell_fall equal a hand deck's delays within 1% or 0.5 ps} -body {
+    cc_delay_check sky130_fd_sc_hd__mux2i_2 S Y A0&!A1 4 5 delay_mux2i_2
+} -result ok
+
+# ---------------------------------------------------------------------------------
+# The non-unate arc and the whens of liberty/sky130_tt.lib
+#
+# mux2i_2's S (Y = !(S ? A1 : A0)) raises Y where A0&!A1 and lowers it where !A0&A1. Each
+# edge of S therefore has both output edges: two timing groups, each with all four
+# delay tables.
+#
+# Every timing group's when is read by char::when_states over the cell's other inputs (a
+# group with no when allows every state). For each output and related pin, the states
+# that sensitise the pin are those of char::arcs on char::truth (switch-level).
+
+test char-check-nonunate-1 {mux2i_2 Y: two timing groups of S, positive_unate at "A0&!A1" and negative_unate at "!A0&A1", each with cell_rise, cell_fall, rise_transition and fall_transition} -body {
+    set pg [::stray_ledger::liberty::pin [::stray_ledger::liberty::cell [cc_lib] sky130_fd_sc_hd__mux2i_2] Y]
+    set out {}
+    foreach g [::stray_ledger::liberty::groups $pg timing] {
+        if {"S" ni [dict get $g attrs related_pin]} { continue }
+        set have {}
+        foreach t {cell_rise cell_fall rise_transition fall_transition} {
+            lappend have $t [llength [::stray_ledger::liberty::groups $g $t]]
+        }
+        lappend out [list [::stray_ledger::liberty::attr $g timing_sense] \
+            [expr {[dict exists $g attrs when] ? [dict get $g attrs when] : "(no when)"}] $have]
+    }
+    lsort -index 0 -decreasing $out
+} -result {{positive_unate A0&!A1 {cell_rise 1 cell_fall 1 rise_transition 1 fall_transition 1}} {negative_unate !A0&A1 {cell_rise 1 cell_fall 1 rise_transition 1 fall_transition 1}}}
+
+test char-check-when-1 {every timing group's when parses and allows a state; the whens of one related pin do not overlap and allow every state that sensitises it} -body {
+    set lib [cc_lib]
+    set bad {}
+    set checked 0
+    foreach cg [::stray_ledger::liberty::groups $lib cell] {
+        set cell [lindex [dict get $cg names] 0]
+        set truth [::stray_ledger::char::truth characterise_checks $cell]
+        set inputs [dict get $truth inputs]
+        set arcs [::stray_ledger::char::arcs characterise_checks $cell $truth]
+        foreach out [dict get $truth outputs] {
+            set pg [::stray_ledger::liberty::pin $cg $out]
+            foreach pin $inputs {
+                set sides [lmap p $inputs { expr {$p eq $pin ? [continue] : $p} }]
+                set want {}
+                foreach a $arcs {
+                    if {[dict get $a pin] ne $pin || [dict get $a out] ne $out} { continue }
+                    foreach st [dict get $a states] { lappend want [::stray_ledger::char::when $st] }
+                }
+                set owner [dict create]
+                foreach g [::stray_ledger::liberty::groups $pg timing] {
+                    if {$pin ni [dict get $g attrs related_pin]} { continue }
+                    incr checked
+                    set w [expr {[dict exists $g attrs when] ? [dict get $g attrs when] : "1"}]
+                    if {[catch {::stray_ledger::char::when_states $w $sides} sts]} {
+                        lappend bad "$cell $pin to $out: when \"$w\" does not parse: $sts"
+                        continue
+                    }
+                    if {![llength $sts]} {
+                        lappend bad "$cell $pin to $out: when \"$w\" allows no state of [join $sides {, }]"
+                    }
+                    foreach st $sts {
+                        set x [::stray_ledger::char::when $st]
+                        if {[dict exists $owner $x]} {
+                            lappend bad "$cell $pin to $out: state [expr {$x eq "" ? "(none)" : $x}] is allowed\
+                                by when \"[dict get $owner $x]\" and by when \"$w\""
+                        } else {
+                            dict set owner $x $w
+                        }
+                    }
+                }
+                foreach x $want {
+                    if {![dict exists $owner $x]} {
+                        lappend bad "$cell $pin to $out: state [expr {$x eq "" ? "(none)" : $x}] sensitises\
+                            the pin, and no timing group's when allows it"
+                    }
+                }
+            }
+        }
+    }
+    if {!$checked} { return "no timing group in liberty/sky130_tt.lib" }
+    expr {[llength $bad] ? [join $bad \n] : "ok"}
 } -result ok
 
 cleanupTests

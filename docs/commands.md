@@ -450,15 +450,25 @@ Method:
 
 - Delay decks (`decks/characterise_delay.sp`): both edges of an arc in one deck. The window
   after each edge is ramp + t_intrinsic + 20 r_drive C, with the cell's figures of
-  `liberty/grid.tcl` (correlate's rule, review R4); the first time step at most
-  max(ln 4 r_fast C, slew) / 50; a point whose fastest output edge gets fewer than 20
-  steps runs again at 1/50 of it, 2 runs at most. The output must stand within 1% of VDD
+  `liberty/grid.tcl` (correlate's rule, review R4) and t_intrinsic at the point's own
+  slew (linear between its values at 10 ps and 1.5 ns); the first time step at most 1/50
+  of the greater of ln 4 r_fast C and the cell's fastest output edge at 0.5 fF at that
+  slew; a point whose fastest output edge gets fewer than 20 steps runs again at 1/50 of
+  it, 2 runs at most. The output must stand within 1% of VDD
   of its rail before each edge and at the end, or the run fails naming its deck.
 - Side states: where more than one state of the other inputs sensitises an arc, each runs
   at the grid's four corners and centre; states more than 5% apart on either edge at a
   probe get separate arcs, each with its own when, and each edge's tables take the
-  slowest state of its arc. inv_4, clkbuf_8 and nand3_1 have one sensitising state an
-  arc.
+  slowest state of its arc. Each arc's when must allow exactly the states simulated for
+  it, or the run fails. inv_4, clkbuf_8 and nand3_1 have one sensitising state an arc;
+  a221oi_1 has 3 for each of A1, A2, B1, B2 and 9 for C1; mux2i_2 2 for A0 and A1.
+- Non-unate inputs: mux2i_2's S raises Y where A0 is high and A1 low, and lowers it where
+  A0 is low and A1 high. It is written as two timing groups, positive_unate with when
+  "A0&!A1" and negative_unate with when "!A0&A1", so that each edge of S has both edges
+  of Y, each under the when that selects it.
+- Leakage: the operating point at reltol 1e-6 and abstol 1e-18 A; a run whose log shows
+  ngspice's transient operating point (its last resort, which gave -0.63 µW for one
+  state of mux2i_2) runs again with the next of a fixed list of tolerances, three at most.
 - max_capacitance: at the grid's last point (1.5 ns, max_capacitance) the slowest arc's
   slower output slew must be 1.5 ns within 1%, or the run fails: the grid no longer fits
   the netlist, and `liberty/max_capacitance.tcl` must run again.
@@ -474,6 +484,8 @@ Grids (`liberty/grid.tcl`), geometric, 10 points on each axis:
 | inv_4 | 10 ps to 1.5 ns | 0.5 fF to 562.919 fF | `liberty/max_capacitance.tcl`, 2026-12-20 |
 | clkbuf_8 | 10 ps to 1.5 ns | 0.5 fF to 1133.042 fF | the same run |
 | nand3_1 | 10 ps to 1.5 ns | 0.5 fF to 137.570 fF (pin C, the least of A, B, C) | the same run |
+| a221oi_1 | 10 ps to 1.5 ns | 0.5 fF to 42.112 fF (C1 with A1, B1 high, the least of 21 inputs and side states) | the same run |
+| mux2i_2 | 10 ps to 1.5 ns | 0.5 fF to 134.328 fF (A1 with S high, A0 low, the least of 6) | the same run |
 
 signoff/sky130_cells.toml judges the library: logic, liberty (OpenSTA and Yosys read it),
 arcs at and between grid points, pin capacitance, leakage and energy, and the median error
@@ -522,9 +534,9 @@ Example:
 - The two-pole model misses 5% of ngspice's step delay at fanout4's f.l1 (6.40%) and f.l2
   (6.02%), the loads on the first two branches, whose responses carry the rest of the tree
   behind them; both stand in signoff/pending.
-- characterise handles combinational cells whose arcs are unate. An input pin's own
-  internal energy (the output not switching) is not characterised. Pin capacitance is
-  taken with one side state.
+- characterise handles combinational cells. An input pin's own internal energy (the
+  output not switching) is not characterised. Pin capacitance is taken with one side
+  state.
 - A wire node that lies inside a placed cell's bounding box, other than a label or a pin
   node, is dropped with the cell.
 - The spread of capacitance over a net's nodes cuts each drawn box at the midpoints between
