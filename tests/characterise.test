@@ -167,18 +167,17 @@ test characterise-4.1 {probe_points: a 10 x 10 grid's four corners and its centr
 # ---------------------------------------------------------------------------------------
 # char::delay_result
 
-# Hand measurements: vdd 1.8 V; input edges at 1 ns and 3 ns, the end at 5 ns (windows of
-# 2 ns each); the output at LEVEL1 before the rising input, LEVEL2 before the falling
-# input, END at the end.
-proc hand_meas {level1 level2 end} {
+# Hand measurements: vdd 1.8 V; both copies' input edges at 1 ns, the end at 3 ns (a
+# window of 2 ns); copy 1's output at LEVEL1 as its rising input starts and END1 at the
+# end, copy 2's at LEVEL2 as its falling input starts and END2 at the end.
+proc hand_meas {level1 level2 end1 end2} {
     return [dict create \
         e1_level $level1 e1_t20 1.02e-9 e1_t50 1.03e-9 e1_t80 1.04e-9 e1_slew -20e-12 \
-        e1_delay 30e-12 e1_q -20e-15 e1_i_static -1e-6 \
-        e2_level $level2 e2_t20 3.03e-9 e2_t50 3.04e-9 e2_t80 3.055e-9 e2_slew 25e-12 \
-        e2_delay 40e-12 e2_q -50e-15 e2_i_static -0.5e-6 \
-        end_level $end]
+        e1_delay 30e-12 e1_q -20e-15 e1_i_static -1e-6 e1_end $end1 \
+        e2_level $level2 e2_t20 1.03e-9 e2_t50 1.04e-9 e2_t80 1.055e-9 e2_slew 25e-12 \
+        e2_delay 40e-12 e2_q -50e-15 e2_i_static -0.5e-6 e2_end $end2]
 }
-set ::hand_tm [dict create t_edge1 1e-9 t_edge2 3e-9 t_end 5e-9]
+set ::hand_tm [dict create t_edge1 1e-9 t_end 3e-9]
 
 # fig F: a delay_result dict with its numbers to 6 significant digits.
 proc fig {f} {
@@ -196,7 +195,7 @@ test characterise-5.1 {delay_result: negative_unate maps e1 (input rising) to fa
     #             = 1.8 x 49 fC - 32.4 fJ = 88.2 - 32.4 = 55.8 fJ.
     set arc [dict create pin A out Y sense negative_unate]
     fig [::stray_ledger::char::delay_result characterise sky130_fd_sc_hd__inv_4 $arc \
-        [hand_meas 1.8 0.0 1.8] $::hand_tm 10e-15 1.8 deck.sp]
+        [hand_meas 1.8 0.0 0.0 1.8] $::hand_tm 10e-15 1.8 deck.sp]
 } -result {rise {4e-11 2.5e-11 5.58e-14} fall {3e-11 2e-11 3.24e-14} fastest 2e-11}
 
 test characterise-5.2 {delay_result: positive_unate maps e1 to rise and e2 to fall; energies by hand} -body {
@@ -204,33 +203,33 @@ test characterise-5.2 {delay_result: positive_unate maps e1 to rise and e2 to fa
     # fall (e2): E = 1.8 V x 49 fC = 88.2 fJ.
     set arc [dict create pin A out X sense positive_unate]
     fig [::stray_ledger::char::delay_result characterise sky130_fd_sc_hd__buf_1 $arc \
-        [hand_meas 0.0 1.8 0.0] $::hand_tm 5e-15 1.8 deck.sp]
+        [hand_meas 0.0 1.8 1.8 0.0] $::hand_tm 5e-15 1.8 deck.sp]
 } -result {rise {3e-11 2e-11 1.62e-14} fall {4e-11 2.5e-11 8.82e-14} fastest 2e-11}
 
 test characterise-5.3 {delay_result: the output 0.9% of vdd (16.2 mV) off its rail before each edge is accepted} -body {
     set arc [dict create pin A out Y sense negative_unate]
     fig [::stray_ledger::char::delay_result characterise sky130_fd_sc_hd__inv_4 $arc \
-        [hand_meas [expr {1.8 - 0.0162}] 0.0162 1.8] $::hand_tm 10e-15 1.8 deck.sp]
+        [hand_meas [expr {1.8 - 0.0162}] 0.0162 0.0162 [expr {1.8 - 0.0162}]] $::hand_tm 10e-15 1.8 deck.sp]
 } -result {rise {4e-11 2.5e-11 5.58e-14} fall {3e-11 2e-11 3.24e-14} fastest 2e-11}
 
 test characterise-5.4 {delay_result: the output 1.1% of vdd (19.8 mV) below vdd before the rising input fails, naming the deck} -body {
     set arc [dict create pin A out Y sense negative_unate]
     set deck [file join $::char_dir A.Y.s00.c00 deck.sp]
     ::stray_ledger::char::delay_result characterise sky130_fd_sc_hd__inv_4 $arc \
-        [hand_meas [expr {1.8 - 0.0198}] 0.0 1.8] $::hand_tm 10e-15 1.8 $deck
+        [hand_meas [expr {1.8 - 0.0198}] 0.0 0.0 1.8] $::hand_tm 10e-15 1.8 $deck
 } -returnCodes error -result "characterise: sky130_fd_sc_hd__inv_4 A to Y: the output is at 1.780 V as the input's rising edge starts, not at 1.800 V (deck [file join $::char_dir A.Y.s00.c00 deck.sp])"
 
 test characterise-5.5 {delay_result: the output 1.1% of vdd above 0 V before the falling input fails, naming the deck} -body {
     set arc [dict create pin A out Y sense negative_unate]
     ::stray_ledger::char::delay_result characterise sky130_fd_sc_hd__inv_4 $arc \
-        [hand_meas 1.8 0.0198 1.8] $::hand_tm 10e-15 1.8 run/deck.sp
+        [hand_meas 1.8 0.0198 0.0 1.8] $::hand_tm 10e-15 1.8 run/deck.sp
 } -returnCodes error -result {characterise: sky130_fd_sc_hd__inv_4 A to Y: the output is at 0.020 V as the input's falling edge starts, not at 0.000 V (deck run/deck.sp)}
 
 test characterise-5.6 {delay_result: an output that ends at 0.9 V, not at its rail of 1.8 V, fails, naming the deck} -body {
     set arc [dict create pin A out Y sense negative_unate]
     ::stray_ledger::char::delay_result characterise sky130_fd_sc_hd__inv_4 $arc \
-        [hand_meas 1.8 0.0 0.9] $::hand_tm 10e-15 1.8 run/deck.sp
-} -returnCodes error -result {characterise: sky130_fd_sc_hd__inv_4 A to Y: the output ends at 0.900 V, not at 1.800 V (deck run/deck.sp)}
+        [hand_meas 1.8 0.0 0.0 0.9] $::hand_tm 10e-15 1.8 run/deck.sp
+} -returnCodes error -result {characterise: sky130_fd_sc_hd__inv_4 A to Y: the output is at 0.900 V at the end of the input's falling edge, not at 1.800 V (deck run/deck.sp)}
 
 # ---------------------------------------------------------------------------------------
 # The Liberty writer, read back

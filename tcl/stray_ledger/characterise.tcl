@@ -37,9 +37,11 @@
 #
 # Method
 #
-#   Delay decks (decks/characterise_delay.sp): the related pin rises, then falls, in one
-#   deck, a straight ramp of 20-80% slew the point's input_net_transition; the output
-#   drives a capacitor of the point's total_output_net_capacitance. Delay from the
+#   Delay decks (decks/characterise_delay.sp): both edges of the related pin in one deck,
+#   in two copies of the cell, each from the DC operating point with the pin at its first
+#   level (so that a transistor stack's inner nodes have settled), a straight ramp of
+#   20-80% slew the point's input_net_transition; each output drives a capacitor of the
+#   point's total_output_net_capacitance. Delay from the
 #   input's 50% to the output's 50%; transition 20-80%. Each deck's window after an edge
 #   is ramp + t_intrinsic + 20 r_drive C (correlate's playback_timing rule, with the
 #   cell's figures of liberty/grid.tcl and t_intrinsic taken at the point's slew, linear
@@ -550,33 +552,57 @@ proc ::stray_ledger::char::point_timing {cell slew load {tmax ""}} {
     set tmax [spice::num $tmax]
     dict set tm tmax $tmax
     dict set tm fine $tmax
+    # One window after the edge: both copies' edges start at t_edge1 (char::delay_job).
+    dict set tm tstop [spice::num [expr {[dict get $tm t_edge1] + [dict get $tm window]}]]
     dict set tm t_end [spice::num [expr {[dict get $tm tstop] - 2 * $tmax}]]
     return $tm
 }
 
+# char::ramp_pwl TM VDD FROM: the PWL corners of one input edge of playback_timing's dict TM:
+# FROM (0 or VDD) until t_edge1, then a straight ramp to the other rail in ramp, written as
+# $ramp_segments collinear segments.
+proc ::stray_ledger::char::ramp_pwl {tm vdd from} {
+    variable ::stray_ledger::ramp_segments
+    set to [expr {$from == 0 ? $vdd : 0.0}]
+    set a [dict get $tm t_edge1]
+    set b [dict get $tm t_edge1_end]
+    set pwl [list 0 [spice::num $from]]
+    for {set k 0} {$k <= $ramp_segments} {incr k} {
+        set t [expr {$k == $ramp_segments ? $b : $a + double($k) / $ramp_segments * ($b - $a)}]
+        lappend pwl [spice::num $t] [spice::num [expr {$from + double($k) / $ramp_segments * ($to - $from)}]]
+    }
+    return [join $pwl { }]
+}
+
 # char::delay_job CMD CELL ARC SIDE SI CI SLEW LOAD ?TMAX?: one delay deck: a dict {name
-# deck expect timing}.
+# deck expect timing}. Both copies' edges start at the timing's t_edge1 and run for one
+# window; the run stops at t_edge1 + window.
 proc ::stray_ledger::char::delay_job {cmd cell arc side si ci slew load {tmax ""}} {
     set kit [need $cmd kit]
     set vdd [dict get $kit vdd]
     set pin [dict get $arc pin]
     set out [dict get $arc out]
     set tm [point_timing $cell $slew $load $tmax]
-    set nodemap [dict create $pin in $out out]
-    dict for {p v} $side { dict set nodemap $p side_[string tolower $p] }
+    set lines {}
+    foreach k {1 2} {
+        set nodemap [dict create $pin in$k $out out$k VPWR vpwr$k VPB vpwr$k]
+        dict for {p v} $side { dict set nodemap $p side_[string tolower $p] }
+        set line [spice::instance $cmd $cell $nodemap]
+        lappend lines "xdut$k [lrange $line 1 end]"
+    }
     set params [dict create includes [spice::kit_includes] cell $cell pin $pin out $out \
         state [expr {[dict size $side] ? [when $side] : "no side input"}] vdd $vdd \
         slew [spice::num $slew] load [spice::num $load] \
         side_sources [spice::side_sources $side $vdd] \
-        cell_line [spice::instance $cmd $cell $nodemap] \
-        input_pwl [playback_pwl $tm $vdd] \
-        t_edge1 [dict get $tm t_edge1] t_edge2 [dict get $tm t_edge2] \
+        cell_line1 [lindex $lines 0] cell_line2 [lindex $lines 1] \
+        pwl_rise [ramp_pwl $tm $vdd 0] pwl_fall [ramp_pwl $tm $vdd $vdd] \
+        t_edge [dict get $tm t_edge1] \
         v20 [spice::num [expr {0.2 * $vdd}]] v50 [spice::num [expr {0.5 * $vdd}]] \
         v80 [spice::num [expr {0.8 * $vdd}]] t_end [dict get $tm t_end] \
         tstep [dict get $tm tmax] tstop [dict get $tm tstop] tmax [dict get $tm tmax]]
-    set expect {end_level}
+    set expect {}
     foreach e {e1 e2} {
-        foreach m {level t20 t50 t80 slew delay q i_static} { lappend expect ${e}_$m }
+        foreach m {level t20 t50 t80 slew delay q i_static end} { lappend expect ${e}_$m }
     }
     set name [format "%s.%s%s.s%02d.c%02d" $pin $out [spice::side_suffix $side] $si $ci]
     return [dict create name $name deck [spice::fill decks/characterise_delay.sp $params] \
@@ -586,39 +612,35 @@ proc ::stray_ledger::char::delay_job {cmd cell arc side si ci slew load {tmax ""
 # char::delay_result CMD CELL ARC R TIMING LOAD VDD DECK: the point's figures from a
 # characterise_delay.sp run R: dict {rise {delay D transition S energy E} fall {...}
 # fastest S}, s and J, rise and fall the output's edges. An output not at its rail (1% of
-# vdd) before an edge or at the end fails, naming DECK; so does an output edge that the
-# arc's sense does not predict.
+# vdd) as its edge starts or at the end fails, naming DECK. The energy of each edge is
+# -vdd (q - i_static (t_end - t_edge)), less load vdd^2 where the output rises.
 proc ::stray_ledger::char::delay_result {cmd cell arc r tm load vdd deck} {
     variable settle_fraction
     set pos [expr {[dict get $arc sense] eq "positive_unate"}]
     set out [dict create]
-    set t1 [dict get $tm t_edge1]
-    set t2 [dict get $tm t_edge2]
-    set tend [dict get $tm t_end]
+    set window [expr {[dict get $tm t_end] - [dict get $tm t_edge1]}]
     set fastest ""
-    foreach e {e1 e2} from [list $t1 $t2] to [list $t2 $tend] {
+    foreach e {e1 e2} {
         # e1: the related pin rises; a positive_unate output rises with it.
         set edge [expr {($e eq "e1") == $pos ? "rise" : "fall"}]
         set start [expr {$edge eq "rise" ? 0.0 : $vdd}]
-        set lv [dict get $r ${e}_level]
-        if {abs($lv - $start) > $settle_fraction * $vdd} {
-            fail "$cmd: $cell [dict get $arc pin] to [dict get $arc out]: the output is at\
-                  [format %.3f $lv] V as the input's [expr {$e eq "e1" ? "rising" : "falling"}] edge\
-                  starts, not at [format %.3f $start] V (deck $deck)"
+        set end [expr {$vdd - $start}]
+        set which [expr {$e eq "e1" ? "rising" : "falling"}]
+        foreach {key want when} [list ${e}_level $start "as the input's $which edge starts" \
+                                      ${e}_end $end "at the end of the input's $which edge"] {
+            set lv [dict get $r $key]
+            if {abs($lv - $want) > $settle_fraction * $vdd} {
+                fail "$cmd: $cell [dict get $arc pin] to [dict get $arc out]: the output is at\
+                      [format %.3f $lv] V $when, not at [format %.3f $want] V (deck $deck)"
+            }
         }
         set tr [expr {abs([dict get $r ${e}_slew])}]
         set q [dict get $r ${e}_q]
         set i0 [dict get $r ${e}_i_static]
-        set energy [expr {-$vdd * ($q - $i0 * ($to - $from))}]
+        set energy [expr {-$vdd * ($q - $i0 * $window)}]
         if {$edge eq "rise"} { set energy [expr {$energy - $load * $vdd * $vdd}] }
         dict set out $edge [dict create delay [dict get $r ${e}_delay] transition $tr energy $energy]
         if {$fastest eq "" || $tr < $fastest} { set fastest $tr }
-    }
-    set want [expr {$pos ? 0.0 : $vdd}]
-    set lv [dict get $r end_level]
-    if {abs($lv - $want) > $settle_fraction * $vdd} {
-        fail "$cmd: $cell [dict get $arc pin] to [dict get $arc out]: the output ends at\
-              [format %.3f $lv] V, not at [format %.3f $want] V (deck $deck)"
     }
     dict set out fastest $fastest
     return $out
