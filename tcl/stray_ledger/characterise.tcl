@@ -576,7 +576,11 @@ proc ::stray_ledger::char::ramp_pwl {tm vdd from} {
 
 # char::delay_job CMD CELL ARC SIDE SI CI SLEW LOAD ?TMAX?: one delay deck: a dict {name
 # deck expect timing}. Both copies' edges start at the timing's t_edge1 and run for one
-# window; the run stops at t_edge1 + window.
+# window; the run stops at t_edge1 + window. The .tran print step is tmax / 10: with it
+# equal to tmax, mux2i_2's A0 deck (A1 high, S low) at 10 ps and 0.5 fF stopped at the
+# input's first corner with 'timestep too small' on copy 2's source; with tmax / 10 it
+# runs, and its delays agree with a run whose edges start at 1 ns within 0.002 ps (run
+# 2026-12-20).
 proc ::stray_ledger::char::delay_job {cmd cell arc side si ci slew load {tmax ""}} {
     set kit [need $cmd kit]
     set vdd [dict get $kit vdd]
@@ -599,7 +603,8 @@ proc ::stray_ledger::char::delay_job {cmd cell arc side si ci slew load {tmax ""
         t_edge [dict get $tm t_edge1] \
         v20 [spice::num [expr {0.2 * $vdd}]] v50 [spice::num [expr {0.5 * $vdd}]] \
         v80 [spice::num [expr {0.8 * $vdd}]] t_end [dict get $tm t_end] \
-        tstep [dict get $tm tmax] tstop [dict get $tm tstop] tmax [dict get $tm tmax]]
+        tstep [spice::num [expr {[dict get $tm tmax] / 10.0}]] tstop [dict get $tm tstop] \
+        tmax [dict get $tm tmax]]
     set expect {}
     foreach e {e1 e2} {
         foreach m {level t20 t50 t80 slew delay q i_static end} { lappend expect ${e}_$m }
