@@ -257,16 +257,16 @@ test char-check-pincap-1 {inv_4 A: pin_capacitance's rise equals a constant-curr
 # Delay: one arc at one grid point, every side state its when allows
 #
 # liberty/sky130_tt.lib gives each timing group the tables of the slowest side state its
-# when allows. The second deck below is written here: the related pin a straight ramp
-# from 0 V to vdd in ramp = slew / 0.6 (20-80% slew the point's input_net_transition),
-# held, then a straight ramp back to 0 V; the side inputs DC sources at the state; the
-# output into one capacitor, the point's total_output_net_capacitance. Delay is .meas
-# TRIG/TARG from the input's 50% crossing to the output's 50% crossing. Each edge has a
-# window of 5 ns; the output must stand within 1% of vdd of its rail as each edge
-# starts and at the end. The time step is at most 0.25 ps. Every side state of the
-# group runs in one pool::run. The table's value at the point is read as written (no
-# interpolation); it must equal the slowest state's delay within 1% or 0.5 ps,
-# whichever is larger, on each output edge.
+# when allows. The second deck below is written here: one deck an edge, from the DC
+# operating point with the related pin at its first level, then a straight ramp to the
+# other rail in ramp = slew / 0.6 (20-80% slew the point's input_net_transition); the side
+# inputs DC sources at the state; the output into one capacitor, the point's
+# total_output_net_capacitance. Delay is .meas TRIG/TARG from the input's 50% crossing to
+# the output's 50% crossing. Each edge has a window of 5 ns; the output must stand within
+# 1% of vdd of its rail as the edge starts and at the end. The time step is at most
+# 0.25 ps. Every deck of the group runs in one pool::run. The table's value at the point
+# is read as written (no interpolation); it must equal the slowest state's delay within 1%
+# or 0.5 ps, whichever is larger, on each output edge.
 #
 #   Test                  Arc                              Point (index_1, index_2, from 0)
 #   char-check-delay-1    a221oi_1 A1 to Y, the first      4, 5
@@ -279,13 +279,14 @@ test char-check-pincap-1 {inv_4 A: pin_capacitance's rise equals a constant-curr
 #                         state that sensitises it
 #
 # Measured 2026-12-20 (extracted cells, sky130A tt, 1.80 V; liberty/sky130_tt.lib whose
-# header names commit 2a16593). a221oi_1 A1's first timing group has when
-# "A2&B1&!B2&!C1", one state. At 92.715 ps and 5.8702 fF: cell_rise 352.566 ps in the
-# table, 352.271 ps by the hand deck, +0.295 ps (+0.084%); cell_fall 103.961 ps and
-# 103.962 ps, -0.001 ps (-0.001%). mux2i_2 S at "A0&!A1", 92.715 ps and 11.1821 fF:
-# cell_rise 240.762 ps and 240.761 ps, +0.001 ps (0.000%); cell_fall 178.758 ps and
-# 178.868 ps, -0.110 ps (-0.062%). The four tests ran in 12.4 s of wall clock, read_kit
-# included.
+# header names commit 0a6598d). a221oi_1 A1's first timing group has when
+# "A2&B1&!B2&!C1", one state. At 92.715 ps and 5.8702 fF: cell_rise 363.718 ps in the
+# table, 363.719 ps by the hand deck, -0.001 ps; cell_fall 103.961 ps and 103.962 ps,
+# -0.001 ps. mux2i_2 S at "A0&!A1", 92.715 ps and 11.1821 fF: cell_rise 240.762 ps and
+# 240.761 ps, +0.001 ps; cell_fall 180.075 ps and 180.076 ps, -0.001 ps. (Against the
+# library of commit 2a16593, whose decks held both edges one after the other, the same
+# a221oi_1 hand deck with the fall 5 ns after the rise gave cell_rise 352.271 ps: a node
+# of the PMOS stack still drifting.)
 #
 # Limitations
 #
@@ -297,9 +298,12 @@ test char-check-pincap-1 {inv_4 A: pin_capacitance's rise equals a constant-curr
 #     Liberty and the test.
 #
 # Parameters: includes, vdd, title (the deck's first line), side_sources, cell_line (the
-# related pin on node in, the output on out), load (F), t_rise and t_rise_end (the rising
-# ramp's corners, s), t_fall and t_fall_end (the falling ramp's), v50 (V), tmax and
-# tstop (s).
+# related pin on node in, the output on out), load (F), v_from and v_to (the related pin's
+# levels before and after its edge, V), t_edge and t_edge_end (the ramp's corners, s), v50
+# (V), tstep, tmax and tstop (s). One deck holds one edge, from the DC operating point, as
+# characterise's copies do: a deck that runs the rise and then the fall measures the fall
+# after a stack node has drifted for the window between them (a221oi_1 A1's cell_rise at
+# this point came out 3.25% faster that way, with 5 ns between the edges).
 
 set ::cc_delay_template {* @title@
 @includes@
@@ -307,14 +311,12 @@ set ::cc_delay_template {* @title@
 vvpwr vpwr 0 @vdd@
 vvgnd vgnd 0 0
 @side_sources@
-vin in 0 PWL(0 0 @t_rise@ 0 @t_rise_end@ @vdd@ @t_fall@ @vdd@ @t_fall_end@ 0)
+vin in 0 PWL(0 @v_from@ @t_edge@ @v_from@ @t_edge_end@ @v_to@)
 @cell_line@
 cload out 0 @load@
-.tran @tmax@ @tstop@ 0 @tmax@
-.meas tran e1_level FIND v(out) AT=@t_rise@
-.meas tran e1_delay TRIG v(in) VAL=@v50@ RISE=1 TARG v(out) VAL=@v50@ TD=@t_rise@ CROSS=1
-.meas tran e2_level FIND v(out) AT=@t_fall@
-.meas tran e2_delay TRIG v(in) VAL=@v50@ FALL=1 TARG v(out) VAL=@v50@ TD=@t_fall@ CROSS=1
+.tran @tstep@ @tstop@ 0 @tmax@
+.meas tran level FIND v(out) AT=@t_edge@
+.meas tran delay TRIG v(in) VAL=@v50@ CROSS=1 TARG v(out) VAL=@v50@ TD=@t_edge@ CROSS=1
 .meas tran end_level FIND v(out) AT=@tstop@
 .end
 }
@@ -386,13 +388,13 @@ proc cc_delay_check {cell pin out when si ci dir} {
         }
         set table($edge) [expr {[lindex [dict get $t values] $si $ci] * $ts}]
     }
-    # One deck a side state; the windows and time step as above.
+    # Two decks a side state, one an edge, each from the operating point; the window and
+    # time step as above.
     set vdd $::cc_vdd
     set ramp [expr {$slew / 0.6}]
     set win 5e-9
-    set t_rise 0.5e-9
-    set t_fall [expr {$t_rise + $ramp + $win}]
-    set tstop [expr {$t_fall + $ramp + $win}]
+    set t_edge 0.5e-9
+    set tstop [expr {$t_edge + $ramp + $win}]
     set runs {}
     foreach st $states {
         set src {}
@@ -401,35 +403,36 @@ proc cc_delay_check {cell pin out when si ci dir} {
         }
         set name [string map {! n & _} [::stray_ledger::char::when $st]]
         if {$name eq ""} { set name none }
-        lappend runs [list $name [::stray_ledger::spice::fill $::cc_delay_template [dict create \
-            title "$cell $pin to $out at [::stray_ledger::char::when $st], slew $slew s, load $load F" \
-            includes [::stray_ledger::spice::kit_includes] vdd $vdd side_sources [join $src \n] \
-            cell_line [cc_cell_line $cell $pin $out $st] load $load \
-            t_rise $t_rise t_rise_end [expr {$t_rise + $ramp}] \
-            t_fall $t_fall t_fall_end [expr {$t_fall + $ramp}] \
-            v50 [expr {0.5 * $vdd}] tmax 0.25e-12 tstop $tstop]]]
+        foreach e {e1 e2} from [list 0 $vdd] to [list $vdd 0] {
+            lappend runs [list ${name}_$e [::stray_ledger::spice::fill $::cc_delay_template [dict create \
+                title "$cell $pin to $out at [::stray_ledger::char::when $st], slew $slew s, load $load F, edge $e" \
+                includes [::stray_ledger::spice::kit_includes] vdd $vdd side_sources [join $src \n] \
+                cell_line [cc_cell_line $cell $pin $out $st] load $load v_from $from v_to $to \
+                t_edge $t_edge t_edge_end [expr {$t_edge + $ramp}] \
+                v50 [expr {0.5 * $vdd}] tstep 0.025e-12 tmax 0.25e-12 tstop $tstop]]]
+        }
     }
-    set r [::stray_ledger::pool::run [file join $::cc_dir $dir] $runs \
-        -expect {e1_level e1_delay e2_level e2_delay end_level}]
+    set r [::stray_ledger::pool::run [file join $::cc_dir $dir] $runs -expect {level delay end_level}]
     # e1: the related pin rises; a positive_unate output rises with it.
     set e1 [expr {$sense eq "positive_unate" ? "rise" : "fall"}]
     set e2 [expr {$e1 eq "rise" ? "fall" : "rise"}]
     foreach edge {rise fall} { set slowest($edge) 0.0; set at($edge) "" }
     set per {}
-    foreach run $runs st $states {
-        set name [lindex $run 0]
-        set m [dict get $r $name]
-        set start1 [expr {$e1 eq "rise" ? 0.0 : $vdd}]
-        foreach {key want} [list e1_level $start1 e2_level [expr {$vdd - $start1}] end_level $start1] {
-            if {abs([dict get $m $key] - $want) > 0.01 * $vdd} {
-                return [format "%s %s at %s: %s is %.4f V, not %.2f V (deck %s)" $cell $pin \
-                    [::stray_ledger::char::when $st] $key [dict get $m $key] $want \
-                    [file join $::cc_dir $dir $name deck.sp]]
-            }
-        }
+    foreach st $states {
+        set name [string map {! n & _} [::stray_ledger::char::when $st]]
+        if {$name eq ""} { set name none }
         foreach e {e1 e2} {
             set edge [set $e]
-            set d [dict get $m ${e}_delay]
+            set m [dict get $r ${name}_$e]
+            set start [expr {$edge eq "rise" ? 0.0 : $vdd}]
+            foreach {key want} [list level $start end_level [expr {$vdd - $start}]] {
+                if {abs([dict get $m $key] - $want) > 0.01 * $vdd} {
+                    return [format "%s %s at %s, %s: %s is %.4f V, not %.2f V (deck %s)" $cell $pin \
+                        [::stray_ledger::char::when $st] $e $key [dict get $m $key] $want \
+                        [file join $::cc_dir $dir ${name}_$e deck.sp]]
+                }
+            }
+            set d [dict get $m delay]
             lappend per [format "%s cell_%s %.3f ps" [::stray_ledger::char::when $st] $edge [expr {$d * 1e12}]]
             if {$d > $slowest($edge)} { set slowest($edge) $d; set at($edge) [::stray_ledger::char::when $st] }
         }

@@ -64,6 +64,12 @@ pass:
 | fanout4 f | p7, 988 ps, rise | 29.63 fF | 141.74 ps | 133.68 ps | 6.03% | 6.43% |
 | fanout4 f | p1, 15.2 ps, rise | 29.63 fF | 36.08 ps | 34.03 ps | 5.12% | passed (27.54 fF) |
 
+With a221oi_1 and mux2i_2 also in liberty/sky130_tt.lib, their pin capacitance comes
+from it (a221oi_1 A1 2.509 fF rising, 2.513 fF falling; mux2i_2 A0 4.811 fF and
+4.814 fF), and fanout4's two figures become 5.13% at p1 (pi 36.08 ps, full net 34.03 ps)
+and 6.05% at p7 (141.77 ps, 133.68 ps) (`signoff run signoff/sky130_nets.toml` at
+commit a547174); every other figure of the table is the same.
+
 On fanout4 at p1, the full net with each receiver's instance replaced by its pin
 capacitance for a falling input (nand3_1 A 2.494 fF, a221oi_1 A1 2.508 fF, mux2i_2 A0
 4.812 fF, sdfxtp_1 D 1.798 fF) reaches 50% at 148.729 ps, the pi's own time to the
@@ -83,7 +89,24 @@ Run: `signoff run signoff/sky130_cells.toml` at commit 065e790 (reports/liberty_
 signoff's reference check takes the median of the errors of every delay and slew entry of
 the project's liberty/sky130_tt.lib against the kit's sky130_fd_sc_hd__tt_025C_1v80 tables:
 7.99% over 1960 entries, under the bar of 10% for extracted cells; nand3_1 is furthest, at
-9.78%. The kit's tables are 7 x 7; the project's are 10 x 10 (liberty/grid.tcl).
+9.78%. The kit's tables are 7 x 7; the project's are 10 x 10 (liberty/grid.tcl). With
+a221oi_1 and mux2i_2 (`signoff run signoff/sky130_cells.toml` at commit a547174): 7.46%
+over 12120 entries; mux2i_2 is furthest, at 12.1%.
+
+## A transistor stack's inner node and the delay of the next edge
+
+Run: `bin/stray-ledger liberty/characterise_tt.tcl` at commits 2a16593 and 0a6598d, each
+judged by `signoff run signoff/sky130_cells.toml`. At 2a16593 each delay deck ran an arc's
+rising and falling input one after the other, the second after a window of ramp +
+t_intrinsic + 20 r_drive C. a221oi_1's rise delays then came out short of signoff's own
+simulation at its grid points, by up to 4.35% (A2 with A1 high, B1, B2 and C1 low, at
+492.6 ps and 1.339 fF: 365.3 ps against 381.9 ps). The same deck with the falling edge
+50 ns later gave 373.3 ps, and from the operating point with the input high 381.9 ps: a
+node inside the PMOS stack floats after the first edge and drifts for tens of
+nanoseconds. From 0a6598d each edge runs in its own copy of the cell from the operating
+point; the greatest error over the 242 delay and slew items of the five cells fell to
+2.51%. Energy moved too: two rise_power entries of nand3_1 moved by 1.3% and 1.5% when
+only the windows changed (commits 858b81c and 2a16593), for the same reason.
 
 ## The two-pole model near the root of a tree
 
