@@ -202,3 +202,17 @@ dict set ::stray_ledger::grid::cells sky130_fd_sc_hd__mux2i_2 [dict create outpu
     max_capacitance 134.328e-15 n_slew 10 n_load 10 \
     r_drive 7495.98 r_fast 2220.44 t_intrinsic 3536.85e-12 \
     t_intrinsic_10ps 1296.47e-12 t_intrinsic_1500ps 3536.85e-12 edge_10ps 26.8413e-12 edge_1500ps 50.6604e-12]
+
+# sky130_fd_sc_hd__sdfxtp_1, clocked on CLK rising, Q out. Figures from
+# bin/stray-ledger liberty/ff_figures.tcl (CLK to Q decks, D carrying the value), run
+# 2026-12-20: max_capacitance printed 1.415552841e-13. Its constraints (setup, hold on D,
+# SCD, SCE) take n_constraint points on each of the data slew and CLK slew axes, 10 ps to
+# 1.5 ns, geometric; min_pulse_width the same CLK slews. CI's sample (characterise -sample
+# 1) runs CLK to Q at slew and load indices 0, 5 and 9, D's setup and hold, the pulse
+# widths and the input energies at the constraint axis's first point (10 ps), and the
+# leakage of the four states with CLK, SCD and SCE low.
+dict set ::stray_ledger::grid::cells sky130_fd_sc_hd__sdfxtp_1 [dict create output Q clock CLK q Q \
+    max_capacitance 141.555e-15 n_slew 10 n_load 10 n_constraint 3 \
+    sample {slew {0 5 9} load {0 5 9} caxis {0} constraint_pins {D} leakage {{CLK 0 SCD 0 SCE 0}}} \
+    r_drive 7564.06 r_fast 3036.36 t_intrinsic 630.328e-12 \
+    t_intrinsic_10ps 630.328e-12 t_intrinsic_1500ps 0.0 edge_10ps 18.1677e-12 edge_1500ps 18.1565e-12]

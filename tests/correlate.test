@@ -122,7 +122,7 @@ test correlate-14 {a cell with no unseen points fails, naming it and the drivers
 
 test correlate-14b {a cell with no characterisation grid fails, naming it and the cells that have one} -body {
     ::stray_ledger::grid::table_axes sky130_fd_sc_hd__nocell
-} -returnCodes error -result {grid: no grid for cell sky130_fd_sc_hd__nocell; cells with a grid: sky130_fd_sc_hd__inv_4, sky130_fd_sc_hd__clkbuf_8, sky130_fd_sc_hd__nand3_1, sky130_fd_sc_hd__a221oi_1, sky130_fd_sc_hd__mux2i_2}
+} -returnCodes error -result {grid: no grid for cell sky130_fd_sc_hd__nocell; cells with a grid: sky130_fd_sc_hd__inv_4, sky130_fd_sc_hd__clkbuf_8, sky130_fd_sc_hd__nand3_1, sky130_fd_sc_hd__a221oi_1, sky130_fd_sc_hd__mux2i_2, sky130_fd_sc_hd__sdfxtp_1}
 
 test correlate-15 {correlate before reduce_net fails, naming the command to run} -body {
     ::stray_ledger::clear reduce
@@ -366,9 +366,14 @@ test correlate-42 {a characterised receiver takes its pin capacitance from the p
         [expr {abs([dict get $rc fall] / ([::stray_ledger::liberty::pin_capacitance $lib sky130_fd_sc_hd__nand3_1 A fall] * 1e-12) - 1) < 1e-12}]
 } -result {liberty 1 1}
 
-test correlate-43 {a receiver with no Liberty yet keeps its charge over swing, the same on both edges} -body {
+test correlate-43 {a receiver with no Liberty keeps its charge over swing, the same on both edges (sdfxtp_1 with its grid taken away for the test)} -setup {
+    set ::saved_ff [dict get $::stray_ledger::grid::cells sky130_fd_sc_hd__sdfxtp_1]
+    dict unset ::stray_ledger::grid::cells sky130_fd_sc_hd__sdfxtp_1
+} -body {
     set rc [::stray_ledger::receiver_capacitance sky130_fd_sc_hd__sdfxtp_1 D]
     list [dict get $rc source] [expr {[dict get $rc rise] == [dict get $rc fall]}] [expr {[dict get $rc rise] > 1e-15}]
+} -cleanup {
+    dict set ::stray_ledger::grid::cells sky130_fd_sc_hd__sdfxtp_1 $::saved_ff
 } -result {ngspice 1 1}
 
 test correlate-44 {a characterised receiver whose Liberty file is missing fails, naming the file} -body {

@@ -12,6 +12,8 @@
 #   -corner   the session's corner (read_kit); another corner fails, naming both
 #   -out      the Liberty file to write; its folder is made
 #   -label    a line for the header comment: the command and commit that made the file
+#   -sample   1: a clocked cell runs only the subset of its grid named by its sample key in
+#             liberty/grid.tcl (CI's sample); 0 (default): the whole grid
 #
 # What is written, per cell, in Liberty's own names
 #
@@ -985,8 +987,9 @@ proc ::stray_ledger::char::lef_area {cmd cell} {
 
 proc ::stray_ledger::characterise {args} {
     set cmd characterise
-    set o [parse_options $cmd $args {-cells required -corner required -out required -label ""}]
+    set o [parse_options $cmd $args {-cells required -corner required -out required -label "" -sample 0}]
     set kit [need $cmd kit]
+    if {[dict get $o sample] ni {0 1}} { fail "$cmd: -sample '[dict get $o sample]' must be 0 or 1" }
     if {[dict get $o corner] ne [dict get $kit corner]} {
         fail "$cmd: -corner '[dict get $o corner]' is not the session's corner [dict get $kit corner] (read_kit)"
     }
@@ -1000,7 +1003,11 @@ proc ::stray_ledger::characterise {args} {
         grid::cell $cell
     }
     foreach cell $cells {
-        set d [char::cell_data $cmd $cell]
+        if {[dict exists [grid::cell $cell] clock]} {
+            set d [char::ff_cell_data $cmd $cell [dict get $o sample]]
+        } else {
+            set d [char::cell_data $cmd $cell]
+        }
         dict set ::stray_ledger::S characterise $cell [dict merge $d [dict create stamp [stamp]]]
         lappend data $d
         dict set stats $cell [dict get $d stats]
@@ -1106,6 +1113,16 @@ proc ::stray_ledger::char::liberty {kit data label {name ""}} {
                 "        index_1 (\"[index [dict get $ax slew] [dict get $unit time]]\");" \
                 "        index_2 (\"[index [dict get $ax load] [dict get $unit cap]]\");" "    \}"
         }
+        if {[dict exists $d ff]} {
+            # A clocked cell's constraint, pulse width and input-energy templates.
+            set cax [index [dict get $d caxis] [dict get $unit time]]
+            lappend lines "    lu_table_template (\"con_$short\") \{" "        variable_1 : constrained_pin_transition;" \
+                "        variable_2 : related_pin_transition;" "        index_1 (\"$cax\");" "        index_2 (\"$cax\");" "    \}" \
+                "    lu_table_template (\"mpw_$short\") \{" "        variable_1 : related_pin_transition;" \
+                "        index_1 (\"$cax\");" "    \}" \
+                "    power_lut_template (\"pwr_in_$short\") \{" "        variable_1 : input_transition_time;" \
+                "        index_1 (\"$cax\");" "    \}"
+        }
     }
     foreach d $data {
         set cell [dict get $d cell]
@@ -1125,6 +1142,10 @@ proc ::stray_ledger::char::liberty {kit data label {name ""}} {
             lappend lines "        pg_pin (\"$pg\") \{" "            pg_type : $type;"
             if {$extra ne ""} { lappend lines "            $extra" }
             lappend lines "            voltage_name : \"$pg\";" "        \}"
+        }
+        if {[dict exists $d ff]} {
+            lappend lines {*}[ff_liberty_lines $d $short] "    \}"
+            continue
         }
         foreach pin [dict get $d inputs] {
             set c [dict get $d caps $pin]
@@ -1168,7 +1189,7 @@ proc ::stray_ledger::char::liberty {kit data label {name ""}} {
     return "[join $lines \n]\n"
 }
 
-# write_liberty -cells CELLS -out FILE ?-label TEXT?
+# write_liberty -cells CELLS -out FILE ?-label TEXT? ?-sample 0|1?
 #
 # Writes the Liberty of CELLS, as characterise wrote them in this session, to FILE: the
 # same text that characterise writes for those cells, in the order given. It serves a
@@ -1179,6 +1200,8 @@ proc ::stray_ledger::char::liberty {kit data label {name ""}} {
 #   -cells    cells that characterise ran in this session, at the session's corner
 #   -out      the Liberty file to write
 #   -label    the header comment's line: the command and commit that made the file
+#   -sample   1: a clocked cell's tables cut to the subset of its grid that CI's sample
+#             runs (grid::cell's sample; characterise -sample 1 runs that subset alone)
 #
 # A cell that characterise has not run in the session, or ran at another kit or corner,
 # fails, naming it.
@@ -1190,8 +1213,9 @@ proc ::stray_ledger::char::liberty {kit data label {name ""}} {
 proc ::stray_ledger::write_liberty {args} {
     variable S
     set cmd write_liberty
-    set o [parse_options $cmd $args {-cells required -out required -label ""}]
+    set o [parse_options $cmd $args {-cells required -out required -label "" -sample 0}]
     set kit [need $cmd kit]
+    if {[dict get $o sample] ni {0 1}} { fail "$cmd: -sample '[dict get $o sample]' must be 0 or 1" }
     set data {}
     foreach cell [dict get $o cells] {
         if {![dict exists $S characterise $cell]} {
@@ -1199,6 +1223,9 @@ proc ::stray_ledger::write_liberty {args} {
         }
         set d [dict get $S characterise $cell]
         check_stamp $cmd "characterisation of $cell" $d
+        if {[dict get $o sample] && [dict exists $d ff]} {
+            set d [char::ff_slice $d [dict get [grid::cell $cell] sample]]
+        }
         lappend data $d
     }
     if {![llength $data]} { fail "$cmd: -cells names no cell" }

@@ -20,7 +20,8 @@ solver), reduce_net (moments, Elmore, the pi, the two-pole model), correlate, an
 characterise with write_liberty; the proofs 1 (pi playback), 2 (Elmore bound, with the
 two-pole step delay) and the exact cases of 4 (two round wires, a wire over a plane, two
 coplanar strips); and `liberty/sky130_tt.lib`, the NLDM Liberty of inv_4, clkbuf_8,
-nand3_1, a221oi_1 and mux2i_2 at tt from the project's own ngspice runs. Every cell is simulated as the kit's
+nand3_1, a221oi_1, mux2i_2 and the scan flip-flop sdfxtp_1 (CLK to Q, setup, hold, pulse
+width) at tt from the project's own ngspice runs. Every cell is simulated as the kit's
 layout extracted with its capacitance, the netlist that signoff simulates.
 Everything else of the plan stands in `signoff/pending`. Findings on the kit and on Magic
 are in `docs/findings.md`.
@@ -60,8 +61,9 @@ The project needs the tool `signoff`. Its last line is the verdict, and only
 
 `signoff extract signoff/sky130_cells.toml` writes the extracted cells to
 `build/extracted/`; read_kit runs it when they are missing. `.ci/run` installs the Debian
-packages, runs the tests, runs signoff on the nets, characterises CI's sample (inv_4 and
-nand3_1 at tt, `liberty/characterise_sample.tcl`), runs signoff on the cells, prints
+packages, runs the tests, runs signoff on the nets, characterises CI's sample (inv_4, and
+sdfxtp_1 on a fixed subset of its grid, at tt, `liberty/characterise_sample.tcl`), runs
+signoff on the cells, prints
 `signoff/pending`, and prints each part's wall clock and core-minutes.
 
 The committed Liberty is a generated file: `bin/stray-ledger liberty/characterise_tt.tcl`
@@ -144,9 +146,8 @@ sessions `examples/line_m1.tcl` and `examples/pair_m1.tcl` run them; the second 
   as linear pin capacitances, which misstate an edge on a short net (docs/findings.md).
 - The two-pole model's step delay misses 5% of ngspice's at fanout4's f.l1 (6.40%) and
   f.l2 (6.02%); both loads are left out of that gate and named in signoff/pending.
-- Liberty exists for inv_4, clkbuf_8, nand3_1, a221oi_1 and mux2i_2 at tt only; sdfxtp_1
-  and the corners ss and ff stand in signoff/pending. characterise handles combinational
-  cells.
+- Liberty exists at tt only; the corners ss and ff stand in signoff/pending.
+  characterise handles combinational cells and the one clocked cell, sdfxtp_1.
 - check_capacitance's default solver, OpenROAD's field solver, is not installed here;
   its script writer and result reader are tested on their own, never against OpenROAD.
 - The 2D solver covers cross sections only: nets whose compared length holds a conductor

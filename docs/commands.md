@@ -313,8 +313,8 @@ receiver's input pin capacitance, by edge (architecture.md, Cells in every simul
 
 | Receiver | Rising edge at the pin | Falling edge at the pin |
 |---|---|---|
-| a cell the project characterises (nand3_1, a221oi_1, mux2i_2) | rise_capacitance of `liberty/sky130_CORNER.lib` | fall_capacitance |
-| any other (sdfxtp_1) | charge over swing in ngspice (`decks/pin_capacitance.sp`), the mean of rise and fall | the same |
+| a cell the project characterises (nand3_1, a221oi_1, mux2i_2, sdfxtp_1) | rise_capacitance of `liberty/sky130_CORNER.lib` | fall_capacitance |
+| any other cell | charge over swing in ngspice (`decks/pin_capacitance.sp`), the mean of rise and fall | the same |
 
 A characterised receiver whose Liberty file, cell or pin is missing fails, naming it.
 The models reduce_net returns are those of a rising edge at the receivers (each load's
@@ -427,7 +427,8 @@ NLDM Liberty of kit cells from the project's own ngspice runs, one library per c
 
 | Switch | Description |
 |---|---|
-| -cells | Cells of the session's netlists, each with a grid in `liberty/grid.tcl`. Combinational cells. A cell that no netlist holds fails, naming it. |
+| -cells | Cells of the session's netlists, each with a grid in `liberty/grid.tcl`: combinational cells, and the clocked sdfxtp_1. A cell that no netlist holds fails, naming it. |
+| -sample | 1: a clocked cell runs only the subset of its grid that CI's sample names in `liberty/grid.tcl`. Default 0. |
 | -corner | The session's corner (read_kit). Another corner fails, naming both. |
 | -out | The Liberty file to write. Its folder is made. |
 | -label | A line of the header comment: the command and commit that made the file. |
@@ -477,6 +478,30 @@ Method:
   slowest run. Each cell's run count, core-minutes (the sum of its runs' wall clock) and
   wall clock are printed and returned.
 
+Clocked cells (sdfxtp_1; `tcl/stray_ledger/characterise_ff.tcl`, decks
+`decks/characterise_constraint.sp`): every deck first clocks a known value into the cell
+with an initial CLK pulse, sets the inputs, then gives the measured CLK edge. Q's level is
+always read at a fixed time after that edge, and Q's 50% crossing is measured on a node
+that crosses whether or not Q moves, so no measurement is unset by design; a delay counts
+only where Q started at its rail and captured.
+
+| Group or attribute | How it is measured |
+|---|---|
+| ff | clocked_on CLK; next_state from clocking each of the 8 data states in and reading Q: "(D&!SCE) \| (SCD&SCE)" |
+| Q timing | timing_type rising_edge, timing_sense non_unate: cell_rise, cell_fall, rise_transition, fall_transition on the CLK slew × Q load grid, D carrying the value (SCD, SCE low) |
+| setup_rising, hold_rising | for D, SCD and SCE, rise_constraint (data rising) and fall_constraint, on a 3 × 3 grid of data slew (index_1, constrained_pin_transition) × CLK slew (index_2), 10 ps to 1.5 ns; each the greatest over the side states that let the pin change the next state |
+| min_pulse_width | on CLK: rise_constraint the high pulse, fall_constraint the low pulse, at each CLK slew of the same axis, the greatest over the 8 data states (the scan path's included) |
+| leakage_power | every state of CLK, D, SCD, SCE and Q (32), each from a transient that clocks Q in, sets the inputs and holds them 20 µs, the mean supply current over the last 5 µs |
+| internal_power | on Q, related to CLK, from the CLK to Q decks; on each input, its own edges with Q not switching (1-D on its slew), the mean over the states of the other inputs and Q that the edge can be given in |
+
+The criterion of setup, hold and pulse width: Q captures the value, and CLK to Q is at most
+1.1 times its value with a long setup (or hold, or pulse): a 10% push-out. The search is a
+bisection of 13 steps between two ends simulated first, which must fall on opposite sides
+of the criterion (1 ns clear of the clock on the side that holds, 0.5 ns past it on the
+other, besides half of each edge's ramp), or the search fails naming the pin, edge and
+point; the value is the last passing point, and a final bracket wider than 1 ps and 1% of
+the value fails. Each deck's first run at the passing end gives the reference CLK to Q.
+
 Grids (`liberty/grid.tcl`), geometric, 10 points on each axis:
 
 | Cell | input_net_transition | total_output_net_capacitance | max_capacitance measured by |
@@ -486,6 +511,7 @@ Grids (`liberty/grid.tcl`), geometric, 10 points on each axis:
 | nand3_1 | 10 ps to 1.5 ns | 0.5 fF to 137.570 fF (pin C, the least of A, B, C) | the same run |
 | a221oi_1 | 10 ps to 1.5 ns | 0.5 fF to 42.112 fF (C1 with A1, B1 high, the least of 21 inputs and side states) | the same run |
 | mux2i_2 | 10 ps to 1.5 ns | 0.5 fF to 134.328 fF (A1 with S high, A0 low, the least of 6) | the same run |
+| sdfxtp_1 (CLK slew × Q load) | 10 ps to 1.5 ns | 0.5 fF to 141.555 fF | `liberty/ff_figures.tcl`, 2026-12-20 |
 
 signoff/sky130_cells.toml judges the library: logic, liberty (OpenSTA and Yosys read it),
 arcs at and between grid points, pin capacitance, leakage and energy, and the median error
@@ -500,7 +526,9 @@ Example:
         -out build/liberty/sample/sky130_tt.lib
 
 `liberty/characterise_tt.tcl` writes the committed `liberty/sky130_tt.lib`;
-`liberty/characterise_sample.tcl` writes CI's sample.
+`liberty/characterise_sample.tcl` writes CI's sample: inv_4, and sdfxtp_1 at CLK slew and
+load indices 0, 5 and 9, D's setup and hold, the pulse widths and input energies at 10 ps,
+and the leakage of the four states with CLK, SCD and SCE low.
 
 ## write_liberty
 
@@ -513,10 +541,12 @@ Writes the Liberty of cells that characterise ran in this session, as it wrote t
 | -cells | Cells characterised in this session at the session's kit and corner. Any other fails, naming it. |
 | -out | The Liberty file to write. |
 | -label | A line of the header comment. |
+| -sample | 1: a clocked cell cut to CI's sample's subset of its grid. Default 0. |
 
 It writes `liberty/sample/sky130_tt.lib`, the committed side of CI's sample: inv_4 and
-nand3_1 of the same run as `liberty/sky130_tt.lib`, which signoff's [[rebuilt]] compares
-with the cells that CI characterises again (1% or 0.5 ps).
+sdfxtp_1 of the same run as `liberty/sky130_tt.lib` (with -sample 1, sdfxtp_1 cut to the
+sample's subset of its grid), which signoff's [[rebuilt]] compares with the cells that CI
+characterises again (1% or 0.5 ps).
 
 Example:
 
@@ -534,9 +564,10 @@ Example:
 - The two-pole model misses 5% of ngspice's step delay at fanout4's f.l1 (6.40%) and f.l2
   (6.02%), the loads on the first two branches, whose responses carry the rest of the tree
   behind them; both stand in signoff/pending.
-- characterise handles combinational cells. An input pin's own internal energy (the
+- characterise handles combinational cells and one clocked cell, sdfxtp_1 (one rising-edge
+  clock, one output, no set or reset). A combinational input's own internal energy (the
   output not switching) is not characterised. Pin capacitance is taken with one side
-  state.
+  state. CLK to Q is taken on the D path (SCE low); the scan path's is not compared.
 - A wire node that lies inside a placed cell's bounding box, other than a label or a pin
   node, is dropped with the cell.
 - The spread of capacitance over a net's nodes cuts each drawn box at the midpoints between
