@@ -242,15 +242,15 @@ proc ::stray_ledger::char::clocked_runs {cmd dir jobs} {
     return $out
 }
 
-# char::clkq_inputs CELL QDIR CLK_SLEW LOAD: the inputs of a CLK to Q deck with LOAD on Q: the initial pulse
-# clocks in the value Q leaves (D, with SCE and SCD low), D takes the value Q reaches at
-# ff_t_set, and CLK's measured edge, of 20-80% slew CLK_SLEW, crosses 50% at clkq_t_meas.
+# char::clkq_inputs CELL QDIR CLK_SLEW LOAD: the inputs of a CLK to Q deck with LOAD on Q:
+# the initial pulse clocks in the value Q leaves (D, with SCE and SCD low), D takes the
+# value Q reaches at ff_t_set, and CLK's measured edge, of 20-80% slew CLK_SLEW, crosses
+# 50% at clkq_t_meas.
 proc ::stray_ledger::char::clkq_inputs {cell qdir clk_slew load} {
     variable ff_t_init
     variable ff_init_width
     variable ff_init_slew
     variable ff_t_set
-    variable ff_t_meas
     set g [grid::cell $cell]
     set d0 [expr {$qdir eq "rise" ? 0 : 1}]
     return [dict create [dict get $g clock] [list 0 [list [list $ff_t_init $ff_init_slew] \
@@ -667,7 +667,8 @@ proc ::stray_ledger::char::pulse_eval {cmd cell dir info ref points} {
 # inputs settle falls for microseconds (with every input and Q low: 131 pA at 100 ns,
 # 18.9 pA at 1 us, 10.0 pA at 10 us, 9.66 pA the mean over 15 to 20 us; run
 # 2026-12-20): an inner node drifts. An operating point cannot stand in: the latches'
-# state is not set by the inputs, and .nodeset on Q did not choose it. Returns a list of {when W value P}, P = -vdd i_avg (W); the inputs' own current is not counted (the
+# state is not set by the inputs, and .nodeset on Q did not choose it. Returns a list of
+# {when W value P}, P = -vdd i_avg (W); the inputs' own current is not counted (the
 # models give the gates none). A Q that did not hold its value, or a leakage not above
 # 0, fails, naming the deck.
 proc ::stray_ledger::char::ff_leakage {cmd cell ns dir} {

@@ -567,7 +567,9 @@ Example:
 - characterise handles combinational cells and one clocked cell, sdfxtp_1 (one rising-edge
   clock, one output, no set or reset). A combinational input's own internal energy (the
   output not switching) is not characterised. Pin capacitance is taken with one side
-  state. CLK to Q is taken on the D path (SCE low); the scan path's is not compared.
+  state. CLK to Q is taken on the D path (SCE low); the scan path (SCE high, SCD carrying
+  the value) gave the same delays within 0.25 ps at four points from 10 ps and 0.5 fF to
+  1.5 ns and 141 fF (run 2026-12-20), and is not characterised apart.
 - A wire node that lies inside a placed cell's bounding box, other than a label or a pin
   node, is dropped with the cell.
 - The spread of capacitance over a net's nodes cuts each drawn box at the midpoints between
