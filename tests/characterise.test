@@ -428,7 +428,7 @@ test characterise-8.2 {characterise: -corner ss while the session is at tt fails
 
 test characterise-8.3 {characterise: an unknown option fails, naming it} -body {
     characterise -cells sky130_fd_sc_hd__inv_4 -corner tt -out [file join $::char_dir x.lib] -speed 1
-} -returnCodes error -result {characterise: unknown option '-speed'; options are -cells, -corner, -out, -label}
+} -returnCodes error -result {characterise: unknown option '-speed'; options are -cells, -corner, -out, -label, -sample}
 
 test characterise-9.1 {lef_area: inv_4 is 2.300 um x 2.720 um = 6.256 um^2 (the kit's LEF SIZE)} -body {
     format %.6f [::stray_ledger::char::lef_area characterise sky130_fd_sc_hd__inv_4]

@@ -495,6 +495,9 @@ test char-check-when-1 {every timing group's when parses and allows a state; the
     set checked 0
     foreach cg [::stray_ledger::liberty::groups $lib cell] {
         set cell [lindex [dict get $cg names] 0]
+        # A clocked cell (an ff group) has no when on its arcs; its constraints are
+        # tests/characterise_ff.test's.
+        if {[llength [::stray_ledger::liberty::groups $cg ff]]} { continue }
         set truth [::stray_ledger::char::truth characterise_checks $cell]
         set inputs [dict get $truth inputs]
         set arcs [::stray_ledger::char::arcs characterise_checks $cell $truth]

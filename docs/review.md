@@ -18,7 +18,7 @@ yet" means the part it guards is not in the project yet; the part then stands in
 | O5 the session stops at the first failure | bin/stray-ledger runs command by command and lists every failure; tests/launcher.test launcher-1..5 | built |
 | L1 stale results across corner or stack | results carry kit, corner, structure and file hash (tests/extract.test extract-4); read_kit, read_stack and load_structure clear dependents; read_kit fails on a SIGNOFF_* mismatch (tests/read_kit.test read_kit-4); the generated stack carries its kit and corner and read_stack fails on a mismatch (tests/stack.test, kit_nokit.itf, corner_ss.itf); the FEM boundary file carries the stack's hash and check_capacitance fails on another (tests/check_capacitance.test check_capacitance-8) | built; drive_net and correlate's Liberty check not built yet |
 | L2 cross-section solver on nets that are not cross sections | check_capacitance -solver fem cuts the middle half of the net's longest run and fails, naming the net and the conductor, when a conductor there does not run parallel to it (fem::check_parallel; tests/fem.test fem-6.1..6.5, a met2 box crossing the compared length fails); cross_m1m2 is built, and check_capacitance -solver fem fails on its net a, naming b (tests/check_capacitance.test check_capacitance-14) | built |
-| L3 setup and hold search cannot finish | — | not built yet (sdfxtp_1's characterisation) |
+| L3 setup and hold search cannot finish | tests/characterise_ff.test: ff-1.1 to ff-1.5 (a fixed count of 13 steps; both ends simulated first and required to straddle the criterion, else the search fails naming it; a capture that never happens at the long end fails; a non-finite end fails), ff-3.2 (one setup value against an 18-step search); decks/characterise_constraint.sp reads Q's level at a fixed time after CLK and measures CLK to Q on a node that always crosses; `signoff run signoff/sky130_cells.toml` at commit 06eb5f1: every setup, hold and pulse width of sdfxtp_1 signoff simulated works at the table's value and is disturbed 30% short of it | fixed |
 | L4 unseen points past the driver's table | unseen points defined on the driver's total load, inside its axes, for inv_4 and clkbuf_8, each axis ending at the driver's measured max_capacitance (liberty/grid.tcl; tests/correlate.test correlate-11/12/13/19) | built; table lookups not built yet |
 | L5 garbled stack warned, not failed | read_stack's explicit list of keywords read and ignored (printed); any other keyword, a repeated layer, a conformal dielectric with THICKNESS other than 0 or with BW_T fail with file and line (tests/stack.test, one garbled file per rule in tests/cases/itf/) | built; the SG13G2 stack not built yet |
 | B1 every fault re-runs the whole nets bench | one bench per proof, each taking the structures it runs (SL_BENCH_STRUCTURES); the first-moment fault names the row elmore_bound_fanout4, the pi swap pi_delay_err_line_m1, so signoff re-runs only those benches (signoff run signoff/sky130_nets.toml) | built |
