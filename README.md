@@ -82,6 +82,7 @@ that command and the commit it ran at.
 | dcc70a5 (before review R6's fix) | 23 min 58 s | 27 min 59 s (1609 s + 70 s) | 189 s | 1222 s (1096 s, 124 s) | SIGNOFF FAIL on lock: the specification had gained twopole_step_rel_err since |
 | e957222 (after) | 7 min 2 s | 18 min 58 s (1072 s + 66 s) | 227 s | 190 s (158 s, 30 s) | SIGNOFF PASS |
 | 68d0070 (issue 9: extracted cells, characterise, the cells configuration) | 8 min 27 s | 30 min 36 s (1736 s + 100 s) | 224 s | nets 223 s (190 s, 31 s); cells 6 s | SIGNOFF PASS on both |
+| a94a7fd (issues 10 and 11: a221oi_1, mux2i_2, sdfxtp_1; the sample with sdfxtp_1) | 11 min 51 s | 42 min 58 s (2446 s + 132 s) | 305 s | nets 246 s; cells 33 s | SIGNOFF PASS on both |
 
 Both ran on 2026-12-20. The run at dcc70a5 shared the machine with this session's other
 work (test runs and ngspice sessions of two helpers); the run at e957222 had it to
@@ -96,20 +97,20 @@ measured on a copy of the bench at the two states of correlate.tcl). Neither run
 repeated on 2 cores.
 
 Core-minutes per part (design review D5), as `.ci/run` prints them: CPU time (user +
-system) of each part and its children, at commit 68d0070 on a clean clone, the machine
-to itself:
+system) of each part and its children, on a clean clone, the machine to itself:
 
-| Part | Wall clock | Core-minutes | Plan's budget |
+| Part | 68d0070: wall clock, core-minutes | a94a7fd: wall clock, core-minutes | Plan's budget |
 |---|---|---|---|
-| tests/run | 224 s | 3.94 | 5 |
-| signoff run signoff/sky130_nets.toml (benches at tt, the three faults' re-runs, signoff's own work) | 223 s | 20.17 | 12 for one corner's benches, 5 for the faults: 17 |
-| CI's sample: inv_4 and nand3_1 characterised at tt (`liberty/characterise_sample.tcl`) | 48 s | 6.17 (its 547 ngspice runs: 6.15) | 10 |
-| signoff run signoff/sky130_cells.toml (signoff's re-simulation, [[rebuilt]]) | 6 s | 0.24 | as measured |
-| all of .ci/run | 502 s | 30.6 | 45 minutes on 2 cores, about 90 core-minutes |
+| tests/run | 224 s, 3.94 | 305 s, 5.44 | 5 |
+| signoff run signoff/sky130_nets.toml (benches at tt, the three faults' re-runs, signoff's own work) | 223 s, 20.17 | 246 s, 21.86 | 12 for one corner's benches, 5 for the faults: 17 |
+| CI's sample (`liberty/characterise_sample.tcl`): at 68d0070 inv_4 and nand3_1, at a94a7fd inv_4 and a fixed subset of sdfxtp_1's grid | 48 s, 6.17 | 122 s, 14.15 | 10 |
+| signoff run signoff/sky130_cells.toml (signoff's re-simulation, [[rebuilt]]) | 6 s, 0.24 | 33 s, 1.42 | as measured |
+| all of .ci/run | 502 s, 30.6 | 705 s, 43.0 | 45 minutes on 2 cores, about 90 core-minutes |
 
-The nets configuration is over its part of the budget by about 3 core-minutes; signoff
-does not give its benches' and faults' CPU apart, and the benches still run one structure
-at a time (D5's benches in one pool is not built). signoff/pending holds the row.
+Three parts are over their budget at a94a7fd: the nets configuration (signoff does not
+give its benches' and faults' CPU apart, and the benches still run one structure at a
+time: D5's benches in one pool is not built), CI's sample, and tests/run.
+signoff/pending holds a row for each.
 
 ## Commands
 

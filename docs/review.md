@@ -55,4 +55,4 @@ yet" means the part it guards is not in the project yet; the part then stands in
 | D2 OpenSTA's wire delay is not Elmore | — | not built yet (proof 3) |
 | D3 report_dcalc under arnoldi prints the table at the total capacitance | — | not built yet (proof 3) |
 | D4 pin capacitance counted twice in the full SPEF | — | not built yet (write_spef) |
-| D5 the budget does not add up on 2 cores | .ci/run prints each part's wall clock and core-minutes (CPU of the part and its children); at commit 68d0070 on a clean clone: tests 3.94, the nets configuration 20.17, CI's sample (inv_4 and nand3_1 at tt, the full tables) 6.17, the cells configuration 0.24, all 30.6 core-minutes (README, Run time). The sample is under its 10 core-minutes with its full grid; the benches are not in one pool, and the nets configuration is over its 17 core-minutes | the sample and the per-part count built; the nets configuration's budget open in signoff/pending |
+| D5 the budget does not add up on 2 cores | .ci/run prints each part's wall clock and core-minutes (CPU of the part and its children); at commit 68d0070 on a clean clone: tests 3.94, the nets configuration 20.17, CI's sample (inv_4 and nand3_1 at tt, the full tables) 6.17, the cells configuration 0.24, all 30.6 core-minutes (README, Run time). The sample is under its 10 core-minutes with its full grid; the benches are not in one pool, and the nets configuration is over its 17 core-minutes ; at commit a94a7fd (six cells, the sample inv_4 and a fixed subset of sdfxtp_1's grid): tests 5.44, the nets configuration 21.86, the sample 14.15, the cells configuration 1.42, all 43.0 core-minutes | the per-part count and the sample's fixed subset built; the nets configuration, the sample and tests/run over their budgets, each in signoff/pending |
