@@ -70,8 +70,10 @@ proc write_report {cell nets capnets} {
         lappend L "" "## Net $net: reduction (loads carry their receiver's pin capacitance)" ""
         lappend L "| Figure | Value |" "|---|---|"
         dict for {n ld} [dict get $red graph loads] {
-            lappend L [format "| %s %s pin capacitance (charge over swing, mean of rise and fall) | %.4f fF |" \
-                [dict get $ld cell] [dict get $ld pin] [expr {[dict get $ld cpin]*1e15}]]
+            set how [expr {[dict get $ld cpin_source] eq "liberty" ? "rise_capacitance of liberty/sky130_tt.lib" \
+                               : "charge over swing, mean of rise and fall"}]
+            lappend L [format "| %s %s pin capacitance (%s) | %.4f fF |" \
+                [dict get $ld cell] [dict get $ld pin] $how [expr {[dict get $ld cpin]*1e15}]]
         }
         lappend L [format "| y1 | %.4f fF |" [expr {[dict get $m y1]*1e15}]]
         lappend L [format "| y2 | %.2f fF ps |" [expr {[dict get $m y2]*1e27}]]
