@@ -543,13 +543,9 @@ proc ::stray_ledger::char::close_delays {a b} {
 # output edge at 0.5 fF at this slew (edge_10ps to edge_1500ps, the same way), or TMAX.
 proc ::stray_ledger::char::point_timing {cell slew load {tmax ""}} {
     variable rerun_points_per_edge
-    set g [grid::cell $cell]
-    set f [expr {min(1.0, max(0.0, ($slew - 10e-12) / (1.5e-9 - 10e-12)))}]
-    set ti [expr {[dict get $g t_intrinsic_10ps] + $f * ([dict get $g t_intrinsic_1500ps] - [dict get $g t_intrinsic_10ps])}]
-    set tm [playback_timing $cell $slew $load 0.0 "" "" characterise $ti]
+    set tm [playback_timing $cell $slew $load 0.0 "" "" characterise [at_slew $cell t_intrinsic $slew]]
     if {$tmax eq ""} {
-        set e0 [expr {[dict get $g edge_10ps] + $f * ([dict get $g edge_1500ps] - [dict get $g edge_10ps])}]
-        set tmax [expr {max([dict get $tm edge], $e0) / $rerun_points_per_edge}]
+        set tmax [expr {max([dict get $tm edge], [at_slew $cell edge $slew]) / $rerun_points_per_edge}]
     }
     set tmax [spice::num $tmax]
     dict set tm tmax $tmax
@@ -558,6 +554,15 @@ proc ::stray_ledger::char::point_timing {cell slew load {tmax ""}} {
     dict set tm tstop [spice::num [expr {[dict get $tm t_edge1] + [dict get $tm window]}]]
     dict set tm t_end [spice::num [expr {[dict get $tm tstop] - 2 * $tmax}]]
     return $tm
+}
+
+# char::at_slew CELL KEY SLEW: the cell's figure KEY (t_intrinsic or edge) at the input
+# slew SLEW: linear in the slew between KEY_10ps and KEY_1500ps of liberty/grid.tcl,
+# clamped to that axis.
+proc ::stray_ledger::char::at_slew {cell key slew} {
+    set g [grid::cell $cell]
+    set f [expr {min(1.0, max(0.0, ($slew - 10e-12) / (1.5e-9 - 10e-12)))}]
+    return [expr {[dict get $g ${key}_10ps] + $f * ([dict get $g ${key}_1500ps] - [dict get $g ${key}_10ps])}]
 }
 
 # char::ramp_pwl TM VDD FROM: the PWL corners of one input edge of playback_timing's dict TM:

@@ -276,8 +276,7 @@ proc ::stray_ledger::char::clkq_t_meas {cell clk_slew load} {
 # char::point_timing's window.
 proc ::stray_ledger::char::ff_check_time {cell clk_slew load} {
     set g [grid::cell $cell]
-    set f [expr {min(1.0, max(0.0, ($clk_slew - 10e-12) / (1.5e-9 - 10e-12)))}]
-    set ti [expr {[dict get $g t_intrinsic_10ps] + $f * ([dict get $g t_intrinsic_1500ps] - [dict get $g t_intrinsic_10ps])}]
+    set ti [at_slew $cell t_intrinsic $clk_slew]
     return [expr {[clkq_t_meas $cell $clk_slew $load] + $clk_slew / 0.6 / 2.0 + $ti + 20.0 * [dict get $g r_drive] * $load}]
 }
 
@@ -506,9 +505,7 @@ proc ::stray_ledger::char::ff_clkq {cmd cell dir} {
         for {set j 0} {$j < [llength [dict get $ax load]]} {incr j} {
             set cs [lindex [dict get $ax slew] $i]
             set c [lindex [dict get $ax load] $j]
-            set f [expr {min(1.0, max(0.0, ($cs - 10e-12) / (1.5e-9 - 10e-12)))}]
-            set e0 [expr {[dict get $g edge_10ps] + $f * ([dict get $g edge_1500ps] - [dict get $g edge_10ps])}]
-            set tmax [expr {max(log(4.0) * [dict get $g r_fast] * $c, $e0) / 50.0}]
+            set tmax [expr {max(log(4.0) * [dict get $g r_fast] * $c, [at_slew $cell edge $cs]) / 50.0}]
             foreach qdir {rise fall} {
                 lappend jobs [clocked_job $cmd $cell [format "clkq.%s.s%02d.c%02d" $qdir $i $j] \
                     [clkq_inputs $cell $qdir $cs $c] $c $qdir [ff_check_time $cell $cs $c] $tmax "CLK to Q $qdir"]
