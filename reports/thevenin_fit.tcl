@@ -61,7 +61,7 @@ foreach {cell nets} $cells {
             set tb [::stray_ledger::drive::driver_tables thevenin_fit $d [dict get [::stray_ledger::grid::driver $d] output]]
             foreach row $rows {
                 set out [::stray_ledger::drive::out_edge $tb [dict get $row edge]]
-                set ge [::stray_ledger::drive::edge_graph $g $out [dict get $row extra]]
+                set ge [::stray_ledger::edge_graph $g $out [dict get $row extra]]
                 set pi [::stray_ledger::rc::pi {*}[::stray_ledger::rc::admittance_moments $ge]]
                 set ct [expr {[dict get $pi c_near] + [dict get $pi c_far]}]
                 set s [dict get $row slew]

@@ -409,6 +409,8 @@ test correlate-46 {the full deck measures each load: on a 4-segment line the loa
     dict set ld cell sky130_fd_sc_hd__nand3_1
     dict set ld pin A
     dict set ld cpin 2e-15
+    dict set ld cpin_rise 2e-15
+    dict set ld cpin_fall 2e-15
     dict set g loads q.l1 $ld
     set r [::stray_ledger::proof_pi q $g [dict get $::stray_ledger::S kit] sky130_fd_sc_hd__inv_4 \
         [list [dict create id q2 slew 100e-12 total 100e-15]] {full}]
@@ -427,11 +429,128 @@ test correlate-47 {decks without full, or with a name that is not a deck, fail} 
     set ld [dict get $g loads q.l1]
     dict set ld cell sky130_fd_sc_hd__nand3_1
     dict set ld pin A
+    dict set ld cpin_rise 2e-15
+    dict set ld cpin_fall 2e-15
     dict set g loads q.l1 $ld
     set k [dict get $::stray_ledger::S kit]
     set p [list [dict create id q3 slew 100e-12 total 100e-15]]
     list [catch {::stray_ledger::proof_pi q $g $k sky130_fd_sc_hd__inv_4 $p {pi}} m1] $m1 \
          [catch {::stray_ledger::proof_pi q $g $k sky130_fd_sc_hd__inv_4 $p {full two}} m2] $m2
 } -result {1 {correlate: decks 'pi' lacks full, the reference} 1 {correlate: decks 'full two': a deck is pi or full}}
+
+# ------------------------------------------------------------------------------------------
+# Gates refuse garbled values (review R8)
+# ------------------------------------------------------------------------------------------
+
+test correlate-48 {a gate fails on NaN, naming its row, in both senses, first and not first} -body {
+    set out {}
+    foreach sense {max min} {
+        lappend out [catch {::stray_ledger::left_out_gate drive_slew {{a/x 3.0} {a/y NaN} {a/z 4.0}} 10 {} {a} $sense} m] $m
+        lappend out [catch {::stray_ledger::left_out_gate drive_slew {{a/y NaN} {a/x 3.0}} 10 {} {a} $sense} m] $m
+    }
+    set out
+} -result {1 {drive_slew gate: row a/y has the value 'NaN', not a finite number} 1 {drive_slew gate: row a/y has the value 'NaN', not a finite number} 1 {drive_slew gate: row a/y has the value 'NaN', not a finite number} 1 {drive_slew gate: row a/y has the value 'NaN', not a finite number}}
+
+test correlate-49 {a gate fails on an empty value, naming its row, in both senses, first and not first} -body {
+    set out {}
+    foreach sense {max min} {
+        lappend out [catch {::stray_ledger::left_out_gate drive_slew {{a/x 3.0} {a/z {}}} 10 {} {a} $sense} m] $m
+        lappend out [catch {::stray_ledger::left_out_gate drive_slew {{a/z {}} {a/x 3.0}} 10 {} {a} $sense} m] $m
+    }
+    set out
+} -result {1 {drive_slew gate: row a/z has the value '', not a finite number} 1 {drive_slew gate: row a/z has the value '', not a finite number} 1 {drive_slew gate: row a/z has the value '', not a finite number} 1 {drive_slew gate: row a/z has the value '', not a finite number}}
+
+test correlate-50 {the review's case: {a/x 3.0} {a/y NaN} {a/z {}} fails in both senses; a left-out row that is garbled fails too} -body {
+    list [catch {::stray_ledger::left_out_gate drive_slew {{a/x 3.0} {a/y NaN} {a/z {}}} 10 {} {a}} m1] $m1 \
+         [catch {::stray_ledger::left_out_gate drive_slew {{a/x 3.0} {a/y NaN} {a/z {}}} 10 {} {a} min} m2] $m2 \
+         [catch {::stray_ledger::left_out_gate drive_slew {{a/x 3.0} {a/y Inf}} 10 {a/y} {a}} m3] $m3
+} -result {1 {drive_slew gate: row a/y has the value 'NaN', not a finite number} 1 {drive_slew gate: row a/y has the value 'NaN', not a finite number} 1 {drive_slew gate: row a/y has the value 'Inf', not a finite number}}
+
+test correlate-51 {greatest and least fail on a value that is not a finite number, first and not first} -body {
+    set out {}
+    foreach pick {greatest least} {
+        foreach items {{{p1 1.0} {p2 {}}} {{p2 {}} {p1 1.0}} {{p1 1.0} {p2 NaN}} {{p2 abc} {p1 1.0}}} {
+            lappend out [catch {::stray_ledger::$pick $items} m] $m
+        }
+    }
+    set out
+} -result {1 {greatest: row p2 has the value '', not a finite number} 1 {greatest: row p2 has the value '', not a finite number} 1 {greatest: row p2 has the value 'NaN', not a finite number} 1 {greatest: row p2 has the value 'abc', not a finite number} 1 {least: row p2 has the value '', not a finite number} 1 {least: row p2 has the value '', not a finite number} 1 {least: row p2 has the value 'NaN', not a finite number} 1 {least: row p2 has the value 'abc', not a finite number}}
+
+test correlate-52 {a gate whose bound is not a number fails} -body {
+    ::stray_ledger::left_out_gate drive_slew {{a/x 3.0}} {} {} {a}
+} -returnCodes error -result {drive_slew gate: bound '' is not a finite number}
+
+# ------------------------------------------------------------------------------------------
+# No defaulted pin capacitance (review R9)
+# ------------------------------------------------------------------------------------------
+
+test correlate-53 {a load's pin capacitance by edge; a load with no fall capacitance fails, naming the load and edge} -body {
+    set ld [dict create cell sky130_fd_sc_hd__nand3_1 pin A label q.l1 cpin 2e-15 cpin_rise 2e-15]
+    list [::stray_ledger::load_cpin q.4 $ld rise] \
+         [catch {::stray_ledger::load_cpin q.4 $ld fall} m] $m
+} -result {2e-15 1 {load q.4 (q.l1) has no cpin_fall: its fall pin capacitance is not in the reduction, and the other edge's is not taken for it}}
+
+test correlate-54 {edge_graph: each load's cpin becomes its edge's capacitance plus the extra load, by hand} -body {
+    set g [::stray_ledger::rc::uniform_ladder q 1000.0 50e-15 4]
+    dict set g loads q.l1 [dict create cell "" pin "" label q.l1 cpin 2e-15 cpin_rise 2e-15 cpin_fall 3e-15]
+    list [dict get [::stray_ledger::edge_graph $g rise] loads q.l1 cpin] \
+         [format %.3g [dict get [::stray_ledger::edge_graph $g fall 5e-15] loads q.l1 cpin]]
+} -result {2e-15 8e-15}
+
+test correlate-55 {proof 1 on a load with no fall capacitance fails before any deck, naming the load and edge} -body {
+    set g [::stray_ledger::rc::uniform_ladder q 1000.0 50e-15 4]
+    set ld [dict get $g loads q.l1]
+    dict set ld cell sky130_fd_sc_hd__nand3_1
+    dict set ld pin A
+    dict set ld cpin 2e-15
+    dict set ld cpin_rise 2e-15
+    dict set g loads q.l1 $ld
+    ::stray_ledger::proof_pi q $g [dict get $::stray_ledger::S kit] sky130_fd_sc_hd__inv_4 \
+        [list [dict create id q4 slew 100e-12 total 100e-15]]
+} -returnCodes error -match glob -result {load q.* has no cpin_fall: *}
+
+# ------------------------------------------------------------------------------------------
+# OpenSTA's Elmore gate by case name (review R7)
+# ------------------------------------------------------------------------------------------
+
+# One point, both output edges, one load w.l1 (OpenSTA's pin w_l1/A). ELMORE is a dict
+# CASE/EDGE -> the Elmore OpenSTA returned there; a value of "missing" leaves it out.
+proc ::sta_case {elmore} {
+    set ng [dict create rows {}]
+    foreach edge {rise fall} {
+        dict lappend ng rows [dict create id p1 out_edge $edge delay_pin 50e-12 slew_pin 60e-12 \
+            loads [dict create w.l1 [dict create wire 10e-12 delay 60e-12 ramp_delay 20e-12 ramp_delay_pincap 19e-12]]]
+    }
+    set st [dict create]
+    foreach case {reduced_dmp full_dmp full_arnoldi} {
+        foreach edge {rise fall} {
+            set load [dict create wire 11e-12 arrival 61e-12]
+            set el [dict get $elmore $case/$edge]
+            if {$el ne "missing"} { dict set load elmore $el }
+            dict set st $case p1 w $edge [dict create delay 51e-12 slew 61e-12 loads [dict create w_l1/A $load]]
+        }
+    }
+    return [::stray_ledger::sta_compare w sky130_fd_sc_hd__inv_4 $ng $st [dict create w.l1 w_l1/A]]
+}
+set ::sta_good [dict create reduced_dmp/rise 25e-12 reduced_dmp/fall 0.0 full_dmp/rise 25e-12 full_dmp/fall 24e-12 \
+    full_arnoldi/rise 0.0 full_arnoldi/fall 0.0]
+
+test correlate-56 {proof 3's Elmore gate: the dmp cases' judged loads enter, full_arnoldi and the reduced falling output by name do not} -body {
+    set items [dict get [::sta_case $::sta_good] items]
+    list [lmap it [dict get $items elmore] { lindex $it 0 }] [format %.4f [lindex [lindex [dict get $items elmore] 0] 1]]
+} -result {{reduced_dmp/p1/rise/w.l1 full_dmp/p1/rise/w.l1 full_dmp/p1/fall/w.l1} 1.2500}
+
+test correlate-57 {proof 3's Elmore gate: a planted 0.0 in a dmp case fails, naming the load} -body {
+    set out {}
+    foreach at {full_dmp/fall reduced_dmp/rise} {
+        lappend out [catch {::sta_case [dict replace $::sta_good $at 0.0]} m] $m
+    }
+    set out
+} -result {1 {proof 3: net w, full_dmp p1 output fall, load w.l1: OpenSTA's Elmore is '0.0', not a delay above 0} 1 {proof 3: net w, reduced_dmp p1 output rise, load w.l1: OpenSTA's Elmore is '0.0', not a delay above 0}}
+
+test correlate-58 {proof 3's Elmore gate: a missing or negative Elmore in a dmp case fails too} -body {
+    list [catch {::sta_case [dict replace $::sta_good full_dmp/rise missing]} m1] $m1 \
+         [catch {::sta_case [dict replace $::sta_good full_dmp/rise -1e-12]} m2] $m2
+} -result {1 {proof 3: net w, full_dmp p1 output rise, load w.l1: OpenSTA's Elmore is '', not a delay above 0} 1 {proof 3: net w, full_dmp p1 output rise, load w.l1: OpenSTA's Elmore is '-1e-12', not a delay above 0}}
 
 cleanupTests

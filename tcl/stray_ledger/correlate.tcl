@@ -122,10 +122,20 @@ proc ::stray_ledger::slew_error {model ref} {
     return [expr {100.0 * abs($model - $ref) / $den}]
 }
 
+# finite_items WHO ITEMS: every item's value, its second element, a finite number
+proc ::stray_ledger::finite_items {who items} {
+    foreach item $items {
+        if {[llength $item] < 2} { fail "$who: row '$item' is not {key value ...}" }
+        lassign $item key value
+        if {![rc::finite $value]} { fail "$who: row $key has the value '$value', not a finite number" }
+    }
+}
+
 # greatest ITEMS: the item {key value} with the greatest value (the first such, in order).
 # An empty list fails: a greatest of nothing is no figure.
 proc ::stray_ledger::greatest {items} {
     if {![llength $items]} { fail "greatest: no values to pick from" }
+    finite_items greatest $items
     set best [lindex $items 0]
     foreach it [lrange $items 1 end] {
         if {[lindex $it 1] > [lindex $best 1]} { set best $it }
@@ -144,6 +154,8 @@ proc ::stray_ledger::greatest {items} {
 # the list. Values print with 3 decimals (max) or 4 (min).
 proc ::stray_ledger::left_out_gate {figure items bound left structures {sense max}} {
     if {$sense ni {max min}} { fail "left_out_gate: sense '$sense' is not max or min" }
+    finite_items "$figure gate" $items
+    if {![rc::finite $bound]} { fail "$figure gate: bound '$bound' is not a finite number" }
     set fmt [expr {$sense eq "max" ? "%.3f" : "%.4f"}]
     set out {}
     set seen {}
@@ -180,6 +192,7 @@ proc ::stray_ledger::left_out_gate_min {figure items bound left structures} {
 # least ITEMS: the item {key value} with the least value (the first such, in order).
 proc ::stray_ledger::least {items} {
     if {![llength $items]} { fail "least: no values to pick from" }
+    finite_items least $items
     set best [lindex $items 0]
     foreach it [lrange $items 1 end] {
         if {[lindex $it 1] < [lindex $best 1]} { set best $it }
@@ -480,12 +493,7 @@ proc ::stray_ledger::proof_pi {net g kit dcell {points ""} {decks {pi full}}} {
         # its own (pi for e1, pi2 for e2); where they are equal, one deck holds both edges.
         set tnet 0.0
         foreach redge {rise fall} {
-            set gp $g
-            set lp $loads
-            dict for {n ld} $lp {
-                dict set lp $n cpin [expr {[dget $ld cpin_$redge [dict get $ld cpin]] + $extra}]
-            }
-            dict set gp loads $lp
+            set gp [edge_graph $g $redge $extra]
             lassign [rc::admittance_moments $gp] a1 a2 a3
             set pis($redge) [rc::pi $a1 $a2 $a3]
             set tnet [expr {max($tnet, [net_elmore_max $gp $pis($redge)])}]
@@ -545,9 +553,9 @@ proc ::stray_ledger::proof_pi {net g kit dcell {points ""} {decks {pi full}}} {
             set suffix [expr {$attempt > 1 ? ".run$attempt" : ""}]
             foreach m {pi pi2} {
                 if {![dict exists $plan $id models $m] || "pi" ni $decks} { continue }
-                set which [expr {$m eq "pi" ? "input rising" : "input falling"}]
+                set pi_edge [expr {$m eq "pi" ? "input rising" : "input falling"}]
                 lappend jobs [list ${id}_$m$suffix [spice::fill [file join $root decks pi_playback.sp] [dict merge $common \
-                    [dict create title "$dcell driving the pi of net $net, point $id (the pi of the $which edge)" \
+                    [dict create title "$dcell driving the pi of net $net, point $id (the pi of the $pi_edge edge)" \
                      net_model [dict get $plan $id models $m]]]]]
             }
             lappend jobs [list ${id}_full$suffix [spice::fill [file join $root decks pi_playback.sp] [dict merge $common \
@@ -780,7 +788,7 @@ proc ::stray_ledger::proof_path {net g kit dcell} {
     dict set nets ramp [concat $nl [receiver_lines $loads $map]]
     foreach e {rise fall} {
         set lc [dict create]
-        dict for {n ld} $loads { dict set lc $n [dget $ld cpin_$e [dict get $ld cpin]] }
+        dict for {n ld} $loads { dict set lc $n [load_cpin $n $ld $e] }
         dict set nets cap$e [lindex [network_lines $g $lc] 0]
     }
     set tnet 0.0
@@ -906,6 +914,40 @@ proc ::stray_ledger::proof_sta {net g kit dcell} {
     set loads [dict get $g loads]
     set pinof [dict create]
     dict for {n ld} $loads { dict set pinof [dget $ld label $n] [spef_inst [dget $ld label $n]]/[dict get $ld pin] }
+    set cmp [sta_compare $net $dcell $ng $st $pinof]
+    set items  [dict get $cmp items]
+    set signed [dict get $cmp signed]
+    set report [dict get $cmp report]
+    # report_dcalc of the wire arcs (dmp_ceff_elmore): what it printed, in characters
+    set wd {}
+    foreach case {reduced_dmp full_dmp} {
+        dict for {sid nets} [dict get $st $case] {
+            foreach edge {rise fall} {
+                foreach pin [dict values $pinof] {
+                    if {![dict exists $nets $net $edge wire_dcalc $pin]} {
+                        fail "proof 3: net $net, $case $sid output $edge: no report_dcalc count for the wire arc to $pin"
+                    }
+                    lappend wd [dict get $nets $net $edge wire_dcalc $pin]
+                }
+            }
+        }
+    }
+    lappend report "report_dcalc of the wire arcs under dmp_ceff_elmore: [llength $wd] reports, [llength [lsearch -all -exact $wd 0]] of them empty"
+    set out [dict create driver $dcell items $items signed $signed path $ng wire_dcalc_chars $wd]
+    foreach fgr {driver_delay driver_slew} {
+        set gr [greatest [dict get $items $fgr]]
+        dict set out ${fgr}_err_pct [lindex $gr 1]
+        lappend report [format "greatest %s error %.3f%% (%s)" [string map {_ " "} $fgr] [lindex $gr 1] [lindex $gr 0]]
+    }
+    set lm [least [dict get $items elmore]]
+    dict set out elmore_ratio_min [lindex $lm 1]
+    lappend report [format "least Elmore / ideal-ramp delay %.4f (%s)" [lindex $lm 1] [lindex $lm 0]]
+    dict set out report $report
+    return $out
+}
+
+# sta_compare NET DRIVER NG ST PINOF: proof 3's items, signed errors and report
+proc ::stray_ledger::sta_compare {net dcell ng st pinof} {
     set items [dict create driver_delay {} driver_slew {} elmore {} elmore_pincap {}]
     set signed {}
     set report [list "proof 3 (OpenSTA against ngspice), net $net, driver $dcell: delays in % of max(ngspice, 40 ps), slews in % of\
@@ -916,6 +958,7 @@ proc ::stray_ledger::proof_sta {net g kit dcell} {
         foreach case {reduced_dmp full_dmp full_arnoldi} {
             set f [dict get $st $case $id $net $out]
             set judged [expr {!($case eq "reduced_dmp" && $out eq "fall")}]
+            set elmore_judged [expr {$judged && $case ne "full_arnoldi"}]
             set de [point_error [dict get $f delay] [dict get $row delay_pin]]
             set se [slew_error [dict get $f slew] [dict get $row slew_pin]]
             set key $case/$id/$out
@@ -924,17 +967,34 @@ proc ::stray_ledger::proof_sta {net g kit dcell} {
                 dict lappend items driver_slew [list $key $se]
             }
             lappend report [format "  %s %s output %s%s: driver delay OpenSTA %.2f ps, ngspice %.2f ps (%.2f%%); pin slew %.2f ps, %.2f ps (%.2f%%)" \
-                $case $id $out [expr {$judged ? "" : " (not judged: no *R_NET pi for a falling output, D1)"}] \
+                $case $id $out [expr {$judged ? ($elmore_judged ? "" : " (Elmore not judged: sta::find_elmore is 0.0 under arnoldi)") \
+                    : " (not judged: no *R_NET pi for a falling output, D1)"}] \
                 [expr {[dict get $f delay]*1e12}] [expr {[dict get $row delay_pin]*1e12}] $de \
                 [expr {[dict get $f slew]*1e12}] [expr {[dict get $row slew_pin]*1e12}] $se]
             dict for {lab nl} [dict get $row loads] {
-                set lf [dict get $f loads [dict get $pinof $lab]]
+                set pin [dict get $pinof $lab]
+                if {![dict exists $f loads $pin]} {
+                    fail "proof 3: net $net, $case $id output $out: OpenSTA gave no figures for load $lab ($pin)"
+                }
+                set lf [dict get $f loads $pin]
                 lassign [signed_error [dict get $lf wire] [dict get $nl wire]] dw sw
                 lassign [signed_error [dict get $lf arrival] [dict get $nl delay]] dp sp
-                set el [dict get $lf elmore]
+                set el [dget $lf elmore ""]
                 set ratio ""
                 set ratio_pc ""
-                if {$judged && $el > 0} {
+                # A dmp case's load without an Elmore delay above 0 fails: were it left
+                # out, a SPEF that lost one load's Elmore would still pass the gate.
+                if {$elmore_judged} {
+                    if {![rc::finite $el] || $el <= 0} {
+                        fail "proof 3: net $net, $case $id output $out, load $lab: OpenSTA's Elmore is '$el',\
+                              not a delay above 0"
+                    }
+                    foreach ramp {ramp_delay ramp_delay_pincap} {
+                        if {![rc::finite [dget $nl $ramp ""]] || [dict get $nl $ramp] <= 0} {
+                            fail "proof 3: net $net, $id output $out, load $lab: the ideal ramp's $ramp is\
+                                  '[dget $nl $ramp ""]', not a delay above 0"
+                        }
+                    }
                     set ratio [expr {$el / [dict get $nl ramp_delay]}]
                     set ratio_pc [expr {$el / [dict get $nl ramp_delay_pincap]}]
                     dict lappend items elmore [list $key/$lab $ratio]
@@ -954,29 +1014,7 @@ proc ::stray_ledger::proof_sta {net g kit dcell} {
             }
         }
     }
-    # report_dcalc of the wire arcs (dmp_ceff_elmore): what it printed, in characters
-    set wd {}
-    foreach case {reduced_dmp full_dmp} {
-        dict for {sid nets} [dict get $st $case] {
-            if {[dict exists $nets $net wire_dcalc]} {
-                dict for {pin n} [dict get $nets $net wire_dcalc] { lappend wd $n }
-            }
-        }
-    }
-    lappend report "report_dcalc of the wire arcs under dmp_ceff_elmore: [llength $wd] reports, [llength [lsearch -all -exact $wd 0]] of them empty"
-    set out [dict create driver $dcell items $items signed $signed path $ng wire_dcalc_chars $wd]
-    foreach fgr {driver_delay driver_slew} {
-        set gr [greatest [dict get $items $fgr]]
-        dict set out ${fgr}_err_pct [lindex $gr 1]
-        lappend report [format "greatest %s error %.3f%% (%s)" [string map {_ " "} $fgr] [lindex $gr 1] [lindex $gr 0]]
-    }
-    if {[llength [dict get $items elmore]]} {
-        set lm [least [dict get $items elmore]]
-        dict set out elmore_ratio_min [lindex $lm 1]
-        lappend report [format "least Elmore / ideal-ramp delay %.4f (%s)" [lindex $lm 1] [lindex $lm 0]]
-    }
-    dict set out report $report
-    return $out
+    return [dict create items $items signed $signed report $report]
 }
 
 # edge_figures R E TIN50: the 50% delay from the input's 50% time TIN50 and the 20-80%

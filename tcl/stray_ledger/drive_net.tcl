@@ -405,17 +405,6 @@ proc ::stray_ledger::drive::figures {terms dt t0} {
 
 # ---- one point ---------------------------------------------------------------------------
 
-# drive::edge_graph G EDGE EXTRA: the net G with each load's cpin set to its EDGE capacitance
-# (cpin_rise or cpin_fall) plus EXTRA (F).
-proc ::stray_ledger::drive::edge_graph {g edge extra} {
-    set loads [dict get $g loads]
-    dict for {n ld} $loads {
-        dict set loads $n cpin [expr {[dget $ld cpin_$edge [dict get $ld cpin]] + $extra}]
-    }
-    dict set g loads $loads
-    return $g
-}
-
 # drive::point G TABLES EDGE SLEW CEFF CMD: one row for the output EDGE at input slew SLEW on
 # the net G (a reduced graph whose loads carry cpin_rise and cpin_fall; any extra load
 # already in cpin stays). With CEFF 1, the Ceff iteration, the Thevenin model, the pin's slew

@@ -243,14 +243,8 @@ proc ::stray_ledger::readback_parse {text mode} {
 # whose loads hold cpin_rise and cpin_fall) with every load's cpin set to its cpin_EDGE:
 # {pi {...} elmore {...}}.
 proc ::stray_ledger::edge_reduction {g edge} {
+    set g [edge_graph $g $edge]
     set loads [dict get $g loads]
-    dict for {node ld} $loads {
-        if {![dict exists $ld cpin_$edge]} {
-            fail "spef_readback: net [dict get $g net]: load $node has no cpin_$edge"
-        }
-        dict set loads $node cpin [dict get $ld cpin_$edge]
-    }
-    dict set g loads $loads
     if {[rc::check $g] eq "tree"} {
         set y [rc::admittance_moments $g]
         set el [rc::elmore $g]

@@ -120,6 +120,30 @@ proc ::stray_ledger::reduce_graph {net g models tr} {
     return $res
 }
 
+# load_cpin NODE LOAD EDGE: the receiver's pin capacitance of load NODE for EDGE (F)
+proc ::stray_ledger::load_cpin {node load edge} {
+    if {$edge ni {rise fall}} { fail "load_cpin: edge '$edge' is not rise or fall" }
+    if {![dict exists $load cpin_$edge]} {
+        fail "load $node ([dget $load label $node]) has no cpin_$edge: its $edge pin capacitance\
+              is not in the reduction, and the other edge's is not taken for it"
+    }
+    set c [dict get $load cpin_$edge]
+    if {![rc::finite $c] || $c < 0} {
+        fail "load $node ([dget $load label $node]): cpin_$edge is '$c', not a capacitance of 0 F or more"
+    }
+    return $c
+}
+
+# edge_graph G EDGE ?EXTRA?: G with each load's cpin its EDGE capacitance plus EXTRA (F)
+proc ::stray_ledger::edge_graph {g edge {extra 0.0}} {
+    set loads [dict get $g loads]
+    dict for {node load} $loads {
+        dict set loads $node cpin [expr {[load_cpin $node $load $edge] + $extra}]
+    }
+    dict set g loads $loads
+    return $g
+}
+
 # receiver_capacitance CELL PIN: a receiver's input pin capacitance at the session's corner:
 # dict {rise F fall F source liberty|ngspice}. A cell of liberty/grid.tcl's characterised
 # cells takes its rise_capacitance and fall_capacitance from the project's Liberty,
