@@ -1,60 +1,10 @@
-# sta/path.tcl -- OpenSTA times a structure's paths on a SPEF that write_spef wrote (proof 3).
-#
-# Synopsis
-#   SL_LIBERTY=... SL_VERILOG=... SL_TOP=... SL_SPEF=... SL_CALC=dmp_ceff_elmore|arnoldi \
-#   SL_SLEWS=... SL_PATHS=... sta -no_init -no_splash -exit sta/path.tcl
-#
-# Inputs, in environment variables
-#   SL_LIBERTY   the project's Liberty (liberty/sky130_CORNER.lib)
-#   SL_VERILOG   the structure's Verilog, written beside the SPEF by write_spef
-#   SL_TOP       its module, the structure's cell
-#   SL_SPEF      the SPEF (reduced or full)
-#   SL_CALC      the delay calculator: dmp_ceff_elmore or arnoldi
-#   SL_SLEWS     the input slews, a Tcl list of {ID SECONDS}
-#   SL_PATHS     a Tcl list, one element per net: {NET PORT DRIVER_IN DRIVER_OUT {LOAD_PIN ...}},
-#                pins as OpenSTA names them (w_drv/A, w_drv/Y, w_l1/A), PORT the input port
-#                that drives DRIVER_IN
-#
-# What it does: read_liberty, read_verilog, link_design, read_spef, set_delay_calculator.
-# For each slew it sets set_input_transition on every input port (the same slew for rise and
-# fall) and reads, for each net and each edge of the driver's output (rise, fall), from the
-# timing graph (get_timing_edges, get_property): the driver arc's delay (DRIVER_IN to
-# DRIVER_OUT), the slew at DRIVER_OUT, each wire arc's delay (DRIVER_OUT to a load), each
-# load's slew and arrival (the timed path from the port, whose arrival is 0 at the input's
-# 50% point), and sta::find_elmore and sta::find_pi_elmore for that edge. Under
-# dmp_ceff_elmore it also prints report_dcalc's Delay and Slew for the driver arc; under
-# arnoldi report_dcalc prints the table at the total capacitance, not the delay the graph
-# uses (design review D3), so its figures are not read. report_dcalc prints nothing for a
-# wire arc in OpenSTA 3.1.0 (docs/findings.md; the count of its characters is printed, so
-# that the finding comes from each run); the wire delays come from the graph alone.
-#
-# Output, one line per figure, times in s (OpenSTA's user units converted with
-# sta::time_ui_sta):
-#   sl_path begin CALC
-#   sl_path driver SLEW_ID NET EDGE DELAY SLEW          (the graph)
-#   sl_path dcalc SLEW_ID NET EDGE DELAY SLEW WSLEW     (report_dcalc, dmp_ceff_elmore only:
-#                                                       its Delay, its Slew, the table's at
-#                                                       Ceff, and its Driver waveform slew,
-#                                                       or "" when it prints none)
-#   sl_path load SLEW_ID NET EDGE LOAD_PIN WIRE_DELAY SLEW ARRIVAL ELMORE
-#   sl_path pi SLEW_ID NET EDGE C2 RPI C1 | none
-#   sl_path wire_dcalc SLEW_ID NET rise LOAD_PIN N  (dmp_ceff_elmore only: the characters
-#                                                  report_dcalc prints for the wire arc
-#                                                  from the driver pin to the load)
-#   sl_path end
-# EDGE is the driver's output edge. A missing variable, a bad SL_CALC, a pin not in the
-# design, no timing edge where one must be, or report_dcalc text it cannot read is an error
-# (OpenSTA prints "Error: ..." and exits 1). OpenSTA's own errors and warnings (a Liberty it
-# cannot read, a SPEF name that does not link) are lines starting "Error" or "Warning";
-# ::stray_ledger::sta_path fails on any of them.
-#
-# Example
-#   (run by ::stray_ledger::sta_path; see tcl/stray_ledger/readback.tcl)
-#
-# Limitations
-#   The input port's arrival is 0; the path's delay is the driver arc plus the wire arc.
-#   A falling output on a reduced SPEF has no pi in OpenSTA 3.1.0 (design review D1): its
-#   driver and wire figures are printed as OpenSTA gives them and are not judged.
+# ==========================================================================================
+# path.tcl  OpenSTA's timing of a structure's paths
+# ==========================================================================================
+
+# ------------------------------------------------------------------------------------------
+# Inputs and design
+# ------------------------------------------------------------------------------------------
 
 foreach v {SL_LIBERTY SL_VERILOG SL_TOP SL_SPEF SL_CALC SL_SLEWS SL_PATHS} {
     if {![info exists ::env($v)] || $::env($v) eq ""} {
@@ -72,12 +22,17 @@ link_design $::env(SL_TOP)
 read_spef $::env(SL_SPEF)
 set_delay_calculator $calc
 
+# ------------------------------------------------------------------------------------------
+# Pins and timing edges
+# ------------------------------------------------------------------------------------------
+
 proc path_pin {name} {
     set p [get_pins -quiet $name]
     if {[llength $p] != 1} { error "sta/path.tcl: pin $name is not in the linked design $::env(SL_TOP)" }
     return $p
 }
-# edge_prop FROM TO PROP: the property PROP of the one timing edge FROM -> TO.
+
+# property of the one edge
 proc edge_prop {from to prop} {
     set es [get_timing_edges -from $from -to $to]
     if {[llength $es] != 1} {
@@ -85,11 +40,17 @@ proc edge_prop {from to prop} {
     }
     return [sta::time_ui_sta [get_property [lindex $es 0] $prop]]
 }
+
 proc si {v} { return [sta::time_ui_sta $v] }
 
-# dcalc FROM TO: report_dcalc's {EDGE DELAY SLEW WAVEFORM_SLEW} for each output edge of the
-# arc, in s: its "Delay =", its "Slew =" (the table's slew at Ceff) and its "Driver waveform
-# slew =" (the slew the graph keeps at the pin; "" when report_dcalc prints none).
+# ------------------------------------------------------------------------------------------
+# report_dcalc
+# ------------------------------------------------------------------------------------------
+
+# driver arc, per output edge
+#
+# Each edge gives {EDGE DELAY SLEW WAVEFORM_SLEW} in s. SLEW is the table's slew at Ceff and
+# WAVEFORM_SLEW the slew the graph keeps at the pin, "" where report_dcalc prints none.
 proc dcalc {from to} {
     sta::redirect_string_begin
     if {[catch {report_dcalc -from $from -to $to -digits 6 -max} msg]} {
@@ -122,6 +83,52 @@ proc dcalc {from to} {
     return $out
 }
 
+# wire arc, characters per output edge
+#
+# OpenSTA 3.1.0 prints nothing for a wire arc, as its report_edge_dcalc skips edges of the
+# role wire. The counts show that finding in each run.
+proc wire_dcalc {from to} {
+    sta::redirect_string_begin
+    set rc [catch {report_dcalc -from $from -to $to -digits 6 -max} msg]
+    set text [sta::redirect_string_end]
+    if {$rc} { error "sta/path.tcl: report_dcalc from [get_full_name $from] to [get_full_name $to]: $msg" }
+    if {[string trim $text] eq ""} { return {rise 0 fall 0} }
+
+    # The Library, Cell, Arc sense and Arc type lines before the first arc belong to both
+    # edges, so each edge's count holds them. On a wire arc the driver's edge is the from edge.
+    set preamble {}
+    set parts [dict create]
+    set edge ""
+    foreach line [split $text \n] {
+        if {[regexp {^\S+ ([\^v]) -> \S+ [\^v]$} [string trim $line] - e]} {
+            set edge [expr {$e eq "^" ? "rise" : "fall"}]
+            if {[dict exists $parts $edge]} {
+                error "sta/path.tcl: report_dcalc from [get_full_name $from] to [get_full_name $to] gave two arcs of the $edge edge:\n$text"
+            }
+            dict set parts $edge {}
+        }
+        if {$edge ne ""} {
+            dict lappend parts $edge $line
+        } elseif {[string trim $line] eq "" || [regexp {^(Library|Cell|Arc sense|Arc type): } [string trim $line]]} {
+            lappend preamble $line
+        } else {
+            error "sta/path.tcl: report_dcalc from [get_full_name $from] to [get_full_name $to] gave '$line' before its first arc:\n$text"
+        }
+    }
+    set counts {}
+    foreach edge {rise fall} {
+        if {![dict exists $parts $edge]} {
+            error "sta/path.tcl: report_dcalc from [get_full_name $from] to [get_full_name $to] gave no arc of the $edge edge:\n$text"
+        }
+        dict set counts $edge [string length [string trim [join [list {*}$preamble {*}[dict get $parts $edge]] \n]]]
+    }
+    return $counts
+}
+
+# ------------------------------------------------------------------------------------------
+# Figures per slew, net and edge
+# ------------------------------------------------------------------------------------------
+
 puts "sl_path begin $calc"
 foreach s $::env(SL_SLEWS) {
     lassign $s sid slew
@@ -143,15 +150,15 @@ foreach s $::env(SL_SLEWS) {
                       [si [get_property $lp arrival_max_$edge]] [sta::find_elmore $y $lp $edge max]"
             }
         }
+
+        # Under arnoldi report_dcalc prints the table at the total capacitance, not the
+        # delay the graph uses (design review D3), so it is read under dmp_ceff_elmore only.
         if {$calc eq "dmp_ceff_elmore"} {
-            # report_dcalc of each wire arc: the number of characters it prints
             foreach l $loads {
-                set lp [path_pin $l]
-                sta::redirect_string_begin
-                set rc [catch {report_dcalc -from $y -to $lp -digits 6 -max} msg]
-                set text [sta::redirect_string_end]
-                if {$rc} { error "sta/path.tcl: report_dcalc from $dout to $l: $msg" }
-                puts "sl_path wire_dcalc $sid $net rise $l [string length [string trim $text]]"
+                set counts [wire_dcalc $y [path_pin $l]]
+                foreach edge {rise fall} {
+                    puts "sl_path wire_dcalc $sid $net $edge $l [dict get $counts $edge]"
+                }
             }
             foreach r [dcalc $a $y] {
                 lassign $r e d sl ws

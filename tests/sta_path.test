@@ -1,15 +1,18 @@
-source [file join [file dirname [info script]] common.tcl]
+# ==========================================================================================
+# sta_path.test  tests of proof 3
+# ==========================================================================================
 
-# Tests of proof 3 (tcl/stray_ledger/sta_path.tcl, sta/path.tcl, correlate's proof_path and
-# signed_error): the ideal-ramp deck against a hand RC case, the signed error's sense,
-# report_dcalc against the timing graph, and OpenSTA's failures.
+source [file join [file dirname [info script]] common.tcl]
 
 read_kit -pdk sky130A -corner tt
 
-# The ramp deck (decks/ramp_root.sp) at one point by hand: an ideal ramp of 0-100% time T at
-# a node 'src', through R into C at the root's place: the load's 50% time from the ramp's 50%
-# point. For T much less than RC it is RC ln 2; for any T, after the ramp (t from its start),
-# v(t) = 1 - (RC/T)(exp(T/RC) - 1) exp(-t/RC), so the delay is RC ln((RC/T)(exp(T/RC) - 1) / 0.5) - T/2.
+# ------------------------------------------------------------------------------------------
+# Ideal-ramp deck
+# ------------------------------------------------------------------------------------------
+
+# An ideal ramp of 0-100% time T drives R into C. After the ramp, with t from its start,
+# v(t) = 1 - (RC/T)(exp(T/RC) - 1) exp(-t/RC), so the 50% delay from the ramp's 50% point is
+# RC ln((RC/T)(exp(T/RC) - 1) / 0.5) - T/2, which tends to RC ln 2 for T much less than RC.
 test sta_path-1 {the ideal-ramp deck at one point against a hand RC case: a 1 ps ramp through 1 kohm into 100 fF, 50% delay R C ln 2 within 0.5%} -body {
     set vdd 1.8
     set R 1000.0; set C 100e-15; set RC [expr {$R * $C}]
@@ -29,6 +32,10 @@ test sta_path-1 {the ideal-ramp deck at one point against a hand RC case: a 1 ps
     set lnd [expr {$RC * log(2)}]
     list [expr {abs($d1 / $hand - 1) < 0.005}] [expr {abs($d2 / $hand - 1) < 0.005}] [expr {abs($hand / $lnd - 1) < 0.01}]
 } -result {1 1 1}
+
+# ------------------------------------------------------------------------------------------
+# Signed error and gates
+# ------------------------------------------------------------------------------------------
 
 test sta_path-2 {the signed error's sense: a case built optimistic (OpenSTA 90 ps against ngspice 100 ps) and one built pessimistic (110 against 100)} -body {
     set a [::stray_ledger::signed_error 90e-12 100e-12]
@@ -58,7 +65,10 @@ test sta_path-5b {a gate's sense other than max or min fails, naming it} -body {
     ::stray_ledger::left_out_gate x {{x/a 1.0}} 1.0 {} {x} mid
 } -returnCodes error -result {left_out_gate: sense 'mid' is not max or min}
 
-# The structure: line_m1, its SPEFs.
+# ------------------------------------------------------------------------------------------
+# OpenSTA on line_m1
+# ------------------------------------------------------------------------------------------
+
 load_structure -gds [file join $::sl_root tests cases line_m1.gds] -cell line_m1
 extract_rc -cell line_m1 -with magic
 reduce_net -net w
@@ -87,10 +97,10 @@ test sta_path-7 {the same on the reduced SPEF, rising output} -body {
         [llength [dict get $f pi]]
 } -result {1 1 3}
 
-test sta_path-7b {report_dcalc prints nothing for the wire arc in OpenSTA 3.1.0: the run counts its characters, 0, at every slew} -body {
+test sta_path-7b {report_dcalc prints nothing for the wire arc in OpenSTA 3.1.0: the run counts its characters, 0, at every slew and edge} -body {
     set r [sta_path -spef [dict get $full spef] -verilog [dict get $full verilog] -calc dmp_ceff_elmore -driver sky130_fd_sc_hd__inv_4]
-    lmap sid {p1 p4 p7} { dict get $r figures $sid w wire_dcalc w_l1/A }
-} -result {0 0 0}
+    lmap sid {p1 p4 p7} { lmap edge {rise fall} { dict get $r figures $sid w $edge wire_dcalc w_l1/A } }
+} -result {{0 0} {0 0} {0 0}}
 
 test sta_path-8 {arnoldi: the graph's figures, no report_dcalc} -body {
     set r [sta_path -spef [dict get $full spef] -verilog [dict get $full verilog] -calc arnoldi -driver sky130_fd_sc_hd__inv_4]
@@ -98,9 +108,76 @@ test sta_path-8 {arnoldi: the graph's figures, no report_dcalc} -body {
     list [expr {[dict get $f delay] > 0}] [dict exists $f dcalc] [dict keys [dict get $f loads]]
 } -result {1 0 w_l1/A}
 
+# ------------------------------------------------------------------------------------------
+# report_dcalc of a wire arc, by edge
+# ------------------------------------------------------------------------------------------
+
+# OpenSTA 3.1.0 prints nothing for a wire arc, so a test root's sta/path.tcl stands in for
+# report_dcalc on the arc to w_l1/A, printing SL_TEST_WIRE_TEXT, and leaves out the lines
+# that match SL_TEST_DROP, around the real sta/path.tcl.
+set wire_root [file join $::env(SL_OUT) wire_root]
+file mkdir [file join $wire_root sta] [file join $wire_root liberty]
+file copy -force [file join $::sl_root liberty sky130_tt.lib] [file join $wire_root liberty sky130_tt.lib]
+set f [open [file join $wire_root sta path.tcl] w]
+puts $f [string map [list @PATH@ [file join $::sl_root sta path.tcl]] {# A test stand-in written by tests/sta_path.test, not the product.
+rename report_dcalc test_report_dcalc
+proc report_dcalc {args} {
+    set to [lindex $args [expr {[lsearch -exact $args -to] + 1}]]
+    if {[get_full_name $to] eq "w_l1/A"} {
+        sta::report_line $::env(SL_TEST_WIRE_TEXT)
+        return
+    }
+    uplevel 1 [list test_report_dcalc {*}$args]
+}
+rename puts test_puts
+proc puts {args} {
+    if {$::env(SL_TEST_DROP) ne "" && [string match $::env(SL_TEST_DROP) [lindex $args end]]} { return }
+    test_puts {*}$args
+}
+source {@PATH@}}]
+close $f
+
+# wire_dcalc's counts, or its failure
+proc wire_run {text {drop ""}} {
+    set ::stray_ledger::root $::wire_root
+    set ::env(SL_TEST_WIRE_TEXT) $text
+    set ::env(SL_TEST_DROP) $drop
+    set rc [catch {sta_path -spef [dict get $::full spef] -verilog [dict get $::full verilog] -calc dmp_ceff_elmore \
+                       -driver sky130_fd_sc_hd__inv_4} r]
+    set ::stray_ledger::root $::sl_root
+    unset ::env(SL_TEST_WIRE_TEXT) ::env(SL_TEST_DROP)
+    if {$rc} { return [list error $r] }
+    return [lmap edge {rise fall} { dict get $r figures p1 w $edge wire_dcalc w_l1/A }]
+}
+
+# A preamble of 33 characters, a rise arc of 20 and a fall arc of 30: each edge counts the
+# preamble, a newline and its arc.
+set preamble "Library: x\nCell: y\nArc type: wire"
+set rise_arc "Y ^ -> A ^\nDelay = 1"
+set fall_arc "Y v -> A v\nDelay = 22\nSlew = 3"
+
+test sta_path-7c {a wire arc's report splits by the driver's edge: preamble and rise arc 54 characters, preamble and fall arc 64, in both orders of the arcs} -body {
+    list [wire_run "$preamble\n$rise_arc\n$fall_arc"] [wire_run "$preamble\n$fall_arc\n$rise_arc"]
+} -result {{54 64} {54 64}}
+
+test sta_path-7d {a wire arc's report with text before its first arc that is not the preamble, two arcs of one edge, or no arc of an edge fails} -body {
+    lmap text [list "Delay = 1\n$rise_arc\n$fall_arc" "$preamble\n$rise_arc\n$rise_arc\n$fall_arc" "$preamble\n$rise_arc" "$preamble"] {
+        set r [wire_run $text]
+        list [lindex $r 0] [lindex [regexp -inline {report_dcalc from w_drv/Y to w_l1/A gave [^:]*} [lindex $r 1]] 0]
+    }
+} -result {{error {report_dcalc from w_drv/Y to w_l1/A gave 'Delay = 1' before its first arc}} {error {report_dcalc from w_drv/Y to w_l1/A gave two arcs of the rise edge}} {error {report_dcalc from w_drv/Y to w_l1/A gave no arc of the fall edge}} {error {report_dcalc from w_drv/Y to w_l1/A gave no arc of the rise edge}}}
+
+test sta_path-7e {OpenSTA's output without one edge's wire_dcalc line fails, naming the pin, slew and edge} -body {
+    lindex [wire_run "" "sl_path wire_dcalc p4 w fall *"] 1
+} -match glob -result {sta_path: OpenSTA's output lacks report_dcalc of the wire arc to w_l1/A of net w, p4, fall (log *)}
+
+# ------------------------------------------------------------------------------------------
+# OpenSTA's failures
+# ------------------------------------------------------------------------------------------
+
 test sta_path-9 {a missing Liberty fails with OpenSTA's message, and so does a garbled one} -body {
-    # sta_path takes the project's Liberty of the session's corner under the package's root;
-    # a root whose liberty/ holds no file, then a garbled file
+    # sta_path takes the Liberty under the package's root, so a root is made whose liberty/
+    # holds no file, then a garbled one.
     set ::stray_ledger::root [file join $::env(SL_OUT) noroot]
     file mkdir [file join $::stray_ledger::root liberty] [file join $::stray_ledger::root sta]
     file copy -force [file join $::sl_root sta path.tcl] [file join $::stray_ledger::root sta path.tcl]
@@ -108,8 +185,9 @@ test sta_path-9 {a missing Liberty fails with OpenSTA's message, and so does a g
     set rc1 [catch {sta_path -spef [dict get $full spef] -verilog [dict get $full verilog] -calc arnoldi} m1]
     set f [open [file join $::stray_ledger::root liberty sky130_tt.lib] w]; puts $f "library (x) \{"; close $f
     set rc2 [catch {sta_path -spef [dict get $full spef] -verilog [dict get $full verilog] -calc arnoldi} m2]
-    set ::stray_ledger::root $::sl_root
     list $rc1 [string match {sta_path: OpenSTA on line_m1_full.spef: Error: *sky130_tt.lib*} $m1] $rc2 [string match {sta_path: OpenSTA on line_m1_full.spef: Error: *} $m2]
+} -cleanup {
+    set ::stray_ledger::root $::sl_root
 } -result {1 1 1 1}
 
 test sta_path-10 {a SPEF name that does not link fails with OpenSTA's message} -body {
@@ -125,10 +203,57 @@ test sta_path-11 {a bad -calc fails naming it; a missing SPEF fails naming it} -
          [catch {sta_path -spef [file join $dir none.spef] -verilog [dict get $full verilog] -calc arnoldi} m2] [string match {*none.spef' does not exist*} $m2]
 } -result {1 {sta_path: -calc 'elmore' is not dmp_ceff_elmore or arnoldi} 1 1}
 
+# ------------------------------------------------------------------------------------------
+# Output of sta/path.tcl
+# ------------------------------------------------------------------------------------------
+
 test sta_path-12 {OpenSTA's output: a line sta/path.tcl does not print fails, and so does output without its last line} -body {
     list [catch {::stray_ledger::sta_path_parse "sl_path begin arnoldi\nsl_path driver p1 w rise 1e-10 2e-10\ngarbage here\nsl_path end" arnoldi x} m1] $m1 \
          [catch {::stray_ledger::sta_path_parse "sl_path begin arnoldi\nsl_path driver p1 w rise 1e-10 2e-10" arnoldi x} m2] $m2 \
          [catch {::stray_ledger::sta_path_parse "sl_path begin arnoldi\nsl_path driver p1 w rise nan 2e-10\nsl_path end" arnoldi x} m3] $m3
 } -result {1 {sta_path: a line of OpenSTA's output that sta/path.tcl does not print: 'garbage here' (log x)} 1 {sta_path: OpenSTA's output ends before sta/path.tcl's last line (log x)} 1 {sta_path: 'nan' is not a number in 'sl_path driver p1 w rise nan 2e-10' (log x)}}
+
+test sta_path-13 {wire_dcalc lines of unequal counts land under their own edges, in both orders of the lines} -body {
+    set rise "sl_path wire_dcalc p1 w rise w_l1/A 12"
+    set fall "sl_path wire_dcalc p1 w fall w_l1/A 34"
+    lmap text [list "$rise\n$fall" "$fall\n$rise"] {
+        set fig [::stray_ledger::sta_path_parse "sl_path begin dmp_ceff_elmore\n$text\nsl_path end" dmp_ceff_elmore x]
+        lmap edge {rise fall} { dict get $fig p1 w $edge wire_dcalc w_l1/A }
+    }
+} -result {{12 34} {12 34}}
+
+test sta_path-14 {a second wire_dcalc line of the same slew, net, edge and pin fails} -body {
+    ::stray_ledger::sta_path_parse "sl_path begin dmp_ceff_elmore\nsl_path wire_dcalc p1 w rise w_l1/A 12\nsl_path wire_dcalc p1 w rise w_l1/A 12\nsl_path end" dmp_ceff_elmore x
+} -returnCodes error -result {sta_path: a second wire_dcalc line of p1, net w, rise, w_l1/A: 'sl_path wire_dcalc p1 w rise w_l1/A 12' (log x)}
+
+test sta_path-15 {a wire_dcalc count that is garbled, negative or missing fails} -body {
+    lmap n {12x -1 ""} {
+        catch {::stray_ledger::sta_path_parse "sl_path begin dmp_ceff_elmore\nsl_path wire_dcalc p1 w rise w_l1/A $n\nsl_path end" dmp_ceff_elmore x} m
+        set m
+    }
+} -result {{sta_path: '12x' is not a count in 'sl_path wire_dcalc p1 w rise w_l1/A 12x' (log x)} {sta_path: '-1' is not a count in 'sl_path wire_dcalc p1 w rise w_l1/A -1' (log x)} {sta_path: '' is not a count in 'sl_path wire_dcalc p1 w rise w_l1/A ' (log x)}}
+
+test sta_path-16 {a second driver, load or pi line of the same slew, net and edge fails, as a wire_dcalc line does} -body {
+    set out {}
+    foreach line {"sl_path driver p1 w rise 1e-10 2e-10" "sl_path load p1 w rise w_l1/A 1e-12 2e-10 3e-10 4e-12" "sl_path pi p1 w rise none"} {
+        lappend out [catch {::stray_ledger::sta_path_parse "sl_path begin arnoldi\n$line\n$line\nsl_path end" arnoldi x} m] \
+            [string match "sta_path: a second [lindex $line 1] line of p1, net w, rise*" $m]
+    }
+    lappend out [llength [dict keys [dict get [::stray_ledger::sta_path_parse \
+        "sl_path begin arnoldi\nsl_path load p1 w rise w_l1/A 1e-12 2e-10 3e-10 4e-12\nsl_path load p1 w rise w_l2/A 1e-12 2e-10 3e-10 4e-12\nsl_path end" \
+        arnoldi x] p1 w rise loads]]]
+} -result {1 1 1 1 1 1 2}
+
+test sta_path-17 {a driver waveform slew of Inf fails; none is taken as no figure} -body {
+    list [catch {::stray_ledger::sta_path_parse "sl_path begin dmp_ceff_elmore\nsl_path dcalc p1 w rise 1e-10 2e-10 Inf\nsl_path end" dmp_ceff_elmore x} m] $m \
+         [dict get [::stray_ledger::sta_path_parse "sl_path begin dmp_ceff_elmore\nsl_path dcalc p1 w rise 1e-10 2e-10 none\nsl_path end" dmp_ceff_elmore x] p1 w rise dcalc wslew]
+} -result {1 {sta_path: 'Inf' is not a number in 'sl_path dcalc p1 w rise 1e-10 2e-10 Inf' (log x)} {}}
+
+test sta_path-18 {a dcalc or wire_dcalc line under arnoldi, where sta/path.tcl prints none, fails} -body {
+    lmap line {"sl_path dcalc p1 w rise 1e-10 2e-10 none" "sl_path wire_dcalc p1 w rise w_l1/A 0"} {
+        catch {::stray_ledger::sta_path_parse "sl_path begin arnoldi\n$line\nsl_path end" arnoldi x} m
+        set m
+    }
+} -result {{sta_path: a dcalc line under arnoldi, where sta/path.tcl prints none: 'sl_path dcalc p1 w rise 1e-10 2e-10 none' (log x)} {sta_path: a wire_dcalc line under arnoldi, where sta/path.tcl prints none: 'sl_path wire_dcalc p1 w rise w_l1/A 0' (log x)}}
 
 cleanupTests

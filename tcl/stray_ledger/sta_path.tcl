@@ -1,50 +1,12 @@
-# sta_path -spef FILE -verilog FILE -calc dmp_ceff_elmore|arnoldi [-driver CELL]
-#
-# OpenSTA times the session's structure on a SPEF that write_spef wrote (proof 3,
-# architecture.md, Proof item 3). It runs
-#   sta -no_init -no_splash -exit sta/path.tcl
-# with the project's Liberty at the session's corner (liberty/sky130_CORNER.lib), the
-# Verilog and the SPEF given, the structure's cell as the top module, the delay calculator
-# given, and the driver's three unseen input slews with no extra load (the points p1, p4
-# and p7 of liberty/grid.tcl). For each slew, net and output edge of the driver it reads,
-# from the timing graph, the driver arc's delay and the slew at its pin, and each load's
-# wire delay, slew, arrival (the timed path from the net's input port) and
-# sta::find_elmore; under dmp_ceff_elmore also report_dcalc's Delay, Slew and Driver
-# waveform slew of the driver arc (sta/path.tcl says why not under arnoldi).
-#
-# Options
-#   Option    Value                    Meaning
-#   -spef     FILE                     a SPEF that write_spef wrote for the session's structure
-#   -verilog  FILE                     the Verilog written beside it
-#   -calc     dmp_ceff_elmore|arnoldi  OpenSTA's delay calculator
-#   -driver   CELL                     the driver every net has in the Verilog (write_spef
-#                                      -driver); default the structure's annotated drivers
-#
-# Returns a dict {calc spef verilog log figures}; figures
-#   SLEW_ID -> NET -> EDGE -> {delay S slew S dcalc {delay S slew S wslew S|""} pi {...}
-#   loads {LOAD_PIN {wire S slew S arrival S elmore S}}}, and under dmp_ceff_elmore
-#   SLEW_ID -> NET -> wire_dcalc -> LOAD_PIN -> the characters report_dcalc printed for the
-#   wire arc
-# EDGE the driver's output edge, times in s. dcalc is empty under arnoldi.
-#
-# Fails, with OpenSTA's own lines, when OpenSTA prints a line starting "Error" or
-# "Warning" (a Liberty it cannot read, a SPEF name that does not link) or exits with a
-# status other than 0 (run_sta, readback.tcl); and when: sta is not on PATH; a file given is
-# missing (naming it); -calc is not one of the two (naming the value); a line of OpenSTA's
-# output is not one sta/path.tcl prints, or a figure is not a number (naming the line);
-# its output lacks its last line or a figure of a net, slew or edge.
-#
-# Example
-#   write_spef -driver sky130_fd_sc_hd__inv_4 out/line_m1_full.spef
-#   sta_path -spef out/line_m1_full.spef -verilog out/line_m1_full.v -calc arnoldi \
-#       -driver sky130_fd_sc_hd__inv_4
-#
-# Limitations
-#   The input port's arrival is 0 at the input's 50% point, and the same slew is set for
-#   rise and fall. A reduced SPEF's falling output has no pi in OpenSTA 3.1.0 (design review
-#   D1): its figures are returned as OpenSTA gives them; proof_sta does not judge them.
+# ==========================================================================================
+# sta_path.tcl  proof 3, OpenSTA's side
+# ==========================================================================================
 
 namespace eval ::stray_ledger { namespace export sta_path }
+
+# ------------------------------------------------------------------------------------------
+# sta_path
+# ------------------------------------------------------------------------------------------
 
 proc ::stray_ledger::sta_path {args} {
     set o [parse_options sta_path $args {-spef required -verilog required -calc required -driver ""}]
@@ -52,6 +14,8 @@ proc ::stray_ledger::sta_path {args} {
     if {$calc ni {dmp_ceff_elmore arnoldi}} { fail "sta_path: -calc '$calc' is not dmp_ceff_elmore or arnoldi" }
     # A missing or unreadable Liberty is left to OpenSTA, whose message the failure carries.
     lassign [sta_inputs sta_path $o path.tcl "proof 3"] spef verilog design liberty script sta
+
+    # nets, pins and slews
     set paths {}
     set slews {}
     dict for {net d} [dict get $design nets] {
@@ -69,6 +33,8 @@ proc ::stray_ledger::sta_path {args} {
         if {[llength $slews] && $slews ne $s} { fail "sta_path: the nets' drivers have different unseen slews; give -driver" }
         set slews $s
     }
+
+    # OpenSTA's run
     set sl {}
     foreach s $slews id {p1 p4 p7} { lappend sl [list $id $s] }
     set vars [dict create SL_LIBERTY $liberty SL_VERILOG $verilog SL_TOP [dict get $design cell] \
@@ -76,6 +42,7 @@ proc ::stray_ledger::sta_path {args} {
     set log [file join [out_dir] sta_path_[file rootname [file tail $spef]]_$calc.log]
     lassign [run_sta sta_path $sta $script $vars $log [file tail $spef]] out log
     set fig [sta_path_parse $out $calc $log]
+
     # every figure present
     foreach s $sl {
         foreach p $paths {
@@ -93,6 +60,9 @@ proc ::stray_ledger::sta_path {args} {
                     if {![dict exists $fig [lindex $s 0] $net $edge loads $l]} {
                         fail "sta_path: OpenSTA's output lacks load $l of net $net, [lindex $s 0], $edge (log $log)"
                     }
+                    if {$calc eq "dmp_ceff_elmore" && ![dict exists $fig [lindex $s 0] $net $edge wire_dcalc $l]} {
+                        fail "sta_path: OpenSTA's output lacks report_dcalc of the wire arc to $l of net $net, [lindex $s 0], $edge (log $log)"
+                    }
                 }
             }
         }
@@ -100,13 +70,28 @@ proc ::stray_ledger::sta_path {args} {
     return [dict create calc $calc spef $spef verilog $verilog log $log figures $fig]
 }
 
-# sta_path_parse TEXT CALC LOG: the figures of sta/path.tcl's output (sta_path's figures).
-# A line that is not OpenSTA's banner and not one of sta/path.tcl's fails, naming it; so
-# does a figure that is not a number, and an output without its end line.
+# ------------------------------------------------------------------------------------------
+# Output of sta/path.tcl
+# ------------------------------------------------------------------------------------------
+
+# figures dict
+#
+#   SLEW_ID -> NET -> EDGE -> delay       S
+#                             slew        S
+#                             pi          {C2 RPI C1}, or {} where OpenSTA finds none
+#                             dcalc       {delay S slew S wslew S}
+#                             loads       LOAD_PIN -> {wire S slew S arrival S elmore S}
+#                             wire_dcalc  LOAD_PIN -> N
+#
+# EDGE is the driver's output edge and times are in s. dcalc and wire_dcalc are present
+# under dmp_ceff_elmore only. N counts the characters report_dcalc printed for that edge of
+# the wire arc, and wslew is "" where report_dcalc prints no driver waveform slew.
 proc ::stray_ledger::sta_path_parse {text calc log} {
     set fig [dict create]
+    set seen [dict create]
     set begun 0
     set ended 0
+
     foreach line [split $text \n] {
         set w [regexp -inline -all {\S+} $line]
         if {[lindex $w 0] ne "sl_path"} {
@@ -123,13 +108,15 @@ proc ::stray_ledger::sta_path_parse {text calc log} {
         }
         if {!$begun} { fail "sta_path: '$line' before sl_path begin (log $log)" }
         if {$kind eq "end"} { set ended 1; continue }
+
+        # fields and numbers
         set nums {}
         switch -- $kind {
             driver { set want 7; set nums [lrange $w 5 6] }
             dcalc { set want 8; set nums [lrange $w 5 6] }
             load { set want 10; set nums [lrange $w 6 9] }
             wire_dcalc { set want 7; set nums {}
-                if {![string is integer -strict [lindex $w 6]]} { fail "sta_path: '[lindex $w 6]' is not a count in '$line' (log $log)" } }
+                if {![regexp {^[0-9]+$} [lindex $w 6]]} { fail "sta_path: '[lindex $w 6]' is not a count in '$line' (log $log)" } }
             pi { set want [expr {[lindex $w 5] eq "none" ? 6 : 8}]; set nums [lrange $w 5 7]; if {$want == 6} { set nums {} } }
             default { fail "sta_path: unknown line of OpenSTA's output: '$line' (log $log)" }
         }
@@ -141,11 +128,23 @@ proc ::stray_ledger::sta_path_parse {text calc log} {
         }
         lassign [lrange $w 2 4] sid net edge
         if {$edge ni {rise fall}} { fail "sta_path: edge '$edge' in '$line' (log $log)" }
+        if {$kind in {dcalc wire_dcalc} && $calc ne "dmp_ceff_elmore"} {
+            fail "sta_path: a $kind line under $calc, where sta/path.tcl prints none: '$line' (log $log)"
+        }
+
+        # one line a figure
+        set what [expr {$kind in {load wire_dcalc} ? [list $kind $sid $net $edge [lindex $w 5]] : [list $kind $sid $net $edge]}]
+        if {[dict exists $seen $what]} {
+            fail "sta_path: a second $kind line of $sid, net $net, $edge[expr {[llength $what] == 5 ? ", [lindex $w 5]" : ""}]: '$line' (log $log)"
+        }
+        dict set seen $what 1
+
+        # figures
         switch -- $kind {
             driver { dict set fig $sid $net $edge delay [lindex $w 5]; dict set fig $sid $net $edge slew [lindex $w 6] }
             dcalc {
                 set ws [lindex $w 7]
-                if {$ws ne "none" && (![string is double -strict $ws] || [string match -nocase *nan* $ws])} {
+                if {$ws ne "none" && ![rc::finite $ws]} {
                     fail "sta_path: '$ws' is not a number in '$line' (log $log)"
                 }
                 dict set fig $sid $net $edge dcalc [dict create delay [lindex $w 5] slew [lindex $w 6] wslew [expr {$ws eq "none" ? "" : $ws}]]
@@ -155,7 +154,7 @@ proc ::stray_ledger::sta_path_parse {text calc log} {
                 dict set fig $sid $net $edge loads [lindex $w 5] [dict create wire [lindex $w 6] slew [lindex $w 7] \
                     arrival [lindex $w 8] elmore [lindex $w 9]]
             }
-            wire_dcalc { dict set fig $sid $net wire_dcalc [lindex $w 5] [lindex $w 6] }
+            wire_dcalc { dict set fig $sid $net $edge wire_dcalc [lindex $w 5] [lindex $w 6] }
         }
     }
     if {!$begun || !$ended} { fail "sta_path: OpenSTA's output ends before sta/path.tcl's last line (log $log)" }
