@@ -1,30 +1,28 @@
-# reports/thevenin_fit.tcl -- writes reports/thevenin_fit.md: two rules for drive_net's
-# Thevenin resistance R_d, each against ngspice's 20-80% slew at the driver pin, on points
-# that are not the unseen points of liberty/grid.tcl (the points the bench drive gates).
-#
-#   bin/stray-ledger reports/thevenin_fit.tcl
-#
-# Points: on line_m1 w, pair_m1 victim, cross_m1m2 a, fanout4 f and ladder_via v, with each
-# of the two drivers, input slews 12, 120 and 700 ps and total loads y1, 1.8 y1 and y1 + 0.6
-# (C_end - y1) (C_end 500 fF for inv_4, 1000 fF for clkbuf_8), both input edges: 180
-# point-edges. ngspice runs proof 1's full decks (correlate's proof_pi, full net only).
-# Rules, each with the plan's Ceff (drive::ceff):
-#   dmp    drive::fit, drive_net's rule: R_d = ln 2 x the delay table's slope at c_near +
-#          c_far; dt and t0 from the table's slew and delay at Ceff
-#   slew   R_d and dt solve: the ramp's slew through R_d Ceff equals the table's at Ceff,
-#          and R_d d slew / d tau equals the slew table's slope at Ceff; t0 from the delay
-# Generated file: reports/thevenin_fit.md, with the commit it was made at.
+# ==========================================================================================
+# thevenin_fit.tcl  two rules for R_d against ngspice
+# ==========================================================================================
+
+# structures, nets and kit
 set cells {line_m1 {w} pair_m1 {victim} cross_m1m2 {a} fanout4 {f} ladder_via {v}}
 read_kit -pdk sky130A -corner tt
 namespace eval ::stray_ledger::drive {}
 
-# the slew rule (not drive_net's)
+# ------------------------------------------------------------------------------------------
+# Slew rule
+# ------------------------------------------------------------------------------------------
+
+# the rule that is not drive_net's
+# R_d and dt are solved so that the ramp through R_d Ceff has the table's slew at Ceff and
+# R_d d(slew)/d(tau) equals the slew table's slope at Ceff. No R_d fits where that slope
+# exceeds slew / Ceff, the slope of a step's slew.
 proc slew_rule {tb e s ce} {
     set d [::stray_ledger::drive::look $tb $e delay $s $ce]
     set sl [::stray_ledger::drive::look $tb $e slew $s $ce]
     set c1 [expr {$ce * 0.95}]; set c2 [expr {$ce * 1.05}]
     set slope [expr {([::stray_ledger::drive::look $tb $e slew $s $c2] - [::stray_ledger::drive::look $tb $e slew $s $c1]) / ($c2 - $c1)}]
     if {$slope > $sl / $ce} { error "no fit" }
+
+    # bisection on tau = R_d Ceff
     set lo 0.0; set hi [expr {$sl / log(4.0)}]
     for {set i 0} {$i < 60} {incr i} {
         set m [expr {0.5 * ($lo + $hi)}]
@@ -36,9 +34,15 @@ proc slew_rule {tb e s ce} {
         }
         if {$g >= $slope} { set hi $m } else { set lo $m }
     }
+
+    # returns {R_d dt t0}
     set dt [::stray_ledger::drive::dt_for $hi $sl]
     return [list [expr {$hi / $ce}] $dt [expr {$d - [lindex [::stray_ledger::drive::rc_figures $dt $hi] 0]}]]
 }
+
+# ------------------------------------------------------------------------------------------
+# Points and fits
+# ------------------------------------------------------------------------------------------
 
 set stats [dict create]
 set rowsout {}
@@ -49,6 +53,8 @@ foreach {cell nets} $cells {
         set g [dict get [reduce_net -net $net] graph]
         lassign [::stray_ledger::rc::admittance_moments $g] y1
         foreach d {sky130_fd_sc_hd__inv_4 sky130_fd_sc_hd__clkbuf_8} {
+
+            # three slews by three loads
             set cend [expr {$d eq "sky130_fd_sc_hd__inv_4" ? 500e-15 : 1000e-15}]
             set pts {}
             set k 0
@@ -57,8 +63,12 @@ foreach {cell nets} $cells {
                     lappend pts [dict create id t[incr k] slew $s total $c]
                 }
             }
+
+            # ngspice on the full net, proof 1's decks
             set rows [dict get [::stray_ledger::proof_pi $net $g [dict get $::stray_ledger::S kit] $d $pts {full}] rows]
             set tb [::stray_ledger::drive::driver_tables thevenin_fit $d [dict get [::stray_ledger::grid::driver $d] output]]
+
+            # both rules at each point-edge
             foreach row $rows {
                 set out [::stray_ledger::drive::out_edge $tb [dict get $row edge]]
                 set ge [::stray_ledger::edge_graph $g $out [dict get $row extra]]
@@ -83,6 +93,11 @@ foreach {cell nets} $cells {
         }
     }
 }
+
+# ------------------------------------------------------------------------------------------
+# Report
+# ------------------------------------------------------------------------------------------
+
 set commit [string trim [exec git rev-parse --short HEAD]]
 if {[string trim [exec git status --porcelain --untracked-files=no]] ne ""} { append commit "+changes" }
 set md "# drive_net's Thevenin resistance: two rules against ngspice\n\n"
@@ -92,6 +107,8 @@ append md "(the driver's netlist, the network, the receivers' netlists), in % of
 append md "point-edges that are not the unseen points the bench drive gates: line_m1 w, pair_m1 victim,\n"
 append md "cross_m1m2 a, fanout4 f and ladder_via v, with inv_4 and clkbuf_8, input slews 12, 120 and 700 ps,\n"
 append md "total loads y1, 1.8 y1 and y1 + 0.6 (C_end - y1), both input edges. Ceff is the plan's in both.\n\n"
+
+# summary by rule
 append md "| Rule | R_d | Over 10% | Greatest | Mean |\n|---|---|---|---|---|\n"
 foreach rule {dmp slew} what {"ln 2 x d(delay)/dC at c_near + c_far (drive_net)" "from d(slew)/dC at Ceff, the slew matched at Ceff"} {
     set es [dict get $stats $rule,err]
@@ -101,6 +118,8 @@ foreach rule {dmp slew} what {"ln 2 x d(delay)/dC at c_near + c_far (drive_net)"
     append md [format "| %s | %s | %d of %d%s | %.1f%% | %.2f%% |\n" $rule $what $n [llength $es] \
         [expr {$nf ? ", $nf without a fit" : ""}] $mx [expr {$sum / [llength $es]}]]
 }
+
+# every point-edge
 append md "\n## Every point-edge\n\n| Structure | Net | Driver | Point | Input | ngspice slew | R_d dmp | Error dmp | R_d slew | Error slew |\n|---|---|---|---|---|---|---|---|---|---|\n"
 foreach l $rowsout {
     lassign $l c n d id e sf rd1 e1 rd2 e2

@@ -1,70 +1,16 @@
-# spef_readback -spef FILE -verilog FILE -mode reduced|full [-driver CELL]
-#
-# OpenSTA reads a SPEF that write_spef wrote, and its figures are compared with
-# reduce_net's (architecture.md, Proof 3, read-back). It runs
-#   sta -no_init -no_splash -exit sta/readback.tcl
-# with the project's Liberty at the session's corner (liberty/sky130_CORNER.lib), the
-# Verilog and the SPEF given, the structure's cell as the top module, and every net's
-# driver and load pins, all from the session's extraction and structure.
-#   reduced  the SPEF's *R_NET as OpenSTA keeps it, for a rising driver output:
-#            sta::find_pi_elmore's c2, rpi, c1 against reduce_net's c_near, R, c_far, and
-#            sta::find_elmore at each load against reduce_net's Elmore delay. The falling
-#            output is not compared: OpenSTA 3.1.0 keeps an *R_NET pi for a rising output
-#            only (design review D1). The result records what OpenSTA returned for it.
-#   full     OpenSTA's own reduction of each *D_NET after a dmp_ceff_elmore timing update,
-#            for a rising and a falling driver output, against ours for the same edge: the
-#            receivers' pin capacitance of that edge (cpin_rise for a rising output, as
-#            reduce_net's result holds it; cpin_fall for a falling one, with the moments,
-#            the pi and the Elmore delays computed again by rc::admittance_moments, rc::pi
-#            and rc::elmore, or their nodal forms on a mesh).
-# An error of a figure is |OpenSTA - ours| / |ours|, in % (rel_error).
-#
-# Returns a dict
-#   mode, spef, verilog   as given (paths normalised)
-#   rows         a list of {net edge figure sta ours err_pct}: figure c_near, R, c_far or
-#                elmore:LOAD_PIN; sta and ours in SI (F, ohm, s)
-#   greatest     {NET/EDGE/FIGURE err_pct}, the greatest error over the rows
-#   not_compared reduced mode: per net {net NET edge fall pi {...} elmore {LOAD_PIN T ...}},
-#                what OpenSTA returned for the falling output (an empty pi and 0.0 in
-#                OpenSTA 3.1.0); empty in full mode
-#   log          the file that holds OpenSTA's output
-# It prints one line with the greatest error, and in reduced mode one with what OpenSTA
-# returned for the falling output.
-#
-# Fails, with OpenSTA's own lines, when OpenSTA prints a line starting "Error" or
-# "Warning" (a SPEF line it cannot parse, a pin it cannot find, a cell that does not link)
-# or exits with a status other than 0; and when: sta is not on PATH; a file given is
-# missing (naming it); -mode is not reduced or full (naming the value); a line of OpenSTA's
-# output is not one that sta/readback.tcl prints (naming it); OpenSTA's output ends before
-# its last line, or lacks a figure of a net; OpenSTA returns no pi where one is compared.
-#
-# Options
-#   -spef FILE      a SPEF that write_spef wrote for this session's structure
-#   -verilog FILE   the Verilog written beside it
-#   -mode M         reduced or full: the form of the SPEF
-#   -driver CELL    the driver every net has in the SPEF and Verilog (write_spef -driver);
-#                   default the structure's annotated drivers
-#
-# Example
-#   write_spef -reduced out/line_m1_reduced.spef
-#   spef_readback -spef out/line_m1_reduced.spef -verilog out/line_m1_reduced.v -mode reduced
-#
-# Limitations
-#   The reduced form is compared on a rising output only (D1). OpenSTA keeps single
-#   precision: over the five bench structures its figures differ from ours by at most
-#   0.000032% (signoff/benches/spef_readback.tcl, pair_m1's victim, full SPEF, c_near).
-#   The nets compared are the session's; a SPEF of another structure fails in OpenSTA's
-#   link or read, not here.
+# ==========================================================================================
+# readback.tcl  OpenSTA reads back a SPEF that write_spef wrote
+# ==========================================================================================
 
 namespace eval ::stray_ledger { namespace export spef_readback }
 
-# sta_inputs CMD OPTS SCRIPT WHAT: what OpenSTA reads and runs for the session's structure,
-# from the options -spef, -verilog and -driver of CMD: {SPEF VERILOG DESIGN LIBERTY PATH STA},
-# the files normalised, DESIGN spef_design's with the driver given (spef_driven), LIBERTY
-# the project's at the session's corner, PATH sta/SCRIPT, STA the sta on PATH. A SPEF or
-# Verilog that is missing fails, naming it; so does a session without a kit or an
-# extraction, or with a stale one, a missing script, and no sta on PATH (WHAT, such as
-# "the read-back", cannot run).
+# ------------------------------------------------------------------------------------------
+# Running OpenSTA
+# ------------------------------------------------------------------------------------------
+
+# OpenSTA's inputs from the session
+# Returns {SPEF VERILOG DESIGN LIBERTY SCRIPT STA}, the paths normalised. The Liberty's path
+# is not checked here.
 proc ::stray_ledger::sta_inputs {cmd o script what} {
     variable root
     foreach key {spef verilog} {
@@ -85,12 +31,12 @@ proc ::stray_ledger::sta_inputs {cmd o script what} {
         $path $sta]
 }
 
-# run_sta CMD STA SCRIPT VARS LOG WHAT: runs `STA -no_init -no_splash -exit SCRIPT` with the
-# environment variables VARS (a dict, restored after), writes its output to LOG, and returns
-# {OUTPUT LOG}. Fails, naming CMD, WHAT and the log, with OpenSTA's own lines when it prints
-# a line starting "Error" or "Warning", and when it exits with a status other than 0 or is
-# killed.
+# one run of OpenSTA
+# VARS are set in this process's environment for the run and restored after. Returns
+# {OUTPUT LOG}.
 proc ::stray_ledger::run_sta {cmd sta script vars log what} {
+
+    # run with the variables set
     set saved [dict create]
     dict for {k v} $vars {
         if {[info exists ::env($k)]} { dict set saved $k $::env($k) }
@@ -100,6 +46,8 @@ proc ::stray_ledger::run_sta {cmd sta script vars log what} {
     dict for {k v} $vars {
         if {[dict exists $saved $k]} { set ::env($k) [dict get $saved $k] } else { unset ::env($k) }
     }
+
+    # log, then OpenSTA's own errors and warnings
     write_atomic $log "# $sta -no_init -no_splash -exit $script\n# [join [lmap {k v} $vars {string cat $k=$v}] \n#]\n$out\n"
     set said {}
     foreach line [split $out \n] {
@@ -108,6 +56,8 @@ proc ::stray_ledger::run_sta {cmd sta script vars log what} {
     if {[llength $said]} {
         fail "$cmd: OpenSTA on $what: [join $said {; }] (log $log)"
     }
+
+    # exit status
     if {$status} {
         set code [dict get $opts -errorcode]
         set why [expr {[lindex $code 0] eq "CHILDSTATUS" ? "exited with status [lindex $code 2]" :
@@ -117,14 +67,23 @@ proc ::stray_ledger::run_sta {cmd sta script vars log what} {
     return [list $out $log]
 }
 
+# ------------------------------------------------------------------------------------------
+# spef_readback
+# ------------------------------------------------------------------------------------------
+
+# SPEF read back in OpenSTA
+# Returns {mode spef verilog rows greatest not_compared log}, each row
+# {net edge figure sta ours err_pct} with figure c_near, R, c_far or elmore:LOAD_PIN.
 proc ::stray_ledger::spef_readback {args} {
+
+    # options and inputs
     set o [parse_options spef_readback $args {-spef required -verilog required -mode required -driver ""}]
     set mode [dict get $o mode]
     if {$mode ni {reduced full}} { fail "spef_readback: -mode '$mode' is not reduced or full" }
     lassign [sta_inputs spef_readback $o readback.tcl "the read-back"] spef verilog design liberty script sta
     if {![file readable $liberty]} { fail "spef_readback: the project's Liberty $liberty is missing" }
 
-    # Pins as OpenSTA names them, and ours per net and edge.
+    # pins as OpenSTA names them, and ours by net and edge
     set pins {}
     set ours [dict create]
     dict for {net d} [dict get $design nets] {
@@ -139,6 +98,10 @@ proc ::stray_ledger::spef_readback {args} {
         }
         lappend pins [list $net [spef_inst [dict get $drv label]]/[dict get $drv pin] $lpins]
         set red [spef_reduction spef_readback $net]
+
+        # In reduced mode a rising output alone is compared, because OpenSTA 3.1.0 keeps an
+        # *R_NET pi for a rising output only (design review D1). A rising output takes
+        # reduce_net's result as it stands, its cpin being cpin_rise.
         set edges [expr {$mode eq "reduced" ? {rise} : {rise fall}}]
         foreach edge $edges {
             set r [expr {$edge eq "rise" ? $red : [edge_reduction [dict get $red graph] $edge]}]
@@ -148,13 +111,13 @@ proc ::stray_ledger::spef_readback {args} {
         }
     }
 
-    # Run OpenSTA.
+    # OpenSTA
     set vars [dict create SL_LIBERTY $liberty SL_VERILOG $verilog SL_TOP [dict get $design cell] \
                   SL_SPEF $spef SL_MODE $mode SL_PINS $pins]
     lassign [run_sta spef_readback $sta $script $vars [file join [out_dir] readback_$mode.log] [file tail $spef]] out log
     set got [readback_parse $out $mode]
 
-    # Compare.
+    # comparison
     set rows {}
     set nothing {}
     foreach entry $pins {
@@ -169,6 +132,8 @@ proc ::stray_ledger::spef_readback {args} {
                 fail "spef_readback: OpenSTA printed no pi line of net $net, $edge (log $log)"
             }
             set spi [dict get $got $net $edge pi]
+
+            # an edge not compared, recorded as OpenSTA returned it
             if {![dict exists $ours $net $edge]} {
                 lappend nothing [dict create net $net edge $edge pi $spi elmore [dict get $got $net $edge elmore]]
                 continue
@@ -189,6 +154,8 @@ proc ::stray_ledger::spef_readback {args} {
             }
         }
     }
+
+    # greatest error and report
     set items [lmap r $rows {list [join [lrange $r 0 2] /] [lindex $r 5]}]
     set g [greatest $items]
     puts [format "spef_readback: %s, %s: %d figure(s) of %d net(s); greatest error %.6f%% (%s)" \
@@ -201,11 +168,13 @@ proc ::stray_ledger::spef_readback {args} {
     return [dict create mode $mode spef $spef verilog $verilog rows $rows greatest $g not_compared $nothing log $log]
 }
 
-# readback_parse TEXT MODE: sta/readback.tcl's output as a dict
-#   NET -> EDGE -> {pi {c2 rpi c1}|{} elmore {LOAD_PIN T ...}}
-# Every line must be one that sta/readback.tcl prints, with numbers where it prints them;
-# the output must begin with 'sl_readback begin MODE' and end with 'sl_readback end'.
-# Anything else fails, naming the line.
+# ------------------------------------------------------------------------------------------
+# OpenSTA's output
+# ------------------------------------------------------------------------------------------
+
+# sta/readback.tcl's lines
+# Returns NET -> EDGE -> {pi {c2 rpi c1} elmore {LOAD_PIN T ...}}, pi empty where OpenSTA
+# has none. A line that sta/readback.tcl does not print fails, naming it.
 proc ::stray_ledger::readback_parse {text mode} {
     set got [dict create]
     set began 0
@@ -239,9 +208,12 @@ proc ::stray_ledger::readback_parse {text mode} {
     return $got
 }
 
-# edge_reduction G EDGE: the pi and the Elmore delays of graph G (a reduce_net result's,
-# whose loads hold cpin_rise and cpin_fall) with every load's cpin set to its cpin_EDGE:
-# {pi {...} elmore {...}}.
+# ------------------------------------------------------------------------------------------
+# Our figures at an edge
+# ------------------------------------------------------------------------------------------
+
+# pi and Elmore at one edge
+# Returns {pi PI elmore {NODE T ...}}, PI as rc::pi gives it.
 proc ::stray_ledger::edge_reduction {g edge} {
     set g [edge_graph $g $edge]
     set loads [dict get $g loads]

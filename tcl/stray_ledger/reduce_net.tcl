@@ -1,29 +1,15 @@
-# reduce_net -net NET [-models {moments elmore pi twopole}] [-ramp TR]
-#
-# Reduces one extracted net to the load that timing sees. Couplings are grounded (quiet
-# aggressors, Miller factor 1); each load carries its receiver's input pin capacitance
-# (receiver_capacitance; architecture.md, Cells in every simulation): for a cell that the
-# project characterises (a cell of liberty/grid.tcl), the project's Liberty at the
-# session's corner, liberty/sky130_CORNER.lib, by edge: rise_capacitance for a rising edge
-# at the pin, fall_capacitance for a falling one; for a cell that has no Liberty yet, the
-# charge over swing measured in ngspice (decks/pin_capacitance.sp), the mean of its rise
-# and fall, on both edges. A load's cpin_rise and cpin_fall hold the two, cpin_source
-# says which it is (liberty or ngspice); its cpin, which every model here uses, is
-# cpin_rise: the models are those of a rising edge at the receivers, as the reduced SPEF
-# ships them (design review D1). correlate takes each input edge's own (proof 1).
-#   moments  y1, y2, y3 of the admittance at the driver's pin node (F, F s, F s^2)
-#   elmore   the Elmore delay at each load (s)
-#   pi       the O'Brien-Savarino pi: c_near (at the driver), R, c_far
-#   twopole  at each load, the transfer moments m1, m2, m3 by path tracing, the [1/2] Pade
-#            two-pole model (its [0/2] fallback where the [1/2] poles are not both real and
-#            negative; the result says which and why), and its 50% delay and 20-80% slew
-#            for a step and for a saturated ramp of 0-100% time TR (default 100 ps)
-# A net whose resistor graph has a loop is a mesh: its moments come from nodal analysis
-# (rc::mesh_moments, rc::mesh_admittance_moments) and its Elmore delay is -m1; the result
-# says kind mesh, and correlate's Elmore bound gates only trees.
+# ==========================================================================================
+# reduce_net.tcl  a net reduced to the load that timing sees
+# ==========================================================================================
+
+# ------------------------------------------------------------------------------------------
+# reduce_net
+# ------------------------------------------------------------------------------------------
 
 proc ::stray_ledger::reduce_net {args} {
     variable S
+
+    # options and extraction
     set o [parse_options reduce_net $args {-net required -models {moments elmore pi twopole} -ramp 100e-12}]
     set ex [need reduce_net extract]
     check_stamp reduce_net extraction $ex
@@ -39,12 +25,16 @@ proc ::stray_ledger::reduce_net {args} {
     if {![dict exists $ex nets $net]} {
         fail "reduce_net: net '$net' is not in the extraction; nets: [join [dict keys [dict get $ex nets]] {, }]"
     }
+
+    # reduction
     set res [reduce_graph $net [dict get $ex nets $net] $models $tr]
     set g [dict get $res graph]
     set loads [dict get $g loads]
     lassign [dict get $res moments] - y1 - y2 - y3
     set kind [dict get $res kind]
     dict set S reduce $net $res
+
+    # report
     set lines [list [format "reduce_net: net %s (%s): y1 %.4f fF, y2 %.5g fF ps, y3 %.5g fF ps^2" $net $kind \
         [expr {$y1*1e15}] [expr {$y2*1e27}] [expr {$y3*1e39}]]]
     if {[dict exists $res pi]} {
@@ -72,13 +62,19 @@ proc ::stray_ledger::reduce_net {args} {
     return $res
 }
 
-# reduce_graph NET G MODELS TR: the reduction of one net's graph G (extract_rc's), as
-# reduce_net computes it, without touching the session: the loads' pin capacitance by
-# edge (receiver_capacitance), then MODELS (a list of moments, elmore, pi, twopole; TR the
-# ramp of the two-pole figures, s). Returns reduce_net's result dict. write_spef reduces
-# the nets that reduce_net has not with it.
+# ------------------------------------------------------------------------------------------
+# Reduction
+# ------------------------------------------------------------------------------------------
+
+# one net's reduction
+# It leaves the session alone, so that write_spef reduces with it the nets that reduce_net
+# has not.
 proc ::stray_ledger::reduce_graph {net g models tr} {
-    # Receivers' pin capacitance at the loads, by edge.
+
+    # receivers' pin capacitance by edge
+    # Every model here takes cpin, which is cpin_rise: the reduced SPEF ships the models of
+    # a rising edge, because OpenSTA 3.1.0 keeps an *R_NET pi for a rising output only
+    # (design review D1).
     set loads [dict get $g loads]
     dict for {node ld} $loads {
         set rc [receiver_capacitance [dict get $ld cell] [dict get $ld pin]]
@@ -88,6 +84,8 @@ proc ::stray_ledger::reduce_graph {net g models tr} {
         dict set loads $node cpin [dict get $rc rise]
     }
     dict set g loads $loads
+
+    # admittance moments, nodal on a mesh
     set kind [rc::check $g]
     set res [dict create net $net graph $g stamp [stamp] kind $kind]
     if {$kind eq "tree"} {
@@ -96,6 +94,8 @@ proc ::stray_ledger::reduce_graph {net g models tr} {
         lassign [rc::mesh_admittance_moments $g] y1 y2 y3
     }
     dict set res moments [dict create y1 $y1 y2 $y2 y3 $y3]
+
+    # Elmore, -m1 on a mesh
     if {"elmore" in $models} {
         if {$kind eq "tree"} {
             dict set res elmore [rc::elmore $g]
@@ -105,7 +105,11 @@ proc ::stray_ledger::reduce_graph {net g models tr} {
             dict set res elmore $e
         }
     }
+
+    # pi
     if {"pi" in $models} { dict set res pi [rc::pi $y1 $y2 $y3] }
+
+    # two-pole models
     if {"twopole" in $models} {
         set tp [dict create]
         dict for {n m} [rc::transfer_moments $g] {
@@ -117,10 +121,18 @@ proc ::stray_ledger::reduce_graph {net g models tr} {
         }
         dict set res twopole $tp
     }
+
     return $res
 }
 
-# load_cpin NODE LOAD EDGE: the receiver's pin capacitance of load NODE for EDGE (F)
+# ------------------------------------------------------------------------------------------
+# Receivers' pin capacitance
+# ------------------------------------------------------------------------------------------
+
+# a load's pin capacitance by edge
+# A load without its edge's figure fails, naming it. Taking the other edge's figure in its
+# place would time a falling edge with the rise capacitance and say nothing (design review
+# R9).
 proc ::stray_ledger::load_cpin {node load edge} {
     if {$edge ni {rise fall}} { fail "load_cpin: edge '$edge' is not rise or fall" }
     if {![dict exists $load cpin_$edge]} {
@@ -134,7 +146,9 @@ proc ::stray_ledger::load_cpin {node load edge} {
     return $c
 }
 
-# edge_graph G EDGE ?EXTRA?: G with each load's cpin its EDGE capacitance plus EXTRA (F)
+# graph at one edge's pin capacitance
+# Each load's cpin becomes its edge's figure plus EXTRA (F), and what cpin held before is
+# dropped.
 proc ::stray_ledger::edge_graph {g edge {extra 0.0}} {
     set loads [dict get $g loads]
     dict for {node load} $loads {
@@ -144,25 +158,23 @@ proc ::stray_ledger::edge_graph {g edge {extra 0.0}} {
     return $g
 }
 
-# receiver_capacitance CELL PIN: a receiver's input pin capacitance at the session's corner:
-# dict {rise F fall F source liberty|ngspice}. A cell of liberty/grid.tcl's characterised
-# cells takes its rise_capacitance and fall_capacitance from the project's Liberty,
-# liberty/sky130_CORNER.lib; that file missing or unreadable, or the cell or pin absent
-# from it, fails, naming it, and so does a Liberty whose nom_voltage or nom_temperature
-# differ from the session's corner. Any other cell takes the charge over swing measured in
-# ngspice (spice::pin_capacitance, with the side levels of receiver_side), the mean of
-# its rise and fall, for both edges.
+# a receiver's pin capacitance
+# Returns {rise F fall F source liberty|ngspice}.
 proc ::stray_ledger::receiver_capacitance {cell pin} {
     variable root
     set kit [need reduce_net kit]
+
+    # uncharacterised cell, from ngspice
     if {[catch {grid::cell $cell}]} {
         set pc [spice::pin_capacitance -cell $cell -pin $pin -side [receiver_side $cell $pin]]
         set c [dict get $pc capacitance]
         return [dict create rise $c fall $c source ngspice]
     }
+
+    # characterised cell, from the Liberty
     set path [file join $root liberty sky130_[dict get $kit corner].lib]
     set lib [project_liberty reduce_net $path]
-    # a Liberty of other conditions than the session's corner fails (design review L1)
+    # conditions of the session's corner
     drive::check_conditions $lib $kit reduce_net
     set u [dict get [liberty::units $lib] cap_F]
     set out [dict create source liberty]
@@ -172,8 +184,9 @@ proc ::stray_ledger::receiver_capacitance {cell pin} {
     return $out
 }
 
-# project_liberty CMD PATH: the project's Liberty file PATH, parsed (liberty::read_file),
-# kept per path and modification time. A missing file fails, naming it.
+# project's Liberty, parsed once
+# It is kept by path and modification time, so that a Liberty written in the session is read
+# again.
 proc ::stray_ledger::project_liberty {cmd path} {
     variable liberty_cache
     if {![file readable $path]} {
