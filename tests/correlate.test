@@ -1,6 +1,14 @@
+# ==========================================================================================
+# correlate.test  tests of the proofs and bench gates
+# ==========================================================================================
+
 source [file join [file dirname [info script]] common.tcl]
 
 read_kit -pdk sky130A -corner tt
+
+# ------------------------------------------------------------------------------------------
+# Errors, hand checks, unseen points and settling
+# ------------------------------------------------------------------------------------------
 
 test correlate-1 {point error: against max(ngspice, 40 ps): 10 ps off 100 ps is 10%} -body {
     format %.6f [::stray_ledger::point_error 110e-12 100e-12]
@@ -169,8 +177,9 @@ test correlate-22 {the receivers' side levels: the first switching state, and sd
          [::stray_ledger::receiver_side sky130_fd_sc_hd__sdfxtp_1 D]
 } -result {{B 1 C 1} {A1 0 S 0} {CLK 0 SCD 0 SCE 0}}
 
-
-# ---- Deck timing of the pi playback (design review R4) ---------------------------------------
+# ------------------------------------------------------------------------------------------
+# Pi playback deck timing (review R4)
+# ------------------------------------------------------------------------------------------
 
 test correlate-23 {the playback window by hand: clkbuf_8 at 73.1 ps and 1033 fF, T_net 902.7 ps} -body {
     # liberty/grid.tcl: r_drive 945.822 ohm, r_fast 600.901 ohm, t_intrinsic 416.895 ps.
@@ -203,6 +212,7 @@ test correlate-23b {a rerun's fine steps: every 1 ps through 300 ps of each edge
     list [format %.2f [expr {[dict get $t fine]*1e12}]] [format %.2f [expr {[dict get $t span]*1e12}]] $n1 \
         [expr {[lsort -real $times] eq $times}] [lrange $pwl 0 3]
 } -result {1.00 300.00 351 1 {0 0 1e-10 0}}
+
 test correlate-24 {a point with a total load of 0 fails, naming the value} -body {
     ::stray_ledger::playback_timing sky130_fd_sc_hd__clkbuf_8 73.1e-12 0 902.7e-12
 } -returnCodes error -result {correlate: sky130_fd_sc_hd__clkbuf_8: the point's total load is '0' F; it must be a number greater than 0}
@@ -228,7 +238,9 @@ test correlate-27 {the net's greatest Elmore delay, by hand: a uniform line of R
     format %.6f [expr {[::stray_ledger::net_elmore_max $g $pi] * 1e12}]
 } -result 100.000000
 
-# ---- The step deck's time step and the two-pole figures (design review R2) -----------------------
+# ------------------------------------------------------------------------------------------
+# Step deck time step and two-pole figures (review R2)
+# ------------------------------------------------------------------------------------------
 
 test correlate-28 {the step deck's time step is fine: tmax 1.391 fs against a least delay of 0.2782 ps (1/100 is 2.782 fs)} -body {
     ::stray_ledger::step_tmax_next 1.391e-15 {{f.l1 0.2782e-12} {f.l2 0.776e-12}}
@@ -307,7 +319,9 @@ test correlate-35 {a relative error against a delay of 0 fails} -body {
     ::stray_ledger::rel_error 0.291e-12 0.0
 } -returnCodes error -result {rel_error: the reference is '0.0' and the model '0.291e-12'; a relative error needs a reference that is a number other than 0}
 
-# ---- The review's failing case (R4): clkbuf_8 on line_m1 at 73.1 ps and 1033 fF ----------------------
+# ------------------------------------------------------------------------------------------
+# Review R4's failing case, clkbuf_8 on line_m1
+# ------------------------------------------------------------------------------------------
 
 test correlate-36 {clkbuf_8 on line_m1 at 73.1 ps and 1033 fF: both edges measured and settled, with the pi and the full net} -body {
     load_structure -gds [file join $::sl_root tests cases line_m1.gds] -cell line_m1
@@ -356,7 +370,9 @@ test correlate-41 {a bench gate: a left-out item that the run lacks fails, unles
          [::stray_ledger::left_out_gate pi_delay {{a/x 1.0}} 5 {b/y} {a}]
 } -result {1 {pi_delay b/y is left out (signoff/pending) but this run has no such figure} {a/x 1.0}}
 
-# ---- The receivers' load by edge (issue 9) --------------------------------------------------
+# ------------------------------------------------------------------------------------------
+# Receivers' load by edge (issue 9)
+# ------------------------------------------------------------------------------------------
 
 test correlate-42 {a characterised receiver takes its pin capacitance from the project's Liberty, by edge} -body {
     set rc [::stray_ledger::receiver_capacitance sky130_fd_sc_hd__nand3_1 A]

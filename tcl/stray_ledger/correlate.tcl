@@ -1,83 +1,16 @@
-# correlate -net NET -points unseen [-proof all|pi|elmore|drive|path|sta] [-driver CELL]
-#
-# The proof, in ngspice, on one reduced net (architecture.md, Proof):
-#   pi      proof 1, pi playback: the driver's own netlist drives the pi, and the same
-#           netlist drives the full extracted net with the receivers' netlists at the
-#           loads; the 50% delay and the 20-80% slew at the driver pin are compared at
-#           every unseen point of liberty/grid.tcl, both input edges. The driver is the
-#           structure's (its annotation) or -driver CELL, a cell of liberty/grid.tcl's
-#           drivers, whose output pin then takes the terminal. The pi of each input edge
-#           holds the receivers' capacitance for the edge they see (reduce_net's cpin_rise,
-#           cpin_fall); where the two pis differ, the input's two edges run in two pi
-#           decks, pi and pi2, each taking its own edge's figures.
-#   drive   drive_net against the full net: the same full decks as proof 1 (without the
-#           pi decks) at the same points, each load's crossings measured too; at each
-#           point and edge, drive_net's Ceff delay and Thevenin slew at the driver pin and
-#           each load's two-pole delay behind the pin's waveform (from the driver's input's
-#           50% point) against ngspice, the lumped c_near + c_far figures beside. Delays in %
-#           of max(ngspice, 40 ps), slews in % of max(ngspice, 30 ps). Not part of all.
-#   path    proof 3's ngspice side (proof_path): the real driver's full decks at the three
-#           unseen slews with no extra load, and an ideal ramp of the pin's slew at the root
-#           (decks/ramp_root.sp); OpenSTA's side is sta_path (tcl/stray_ledger/sta_path.tcl).
-#           Not part of all.
-#   sta     proof 3 (proof_sta): proof_path against OpenSTA's timing of the structure's
-#           SPEF, reduced and full, under dmp_ceff_elmore and arnoldi. Not part of all.
-#   elmore  proof 2, Elmore bound: an ideal step at the root of the full extracted net,
-#           loads as their receivers' pin capacitance; Elmore / simulated 50% delay at
-#           every load, and the two-pole model's step delay against the same run.
-# Couplings are grounded at their far ends in every deck (quiet aggressors).
-# A point error is |model - ngspice| / max(ngspice, 40 ps), in %: the specification's
-# "5% or 2 ps". The two-pole step delay is also given in % of ngspice's own step delay,
-# with no floor (design review R2): a wire's step delay is often under 1 ps.
-#
-# Playback timing (playback_timing; design review R4). Every deck's stop time and level
-# checks follow from the point. After each input edge the deck runs a window of
-#   ramp + t_intrinsic + 20 (r_drive C_total + T_net)
-# ramp the input's 0-100% time (slew / 0.6); r_drive and t_intrinsic the driver's figures
-# in liberty/grid.tcl (liberty/drive_resistance.tcl measured them: r_drive from the
-# slower output edge's 20-80% slews at two loads, slew = ln 4 R C); C_total the point's
-# total load; T_net the net's greatest Elmore delay over every node, with the point's extra
-# load, or the pi's R c_far when that is greater. r_drive C_total + T_net is the greatest
-# Elmore delay of the net behind r_drive, and no time constant of an RC network exceeds
-# its greatest Elmore delay (the time constants are the eigenvalues of the positive
-# matrix R C, whose greatest row sum is that Elmore delay); 20 of them take each mode of a
-# linear response down by exp(-20) = 2e-9, so the pin is within the settle check's 1% of
-# vdd with room for the driver's nonlinearity. t_intrinsic covers the cell's own delay and
-# output edge at small loads. The input ramp is written as 50 collinear PWL segments, a
-# time point on each corner; tmax is 1/50 of ln 4 r_fast C_total, the fastest 20-80% output
-# edge expected into the lumped load (r_fast: the faster edge's resistance). A pin behind
-# which the wire's resistance hides the far load moves faster than that at first, so after
-# a run each half of each edge at the pin (20-50% and 50-80%), in either deck, must be
-# resolved by a time step of at most 1/20 of it: tmax, or the fine step where a rerun
-# placed one. A point that misses is run again with input PWL corners (the input's level
-# unchanged) every 1/50 of the fastest missed half-edge, from each input edge's start
-# through 1.25 times the latest end of a missed half-edge; ngspice puts a time point on
-# every corner, so the fine step is paid where the edge is, not over the long window. A
-# point that still misses after 2 runs fails. (line_m1, inv_4, point p3: the pin falls
-# 80-50% in 50 ps and 50-20% in 230 ps; with the step at 5.24 ps the pi's delay is 0.47 ps
-# short of its value at 0.05 ps, at 1.5 ps 0.04 ps short.)
-#
-# Step deck time step (proof 2; design review R2). ngspice's greatest time step is at
-# most 1/100 of the smallest 50% delay the deck measures. The first run takes tmax = the
-# smallest Elmore delay at a load / 200: that meets the rule wherever Elmore is at most
-# twice the 50% delay (a single RC gives 1/ln 2 = 1.44); nothing bounds that ratio near the
-# root of a branched tree (fanout4's f.l1 is near 3), so the run is checked: when tmax is
-# over 1/100 of the smallest measured 50% delay, the deck is run again with tmax = that
-# delay / 200, and fails after 2 runs, naming the load and the figures. The step rises
-# in t_rise = tmax, so the rise is at most 1/100 of the smallest delay whenever tmax is;
-# it starts at 100 tmax, and the run stops 20 times the greatest Elmore delay after it.
-# These Elmore delays are the network's own, -m1 by nodal analysis (rc::nodal), not the
-# ones the proof judges (rc::elmore): a wrong Elmore model (the fault elmore_no_downstream)
-# must fail the bound on a value, not cut the reference run short. The load with the
-# greatest of them must end within 1% of vdd.
+# ==========================================================================================
+# correlate.tcl  the proofs against ngspice and OpenSTA
+# ==========================================================================================
+
+# ------------------------------------------------------------------------------------------
+# Floors and deck settings
+# ------------------------------------------------------------------------------------------
 
 namespace eval ::stray_ledger {
     variable floor_ps 40.0    ;# the specification's max(ngspice, 40 ps)
     variable slew_floor_ps 30.0  ;# max(ngspice, 30 ps) of a slew at the driver pin
-    # Playback timing: time constants in each window; the first input edge; the PWL
-    # segments of a ramp; tmax as a fraction of the output edge expected; the step accepted
-    # through a measured half-edge, and a rerun's fine step, as fractions of it; a rerun's
-    # span of fine steps as a multiple of the latest end of a missed half-edge; runs at most.
+
+    # pi playback deck
     variable window_tau 20
     variable t_edge1 100e-12
     variable ramp_segments 50
@@ -87,9 +20,8 @@ namespace eval ::stray_ledger {
     variable pi_span_margin 1.25
     variable pwl_corners 100000
     variable pi_attempts 2
-    # Step deck: first tmax = least Elmore / step_points_first; accepted when tmax is at
-    # most the least 50% delay / step_points_accept; a rerun takes that delay /
-    # step_points_rerun; the step starts step_lead time steps in; runs at most.
+
+    # step deck
     variable step_points_first 200
     variable step_points_accept 100
     variable step_points_rerun 200
@@ -97,8 +29,11 @@ namespace eval ::stray_ledger {
     variable step_attempts 2
 }
 
-# rel_error MODEL REF: |model - ref| / |ref| in %, no floor. A reference of 0 (or not a
-# number) fails: no relative error is taken against it.
+# ------------------------------------------------------------------------------------------
+# Errors, picks and gates
+# ------------------------------------------------------------------------------------------
+
+# relative error in %, no floor
 proc ::stray_ledger::rel_error {model ref} {
     if {![string is double -strict $ref] || ![string is double -strict $model] || $ref == 0} {
         fail "rel_error: the reference is '$ref' and the model '$model'; a relative error needs a\
@@ -107,22 +42,25 @@ proc ::stray_ledger::rel_error {model ref} {
     return [expr {100.0 * abs($model - $ref) / abs($ref)}]
 }
 
-# point_error MODEL REF: |model - ref| / max(|ref|, 40 ps) in %; times in s.
+# point error in %
+#
+# The floor of 40 ps is the specification's "5% or 2 ps", since 2 ps is 5% of 40 ps.
 proc ::stray_ledger::point_error {model ref} {
     variable floor_ps
     set den [expr {max(abs($ref), $floor_ps * 1e-12)}]
     return [expr {100.0 * abs($model - $ref) / $den}]
 }
 
-# slew_error MODEL REF: |model - ref| / max(|ref|, 30 ps) in %; times in s: the
-# specification's "10% or 3 ps" for a slew at the driver pin (sky130_drive.limits.toml).
+# slew error at the driver pin in %
+#
+# The floor of 30 ps is the specification's "10% or 3 ps" (sky130_drive.limits.toml).
 proc ::stray_ledger::slew_error {model ref} {
     variable slew_floor_ps
     set den [expr {max(abs($ref), $slew_floor_ps * 1e-12)}]
     return [expr {100.0 * abs($model - $ref) / $den}]
 }
 
-# finite_items WHO ITEMS: every item's value, its second element, a finite number
+# every value a finite number
 proc ::stray_ledger::finite_items {who items} {
     foreach item $items {
         if {[llength $item] < 2} { fail "$who: row '$item' is not {key value ...}" }
@@ -131,8 +69,7 @@ proc ::stray_ledger::finite_items {who items} {
     }
 }
 
-# greatest ITEMS: the item {key value} with the greatest value (the first such, in order).
-# An empty list fails: a greatest of nothing is no figure.
+# greatest of a list
 proc ::stray_ledger::greatest {items} {
     if {![llength $items]} { fail "greatest: no values to pick from" }
     finite_items greatest $items
@@ -143,15 +80,11 @@ proc ::stray_ledger::greatest {items} {
     return $best
 }
 
-# left_out_gate FIGURE ITEMS BOUND LEFT STRUCTURES ?SENSE?: a bench's gate of one figure.
-# ITEMS is a list of {key value}, keys STRUCTURE/...; LEFT the keys left out of this gate
-# (each in signoff/pending). SENSE max (the default): an item misses when its value is over
-# BOUND; min (a least, such as an Elmore ratio): when it is under BOUND. Prints each item
-# left out, with its value, and each other item that misses ("over its bound BOUND: FIGURE
-# KEY: VALUE", or "under its bound ...", so that a failing run names every miss), and
-# returns the greatest {key value} of the others (the least for min). A left-out item that
-# meets BOUND, or one of a structure in STRUCTURES that ITEMS lacks, fails: it must leave
-# the list. Values print with 3 decimals (max) or 4 (min).
+# bench gate of one figure
+#
+# ITEMS are {key value} with keys STRUCTURE/..., and LEFT the keys that signoff/pending
+# leaves out. A left-out item that meets BOUND, or that a structure of this run lacks,
+# fails, since it must leave the list.
 proc ::stray_ledger::left_out_gate {figure items bound left structures {sense max}} {
     if {$sense ni {max min}} { fail "left_out_gate: sense '$sense' is not max or min" }
     finite_items "$figure gate" $items
@@ -176,7 +109,7 @@ proc ::stray_ledger::left_out_gate {figure items bound left structures {sense ma
         lappend out $it
     }
     foreach key $left {
-        # a left-out item of a structure this run skipped is not judged here
+        # left-out items this run lacks
         if {$key ni $seen && [lindex [split $key /] 0] in $structures} {
             fail "$figure $key is left out (signoff/pending) but this run has no such figure"
         }
@@ -184,12 +117,12 @@ proc ::stray_ledger::left_out_gate {figure items bound left structures {sense ma
     return [expr {$sense eq "max" ? [greatest $out] : [least $out]}]
 }
 
-# left_out_gate_min FIGURE ITEMS BOUND LEFT STRUCTURES: left_out_gate with SENSE min.
+# left_out_gate with sense min
 proc ::stray_ledger::left_out_gate_min {figure items bound left structures} {
     return [left_out_gate $figure $items $bound $left $structures min]
 }
 
-# least ITEMS: the item {key value} with the least value (the first such, in order).
+# least of a list
 proc ::stray_ledger::least {items} {
     if {![llength $items]} { fail "least: no values to pick from" }
     finite_items least $items
@@ -200,7 +133,11 @@ proc ::stray_ledger::least {items} {
     return $best
 }
 
-# Instance line of a kit cell: PINMAP maps its ports to nodes; supplies by name.
+# ------------------------------------------------------------------------------------------
+# Deck netlists
+# ------------------------------------------------------------------------------------------
+
+# instance line of a kit cell
 proc ::stray_ledger::cell_line {inst cell pinmap} {
     set nodes {}
     foreach p [spice::cell_ports $cell] {
@@ -217,10 +154,9 @@ proc ::stray_ledger::cell_line {inst cell pinmap} {
     return "x$inst $nodes $cell"
 }
 
-# receiver_side CELL PIN: the levels {PIN 0|1 ...} at which a receiver's other inputs are
-# held, in playback and for its pin capacitance: the first combination at which PIN
-# switches the output (spice::default_side), and for the flip-flop sdfxtp_1, whose D switches
-# no output combinationally, the clock low and scan off (CLK 0, SCE 0, SCD 0).
+# receiver's side input levels
+#
+# sdfxtp_1's D switches no output combinationally, so it takes the clock low and scan off.
 proc ::stray_ledger::receiver_side {cell pin} {
     set fixed {
         sky130_fd_sc_hd__sdfxtp_1 {D {CLK 0 SCD 0 SCE 0}}
@@ -229,7 +165,7 @@ proc ::stray_ledger::receiver_side {cell pin} {
     return [dict get [spice::default_side -cell $cell -pin $pin] side]
 }
 
-# receiver_sides CELL PIN: the same levels as nodes of a playback deck (vpwr or 0).
+# side levels as deck nodes
 proc ::stray_ledger::receiver_sides {cell pin} {
     set out {}
     dict for {p level} [receiver_side $cell $pin] {
@@ -238,8 +174,7 @@ proc ::stray_ledger::receiver_sides {cell pin} {
     return $out
 }
 
-# net_driver NET DCELL: DCELL, or when it is empty the driver that the structure's
-# annotation places on NET; a net with no annotated driver fails, naming it.
+# annotated driver of a net
 proc ::stray_ledger::net_driver {net dcell} {
     variable S
     if {$dcell ne ""} { return $dcell }
@@ -249,9 +184,7 @@ proc ::stray_ledger::net_driver {net dcell} {
     fail "correlate: net $net has no driver in the structure's annotation; give -driver"
 }
 
-# receiver_lines LOADS MAP: the receivers' instance lines of a full deck: each load's cell
-# with its pin on the load's node (MAP: node -> deck node), its other inputs at the levels
-# of receiver_sides, its outputs on nodes of their own (rcvK_PIN).
+# receivers' instance lines
 proc ::stray_ledger::receiver_lines {loads map} {
     set out {}
     set k 0
@@ -265,9 +198,9 @@ proc ::stray_ledger::receiver_lines {loads map} {
     return $out
 }
 
-# The net's elements as SPICE lines: resistors, and each node's grounded capacitance
-# (its own, its couplings grounded, and LOADCAP at loads: dict node -> F). Node names are
-# mapped to n1..nK (root is 'root'); returns {lines map}.
+# network lines and node map
+#
+# Couplings are grounded at their far ends, as quiet aggressors.
 proc ::stray_ledger::network_lines {g loadcap} {
     set map [dict create [dict get $g root] root]
     set k 0
@@ -290,6 +223,10 @@ proc ::stray_ledger::network_lines {g loadcap} {
     }
     return [list $lines $map]
 }
+
+# ------------------------------------------------------------------------------------------
+# correlate
+# ------------------------------------------------------------------------------------------
 
 proc ::stray_ledger::correlate {args} {
     variable S
@@ -317,7 +254,8 @@ proc ::stray_ledger::correlate {args} {
         dict set result elmore $r
         lappend lines {*}[dict get $r report]
     }
-    # the proofs that run alone, each on the net and a driver
+
+    # proofs run alone
     if {$proof in {drive path sta}} {
         set r [proof_$proof $net $g $kit [dict get $o driver]]
         dict set result $proof $r
@@ -329,27 +267,17 @@ proc ::stray_ledger::correlate {args} {
     return $result
 }
 
-# playback_timing CELL SLEW TOTAL TNET ?FINE SPAN?: the timing of a pi_playback.sp deck for
-# driver CELL at input slew SLEW (s, 20-80%) and total load TOTAL (F) on a net whose
-# greatest Elmore delay is TNET (s). Returns a dict, times in s:
-#   ramp         SLEW / 0.6, the input's 0-100% time
-#   r_drive r_fast t_intrinsic   the driver's figures from liberty/grid.tcl
-#   tau          r_drive TOTAL + TNET
-#   window       ramp + t_intrinsic + 20 tau, from the start of each input edge
-#   edge         ln 4 r_fast TOTAL, the fastest 20-80% output edge expected
-#   tmax         edge / 50, the .tran greatest step
-#   fine span    a time point every FINE from each input edge's start through SPAN after
-#                it (input PWL corners); by default FINE = tmax and SPAN = 0 (none): a
-#                rerun gives both; SPAN at most 0.9 window
-#   t_edge1 t_edge1_end t_edge2 t_edge2_end   the input ramps' corners: t_edge1 100 ps,
-#                t_edge2 = t_edge1 + window
-#   tstop        t_edge2 + window;  t_end  tstop - 2 tmax, the final level check
-# CMD (default correlate) names the command in a failure; characterise times its delay
-# decks with the same rule, and the figures come from grid::cell, so any characterised
-# cell of liberty/grid.tcl may be timed. TI, when given, is the t_intrinsic to use in
-# place of the cell's (characterise's, at the point's slew).
-# The edge times are rounded as the deck writes them (spice::num). A SLEW or TOTAL that is
-# not a number greater than 0, or a TNET below 0, fails, naming the value.
+# ------------------------------------------------------------------------------------------
+# Playback timing
+# ------------------------------------------------------------------------------------------
+
+# pi playback deck timing (review R4)
+#
+# No time constant of the net behind r_drive exceeds its greatest Elmore delay, r_drive
+# TOTAL + TNET, so 20 of them settle every mode to exp(-20). characterise times its delay
+# decks by this rule too, passing as TI its t_intrinsic at the point's slew.
+# Keys (s): ramp r_drive r_fast t_intrinsic tau window edge tmax fine span t_edge1
+# t_edge1_end t_edge2 t_edge2_end tstop t_end.
 proc ::stray_ledger::playback_timing {cell slew total tnet {fine ""} {span ""} {cmd correlate} {ti ""}} {
     variable window_tau
     variable t_edge1
@@ -385,13 +313,10 @@ proc ::stray_ledger::playback_timing {cell slew total tnet {fine ""} {span ""} {
         t_edge1 $t1 t_edge1_end $t1e t_edge2 $t2 t_edge2_end $t2e tstop $tstop t_end $t_end]
 }
 
-# playback_pwl TIMING VDD: the PWL corners of the playback input, from playback_timing's
-# dict: 0 V until t_edge1, a straight ramp to VDD at t_edge1_end, VDD until t_edge2, a
-# straight ramp back to 0 V at t_edge2_end. Each ramp is written as $ramp_segments
-# collinear segments, and when span is above 0, a corner stands every fine from each
-# edge's start through span after it. ngspice puts a time point on every corner, so the
-# deck's step is at most fine there and at most tmax elsewhere. More than $pwl_corners
-# corners of fine steps an edge fails, naming the step and the span.
+# input PWL of a playback deck
+#
+# ngspice puts a time point on every corner, so each ramp is cut into collinear segments,
+# and a rerun's corners every fine through span hold the step to fine where the edge is.
 proc ::stray_ledger::playback_pwl {tm vdd} {
     variable ramp_segments
     variable pwl_corners
@@ -423,9 +348,7 @@ proc ::stray_ledger::playback_pwl {tm vdd} {
     return [join $pwl { }]
 }
 
-# half_edges R E T_EDGE: the two halves of edge E (e1 or e2) of a pi_playback.sp run's
-# measurements R: {duration end} for 20-50% and for 50-80%, end the later crossing less the
-# input edge's start T_EDGE; s.
+# half-edges at the pin, as duration and end
 proc ::stray_ledger::half_edges {r e t_edge} {
     set t20 [dict get $r ${e}_t20]
     set t50 [dict get $r ${e}_t50]
@@ -434,9 +357,9 @@ proc ::stray_ledger::half_edges {r e t_edge} {
                  [list [expr {abs($t80 - $t50)}] [expr {max($t50, $t80) - $t_edge}]]]
 }
 
-# net_elmore_max G PI: the greatest Elmore delay of the net G over every node (the root
-# held at the source; nodal analysis, so a mesh too), or the pi's R c_far when that is
-# greater; s.
+# greatest Elmore delay of a net
+#
+# The pi's R c_far counts where it is greater.
 proc ::stray_ledger::net_elmore_max {g pi} {
     set t [expr {[dict get $pi R] * [dict get $pi c_far]}]
     dict for {n m} [dict get [rc::nodal $g 1] moments] {
@@ -445,13 +368,15 @@ proc ::stray_ledger::net_elmore_max {g pi} {
     return $t
 }
 
-# Proof 1: pi playback at the unseen points of liberty/grid.tcl, or at POINTS when given:
-# a list of dicts {id ID slew S total F}, each total at least the net's y1 (internal; the
-# user-facing correlate -points stays unseen). DECKS (default {pi full}) names the decks
-# run: {full} alone runs the full net only (drive_net's comparison, proof "drive"), and each
-# row then holds the full net's figures without the pi's. The full deck also measures, at
-# each load, the 20%, 50% and 80% crossings after each input edge: each row's loads, a dict
-# LABEL -> {node delay slew}, delay from the input's 50% point.
+# ------------------------------------------------------------------------------------------
+# Proof 1, pi playback
+# ------------------------------------------------------------------------------------------
+
+# pi and full decks at the points
+#
+# POINTS (internal) are {id slew total}, each total at least the net's y1. DECKS {full}
+# runs the full net alone, for drive_net's comparison, and its rows lack the pi's figures.
+# Each row's loads_full is LABEL -> {node delay slew}, delays from the input's 50% point.
 proc ::stray_ledger::proof_pi {net g kit dcell {points ""} {decks {pi full}}} {
     variable root
     variable pi_points_accept
@@ -471,7 +396,7 @@ proc ::stray_ledger::proof_pi {net g kit dcell {points ""} {decks {pi full}}} {
         set which given
         records correlate point $points {id slew total} id
         foreach p $points {
-            # playback_timing checks both figures; a total below y1 would take load away.
+            # a total below y1 would take load away
             playback_timing $dcell [dict get $p slew] [dict get $p total] 0.0
             if {[dict get $p total] < $y1} {
                 fail [format "correlate: point %s: total load %.4f fF is below net %s's own y1, %.4f fF" \
@@ -486,11 +411,10 @@ proc ::stray_ledger::proof_pi {net g kit dcell {points ""} {decks {pi full}}} {
         set id [dict get $p id]
         set slew [dict get $p slew]
         set extra [expr {([dict get $p total] - $y1) / $nl}]
-        # The net with the extra load shared over its loads, and its pi, for each edge at the
-        # receivers (their rise or fall capacitance; reduce_net's cpin_rise and cpin_fall).
-        # Input edge e1 rises at the driver; an inverting driver's pin, and so every receiver,
-        # falls then. Where the two pis differ, each input edge takes its own in a deck of
-        # its own (pi for e1, pi2 for e2); where they are equal, one deck holds both edges.
+        # pi of each receiver edge
+        #
+        # An inverting driver's receivers fall on the input's rise (e1). Where the two pis
+        # differ, each input edge runs in a pi deck of its own, pi for e1 and pi2 for e2.
         set tnet 0.0
         foreach redge {rise fall} {
             set gp [edge_graph $g $redge $extra]
@@ -508,7 +432,7 @@ proc ::stray_ledger::proof_pi {net g kit dcell {points ""} {decks {pi full}}} {
             dict set models $m [join [list "cnear root 0 [dict get $q c_near]" "rpi root far [dict get $q R]" \
                                     "cfar far 0 [dict get $q c_far]"] \n]
         }
-        # The full net: the network, the receivers' netlists and the extra load at each load.
+        # full net with receivers
         set extracap [dict create]
         dict for {n ld} $loads { dict set extracap $n $extra }
         lassign [network_lines $g $extracap] nlines map
@@ -524,7 +448,8 @@ proc ::stray_ledger::proof_pi {net g kit dcell {points ""} {decks {pi full}}} {
         if {$dk ni {pi full}} { fail "correlate: decks '$decks': a deck is pi or full" }
     }
     if {"full" ni $decks} { fail "correlate: decks '$decks' lacks full, the reference" }
-    # Each load's crossings in the full deck: lK_eE_tXX, K the load's place in loads' order.
+
+    # load crossings in the full deck
     set fmap [lindex [network_lines $g {}] 1]
     set load_keys {}
     set k 0
@@ -575,8 +500,7 @@ proc ::stray_ledger::proof_pi {net g kit dcell {points ""} {decks {pi full}}} {
                 set r [dict get $out ${id}_$m$suffix]
                 foreach e {e1 e2} edge {rise fall} tin {t_edge1 t_edge2} {
                     settled $r $e $edge $m $id $vdd [dict get $dd inverting]
-                    # Each half of the edge (20-50%, 50-80%) is resolved by the fine step when
-                    # it ends inside the span, by tmax after it.
+                    # step through each half-edge
                     foreach h [half_edges $r $e [dict get $tm $tin]] part {20-50% 50-80%} {
                         lassign $h dur end
                         set fastest [expr {min($fastest, $dur)}]
@@ -633,7 +557,7 @@ proc ::stray_ledger::proof_pi {net g kit dcell {points ""} {decks {pi full}}} {
             $steps [expr {[dict get $p fastest]*1e12}] [dict get $p runs]]
         foreach e {e1 e2} edge {rise fall} tin {t_edge1 t_edge2} {
             set tin50 [expr {[dict get $tm $tin] + [dict get $tm ramp] / 2}]
-            # The loads' crossings in the full deck, from the input's 50% point.
+            # load figures from the input's 50%
             set rf [dict get $res $id full]
             set lfig [dict create]
             set k 0
@@ -661,7 +585,7 @@ proc ::stray_ledger::proof_pi {net g kit dcell {points ""} {decks {pi full}}} {
                     $id $edge [expr {[dict get $p slew]*1e12}] [expr {[dict get $p total]*1e15}] [expr {$d(full)*1e12}] [expr {$s(full)*1e12}]]
                 continue
             }
-            # The input falling edge (e2) takes its own pi where it has one.
+            # e2 on its own pi where it has one
             set pim [expr {$e eq "e2" && [dict exists $res $id pi2] ? "pi2" : "pi"}]
             lassign [edge_figures [dict get $res $id $pim] $e $tin50] d(pi) s(pi)
             set de [point_error $d(pi) $d(full)]
@@ -688,7 +612,11 @@ proc ::stray_ledger::proof_pi {net g kit dcell {points ""} {decks {pi full}}} {
                 worst_slew [lindex $gs 0] rows $rows report $report]
 }
 
-# Drive: drive_net's figures against the full net at the unseen points (proof "drive").
+# ------------------------------------------------------------------------------------------
+# Drive
+# ------------------------------------------------------------------------------------------
+
+# drive_net against the full decks
 proc ::stray_ledger::proof_drive {net g kit dcell} {
     set dcell [net_driver $net $dcell]
     set dd [grid::driver $dcell]
@@ -742,21 +670,15 @@ proc ::stray_ledger::proof_drive {net g kit dcell} {
     return $out
 }
 
-# Proof 3, the ngspice side (proof_path NET G KIT DCELL): the path that OpenSTA times, at
-# the driver's three unseen slews with no extra load (the points p1, p4 and p7 of
-# liberty/grid.tcl, total load y1, the net as the SPEF ships it).
-#   real driver  proof 1's full deck (the driver's netlist, the network, the receivers'
-#                netlists): the driver pin's 50% delay and 20-80% slew, and each load's 50%
-#                delay, from the input's 50% point
-#   ideal ramp   decks/ramp_root.sp: a ramp forced at the root whose 20-80% slew is the
-#                pin's slew of the real-driver run for that output edge, the same network
-#                and receivers; each load's 50% delay from the ramp's 50% point, the delay
-#                that OpenSTA's Elmore (sta::find_elmore) is held against (design review D2;
-#                second review, case 3); and the same ramp with each receiver as its Liberty
-#                pin capacitance of the edge (ramp_delay_pincap)
-# Returns a dict {driver rows report}; rows one per point and output edge: {id slew in_edge
-# out_edge delay_pin slew_pin loads}, loads LABEL -> {node delay wire ramp_delay
-# ramp_delay_pincap}, wire the load's 50% less the pin's, times in s.
+# ------------------------------------------------------------------------------------------
+# Proof 3, ngspice side
+# ------------------------------------------------------------------------------------------
+
+# real driver and ideal ramp
+#
+# OpenSTA's Elmore is held against the ideal ramp's delay (D2). Rows, one per point and
+# output edge: id slew in_edge out_edge delay_pin slew_pin loads, and loads LABEL -> {node
+# delay wire ramp_delay ramp_delay_pincap}, wire the load's 50% less the pin's (s).
 proc ::stray_ledger::proof_path {net g kit dcell} {
     variable root
     set vdd [dict get $kit vdd]
@@ -771,7 +693,8 @@ proc ::stray_ledger::proof_path {net g kit dcell} {
     if {[llength $pts] != 3} { fail "correlate: net $net: [llength $pts] unseen points carry no extra load, not 3" }
     set pp [proof_pi $net $g $kit $dcell $pts {full}]
     set loads [dict get $g loads]
-    # the real driver's figures, per point and output edge
+
+    # real driver by output edge
     set real [dict create]
     foreach row [dict get $pp rows] {
         set in [dict get $row edge]
@@ -779,10 +702,11 @@ proc ::stray_ledger::proof_path {net g kit dcell} {
         dict set real [dict get $row id] $out [dict create id [dict get $row id] slew [dict get $row slew] in_edge $in \
             out_edge $out delay_pin [dict get $row delay_full] slew_pin [dict get $row slew_full] loads_full [dict get $row loads_full]]
     }
-    # The ideal-ramp decks: rise then fall at the root, each with its edge's pin slew; one
-    # with the receivers' netlists (ramp), and beside it two with each receiver as its
-    # Liberty pin capacitance, rise_capacitance (caprise) and fall_capacitance (capfall), the
-    # linear loads that OpenSTA's Elmore holds.
+
+    # ideal-ramp decks
+    #
+    # caprise and capfall hold each receiver as its Liberty pin capacitance of the edge, the
+    # linear load that OpenSTA's Elmore holds.
     set nets [dict create]
     lassign [network_lines $g {}] nl map
     dict set nets ramp [concat $nl [receiver_lines $loads $map]]
@@ -811,9 +735,8 @@ proc ::stray_ledger::proof_path {net g kit dcell} {
         set k 0
         dict for {n ld} $loads {
             incr k
-            # the delay itself, root 50% to load 50%, so that ngspice prints its own six digits
-            # (a sub-picosecond delay read as a difference of two times of nanoseconds keeps
-            # three)
+            # A sub-picosecond delay taken as the difference of two times of nanoseconds
+            # keeps three digits, so ngspice measures it whole.
             lappend meas ".meas tran r${k}_e1_d TRIG v(root) VAL=[expr {0.5 * $vdd}] RISE=1 TD=$t1 TARG v([dict get $map $n]) VAL=[expr {0.5 * $vdd}] RISE=1 TD=$t1"
             lappend meas ".meas tran r${k}_e2_d TRIG v(root) VAL=[expr {0.5 * $vdd}] FALL=1 TD=$t2 TARG v([dict get $map $n]) VAL=[expr {0.5 * $vdd}] FALL=1 TD=$t2"
             lappend meas ".meas tran r${k}_e1_end FIND v([dict get $map $n]) AT=[spice::num [expr {$t2 - 2 * $tmax}]]"
@@ -869,9 +792,11 @@ proc ::stray_ledger::proof_path {net g kit dcell} {
     return [dict create driver $dcell rows $rows report $report]
 }
 
-# signed_error MODEL REF: {DIFF SENSE}: DIFF = MODEL - REF (s), and SENSE optimistic when
-# the model's delay is less than the reference's (a late path timed early), pessimistic
-# when greater, exact when equal. A value that is not a number fails.
+# ------------------------------------------------------------------------------------------
+# Proof 3, comparison
+# ------------------------------------------------------------------------------------------
+
+# signed error of a delay
 proc ::stray_ledger::signed_error {model ref} {
     foreach v [list $model $ref] {
         if {![string is double -strict $v] || $v != $v} { fail "signed_error: '$v' is not a number" }
@@ -880,26 +805,11 @@ proc ::stray_ledger::signed_error {model ref} {
     return [list $d [expr {$d < 0 ? "optimistic" : ($d > 0 ? "pessimistic" : "exact")}]]
 }
 
-# Proof 3 (proof_sta NET G KIT DCELL): OpenSTA against ngspice on the same path. The ngspice
-# side is proof_path; OpenSTA's is sta_path on the structure's SPEF written by write_spef
-# with every net driven by DCELL, in three cases:
-#   reduced_dmp   the reduced SPEF under dmp_ceff_elmore: rising outputs judged (D1)
-#   full_dmp      the full SPEF under dmp_ceff_elmore: both edges
-#   full_arnoldi  the full SPEF under arnoldi, from the timing graph alone (D3): both edges
-# Judged figures (items, keys CASE/POINT/EDGE, EDGE the driver's output edge):
-#   driver_delay  the driver arc's delay against ngspice's pin delay from the input's 50%,
-#                 in % of max(ngspice, 40 ps)
-#   driver_slew   the pin's slew against ngspice's, in % of max(ngspice, 30 ps)
-#   elmore        at each load (key CASE/POINT/EDGE/LOAD_LABEL) where OpenSTA has an Elmore
-#                 delay: sta::find_elmore over ngspice's 50% delay with an ideal ramp of the
-#                 pin's slew at the root, the receivers' netlists at the loads (D2); beside
-#                 it, gating nothing, elmore_pincap: the same over the ramp's delay with
-#                 each receiver as its Liberty pin capacitance of the edge, the load
-#                 OpenSTA's Elmore holds (a receiver is not linear: where the first misses,
-#                 the second says whether the miss is the receiver model's)
-# Reported, gating nothing: each load's wire delay (OpenSTA's wire arc against ngspice's
-# load 50% less pin 50%) and timed path (OpenSTA's arrival against ngspice's load 50% from
-# the input's 50%), as signed errors, optimistic or pessimistic (signed_error).
+# proof 3, OpenSTA against ngspice
+#
+# Items driver_delay, driver_slew and elmore gate, keyed CASE/POINT/EDGE and elmore's
+# CASE/POINT/EDGE/LOAD. elmore_pincap gates nothing and says whether an elmore miss is the
+# receiver model's, since it holds each receiver as its Liberty pin capacitance.
 proc ::stray_ledger::proof_sta {net g kit dcell} {
     variable S
     set dcell [net_driver $net $dcell]
@@ -918,7 +828,8 @@ proc ::stray_ledger::proof_sta {net g kit dcell} {
     set items  [dict get $cmp items]
     set signed [dict get $cmp signed]
     set report [dict get $cmp report]
-    # report_dcalc of the wire arcs (dmp_ceff_elmore): what it printed, in characters
+
+    # report_dcalc of the wire arcs, in characters
     set wd {}
     foreach case {reduced_dmp full_dmp} {
         dict for {sid nets} [dict get $st $case] {
@@ -946,7 +857,10 @@ proc ::stray_ledger::proof_sta {net g kit dcell} {
     return $out
 }
 
-# sta_compare NET DRIVER NG ST PINOF: proof 3's items, signed errors and report
+# proof 3's items, signed errors and report
+#
+# full_arnoldi's Elmore is left out by its case name, since sta::find_elmore is 0.0 under
+# arnoldi (review R7). The reduced SPEF's falling outputs are not judged (D1).
 proc ::stray_ledger::sta_compare {net dcell ng st pinof} {
     set items [dict create driver_delay {} driver_slew {} elmore {} elmore_pincap {}]
     set signed {}
@@ -982,8 +896,8 @@ proc ::stray_ledger::sta_compare {net dcell ng st pinof} {
                 set el [dget $lf elmore ""]
                 set ratio ""
                 set ratio_pc ""
-                # A dmp case's load without an Elmore delay above 0 fails: were it left
-                # out, a SPEF that lost one load's Elmore would still pass the gate.
+                # A dmp load without an Elmore above 0 fails, or a SPEF that lost one
+                # load's Elmore would still pass the gate.
                 if {$elmore_judged} {
                     if {![rc::finite $el] || $el <= 0} {
                         fail "proof 3: net $net, $case $id output $out, load $lab: OpenSTA's Elmore is '$el',\
@@ -1017,22 +931,25 @@ proc ::stray_ledger::sta_compare {net dcell ng st pinof} {
     return [dict create items $items signed $signed report $report]
 }
 
-# edge_figures R E TIN50: the 50% delay from the input's 50% time TIN50 and the 20-80%
-# slew of edge E (e1 or e2) of a pi_playback.sp run's measurements R; s.
+# ------------------------------------------------------------------------------------------
+# Measures and settling
+# ------------------------------------------------------------------------------------------
+
+# delay and slew of an edge
 proc ::stray_ledger::edge_figures {r e tin50} {
     set delay [expr {[dict get $r ${e}_t50] - $tin50}]
     set slew [expr {abs([dict get $r ${e}_t80] - [dict get $r ${e}_t20])}]
     return [list $delay $slew]
 }
 
-# at_level V WANT VDD: V is within the settle check's 1% of VDD of the level WANT.
+# within 1% of vdd of a level
 proc ::stray_ledger::at_level {v want vdd} {
     return [expr {abs($v - $want) <= 0.01 * $vdd}]
 }
 
-# A run whose pin had not settled before an edge, or at the end, is no measurement. The
-# input is low before edge 1 (e1, rising) and at the end; an inverting driver's pin is
-# then high, a non-inverting one's low.
+# pin settled before an edge and at the end
+#
+# The input is low before e1 and at the end, so an inverting driver's pin is high then.
 proc ::stray_ledger::settled {r e edge model id vdd {inverting 1}} {
     set lv [dict get $r ${e}_level]
     set high [expr {$inverting ? ($e eq "e1") : ($e ne "e1")}]
@@ -1047,10 +964,15 @@ proc ::stray_ledger::settled {r e edge model id vdd {inverting 1}} {
     }
 }
 
-# step_tmax_next TMAX T50S: the step deck's time-step rule after a run. T50S is a list of
-# {load delay} (s), the measured 50% delays. Returns {} when TMAX is at most the least delay
-# / 100, else the time step of the next run, that delay / 200. A delay that is not above 0
-# fails, naming its load.
+# ------------------------------------------------------------------------------------------
+# Proof 2, Elmore bound and two-pole step
+# ------------------------------------------------------------------------------------------
+
+# step deck's next time step
+#
+# The first tmax, the least Elmore delay / 200, meets 1/100 of the least 50% delay only where
+# Elmore is at most twice that delay; near the root of a branched tree (fanout4's f.l1,
+# near 3) it need not, so each run is checked (review R2).
 proc ::stray_ledger::step_tmax_next {tmax t50s} {
     variable step_points_accept
     variable step_points_rerun
@@ -1065,11 +987,10 @@ proc ::stray_ledger::step_tmax_next {tmax t50s} {
     return [expr {$t / $step_points_rerun}]
 }
 
-# twopole_errors ITEMS: ITEMS a list of {load model ngspice} step delays (s). Returns a dict:
-#   rows       load -> {err_pct E rel_err_pct R}: E in % of max(ngspice, 40 ps), R in % of
-#              ngspice's own delay, no floor (rel_error)
-#   err_pct worst          the greatest E and its load
-#   rel_err_pct rel_worst  the greatest R and its load
+# two-pole step delay errors
+#
+# Keys: rows (load -> err_pct rel_err_pct), err_pct worst, rel_err_pct rel_worst. rel_err_pct
+# has no floor, since a wire's step delay is often under 1 ps (review R2).
 proc ::stray_ledger::twopole_errors {items} {
     set rows [dict create]
     set e {}
@@ -1088,7 +1009,7 @@ proc ::stray_ledger::twopole_errors {items} {
         rel_err_pct [lindex $gr 1] rel_worst [lindex $gr 0]]
 }
 
-# Proof 2: Elmore bound, and the two-pole step delay against the same run.
+# ideal step at the root
 proc ::stray_ledger::proof_elmore {net g red kit} {
     variable root
     variable step_points_first
@@ -1105,9 +1026,10 @@ proc ::stray_ledger::proof_elmore {net g red kit} {
     } else {
         set elm [dict get $red elmore]
     }
-    # The deck's timing comes from the network itself by nodal analysis (-m1 at each
-    # load, rc::nodal), never from the Elmore delays under test, so that a wrong model
-    # cannot cut the reference run short.
+
+    # Deck timing takes the network's own Elmore delays by nodal analysis, never those under
+    # test, so that a wrong model (elmore_no_downstream) fails the bound on a value rather
+    # than cutting the reference run short.
     set nodal [dict get [rc::nodal $g 1] moments]
     set items {}
     dict for {n ld} $loads { lappend items [list [dget $ld label $n] [expr {-[lindex [dict get $nodal $n] 0]}] $n] }
@@ -1130,7 +1052,7 @@ proc ::stray_ledger::proof_elmore {net g red kit} {
     }
     set tried {}
     for {set run 1} {$run <= $step_attempts} {incr run} {
-        # The step starts step_lead time steps in and rises in one time step.
+        # step edge and stop time
         set trise $tmax
         set tstep [spice::num [expr {$step_lead * $tmax}]]
         set tstop [spice::num [expr {$tstep + $trise + 20 * $maxe}]]
@@ -1143,7 +1065,7 @@ proc ::stray_ledger::proof_elmore {net g red kit} {
         set res [pool::run [out_dir decks elmore_step $net] [list [list $name $deck]] \
             -expect [concat [dict values $names] end_level]]
         set r [dict get $res $name]
-        # The load with the greatest Elmore delay ends at vdd, within the settle check's 1%.
+        # farthest load settled
         if {![at_level [dict get $r end_level] $vdd $vdd]} {
             fail [format "correlate: net %s: the step run's load %s is at %.4f V at the end, not settled within 1%% of %.3f V" \
                       $net [dget $loads $far label $far] [dict get $r end_level] $vdd]
@@ -1194,8 +1116,7 @@ proc ::stray_ledger::proof_elmore {net g red kit} {
         set row [dict create load $lab node $n elmore $e t50 $t ratio $ratio]
         set line [format "  %s: Elmore %.3f ps, simulated 50%% %.3f ps, ratio %.4f" $lab [expr {$e*1e12}] [expr {$t*1e12}] $ratio]
         if {[dict exists $red twopole $n]} {
-            # the two-pole model's step delay against the same run: in % of max(ngspice, 40 ps),
-            # and in % of ngspice's own delay
+            # two-pole step delay, same run
             set tp [dict get $red twopole $n step t50]
             set te [dict get $tpe rows $lab err_pct]
             set tr [dict get $tpe rows $lab rel_err_pct]
