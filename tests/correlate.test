@@ -317,7 +317,7 @@ test correlate-34 {the greatest two-pole errors, unequal values, in both orders:
 
 test correlate-35 {a relative error against a delay of 0 fails} -body {
     ::stray_ledger::rel_error 0.291e-12 0.0
-} -returnCodes error -result {rel_error: the reference is '0.0' and the model '0.291e-12'; a relative error needs a reference that is a number other than 0}
+} -returnCodes error -result {rel_error: the reference is '0.0' and the model '0.291e-12'; a relative error needs a finite model and a reference that is a finite number other than 0}
 
 # ------------------------------------------------------------------------------------------
 # Review R4's failing case, clkbuf_8 on line_m1
@@ -568,5 +568,23 @@ test correlate-58 {proof 3's Elmore gate: a missing or negative Elmore in a dmp 
     list [catch {::sta_case [dict replace $::sta_good full_dmp/rise missing]} m1] $m1 \
          [catch {::sta_case [dict replace $::sta_good full_dmp/rise -1e-12]} m2] $m2
 } -result {1 {proof 3: net w, full_dmp p1 output rise, load w.l1: OpenSTA's Elmore is '', not a delay above 0} 1 {proof 3: net w, full_dmp p1 output rise, load w.l1: OpenSTA's Elmore is '-1e-12', not a delay above 0}}
+
+test correlate-59 {point, slew and relative errors fail on a figure that is not a finite number} -body {
+    list [catch {::stray_ledger::point_error NaN 50e-12} m1] $m1 \
+         [catch {::stray_ledger::slew_error 50e-12 Inf} m2] $m2 \
+         [catch {::stray_ledger::rel_error 1e-12 NaN} m3] $m3
+} -result {1 {point_error: 'NaN' is not a finite number (model 'NaN', reference '50e-12')} 1 {slew_error: 'Inf' is not a finite number (model '50e-12', reference 'Inf')} 1 {rel_error: the reference is 'NaN' and the model '1e-12'; a relative error needs a finite model and a reference that is a finite number other than 0}}
+
+test correlate-60 {a gate whose every row is left out fails, naming the figure} -body {
+    ::stray_ledger::left_out_gate pi_delay {{a/x 6.0}} 5 {a/x} {a}
+} -returnCodes error -result {pi_delay gate: every row is left out (signoff/pending), so nothing is gated}
+
+test correlate-61 {network lines: load capacitance for every load or for none; a load left out fails} -body {
+    set g [::ctest_two_node]
+    set all [lindex [::stray_ledger::network_lines $g [dict create v.a 1e-15 v.b 2e-15]] 0]
+    set none [lindex [::stray_ledger::network_lines $g {}] 0]
+    list [lsearch -all -inline $all c*] [lsearch -all -inline $none c*] \
+         [catch {::stray_ledger::network_lines $g [dict create v.a 1e-15]} m] $m
+} -result {{{c1 n1 0 1.1e-14} {c2 n2 0 4.2e-14}} {{c1 n1 0 1e-14} {c2 n2 0 4e-14}} 1 {network_lines: net v: no load capacitance for v.b}}
 
 cleanupTests

@@ -44,9 +44,12 @@ test sta_path-2 {the signed error's sense: a case built optimistic (OpenSTA 90 p
         [lindex [::stray_ledger::signed_error 1e-12 1e-12] 1]
 } -result {-10.0 optimistic 10.0 pessimistic exact}
 
-test sta_path-3 {a signed error of something that is not a number fails} -body {
-    ::stray_ledger::signed_error NaN 1e-12
-} -returnCodes error -result {signed_error: 'NaN' is not a number}
+test sta_path-3 {a signed error of something that is not a finite number fails, NaN or Inf, model or reference} -body {
+    lmap pair {{NaN 1e-12} {1e-12 Inf} {1e-12 {}}} {
+        catch {::stray_ledger::signed_error {*}$pair} m
+        set m
+    }
+} -result {{signed_error: 'NaN' is not a finite number (model 'NaN', reference '1e-12')} {signed_error: 'Inf' is not a finite number (model '1e-12', reference 'Inf')} {signed_error: '' is not a finite number (model '1e-12', reference '')}}
 
 test sta_path-4 {the least Elmore ratio is picked right, and a ratio under the bound that is not left out is named} -body {
     set out {}

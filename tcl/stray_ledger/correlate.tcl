@@ -35,9 +35,9 @@ namespace eval ::stray_ledger {
 
 # relative error in %, no floor
 proc ::stray_ledger::rel_error {model ref} {
-    if {![string is double -strict $ref] || ![string is double -strict $model] || $ref == 0} {
+    if {![rc::finite $ref] || ![rc::finite $model] || $ref == 0} {
         fail "rel_error: the reference is '$ref' and the model '$model'; a relative error needs a\
-              reference that is a number other than 0"
+              finite model and a reference that is a finite number other than 0"
     }
     return [expr {100.0 * abs($model - $ref) / abs($ref)}]
 }
@@ -47,6 +47,7 @@ proc ::stray_ledger::rel_error {model ref} {
 # The floor of 40 ps is the specification's "5% or 2 ps", since 2 ps is 5% of 40 ps.
 proc ::stray_ledger::point_error {model ref} {
     variable floor_ps
+    finite_figures point_error $model $ref
     set den [expr {max(abs($ref), $floor_ps * 1e-12)}]
     return [expr {100.0 * abs($model - $ref) / $den}]
 }
@@ -56,8 +57,16 @@ proc ::stray_ledger::point_error {model ref} {
 # The floor of 30 ps is the specification's "10% or 3 ps" (sky130_drive.limits.toml).
 proc ::stray_ledger::slew_error {model ref} {
     variable slew_floor_ps
+    finite_figures slew_error $model $ref
     set den [expr {max(abs($ref), $slew_floor_ps * 1e-12)}]
     return [expr {100.0 * abs($model - $ref) / $den}]
+}
+
+# model and reference finite numbers
+proc ::stray_ledger::finite_figures {who model ref} {
+    foreach v [list $model $ref] {
+        if {![rc::finite $v]} { fail "$who: '$v' is not a finite number (model '$model', reference '$ref')" }
+    }
 }
 
 # every value a finite number
@@ -114,6 +123,7 @@ proc ::stray_ledger::left_out_gate {figure items bound left structures {sense ma
             fail "$figure $key is left out (signoff/pending) but this run has no such figure"
         }
     }
+    if {![llength $out]} { fail "$figure gate: every row is left out (signoff/pending), so nothing is gated" }
     return [expr {$sense eq "max" ? [greatest $out] : [least $out]}]
 }
 
@@ -209,7 +219,13 @@ proc ::stray_ledger::network_lines {g loadcap} {
     }
     set g0 $g
     set loads [dict get $g0 loads]
-    dict for {n ld} $loads { dict set loads $n cpin [dget $loadcap $n 0.0] }
+    # An empty LOADCAP means the receivers' netlists stand at the loads. A partial one is
+    # refused: a load it leaves out would silently take 0 F.
+    set missing [lmap n [dict keys $loads] { expr {[dict exists $loadcap $n] ? [continue] : $n} }]
+    if {[dict size $loadcap] && [llength $missing]} {
+        fail "network_lines: net [dict get $g net]: no load capacitance for [join $missing {, }]"
+    }
+    dict for {n ld} $loads { dict set loads $n cpin [expr {[dict size $loadcap] ? [dict get $loadcap $n] : 0.0}] }
     dict set g0 loads $loads
     set lines {}
     set i 0
@@ -798,9 +814,7 @@ proc ::stray_ledger::proof_path {net g kit dcell} {
 
 # signed error of a delay
 proc ::stray_ledger::signed_error {model ref} {
-    foreach v [list $model $ref] {
-        if {![string is double -strict $v] || $v != $v} { fail "signed_error: '$v' is not a number" }
-    }
+    finite_figures signed_error $model $ref
     set d [expr {double($model) - double($ref)}]
     return [list $d [expr {$d < 0 ? "optimistic" : ($d > 0 ? "pessimistic" : "exact")}]]
 }
