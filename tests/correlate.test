@@ -502,9 +502,9 @@ test correlate-52 {a gate whose bound is not a number fails} -body {
 
 test correlate-53 {a load's pin capacitance by edge; a load with no fall capacitance fails, naming the load and edge} -body {
     set ld [dict create cell sky130_fd_sc_hd__nand3_1 pin A label q.l1 cpin 2e-15 cpin_rise 2e-15]
-    list [::stray_ledger::load_cpin q.4 $ld rise] \
-         [catch {::stray_ledger::load_cpin q.4 $ld fall} m] $m
-} -result {2e-15 1 {load q.4 (q.l1) has no cpin_fall: its fall pin capacitance is not in the reduction, and the other edge's is not taken for it}}
+    list [::stray_ledger::load_cpin q q.4 $ld rise] \
+         [catch {::stray_ledger::load_cpin q q.4 $ld fall} m] $m
+} -result {2e-15 1 {net q: load q.4 (q.l1) has no cpin_fall: its fall pin capacitance is not in the reduction, and the other edge's is not taken for it}}
 
 test correlate-54 {edge_graph: each load's cpin becomes its edge's capacitance plus the extra load, by hand} -body {
     set g [::stray_ledger::rc::uniform_ladder q 1000.0 50e-15 4]
@@ -523,7 +523,7 @@ test correlate-55 {proof 1 on a load with no fall capacitance fails before any d
     dict set g loads q.l1 $ld
     ::stray_ledger::proof_pi q $g [dict get $::stray_ledger::S kit] sky130_fd_sc_hd__inv_4 \
         [list [dict create id q4 slew 100e-12 total 100e-15]]
-} -returnCodes error -match glob -result {load q.* has no cpin_fall: *}
+} -returnCodes error -match glob -result {net q: load q.* has no cpin_fall: *}
 
 # ------------------------------------------------------------------------------------------
 # OpenSTA's Elmore gate by case name (review R7)

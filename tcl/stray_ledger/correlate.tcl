@@ -728,7 +728,7 @@ proc ::stray_ledger::proof_path {net g kit dcell} {
     dict set nets ramp [concat $nl [receiver_lines $loads $map]]
     foreach e {rise fall} {
         set lc [dict create]
-        dict for {n ld} $loads { dict set lc $n [load_cpin $n $ld $e] }
+        dict for {n ld} $loads { dict set lc $n [load_cpin $net $n $ld $e] }
         dict set nets cap$e [lindex [network_lines $g $lc] 0]
     }
     set tnet 0.0

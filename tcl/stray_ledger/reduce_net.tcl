@@ -133,15 +133,15 @@ proc ::stray_ledger::reduce_graph {net g models tr} {
 # A load without its edge's figure fails, naming it. Taking the other edge's figure in its
 # place would time a falling edge with the rise capacitance and say nothing (design review
 # R9).
-proc ::stray_ledger::load_cpin {node load edge} {
+proc ::stray_ledger::load_cpin {net node load edge} {
     if {$edge ni {rise fall}} { fail "load_cpin: edge '$edge' is not rise or fall" }
     if {![dict exists $load cpin_$edge]} {
-        fail "load $node ([dget $load label $node]) has no cpin_$edge: its $edge pin capacitance\
-              is not in the reduction, and the other edge's is not taken for it"
+        fail "net $net: load $node ([dget $load label $node]) has no cpin_$edge: its $edge pin\
+              capacitance is not in the reduction, and the other edge's is not taken for it"
     }
     set c [dict get $load cpin_$edge]
     if {![rc::finite $c] || $c < 0} {
-        fail "load $node ([dget $load label $node]): cpin_$edge is '$c', not a capacitance of 0 F or more"
+        fail "net $net: load $node ([dget $load label $node]): cpin_$edge is '$c', not a capacitance of 0 F or more"
     }
     return $c
 }
@@ -152,7 +152,7 @@ proc ::stray_ledger::load_cpin {node load edge} {
 proc ::stray_ledger::edge_graph {g edge {extra 0.0}} {
     set loads [dict get $g loads]
     dict for {node load} $loads {
-        dict set loads $node cpin [expr {[load_cpin $node $load $edge] + $extra}]
+        dict set loads $node cpin [expr {[load_cpin [dget $g net ""] $node $load $edge] + $extra}]
     }
     dict set g loads $loads
     return $g
