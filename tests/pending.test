@@ -1,15 +1,25 @@
+# ==========================================================================================
+# pending.test  signoff/check_pending and the pending list's rows
+# ==========================================================================================
+
 source [file join [file dirname [info script]] common.tcl]
 
 set tmp [file join $::sl_root build tests pending]
 file mkdir $tmp
+
+# run check_pending on TEXT
 proc check {text} {
     set p [file join $::tmp pending]
     set f [open $p w]; puts -nonewline $f $text; close $f
     set rc [catch {exec [file join $::sl_root signoff check_pending] $p 2>@1} out]
-    # the last line the script printed (Tcl appends its own note on a non-zero exit)
+    # Tcl appends its own note on a non-zero exit, after the script's last line.
     set lines [lsearch -all -inline -not [split $out \n] {child process exited abnormally}]
     list $rc [lindex $lines end]
 }
+
+# ------------------------------------------------------------------------------------------
+# Accuracy checks
+# ------------------------------------------------------------------------------------------
 
 test pending-1 {the project's own rows pass} -body {
     lindex [check "# comment\nstray-ledger:structure:pair_m1   not built yet\n\n"] 0
@@ -40,6 +50,10 @@ test pending-7 {a key whose check merely starts with spec is the project's own} 
     lindex [check "stray-ledger:specimen:x  not built yet\nspecimen:x  not built yet\n"] 0
 } -result 0
 
+# ------------------------------------------------------------------------------------------
+# Left-out figures against the benches
+# ------------------------------------------------------------------------------------------
+
 # The figures that signoff/benches/structures.tcl leaves out of a gate each stand in
 # signoff/pending as stray-ledger:FIGURE:KEY, and every such row names a figure left out.
 test pending-8 {each figure left out of a bench's gate has its pending row, and each such row a left-out figure} -body {
@@ -55,5 +69,34 @@ test pending-8 {each figure left out of a bench's gate has its pending row, and 
     }
     list [lsort [lmap k $want {expr {$k in $have ? [continue] : $k}}]] [lsort [lmap k $have {expr {$k in $want ? [continue] : $k}}]] [llength $want]
 } -result {{} {} 101}
+
+# ------------------------------------------------------------------------------------------
+# rebuilt
+# ------------------------------------------------------------------------------------------
+
+test pending-9 {a row keyed on rebuilt fails, naming it, with the configuration's name and without (review R11)} -body {
+    list [check "stray-ledger:structure:pair_m1  not built yet\nsky130_cells:rebuilt  1.2%\n"] \
+         [check "rebuilt:x  1.2%\n"]
+} -result {{1 sky130_cells:rebuilt} {1 rebuilt:x}}
+
+test pending-10 {a rebuilt row with an item fails, naming it} -body {
+    check "sky130_cells:rebuilt:sky130_fd_sc_hd__inv_4  1.2%\n"
+} -result {1 sky130_cells:rebuilt:sky130_fd_sc_hd__inv_4}
+
+test pending-11 {a key whose check merely starts with rebuilt is the project's own} -body {
+    lindex [check "stray-ledger:rebuilding:x  not built yet\nrebuilding:x  not built yet\n"] 0
+} -result 0
+
+test pending-12 {a word rebuilt inside a reason does not count} -body {
+    lindex [check "stray-ledger:liberty:inv_4/ss  not built yet: rebuilt by sky130_cells:rebuilt later\n"] 0
+} -result 0
+
+test pending-13 {a spec row and a rebuilt row in one list each fail under their own reason} -body {
+    set p [file join $::tmp pending]
+    set f [open $p w]; puts -nonewline $f "sky130_nets:spec:pi_delay_err  5.2%\nsky130_cells:rebuilt  1.2%\n"; close $f
+    set rc [catch {exec [file join $::sl_root signoff check_pending] $p 2>@1} out]
+    set lines [lsearch -all -inline -not [split [string map [list $p FILE] $out] \n] {child process exited abnormally}]
+    list $rc {*}[lrange $lines 2 end]
+} -result {1 {check_pending: FILE holds rows keyed on an accuracy check, which never stands on that list:} sky130_nets:spec:pi_delay_err {check_pending: FILE holds rows keyed on rebuilt, CI's sample against the committed cells, which never stands on that list:} sky130_cells:rebuilt}
 
 cleanupTests

@@ -1,102 +1,6 @@
-# characterise -cells CELLS -corner CORNER -out FILE ?-label TEXT?
-#
-# NLDM Liberty of kit cells from the project's own ngspice runs, one library per corner
-# (architecture.md, Characterisation). The cells are simulated as read_kit includes them:
-# the kit's layout extracted with its capacitance, under signoff the netlist it gives.
-#
-# Options
-#
-#   Switch    Meaning
-#   -cells    cells of the session's netlists, each with a grid in liberty/grid.tcl, e.g.
-#             {sky130_fd_sc_hd__inv_4 sky130_fd_sc_hd__nand3_1}; combinational cells
-#   -corner   the session's corner (read_kit); another corner fails, naming both
-#   -out      the Liberty file to write; its folder is made
-#   -label    a line for the header comment: the command and commit that made the file
-#   -sample   1: a clocked cell runs only the subset of its grid named by its sample key in
-#             liberty/grid.tcl (CI's sample); 0 (default): the whole grid
-#
-# What is written, per cell, in Liberty's own names
-#
-#   area                 from the kit's LEF (SIZE w BY h), um^2
-#   function             from a switch-level evaluation of the netlist over every input
-#                        state (spice::switch_eval), as a sum of products (Quine-McCluskey)
-#                        or its complement, whichever has fewer literals
-#   timing               one group per arc and side-state group: related_pin, timing_sense
-#                        from the function, timing_type combinational, when (the side
-#                        states it covers), cell_rise, cell_fall, rise_transition,
-#                        fall_transition on the grid of liberty/grid.tcl
-#                        (input_net_transition x total_output_net_capacitance)
-#   internal_power       per arc: rise_power and fall_power on the same grid, the energy
-#                        the supply delivers over the output edge's window, less the static
-#                        current's over the same window, less the load's C vdd^2 where the
-#                        supply charges it (the output rising)
-#   capacitance          per input: rise_capacitance and fall_capacitance, charge over
-#                        swing (spice::pin_capacitance, decks/pin_capacitance.sp), and
-#                        their mean
-#   leakage_power        per input state, with its when; cell_leakage_power their mean
-#   max_capacitance      per output: liberty/grid.tcl's figure, the last load of the grid;
-#                        the run checks it (below)
-#
-# Method
-#
-#   Delay decks (decks/characterise_delay.sp): both edges of the related pin in one deck,
-#   in two copies of the cell, each from the DC operating point with the pin at its first
-#   level (so that a transistor stack's inner nodes have settled), a straight ramp of
-#   20-80% slew the point's input_net_transition; each output drives a capacitor of the
-#   point's total_output_net_capacitance. Delay from the
-#   input's 50% to the output's 50%; transition 20-80%. Each deck's window after an edge
-#   is ramp + t_intrinsic + 20 r_drive C (correlate's playback_timing rule, with the
-#   cell's figures of liberty/grid.tcl and t_intrinsic taken at the point's slew, linear
-#   between its values at 10 ps and 1.5 ns); its time step at most 1/50 of the greater of
-#   ln 4 r_fast C and the cell's fastest output edge at 0.5 fF at that slew (the same
-#   way); a point whose output edge is faster than 20 time steps runs again at 1/50 of
-#   it, at most 2 runs. The output must stand within 1% of vdd of its rail
-#   before each edge and at the end; a point that does not fails, naming its deck.
-#
-#   Side states. For each input and output, the states of the other inputs at which
-#   toggling the input toggles the output sensitise the arc. Where more than one does,
-#   each is run at the probe points (the grid's four corners and its centre); states
-#   whose delays differ by more than 5% at a probe, on either edge, go into separate arcs,
-#   each with its own when; within an arc, each edge's tables are taken from the slowest
-#   state (the greatest delay summed over the probes, each probe's delays divided by
-#   their greatest). The probes' runs are kept for the grid. Each arc's when must hold
-#   exactly the side states simulated for it (char::check_when), or the run fails.
-#
-#   Non-unate inputs. An input that raises the output in some side states and lowers it
-#   in others (mux2i_2's S) gives two arcs, a positive_unate one with the states that
-#   select it and a negative_unate one with the others, each with its when: each edge of
-#   the input has both output edges.
-#
-#   Leakage (decks/characterise_leakage.sp): the DC operating point of each input state,
-#   gmin 1e-15 S; the power of vvpwr and of the inputs held at vdd.
-#
-#   max_capacitance: at the grid's last point (1.5 ns, max_capacitance) the slowest arc's
-#   slower output slew, over every side state simulated there, must be 1.5 ns within 1%,
-#   or the run fails: grid.tcl's figure no longer fits the netlist, and
-#   liberty/max_capacitance.tcl must be run again.
-#
-#   Pool: all decks of a cell (every point and edge of every arc, the pin capacitances,
-#   the leakage states) go into one pool::run, so SL_JOBS cores stay busy; one ngspice
-#   thread a run. Progress goes to standard error: runs done of total, and the slowest.
-#
-# Returns a dict: cell -> {runs N core_seconds S wall_seconds S}, the cost of each cell's
-# characterisation (core-seconds: the sum of its runs' wall-clock times, one core a run).
-#
-# Example
-#
-#   read_kit -pdk sky130A -corner tt
-#   characterise -cells {sky130_fd_sc_hd__inv_4 sky130_fd_sc_hd__nand3_1} -corner tt \
-#       -out build/liberty/sample/sky130_tt.lib
-#
-# Limitations
-#
-#   - Combinational cells only. A cell whose output is neither 0 nor 1 in some input state
-#     (a sequential element, a three-state output) fails, naming the cell and the state.
-#   - The input is a straight ramp (the library's driver waveform is not modelled).
-#   - Internal energy is for the output's edges only; an input pin's own energy, when
-#     the output does not switch, is not characterised.
-#   - Pin capacitance is taken with the first sensitising side state
-#     (spice::default_side) and a 100 ps ramp at every point of the grid.
+# ==========================================================================================
+# characterise.tcl  NLDM Liberty of kit cells from ngspice
+# ==========================================================================================
 
 namespace eval ::stray_ledger {
     namespace export characterise write_liberty
@@ -104,35 +8,40 @@ namespace eval ::stray_ledger {
 
 namespace eval ::stray_ledger::char {
     namespace path ::stray_ledger
-    # States whose delays differ by more than this share at a probe get separate arcs.
+
+    # side states apart at a probe
     variable split 0.05
-    # A run is accepted when its time step is at most 1/20 of the fastest output 20-80%
-    # slew; a rerun takes 1/50; runs a point at most.
+
+    # steps per output edge, runs a point
     variable min_points_per_edge 20
     variable rerun_points_per_edge 50
     variable attempts 2
-    # The leakage deck's operating-point tolerances, tried in order: a run whose log shows
-    # ngspice's transient operating point runs again with the next (decks/characterise_leakage.sp).
+
+    # Operating-point tolerances of the leakage deck, tried in order: a run that falls
+    # back to ngspice's transient operating point runs again with the next.
     variable leak_options {
         {reltol=1e-6 abstol=1e-18 vntol=1e-9 itl1=1000 gminsteps=100 srcsteps=100}
         {reltol=1e-5 abstol=1e-17 vntol=1e-9 itl1=1000}
         {reltol=1e-6 abstol=1e-16 vntol=1e-9 itl1=1000}
     }
-    # The output must stand within this share of vdd of its rail before each edge.
+
+    # settle band, share of vdd
     variable settle_fraction 0.01
-    # max_capacitance: the slower output slew at the grid's last point, and its tolerance.
+
+    # max_capacitance slew and tolerance
     variable max_slew 1.5e-9
     variable max_slew_tol 0.01
-    # Liberty units: time_unit 1ns, capacitive_load_unit 1pf, leakage_power_unit 1nW;
-    # internal energy in capacitive_load_unit x voltage_unit^2 = pJ.
+
+    # Liberty's units in SI. Internal energy is in capacitive_load_unit times voltage_unit
+    # squared, pJ.
     variable unit {time 1e-9 cap 1e-12 leak 1e-9 energy 1e-12}
 }
 
-# ---------------------------------------------------------------------------------------
-# Logic: truth table, function, senses, side states
+# ------------------------------------------------------------------------------------------
+# Truth table and function
+# ------------------------------------------------------------------------------------------
 
-# char::states INPUTS: every input state as a dict PIN -> 0|1, counted up in binary with
-# the first input the most significant bit.
+# input states in binary order
 proc ::stray_ledger::char::states {inputs} {
     set n [llength $inputs]
     set out {}
@@ -146,9 +55,7 @@ proc ::stray_ledger::char::states {inputs} {
     return $out
 }
 
-# char::truth CMD CELL: dict {inputs {...} outputs {...} values {OUT {v0 v1 ...}}}, the
-# output levels over char::states by switch-level evaluation. An output at X in some
-# state (a floating or fighting output, or a sequential cell) fails, naming it.
+# truth table by switch-level evaluation
 proc ::stray_ledger::char::truth {cmd cell} {
     set pins [spice::cell_pins $cmd $cell]
     set inputs [dict get $pins inputs]
@@ -168,15 +75,14 @@ proc ::stray_ledger::char::truth {cmd cell} {
     return [dict create inputs $inputs outputs $outputs values $values]
 }
 
-# char::when LEVELS: Liberty's when for a dict PIN -> 0|1: "A&!B&C"; "" for no pins.
+# Liberty's when of one state
 proc ::stray_ledger::char::when {levels} {
     set lits {}
     dict for {p v} $levels { lappend lits [expr {$v ? $p : "!$p"}] }
     return [join $lits &]
 }
 
-# char::implicants N MINTERMS: the prime implicants of the function that is 1 on MINTERMS
-# (integers below 2^N), each {value mask}: mask bits are don't-cares.
+# prime implicants as value and mask
 proc ::stray_ledger::char::implicants {n minterms} {
     set current [lsort -unique [lmap m $minterms { list $m 0 }]]
     set primes {}
@@ -205,15 +111,13 @@ proc ::stray_ledger::char::implicants {n minterms} {
     return $primes
 }
 
-# char::covers IMPLICANT M: the implicant {value mask} holds minterm M.
+# implicant holds minterm
 proc ::stray_ledger::char::covers {imp m} {
     lassign $imp v mask
     return [expr {($m & ~$mask) == ($v & ~$mask)}]
 }
 
-# char::cover N MINTERMS: a cover of MINTERMS by prime implicants: the essential ones
-# first, then the one covering most of what is left (ties: fewer literals, then the
-# first found). Returns a list of {value mask}.
+# essential primes, then the widest
 proc ::stray_ledger::char::cover {n minterms} {
     set primes [implicants $n $minterms]
     set left $minterms
@@ -251,13 +155,13 @@ proc ::stray_ledger::char::popcount {x} {
     return $c
 }
 
-# char::sop INPUTS COVER: the cover as Liberty's sum of products, first input the most
-# significant bit: "(A1&A2) | (B1&B2) | C1"; its literal count. Returns {TEXT LITERALS}.
+# cover as Liberty's sum of products
 proc ::stray_ledger::char::sop {inputs cover} {
     set n [llength $inputs]
     set terms {}
     set lits 0
-    # Terms in the order of their first literal among the inputs.
+
+    # terms by first literal
     set full [expr {(1 << $n) - 1}]
     set cover [lsort -integer -decreasing -command [list apply {{full a b} {
         set ka [expr {$full & ~[lindex $a 1]}]
@@ -279,9 +183,7 @@ proc ::stray_ledger::char::sop {inputs cover} {
     return [list [join $parts { | }] $lits]
 }
 
-# char::function CMD CELL INPUTS VALUES: Liberty's function of one output from its values
-# over char::states INPUTS: the sum of products of its 1s, or the complement of that of
-# its 0s, whichever has fewer literals (the 1s on a tie). A constant output fails.
+# Liberty's function of one output
 proc ::stray_ledger::char::function {cmd cell inputs values} {
     set n [llength $inputs]
     set ones {}
@@ -298,12 +200,14 @@ proc ::stray_ledger::char::function {cmd cell inputs values} {
     return $t1
 }
 
-# char::arcs CMD CELL TRUTH: the arcs of a combinational cell, a list of dicts {pin P out O
-# sense positive_unate|negative_unate states {SIDE ...}}, SIDE a dict of the other inputs'
-# levels that sensitise the arc, in char::states order. A pin that raises the output in
-# some side states and lowers it in others (non-unate: mux2i_2's S) gives two arcs, one of
-# each sense, each with the side states that select it, so that each edge of the pin has
-# both output edges (the positive_unate arc first).
+# ------------------------------------------------------------------------------------------
+# Arcs and when strings
+# ------------------------------------------------------------------------------------------
+
+# arcs and their side states
+#
+# A non-unate pin (mux2i_2's S) gives two arcs, one of each sense, so that each edge of
+# the pin has both output edges.
 proc ::stray_ledger::char::arcs {cmd cell truth} {
     set inputs [dict get $truth inputs]
     set n [llength $inputs]
@@ -337,10 +241,9 @@ proc ::stray_ledger::char::arcs {cmd cell truth} {
     return $out
 }
 
-# char::when_states WHEN PINS: the states of PINS (dicts PIN -> 0|1, in char::states order)
-# at which Liberty's boolean WHEN is true. WHEN holds pin names, !, &, |, parentheses, 1
-# and 0 (Liberty's ', ^, + and * are not read). A name that is not in PINS, or text that
-# does not parse, fails, naming it.
+# states a when allows
+#
+# Only !, &, |, parentheses, 0 and 1 are read, and Liberty's ', ^, + and * fail.
 proc ::stray_ledger::char::when_states {when pins} {
     set toks [regexp -all -inline {[A-Za-z_][A-Za-z0-9_]*|[!&|()01]|\S} $when]
     foreach t $toks {
@@ -363,10 +266,9 @@ proc ::stray_ledger::char::when_states {when pins} {
     return $out
 }
 
-# when_or, when_not: the recursive descent of when_states, over the token list TOKS from
-# index POS (a variable of the caller), at the state ST. when_or reads a sum of products
-# (OP |, each term by when_or again with OP &), when_not a negation, a parenthesis, 0, 1
-# or a pin.
+# recursive descent of a when
+#
+# when_or reads a sum with OP | and each of its products by calling itself with OP &.
 proc ::stray_ledger::char::when_or {toks posv st when {op |}} {
     upvar 1 $posv pos
     set term [expr {$op eq "|" ? {when_or $toks pos $st $when &} : {when_not $toks pos $st $when}}]
@@ -394,15 +296,13 @@ proc ::stray_ledger::char::when_not {toks posv st when} {
     fail "characterise: when \"$when\" does not parse at '$t'"
 }
 
-# char::when_text WHENS: the when of an arc that covers the side states WHENS (each a
-# when_states-readable product): the one product, or their sum with each in parentheses.
+# when of several side states
 proc ::stray_ledger::char::when_text {ws} {
     if {[llength $ws] == 1} { return [lindex $ws 0] }
     return [join [lmap x $ws { string cat ( $x ) }] { | }]
 }
 
-# char::check_when CELL ARC: the arc's when holds exactly the side states simulated for it,
-# or a failure naming the state that one has and the other lacks.
+# when against the simulated states
 proc ::stray_ledger::char::check_when {cell arc} {
     set w [when_text [dict get $arc when]]
     if {$w eq ""} { return }
@@ -423,11 +323,11 @@ proc ::stray_ledger::char::check_when {cell arc} {
     }
 }
 
-# ---------------------------------------------------------------------------------------
+# ------------------------------------------------------------------------------------------
 # Side-state probes
+# ------------------------------------------------------------------------------------------
 
-# char::probe_points SLEWS LOADS: the grid's four corners and its centre, as {si ci}
-# index pairs (the centre at the middle index, n / 2 rounded down).
+# grid corners and centre
 proc ::stray_ledger::char::probe_points {slews loads} {
     set ns [expr {[llength $slews] - 1}]
     set nl [expr {[llength $loads] - 1}]
@@ -435,16 +335,11 @@ proc ::stray_ledger::char::probe_points {slews loads} {
                  [list [expr {[llength $slews] / 2}] [expr {[llength $loads] / 2}]]]
 }
 
-# char::group_states PROBES: PROBES is a list of {STATE DELAYS}, STATE a when string and
-# DELAYS a list, one a probe point, of {rise D fall D} (s, the output edge's delay). States
-# whose delays differ by more than $split of the greater at any probe, on either edge, go
-# into separate groups. Each state joins the first group all of whose members it is
-# within $split of, taken slowest first. Slowness is the sum, over probes and edges, of
-# the state's delay divided by the greatest delay of any state at that probe and edge
-# (a delay at or below 0 counts its share as 0). Returns a list of groups, slowest first,
-# each {states {STATE ...} rise STATE fall STATE}: rise and fall the member slowest on
-# that edge by the same sum over that edge alone. An empty list or a probe count that
-# differs between states fails.
+# side states into timing groups
+#
+# Each state, slowest first, joins the first group whose every member is within $split
+# of it. A state's slowness is the sum, over probes and edges, of its delay divided by
+# the greatest delay at that probe and edge.
 proc ::stray_ledger::char::group_states {probes} {
     variable split
     if {![llength $probes]} { fail "characterise: no side state to group" }
@@ -454,7 +349,8 @@ proc ::stray_ledger::char::group_states {probes} {
             fail "characterise: side state [lindex $it 0] has [llength [lindex $it 1]] probe(s), not $np"
         }
     }
-    # The greatest delay per probe and edge.
+
+    # greatest delay per probe and edge
     foreach e {rise fall} {
         for {set k 0} {$k < $np} {incr k} {
             set top($e,$k) 0.0
@@ -480,7 +376,8 @@ proc ::stray_ledger::char::group_states {probes} {
         lappend scored [list $st $ds $score(all) $score(rise) $score(fall) $idx]
         incr idx
     }
-    # Slowest first; a tie keeps the given order.
+
+    # slowest first, ties in given order
     set scored [lsort -command [list apply {{a b} {
         set c [expr {[lindex $b 2] - [lindex $a 2]}]
         if {$c > 0} { return 1 } elseif {$c < 0} { return -1 }
@@ -518,8 +415,7 @@ proc ::stray_ledger::char::group_states {probes} {
     return $out
 }
 
-# char::close_delays A B: probe lists A and B are within $split of each other at every
-# probe on both edges.
+# within split at every probe
 proc ::stray_ledger::char::close_delays {a b} {
     variable split
     foreach pa $a pb $b {
@@ -533,14 +429,11 @@ proc ::stray_ledger::char::close_delays {a b} {
     return 1
 }
 
-# ---------------------------------------------------------------------------------------
-# Decks
+# ------------------------------------------------------------------------------------------
+# Delay decks
+# ------------------------------------------------------------------------------------------
 
-# char::point_timing CELL SLEW LOAD ?TMAX?: playback_timing's window for a lumped load
-# (T_net 0), with t_intrinsic at the point's own slew: linear in the slew between the
-# cell's t_intrinsic_10ps and t_intrinsic_1500ps (liberty/grid.tcl), clamped to the axis.
-# The first time step is 1/50 of the greater of ln 4 r_fast LOAD and the cell's fastest
-# output edge at 0.5 fF at this slew (edge_10ps to edge_1500ps, the same way), or TMAX.
+# deck timing of one point
 proc ::stray_ledger::char::point_timing {cell slew load {tmax ""}} {
     variable rerun_points_per_edge
     set tm [playback_timing $cell $slew $load 0.0 "" "" characterise [at_slew $cell t_intrinsic $slew]]
@@ -550,24 +443,49 @@ proc ::stray_ledger::char::point_timing {cell slew load {tmax ""}} {
     set tmax [spice::num $tmax]
     dict set tm tmax $tmax
     dict set tm fine $tmax
-    # One window after the edge: both copies' edges start at t_edge1 (char::delay_job).
+
+    # Both copies' edges start at t_edge1, so the run ends one window after it.
     dict set tm tstop [spice::num [expr {[dict get $tm t_edge1] + [dict get $tm window]}]]
     dict set tm t_end [spice::num [expr {[dict get $tm tstop] - 2 * $tmax}]]
     return $tm
 }
 
-# char::at_slew CELL KEY SLEW: the cell's figure KEY (t_intrinsic or edge) at the input
-# slew SLEW: linear in the slew between KEY_10ps and KEY_1500ps of liberty/grid.tcl,
-# clamped to that axis.
+# grid figure at an input slew
+#
+# grid::geometric may give the axis end as 1.5000000000000002e-9, so a slew within a
+# relative 1e-9 of an end counts as that end. A slew further out fails.
 proc ::stray_ledger::char::at_slew {cell key slew} {
     set g [grid::cell $cell]
-    set f [expr {min(1.0, max(0.0, ($slew - 10e-12) / (1.5e-9 - 10e-12)))}]
-    return [expr {[dict get $g ${key}_10ps] + $f * ([dict get $g ${key}_1500ps] - [dict get $g ${key}_10ps])}]
+    foreach end {10ps 1500ps} {
+        if {![dict exists $g ${key}_$end]} {
+            fail "characterise: $cell has no ${key}_$end in liberty/grid.tcl"
+        }
+        set figure($end) [dict get $g ${key}_$end]
+        if {![rc::finite $figure($end)]} {
+            fail "characterise: $cell's ${key}_$end in liberty/grid.tcl is '$figure($end)',\
+                  not a finite number"
+        }
+    }
+    if {![rc::finite $slew]} {
+        fail "characterise: $cell $key at input slew '$slew' s: not a finite number"
+    }
+
+    set first 10e-12
+    set last  1.5e-9
+    if {$slew < $first * (1.0 - 1e-9) || $slew > $last * (1.0 + 1e-9)} {
+        fail [format "characterise: %s %s at input slew %.12g ps: outside the axis of liberty/grid.tcl,\
+            10 ps to 1500 ps" $cell $key [expr {$slew * 1e12}]]
+    }
+    set f [expr {($slew - $first) / ($last - $first)}]
+    if {$f <= 0.0} { return [expr {double($figure(10ps))}] }
+    if {$f >= 1.0} { return [expr {double($figure(1500ps))}] }
+    return [expr {$figure(10ps) + $f * ($figure(1500ps) - $figure(10ps))}]
 }
 
-# char::ramp_pwl TM VDD FROM: the PWL corners of one input edge of playback_timing's dict TM:
-# FROM (0 or VDD) until t_edge1, then a straight ramp to the other rail in ramp, written as
-# $ramp_segments collinear segments.
+# PWL of one input ramp
+#
+# The ramp is written as collinear segments so that ngspice puts a time point on each
+# corner.
 proc ::stray_ledger::char::ramp_pwl {tm vdd from} {
     variable ::stray_ledger::ramp_segments
     set to [expr {$from == 0 ? $vdd : 0.0}]
@@ -581,13 +499,12 @@ proc ::stray_ledger::char::ramp_pwl {tm vdd from} {
     return [join $pwl { }]
 }
 
-# char::delay_job CMD CELL ARC SIDE SI CI SLEW LOAD ?TMAX?: one delay deck: a dict {name
-# deck expect timing}. Both copies' edges start at the timing's t_edge1 and run for one
-# window; the run stops at t_edge1 + window. The .tran print step is tmax / 10: with it
-# equal to tmax, mux2i_2's A0 deck (A1 high, S low) at 10 ps and 0.5 fF stopped at the
-# input's first corner with 'timestep too small' on copy 2's source; with tmax / 10 it
-# runs, and its delays agree with a run whose edges start at 1 ns within 0.002 ps (run
-# 2026-12-20).
+# delay deck of one point
+#
+# The .tran print step is tmax / 10. At tmax, mux2i_2's A0 deck (A1 high, S low) at
+# 10 ps and 0.5 fF stopped at the input's first corner with 'timestep too small', and
+# at tmax / 10 its delays agree within 0.002 ps with a run whose edges start at 1 ns
+# (run 2026-12-20).
 proc ::stray_ledger::char::delay_job {cmd cell arc side si ci slew load {tmax ""}} {
     set kit [need $cmd kit]
     set vdd [dict get $kit vdd]
@@ -621,11 +538,7 @@ proc ::stray_ledger::char::delay_job {cmd cell arc side si ci slew load {tmax ""
         expect $expect timing $tm]
 }
 
-# char::delay_result CMD CELL ARC R TIMING LOAD VDD DECK: the point's figures from a
-# characterise_delay.sp run R: dict {rise {delay D transition S energy E} fall {...}
-# fastest S}, s and J, rise and fall the output's edges. An output not at its rail (1% of
-# vdd) as its edge starts or at the end fails, naming DECK. The energy of each edge is
-# -vdd (q - i_static (t_end - t_edge)), less load vdd^2 where the output rises.
+# figures of one delay run
 proc ::stray_ledger::char::delay_result {cmd cell arc r tm load vdd deck} {
     variable settle_fraction
     set pos [expr {[dict get $arc sense] eq "positive_unate"}]
@@ -633,7 +546,7 @@ proc ::stray_ledger::char::delay_result {cmd cell arc r tm load vdd deck} {
     set window [expr {[dict get $tm t_end] - [dict get $tm t_edge1]}]
     set fastest ""
     foreach e {e1 e2} {
-        # e1: the related pin rises; a positive_unate output rises with it.
+        # e1 is the rising input
         set edge [expr {($e eq "e1") == $pos ? "rise" : "fall"}]
         set start [expr {$edge eq "rise" ? 0.0 : $vdd}]
         set end [expr {$vdd - $start}]
@@ -658,8 +571,11 @@ proc ::stray_ledger::char::delay_result {cmd cell arc r tm load vdd deck} {
     return $out
 }
 
-# char::leak_job CMD CELL STATE ?ATTEMPT?: the leakage deck of one input state: {name deck
-# expect state attempt}, with the tolerances of leak_options' entry ATTEMPT (from 1).
+# ------------------------------------------------------------------------------------------
+# Leakage
+# ------------------------------------------------------------------------------------------
+
+# leakage deck of one state
 proc ::stray_ledger::char::leak_job {cmd cell state {attempt 1}} {
     variable leak_options
     set kit [need $cmd kit]
@@ -681,11 +597,10 @@ proc ::stray_ledger::char::leak_job {cmd cell state {attempt 1}} {
         expect {i_vpwr i_inputs p_leak} state $state attempt $attempt]
 }
 
-# char::leak_converged CMD CELL WHEN FOLDER: 1 when the leakage run in FOLDER found its
-# operating point by Newton iteration, gmin stepping or source stepping; 0 when its log
-# shows the transient operating point (ngspice's last resort, whose answer for a leaking
-# cell at these tolerances was off by orders of magnitude, even of the wrong sign). A
-# folder with no run.log fails.
+# operating point converged
+#
+# ngspice's transient operating point, its last resort, gave leakages off by orders of
+# magnitude and even of the wrong sign, so a log that shows it is not converged.
 proc ::stray_ledger::char::leak_converged {cmd cell w folder} {
     set log [file join $folder run.log]
     if {![file readable $log]} { fail "$cmd: $cell leakage at $w: no run.log in $folder" }
@@ -696,11 +611,7 @@ proc ::stray_ledger::char::leak_converged {cmd cell w folder} {
     return 1
 }
 
-# char::leakage CMD CELL DIR RESULTS JOBS: each input state's leakage from the first runs
-# (RESULTS, name -> measurements; JOBS, when -> leak_job), running again with the next of
-# leak_options every state whose operating point fell back to the transient one. A state
-# that falls back at every entry fails, naming its last deck; so does a leakage that is not
-# above 0. Returns {when W value P} a state, in JOBS' order.
+# leakage of every state, with reruns
 proc ::stray_ledger::char::leakage {cmd cell dir results jobs} {
     variable leak_options
     set done [dict create]
@@ -733,11 +644,11 @@ proc ::stray_ledger::char::leakage {cmd cell dir results jobs} {
     return [lmap w [dict keys $jobs] { dict create when $w value [dict get $done $w] }]
 }
 
-# ---------------------------------------------------------------------------------------
+# ------------------------------------------------------------------------------------------
 # One cell
+# ------------------------------------------------------------------------------------------
 
-# char::run_pool DIR JOBS: pool::run over JOBS (dicts with name deck expect); returns
-# name -> measurements. Every run's expected names are required of it.
+# pool run with required measures
 proc ::stray_ledger::char::run_pool {dir jobs} {
     set expect {}
     foreach j $jobs {
@@ -758,13 +669,7 @@ proc ::stray_ledger::char::run_pool {dir jobs} {
     return $out
 }
 
-# char::cell_data CMD CELL: every figure of one cell: dict {cell area function {OUT F}
-# inputs {PIN ...} outputs {PIN ...} caps {PIN {rise C fall C capacitance C ...}} arcs
-# {ARC ...} leakage {{when W value P} ...} axes {...} max_capacitance F stats {runs N
-# core_seconds S wall_seconds S}}, SI units. Each arc:
-# {pin out sense when {W ...} tables {cell_rise {{row}...} cell_fall ... rise_transition
-# ... fall_transition ... rise_power ... fall_power ...}}, rows over the slew axis and
-# columns over the load axis.
+# every figure of one cell
 proc ::stray_ledger::char::cell_data {cmd cell} {
     variable max_slew
     variable max_slew_tol
@@ -780,7 +685,7 @@ proc ::stray_ledger::char::cell_data {cmd cell} {
     set t0 [clock milliseconds]
     set pool_before [pool::tally]
 
-    # Probes: the arcs with more than one sensitising side state.
+    # probes of multi-state arcs
     set probes [probe_points $slews $loads]
     set results [dict create]
     set jobs {}
@@ -799,7 +704,8 @@ proc ::stray_ledger::char::cell_data {cmd cell} {
     if {[llength $jobs]} {
         set results [dict merge $results [points $cmd $cell $dir $jobs $jobinfo $loads $slews $vdd]]
     }
-    # Each arc's groups of side states.
+
+    # each arc's side-state groups
     set plan {}
     foreach arc $arcs {
         set sts [dict get $arc states]
@@ -827,9 +733,11 @@ proc ::stray_ledger::char::cell_data {cmd cell} {
                 rise $by_when([dict get $grp rise]) fall $by_when([dict get $grp fall])]]
         }
     }
-    # Each arc's when must hold exactly the side states simulated for it.
+
+    # when against simulated states
     foreach arc $plan { check_when $cell $arc }
-    # The grid, every chosen side state of every arc; the probes' runs are kept.
+
+    # grid runs, probes kept
     set jobs {}
     set jobinfo [dict create]
     foreach arc $plan {
@@ -846,7 +754,8 @@ proc ::stray_ledger::char::cell_data {cmd cell} {
             }
         }
     }
-    # Pin capacitances and leakage states join the same pool.
+
+    # pin capacitance and leakage, same pool
     set others {}
     foreach pin $inputs {
         set pj [spice::pin_capacitance_job $cmd $cell $pin ""]
@@ -861,7 +770,7 @@ proc ::stray_ledger::char::cell_data {cmd cell} {
     }
     set results [dict merge $results [points $cmd $cell $dir $jobs $jobinfo $loads $slews $vdd $others]]
 
-    # Tables.
+    # tables
     set arcs_out {}
     foreach arc $plan {
         set tables [dict create]
@@ -888,9 +797,10 @@ proc ::stray_ledger::char::cell_data {cmd cell} {
             sense [dict get $arc sense] when [dict get $arc when] tables $tables]
     }
 
-    # max_capacitance: the slowest arc's slower slew at the grid's last point, over every
-    # side state simulated there (the last point is a probe point, so every state of an
-    # arc with several has run it).
+    # max_capacitance check
+    #
+    # The last point is a probe point, so every side state of an arc with several has run
+    # there.
     set worst 0.0
     set worst_arc ""
     set last [format "s%02d.c%02d" [expr {[llength $slews] - 1}] [expr {[llength $loads] - 1}]]
@@ -909,7 +819,7 @@ proc ::stray_ledger::char::cell_data {cmd cell} {
             $worst_arc [expr {$worst*1e12}]]
     }
 
-    # Pins and leakage.
+    # pins and leakage
     set caps [dict create]
     foreach pin $inputs {
         set pj [dict get $pinjob $pin]
@@ -931,10 +841,9 @@ proc ::stray_ledger::char::cell_data {cmd cell} {
         axes $ax max_capacitance $cmax stats $stats]
 }
 
-# char::points CMD CELL DIR JOBS JOBINFO LOADS SLEWS VDD ?OTHERS?: runs the delay JOBS
-# (and OTHERS, whose raw measurements are returned as they are) in one pool, checks each
-# delay point and reruns those whose time step was too coarse for their output edge, at
-# most $attempts runs a point. Returns name -> figures (delay_result) or measurements.
+# delay points, rerun where coarse
+#
+# OTHERS run in the first pool and return their measurements as they are.
 proc ::stray_ledger::char::points {cmd cell dir jobs jobinfo loads slews vdd {others {}}} {
     variable min_points_per_edge
     variable rerun_points_per_edge
@@ -971,7 +880,7 @@ proc ::stray_ledger::char::points {cmd cell dir jobs jobinfo loads slews vdd {ot
     return $out
 }
 
-# char::lef_area CMD CELL: the cell's area from the kit's LEF (SIZE w BY h), um^2.
+# cell area from the kit's LEF
 proc ::stray_ledger::char::lef_area {cmd cell} {
     set kit [need $cmd kit]
     set lib [dict get $kit cell_library]
@@ -987,8 +896,9 @@ proc ::stray_ledger::char::lef_area {cmd cell} {
     return [expr {$w * $h}]
 }
 
-# ---------------------------------------------------------------------------------------
-# The command
+# ------------------------------------------------------------------------------------------
+# characterise
+# ------------------------------------------------------------------------------------------
 
 proc ::stray_ledger::characterise {args} {
     set cmd characterise
@@ -1003,7 +913,8 @@ proc ::stray_ledger::characterise {args} {
     set data {}
     set stats [dict create]
     foreach cell $cells {
-        # A cell that no netlist holds fails here, naming it.
+        # Every cell is looked up before the first run, so a cell that no netlist or
+        # grid holds fails at once.
         spice::subckt $cmd $cell
         grid::cell $cell
     }
@@ -1023,22 +934,23 @@ proc ::stray_ledger::characterise {args} {
     return $stats
 }
 
-# ---------------------------------------------------------------------------------------
-# The Liberty writer
+# ------------------------------------------------------------------------------------------
+# Liberty writer
+# ------------------------------------------------------------------------------------------
 
-# char::fmt X SCALE: X / SCALE with 6 significant digits, as the file writes its numbers.
+# number as the file writes it
 proc ::stray_ledger::char::fmt {x scale} {
     set v [format %.6g [expr {double($x) / $scale}]]
     if {$v eq "-0"} { set v 0 }
     return $v
 }
 
-# char::index LIST SCALE: a Liberty index string "a, b, c".
+# Liberty index string
 proc ::stray_ledger::char::index {list scale} {
     return [join [lmap v $list { fmt $v $scale }] {, }]
 }
 
-# char::table_lines TYPE TEMPLATE AXES ROWS SCALE INDENT: the lines of one table group.
+# lines of one table group
 proc ::stray_ledger::char::table_lines {type template axes rows scale ind} {
     variable unit
     set lines [list "$ind$type (\"$template\") \{"]
@@ -1050,8 +962,7 @@ proc ::stray_ledger::char::table_lines {type template axes rows scale ind} {
     return $lines
 }
 
-# char::liberty KIT DATA LABEL ?NAME?: the Liberty text of the cells DATA (char::cell_data
-# dicts) at the session's corner KIT; NAME (default sky130_CORNER.lib) opens the header.
+# Liberty text of the cells
 proc ::stray_ledger::char::liberty {kit data label {name ""}} {
     variable unit
     set corner [dict get $kit corner]
@@ -1119,7 +1030,7 @@ proc ::stray_ledger::char::liberty {kit data label {name ""}} {
                 "        index_2 (\"[index [dict get $ax load] [dict get $unit cap]]\");" "    \}"
         }
         if {[dict exists $d ff]} {
-            # A clocked cell's constraint, pulse width and input-energy templates.
+            # clocked cell's templates
             set cax [index [dict get $d caxis] [dict get $unit time]]
             lappend lines "    lu_table_template (\"con_$short\") \{" "        variable_1 : constrained_pin_transition;" \
                 "        variable_2 : related_pin_transition;" "        index_1 (\"$cax\");" "        index_2 (\"$cax\");" "    \}" \
@@ -1194,27 +1105,10 @@ proc ::stray_ledger::char::liberty {kit data label {name ""}} {
     return "[join $lines \n]\n"
 }
 
-# write_liberty -cells CELLS -out FILE ?-label TEXT? ?-sample 0|1?
-#
-# Writes the Liberty of CELLS, as characterise wrote them in this session, to FILE: the
-# same text that characterise writes for those cells, in the order given. It serves a
-# committed subset of a library, such as CI's sample (liberty/sample/sky130_tt.lib), that
-# must equal the full library's cells.
-#
-#   Switch    Meaning
-#   -cells    cells that characterise ran in this session, at the session's corner
-#   -out      the Liberty file to write
-#   -label    the header comment's line: the command and commit that made the file
-#   -sample   1: a clocked cell's tables cut to the subset of its grid that CI's sample
-#             runs (grid::cell's sample; characterise -sample 1 runs that subset alone)
-#
-# A cell that characterise has not run in the session, or ran at another kit or corner,
-# fails, naming it.
-#
-# Example
-#
-#   characterise -cells {sky130_fd_sc_hd__inv_4 sky130_fd_sc_hd__nand3_1} -corner tt -out a.lib
-#   write_liberty -cells {sky130_fd_sc_hd__nand3_1} -out b.lib
+# ------------------------------------------------------------------------------------------
+# write_liberty
+# ------------------------------------------------------------------------------------------
+
 proc ::stray_ledger::write_liberty {args} {
     variable S
     set cmd write_liberty
