@@ -1,12 +1,13 @@
-# Bench elmore_bound (signoff/sky130_nets.toml): proof 2 on every net of the bench structures
-# (signoff/benches/structures.tcl); each load is its receiver's pin capacitance, measured in
-# ngspice. The bound gates trees only; a mesh is named and gates nothing.
-# Run as: bin/stray-ledger signoff/benches/elmore_bound.tcl
-# Prints: ratio_min, the least Elmore / simulated 50% step delay over every load of every tree.
+# ==========================================================================================
+# elmore_bound.tcl  bench of proof 2, the Elmore bound
+# ==========================================================================================
+
 source signoff/benches/structures.tcl
 set results [bench_each {
     return [correlate -net $net -points unseen -proof elmore]
 }]
+
+# least ratio over the trees
 set ratios {}
 foreach r $results {
     if {![dict get $r elmore gates]} {

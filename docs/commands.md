@@ -1,41 +1,93 @@
-# stray-ledger commands
+# stray-ledger command reference
 
-Units: µm, fF, Ω, ps, V in what the commands print; SI (m, F, Ω, s) in the results they
-return. Each command checks its options; an unknown option, a missing value, or a bad
-value fails with a message that names it. A command that needs an earlier step and finds
-it missing fails and names the command to run first. Each result records the kit, the
-corner, the structure and the structure file's hash, and a command that finds a result
-made from other inputs than the session's fails and says which (design review L1).
+## 1 Conventions
 
-## stray-ledger
+### 1.1 Units, options and results
 
-Runs a session script command by command in tclsh with the package loaded.
+The commands print lengths in µm, capacitances in fF, resistances in Ω, times in ps and
+voltages in V. The results they return are in SI units (m, F, Ω, s).
+
+Each command checks its options. An unknown option, a missing value or a bad value fails
+with a message that names it. A command that needs the result of an earlier step and finds
+it missing fails and names the command to run first.
+
+Each result records the kit, the corner, the structure and the hash of the structure's
+file. A command that finds a result made from other inputs than the session's fails and
+says which (design review L1).
+
+A command writes its files under `out/CELL/CORNER`, where CELL is the loaded structure's
+cell and CORNER the session's corner. When the environment variable SL_OUT is set, its
+value takes the place of `out`.
+
+A node is settled when it stands within 1% of VDD of the level it should hold. Every
+settle check of this reference uses that band.
+
+References such as "design review L1" or "review R4" name a row of the review table in
+`doc/design_review.rst`. "Second review, case 2" names a case of that file's section 5,
+which its section 9 writes out.
+"architecture.md" is the plan.
+
+### 1.2 Errors
+
+Four measures of error serve the proofs, the benches and the reports, and they are defined
+here once.
+
+The point error of a delay is |model − ngspice| / max(ngspice, 40 ps), in %. With a bound
+of 5 it is the specification's "within 5% or 2 ps", since 2 ps is 5% of 40 ps.
+
+The slew error of a slew at the driver pin is |model − ngspice| / max(ngspice, 30 ps), in
+%. With a bound of 10 it is the specification's "within 10% or 3 ps"
+(`signoff/sky130_drive.limits.toml`).
+
+The relative error is |model − reference| / |reference|, in %, with no floor. It fails on
+a reference of 0.
+
+The signed error is model − ngspice. It is optimistic where it is negative (the model is
+early), pessimistic where it is positive, and exact where the two figures are equal.
+
+Each of the four fails on a figure that is not a finite number (NaN, infinite, empty or
+text), naming it.
+
+## 2 stray-ledger
+
+`bin/stray-ledger` runs a session script command by command in tclsh, with the package
+loaded.
 
     bin/stray-ledger [SCRIPT]
 
+The launcher takes the argument in the following table.
+
 | Argument | Description |
 |---|---|
-| SCRIPT | A Tcl script of session commands. Without it, commands are read from standard input. |
+| SCRIPT | A Tcl script of session commands. Without it, the commands are read from standard input. |
 
-A command that fails is reported with its line; the commands after it still run. The exit
-status is 1 when any command failed, and every failure is listed at the end (design review
-O5).
+A command that fails is reported with its line, and the commands after it still run.
+Lines that start with `#` are comments. The exit status is 0 when every command ran. It
+is 1 when any command failed, and every failure is then listed at the end (design review
+O5). A script that ends inside a command counts as a failed command. More than one
+argument, or a script that cannot be read, gives the exit status 2.
 
-Example:
+The following command runs the session on line_m1.
 
     bin/stray-ledger examples/line_m1.tcl
 
-## read_kit
+## 3 read_kit
 
-One kit and one corner: device models from `libs.tech/combined`, the cells' netlists,
-Magic's technology.
+read_kit reads one kit at one corner. It takes the device models from
+`libs.tech/combined`, the cells' netlists and Magic's technology.
 
     read_kit -pdk PDK -corner CORNER
 
+The switches are given in the following table.
+
 | Switch | Description |
 |---|---|
-| -pdk | Kit name under `$PDK_ROOT`. sky130A only. Any other name fails, naming the kits found under `$PDK_ROOT`. |
-| -corner | tt, ss or ff (the plan's corner table below). |
+| -pdk | The kit's name under `$PDK_ROOT`. Only sky130A is accepted, and any other name fails, naming the kits found under `$PDK_ROOT`. |
+| -corner | tt, ss or ff, as the corner table below gives them. |
+
+Each corner sets the devices, the supply, the temperature and Magic's extraction style, as
+the following table gives them. The last column holds signoff's names of the corner's
+resistance and capacitance.
 
 | Corner | Devices | VDD | Temperature | Magic extraction style | res, cap (signoff's names) |
 |---|---|---|---|---|---|
@@ -43,680 +95,1509 @@ Magic's technology.
 | ss | ss | 1.60 V | 100 °C | ngspice(hrhc) | high, high |
 | ff | ff | 1.95 V | -40 °C | ngspice(lrlc) | low, low |
 
-Under signoff (`SIGNOFF_CORNER` set), read_kit uses signoff's models header and cell
-netlist (`SIGNOFF_HEADER`, `SIGNOFF_NETLIST`), and fails when `SIGNOFF_CORNER`,
-`SIGNOFF_PROCESS`, `SIGNOFF_VDD`, `SIGNOFF_TEMP`, `SIGNOFF_RES` or `SIGNOFF_CAP` differ from
-the corner's row. Outside signoff it writes a models header with the same files as
-signoff's. Only tt is in the specification and the benches so far.
+Only tt is in the specification and the benches so far.
 
-The cells are the kit's layout extracted with its capacitance, the netlist that signoff
-simulates for every configuration of the project (each sets `parasitics = "c"`;
-architecture.md, Cells in every simulation). Outside signoff read_kit includes
-`build/extracted/CELL.spice` for the six cells of the plan, and runs
-`signoff extract signoff/sky130_cells.toml CELL ...` from the checkout's root for those
-that are missing (about 2 s). A missing signoff command or a failed extraction fails,
-naming it. The kit's plain SPICE netlist is not used: the kit's Liberty differs from it by
-about 29% on inv_4's arcs. The bench netlist_match of signoff/sky130_nets.toml counts the
-elements that differ between signoff's netlist and these files (the project's own row
-netlist_elements_differ, at most 0; 0 of the six cells' elements differ at the run of
-reports/liberty_tt.md).
+The cells are the kit's layout extracted with its capacitance. This is the netlist that
+signoff simulates for every configuration of the project, each of which sets
+`parasitics = "c"` (architecture.md, Cells in every simulation). Outside signoff read_kit
+includes `build/extracted/CELL.spice` for the six cells of the plan, and it writes a models
+header that holds the same files as signoff's. For a cell whose file is missing it runs
+`signoff extract signoff/sky130_cells.toml CELL ...` from the checkout's root, which takes
+about 2 s. A missing signoff command or a failed extraction fails, naming it. The kit's
+plain SPICE netlist is not used, because the kit's Liberty differs from it by about 29% on
+inv_4's arcs. The bench netlist_match (section 16.5) counts the elements that differ
+between signoff's netlist and these files.
 
-Example:
+Under signoff, that is with SIGNOFF_CORNER set, read_kit uses signoff's models header
+(SIGNOFF_HEADER) and cell netlist (SIGNOFF_NETLIST). It fails when SIGNOFF_CORNER,
+SIGNOFF_PROCESS, SIGNOFF_VDD, SIGNOFF_TEMP, SIGNOFF_RES or SIGNOFF_CAP differ from the
+corner's row.
+
+The following command reads sky130A at tt.
 
     read_kit -pdk sky130A -corner tt
 
-## read_stack
+## 4 read_stack
 
-Reads a process stack from an ITF file.
+read_stack reads a process stack from an ITF file.
 
     read_stack -itf FILE
+
+The switch is given in the following table.
 
 | Switch | Description |
 |---|---|
 | -itf | The ITF file. read_kit must have run first. |
 
-Conventions, after Field Solver (fsv), sections Status, Conformal dielectrics, Read ITF
-and Limitations: layers are listed top to bottom; the ground plane z = 0 is the top of the
-lowest planar dielectric, which lies below it and is returned as `substrate`; a planar
-DIELECTRIC advances z by its THICKNESS; a CONDUCTOR's bottom is the top of the planar
-dielectric listed below it, and it is embedded in the one listed above it; a conformal
-dielectric (THICKNESS=0 with SW_T and/or TW_T) wraps the conductor listed below it; a VIA
-spans from its FROM conductor's top to its TO conductor's bottom.
+The file is read by the conventions of Field Solver (fsv), sections Status, Conformal
+dielectrics, Read ITF and Limitations. Layers are listed from top to bottom. The ground
+plane, z = 0, is the top of the lowest planar dielectric, which lies below it and is
+returned as `substrate`. A planar DIELECTRIC advances z by its THICKNESS. A CONDUCTOR's
+bottom is the top of the planar dielectric listed below it, and the conductor is embedded
+in the dielectric listed above it. A conformal dielectric, one with THICKNESS=0 and with
+SW_T, TW_T or both, wraps the conductor listed below it. A VIA spans from the top of its
+FROM conductor to the bottom of its TO conductor.
 
-Keywords read and ignored: WMIN, SMIN, LAYER_TYPE, CRT1, CRT2, T0; those found are printed.
-Any other keyword, a repeated layer name or keyword, a conformal dielectric with THICKNESS
-other than 0 or with BW_T, a number that does not parse or is out of range, a VIA naming no
-conductor or running downwards, a brace not closed, a conductor thicker than its dielectric
-or below the ground plane, and a kit, corner or GLOBAL_TEMPERATURE other than the
-session's fail with the file and line (design review L1, L5). tests/stack.test holds one
-garbled file per rule (tests/cases/itf/).
+The keywords WMIN, SMIN, LAYER_TYPE, CRT1, CRT2 and T0 are read and ignored, and those
+found are printed. read_stack fails, naming the file and the line, on any other keyword, on
+a repeated layer name or keyword, on a conformal dielectric with a THICKNESS other than 0 or
+with BW_T, on a number that does not parse or is out of range, on a VIA that names no
+conductor or runs downwards, on a brace that is not closed, on a conductor that is thicker
+than its dielectric or lies below the ground plane, and on a kit, corner or
+GLOBAL_TEMPERATURE other than the session's (design review L1, L5). tests/stack.test holds
+one garbled file per rule, under `tests/cases/itf/`.
 
-Result: `file`, `hash`, `kit`, `corner`, `substrate`, `technology`, `ignored`,
-`dielectrics` (bottom to top, {name zbot ztop er}), `conformal`
-({name conductor er sw_t tw_t}), `conductors` (name -> {zbot ztop thickness rpsq etch}),
-`vias` (name -> {from to zbot ztop rpv area}); µm, Ω/sq, Ω.
+The result holds the keys `file`, `hash`, `kit`, `corner`, `substrate`, `technology` and
+`ignored`, and the layers in the forms of the following table. Lengths are in µm, sheet
+resistance in Ω/sq and via resistance in Ω.
+
+| Key | Form |
+|---|---|
+| dielectrics | A list from bottom to top, each element {name zbot ztop er}. |
+| conformal | A list, each element {name conductor er sw_t tw_t}. |
+| conductors | A dict from each name to {zbot ztop thickness rpsq etch}. |
+| vias | A dict from each name to {from to zbot ztop rpv area}. |
 
 `stacks/make_sky130.tcl -corner tt` writes `stacks/sky130_tt.itf` from the kit's files,
-each figure followed by the file and line it came from: z and thickness from Magic's
-`height` lines, RPSQ and RPV from `libs.tech/combined/rescap/res_typical__cap_typical.spice`,
-and each dielectric's permittivity derived so that every conductor's parallel-plate
-capacitance to the ground plane equals Magic's `defaultareacap` of that conductor in the
-style ngspice(). The kit ships no dielectric constants, so the field solution tests Magic's
-fringe and coupling rules, not its area ones. Only tt is built.
+each figure followed by the file and line it came from. The z and thickness figures come
+from Magic's `height` lines, and RPSQ and RPV from
+`libs.tech/combined/rescap/res_typical__cap_typical.spice`. Each dielectric's permittivity
+is derived so that every conductor's parallel-plate capacitance to the ground plane equals
+Magic's `defaultareacap` of that conductor in the style ngspice(). The kit ships no
+dielectric constants, so the field solution tests Magic's fringe and coupling rules, not
+its area ones. Only tt is built.
 
-Example:
+The following command reads the stack of tt.
 
     read_stack -itf stacks/sky130_tt.itf
 
-## load_structure
+## 5 load_structure
 
-Reads one drawn structure: its wires, its labels, and the annotation on layer 235/0 that
-names the cell at each terminal.
+load_structure reads one drawn structure, that is its wires, its labels, and the
+annotation on layer 235/0 that names the cell at each terminal.
 
     load_structure -gds FILE -cell CELL
+
+The switches are given in the following table.
 
 | Switch | Description |
 |---|---|
 | -gds | The structure's GDS file, drawn by `structures/draw.py`. |
 | -cell | The structure's cell. A cell that is not in the file fails, naming the cells found. |
 
-The annotation is a list of terminals separated by `;`, each `driver LABEL CELL PIN` or
-`load LABEL CELL PIN`, LABEL being NET.drv or NET.lK. A missing terminal label, a label off
-its wire, a net without a driver or a load, or a missing annotation fails, naming it. The
-file is read by `structures/read_gds.py` under `$PYTHON_EXE`.
+The annotation is a list of terminals separated by `;`. Each terminal reads
+`driver LABEL CELL PIN` or `load LABEL CELL PIN`, where LABEL is NET.drv or NET.lK. A
+missing terminal label, a label off its wire, a net without a driver or a load, or a
+missing annotation fails, naming it. The file is read by `structures/read_gds.py` under
+`$PYTHON_EXE`.
 
-`structures/draw.py` draws the structures; it writes no timestamps, so it regenerates the
-committed files byte for byte (tests/structure.test checks line_m1).
+`structures/draw.py` draws the structures. It writes no timestamps, so it regenerates the
+committed files byte for byte (tests/structure.test checks line_m1). The five structures
+are described in the following table.
 
-| Structure | Nets | Drawn | Driver | Receiver |
+| Structure | Nets | Drawing | Driver | Receivers |
 |---|---|---|---|---|
-| line_m1 | w | met1, 0.14 µm wide, 1000 µm long, labels w.sK every 10 µm | inv_4 Y at w.drv | nand3_1 A at w.l1 |
-| pair_m1 | victim, agg1, agg2 | met1, 0.14 µm wide and apart, 200 µm, victim in the middle; at each end the victim runs on 5 µm and each aggressor turns 4 µm away and runs on 5 µm, so that the cells of one end clear each other | inv_4 Y at each NET.drv | nand3_1 A at each NET.l1 |
-| cross_m1m2 | a, b | a on met1 along x, 50 µm; b on met2 along y, 50 µm, crossing a at 90° in its middle, with labels a.x1 and b.x1 at the crossing; b's ends turn by 5 µm met2 stubs | inv_4 Y at a.drv, b.drv | nand3_1 A at a.l1, b.l1 |
-| fanout4 | f | met1 trunk along x, 95 µm; four met2 branches through via1 at x = 20, 45, 70, 95 µm, of 10, 20, 30 and 40 µm, alternately up and down, each ending in a 5 µm met2 stub | inv_4 Y at f.drv | nand3_1 A (f.l1), a221oi_1 A1 (f.l2), mux2i_2 A0 (f.l3), sdfxtp_1 D (f.l4) |
-| ladder_via | v | ten 10 µm rungs, 0.14 µm wide, alternating met1 (the first) and met2, joined by one via1 cut at each of the nine junctions | inv_4 Y at v.drv (met1) | nand3_1 A at v.l1 (met2) |
+| line_m1 | w | One met1 wire 0.14 µm wide and 1000 µm long, with labels w.sK every 10 µm. | inv_4 Y at w.drv | nand3_1 A at w.l1 |
+| pair_m1 | victim, agg1, agg2 | Three met1 wires 0.14 µm wide and 0.14 µm apart, 200 µm long, the victim in the middle. At each end the victim runs on 5 µm, and each aggressor turns 4 µm away and runs on 5 µm, so that the cells of one end clear each other. | inv_4 Y at each NET.drv | nand3_1 A at each NET.l1 |
+| cross_m1m2 | a, b | Net a runs 50 µm on met1 along x. Net b runs 50 µm on met2 along y and crosses a at 90° in its middle, with the labels a.x1 and b.x1 at the crossing. The ends of b turn by 5 µm met2 stubs. | inv_4 Y at a.drv and b.drv | nand3_1 A at a.l1 and b.l1 |
+| fanout4 | f | A met1 trunk of 95 µm along x, with four met2 branches through via1 at x = 20, 45, 70 and 95 µm. The branches are 10, 20, 30 and 40 µm long, alternately up and down, each ending in a 5 µm met2 stub. | inv_4 Y at f.drv | nand3_1 A (f.l1), a221oi_1 A1 (f.l2), mux2i_2 A0 (f.l3), sdfxtp_1 D (f.l4) |
+| ladder_via | v | Ten rungs of 10 µm, 0.14 µm wide, alternately met1 (the first) and met2, joined by one via1 cut at each of the nine junctions. | inv_4 Y at v.drv (met1) | nand3_1 A at v.l1 (met2) |
 
-Example:
+The following command loads line_m1.
 
     load_structure -gds tests/cases/line_m1.gds -cell line_m1
 
-## extract_rc
+## 6 extract_rc
 
-Magic's resistance extraction of every net of the loaded structure.
+extract_rc runs Magic's resistance extraction on every net of the loaded structure.
 
     extract_rc -cell CELL [-with magic]
+
+The switches are given in the following table.
 
 | Switch | Description |
 |---|---|
 | -cell | The loaded structure's cell. |
-| -with | The extractor. magic only. |
+| -with | The extractor. Only magic is accepted. |
 
-Steps, each a Magic run in its own folder under `out/CELL/CORNER/extract/`:
+### 6.1 Magic runs
 
-1. view: the structure with each terminal's kit cell placed from the kit's Magic view, its
-   pin (the pin's locali label nearest the cell's centre) on the terminal, its body turned
-   away from the wire; an mcon and a metal1 pad join the pin to a met1 terminal, and via1
-   with a metal2 pad to a met2 terminal; the whole is flattened (`magic/view.tcl`).
-2. cells: the same cells at the same places, without the wires and pads.
-3. rc: `extract all`, `ext2sim labels on`, `ext2sim`, `extresist all`, `ext2spice` with
-   cthresh 0, rthresh 0 and extresist on, at the corner's extraction style
-   (`magic/extract.tcl`, resist 1).
-4. plain, cells_plain: `extract all` and `ext2spice` with cthresh 0, of the view and of the
-   cells alone (`magic/extract.tcl`, resist 0).
+extract_rc makes the Magic runs of the following table, each in its own folder under
+`out/CELL/CORNER/extract/`.
 
-The network of a net:
+| Run | What Magic does |
+|---|---|
+| view | It draws the structure with each terminal's kit cell placed from the kit's Magic view. The cell's pin, which is the pin's locali label nearest the cell's centre, sits on the terminal, and the cell's body is turned away from the wire. An mcon and a metal1 pad join the pin to a met1 terminal, and via1 with a metal2 pad joins it to a met2 terminal. The whole is flattened (`magic/view.tcl`). |
+| cells | It draws the same cells at the same places, without the wires and pads. |
+| rc | It runs `extract all`, `ext2sim labels on`, `ext2sim`, `extresist all` and `ext2spice`, with cthresh 0, rthresh 0 and extresist on, at the corner's extraction style (`magic/extract.tcl`, resist 1). |
+| plain, cells_plain | It runs `extract all` and `ext2spice` with cthresh 0, on the view and on the cells alone (`magic/extract.tcl`, resist 0). |
 
-- Resistors: extresist's network (`VIEW.res.ext`) between the pin nodes. A pin node is the
-  node where the terminal's via stack lands on the cell's pin: of the nodes reached from
-  the terminal's label within the stack's footprint (the pads' square), the one nearest the
-  terminal point among those on the cell's pin (the node of the pin's label INST.PIN, or a
-  node joined to it by a resistor); where none is on the pin, the one nearest the terminal
-  point. The pin's locali may lie over the gate it drives, with a node of the poly below
-  at the same point: on fanout4's a221oi_1 A1 that node sits 152 Ω of licon below the
-  landing, and the rule without the pin's label took it (Elmore at f.l2 1.601 ps against
-  the hand model's 1.251 ps; tests/spread.test). Where extresist has merged the landing
-  into a node further along the pin's locali, that node is taken and extract_rc reports
-  it. Nodes inside a placed cell's bounding box, other than labels and the path to the pin
-  node, belong to the cell and are dropped, with the cells' devices; the cells enter every
-  playback as their own netlists. A name that extresist gives two nodes (a pin labelled
-  twice, as a221oi_1's A1) is never a pin node.
-- Capacitance: each component of the plain extraction (ground, and each coupling to
-  another net) less the same component of the cells-only extraction. It is spread over the
-  kept nodes by the drawing and Magic's rules of each layer (`spread_weights`):
-  - Each drawn box of the net, and each pad of its terminals' via stacks, is cut along its
-    long axis at the midpoints between the nodes that lie on it; each node takes the
-    stretch nearest it. The nodes of the via stacks below the labels (the pin nodes) take
-    none: they lie under the label, behind the stack's cuts.
-  - Ground: by the layer's rule in the corner's extraction style, areacap × width + 2 ×
-    perimeter per µm (`defaultareacap`, `defaultperimeter` of Magic's technology file). At
-    0.14 µm a met1 µm weighs 84.75 aF and a met2 µm 77.97 aF (sky130A, ngspice()), so a
-    met2 node of a met1/met2 net does not take its area share of the met1 figure.
-  - A coupling to another net of the structure: on the same layer, where that net's box
-    faces the stretch across a gap s within the style's sidehalo (8 µm) with no box of
-    the layer between, weighted sidewall / (s + offset) (`defaultsidewall`); on the other
-    layer, where the stretch lies within that net's box widened by the layers' vertical
-    gap (0.27 µm between met1 and met2). cross_m1m2's coupling between a and b therefore
-    sits on the nodes a.x1 and b.x1 at the crossing, none along the rest of either wire.
-  - A coupling to a placed cell's own net: at that cell's terminal, or at the kept node
-    nearest the cell when it is another net's terminal.
-  - Each share is then scaled to the plain figure of its component, so the network's
-    total and each coupling equal the plain extraction less the cells alone by
-    construction. extract_rc asserts that equality within 0.5%; it is bookkeeping, not a
-    check of the extraction (review R1: a 1.3x error in the wire's ground capacitance
-    passes it on all eight nets). The spread is checked by tests/spread.test against a
-    hand model of every net of the five structures, written from the drawing: each
-    load's Elmore delay and the net's y2 within 2%, and the planted 1.3x error
-    (tests/faults/ground_1p3.patch) fails it.
+### 6.2 Resistors
 
-The resistors are read from `VIEW.res.ext`, not from extresist's SPICE netlist, because
+A net's resistors are extresist's network (`VIEW.res.ext`) between the pin nodes. A pin
+node is the node where the terminal's via stack lands on the cell's pin. It is found among
+the nodes reached from the terminal's label within the stack's footprint, which is the
+pads' square. A node is on the cell's pin when it is the node of the pin's label INST.PIN
+or is joined to that node by a resistor. The pin node is the node on the pin that lies
+nearest the terminal point, or, where no node is on the pin, the node nearest the terminal
+point. Where extresist has merged the landing into a node further along the pin's locali,
+that node is taken and extract_rc reports it. A name that extresist gives to two nodes, as
+it does for a pin labelled twice such as a221oi_1's A1, is never a pin node.
+
+The pin's label decides the choice because the pin's locali may lie over the gate it
+drives, with a node of the poly below at the same point. On fanout4's a221oi_1 A1 that node
+sits 152 Ω of licon below the landing. The rule without the pin's label took it, and the
+Elmore delay at f.l2 came to 1.601 ps against the hand model's 1.251 ps (tests/spread.test).
+
+Nodes inside a placed cell's bounding box, other than labels and the path to the pin node,
+belong to the cell and are dropped with the cell's devices. The cells enter every playback
+as their own netlists.
+
+The resistors are read from `VIEW.res.ext` and not from extresist's SPICE netlist, because
 ext2spice folds every label of a net into one node name through the `.ext` file's
-equivalences, which drops the resistors between labels. On line_m1 (run:
-`bin/stray-ledger examples/line_m1.tcl`) `extract/rc/line_m1_view_rc.spice` holds 84
-resistors, none between two w.sK labels, against 185 `resist` lines of net w in
-`extract/rc/line_m1_view.res.ext`. The capacitance that extresist itself writes is not
-used: Magic 8.3.629 keeps the net's whole substrate capacitance on its original node and
-adds the couplings again on the nodes it makes. extract_rc reports that figure beside the
-plain one (line_m1: 87.537 fF against 86.236 fF, +1.51%; reports/line_m1_tt.md).
+equivalences, which drops the resistors between labels. In the run
+`bin/stray-ledger examples/line_m1.tcl`, `extract/rc/line_m1_view_rc.spice` holds 84
+resistors, none of them between two w.sK labels, against 185 `resist` lines of net w in
+`extract/rc/line_m1_view.res.ext`.
 
-Failures, each with a message that names the net: the assertion that the network's total
-and each coupling equal the plain extraction less the cells alone within 0.5%, which holds
-by construction (above); a coupling to another net of the structure where no part of the
-drawing faces that net within the sidehalo; a coupling to a net of Magic's view that is
-neither the structure's nor a placed cell's; a net with no resistor; a terminal without a node in Magic's
-network; no pin node where a terminal's mcon lands; a floating node; a ground capacitance
-less the cells' that is not positive; a Magic run that exits non-zero or writes no netlist
-(naming the run folder and its log); an unparsed line of Magic's output.
+### 6.3 Capacitance
 
-Result: per net a graph (`net`, `root`, `caps`, `res`, `couplings`, `loads`, `pins`,
-`figures`, which holds ground_by_layer and, per other net of the structure, coupling_nodes: the nodes that take the coupling and their shares), written to `out/CELL/CORNER/rc.tcl`.
+A net's capacitance is each component of the plain extraction, ground and each coupling to
+another net, less the same component of the cells-only extraction. The capacitance that
+extresist itself writes is not used, because Magic 8.3.629 keeps the net's whole substrate
+capacitance on its original node and adds the couplings again on the nodes it makes.
+extract_rc reports that figure beside the plain one. On line_m1 it is 87.537 fF against
+86.236 fF, +1.51% (reports/line_m1_tt.md).
 
-Example:
+The capacitance is spread over the kept nodes by the drawing and by Magic's rules of each
+layer (`spread_weights`). Each drawn box of the net, and each pad of its terminals' via
+stacks, is cut along its long axis at the midpoints between the nodes that lie on it, and
+each node takes the stretch nearest it. The pin nodes take none, because they lie under the
+label, behind the stack's cuts.
+
+Ground capacitance is weighted by the layer's rule in the corner's extraction style,
+areacap × width + 2 × perimeter per µm, with `defaultareacap` and `defaultperimeter` from
+Magic's technology file. At 0.14 µm a met1 µm weighs 84.75 aF and a met2 µm 77.97 aF
+(sky130A, ngspice()), so a met2 node of a met1/met2 net does not take its area share of the
+met1 figure.
+
+A coupling to another net of the structure is weighted on the same layer where that net's
+box faces the stretch across a gap s within the style's sidehalo of 8 µm, with no box of
+the layer between, by sidewall / (s + offset) (`defaultsidewall`). On the other layer it is
+weighted where the stretch lies within that net's box widened by the layers' vertical gap,
+which is 0.27 µm between met1 and met2. cross_m1m2's coupling between a and b therefore
+sits on the nodes a.x1 and b.x1 at the crossing, and on no node along the rest of either
+wire. A coupling to a placed cell's own net sits at that cell's terminal, or at the kept
+node nearest the cell when the terminal is another net's.
+
+Each share is then scaled to the plain figure of its component, so that the network's
+total and each coupling equal the plain extraction less the cells alone by construction.
+extract_rc asserts that equality within 0.5%. The assertion is bookkeeping and no check of
+the extraction, since a 1.3× error in the wire's ground capacitance passes it on all eight
+nets (review R1). tests/spread.test checks the spread instead, against a hand model of
+every net of the five structures written from the drawing. Each load's Elmore delay and the
+net's y2 must agree within 2%, and the planted 1.3× error
+(`tests/faults/ground_1p3.patch`) fails the test.
+
+### 6.4 Failures
+
+extract_rc fails, with a message that names the net, on the assertion of section 6.3, on a
+coupling to another net of the structure where no part of the drawing faces that net within
+the sidehalo, and on a coupling to a net of Magic's view that is neither the structure's
+nor a placed cell's. It also fails on a net with no resistor, on a terminal without a node
+in Magic's network, where no pin node is found at a terminal's mcon, on a floating node, on
+a ground capacitance less the cells' that is not positive, and on a line of Magic's output
+that it cannot parse. A Magic run that exits with a status other than 0 or writes no
+netlist fails, naming the run's folder and its log.
+
+### 6.5 Result
+
+The result holds a graph per net with the keys `net`, `root`, `caps`, `res`,
+`couplings`, `loads`, `pins` and `figures`. The `figures` hold ground_by_layer and, for
+each other net of the structure, coupling_nodes, which are the nodes that take the
+coupling and their shares. The result is written to `out/CELL/CORNER/rc.tcl`.
+
+The following example extracts line_m1, and the lines after the command are what it
+prints.
 
     extract_rc -cell line_m1 -with magic
     extract_rc: net w: plain 86.236 fF, cells only 1.434 fF, wire 84.802 fF, network 84.802 fF (104 nodes, 103 resistors); extresist's own netlist 87.537 fF (+1.51% of plain)
     extract_rc: net w: ground by layer met1 84.714 fF
 
-## check_capacitance
+## 7 check_capacitance
 
-Checks Magic's capacitance of one net against a field solution.
+check_capacitance checks Magic's capacitance of one net against a field solution.
 
     check_capacitance -net NET [-tol_total T] [-tol_coupling T] [-seed S] [-solver openroad|fem]
+
+The switches are given in the following table.
 
 | Switch | Description |
 |---|---|
 | -net | A net of the loaded structure. read_kit, read_stack and load_structure must have run. |
-| -tol_total | Relative tolerance of the total: the standard error for openroad, the change between two refinements for fem. Default 0.005. |
-| -tol_coupling | Relative tolerance of each coupling (openroad only). Default 0.005. |
-| -seed | Random seed (openroad only; fem is deterministic). Default 1. |
-| -solver | openroad (the default) or fem. |
+| -tol_total | The relative tolerance of the total. It is the standard error for openroad and the change between two refinements for fem. The default is 0.005. |
+| -tol_coupling | The relative tolerance of each coupling, for openroad only. The default is 0.005. |
+| -seed | The random seed, for openroad only, since fem is deterministic. The default is 1. |
+| -solver | openroad, the default, or fem. |
 
-openroad: first asks the installed openroad whether read_itf, add_field_solver_box and
-solve_capacitance exist, and fails naming the missing commands and the version when they
-do not. Otherwise it writes a script (read_itf, add_field_solver_box -net -layer -rect for
-every box, solve_capacitance -nets -tol_total -tol_coupling -seed), runs it, and reads the
-returned dict (Field Solver (fsv), section Solve Capacitance). The installed OpenROAD 26Q2
-has none of the three commands, so this path has not run on this machine.
+### 7.1 Solvers
 
-fem: the net's cross section in 2D with gmsh and getdp, cut across the middle half of the
-net's longest run; every conductor there must run parallel to the net over that length,
-else the net fails, named, as not checked by a field solution (design review L2). The
-outer boundary is the one settled for the stack (`stacks/sky130_tt.fem`, written by
-`stacks/settle_fem.tcl`); a file settled for another stack fails.
+With `-solver openroad`, check_capacitance first asks the installed openroad whether
+read_itf, add_field_solver_box and solve_capacitance exist. Where they do not, it fails,
+naming the missing commands and the version. Otherwise it writes a script of read_itf,
+add_field_solver_box -net -layer -rect for every box, and solve_capacitance -nets
+-tol_total -tol_coupling -seed, runs it, and reads the returned dict (Field Solver (fsv),
+section Solve Capacitance). The installed OpenROAD 26Q2 has none of the three commands, so
+this path has not run on this machine.
 
-Magic's column is per unit length: the plain extraction of the structure's wires alone at
-its drawn length less the same at half of it (drawn by `structures/draw.py -length`),
-divided by the difference, so that the line ends cancel.
+With `-solver fem`, check_capacitance solves the net's cross section in 2D with gmsh and
+getdp, cut across the middle half of the net's longest run. Every conductor there must run
+parallel to the net over that length. Where one does not, the net fails, named as not
+checked by a field solution (design review L2). The outer boundary is the one settled for
+the stack, `stacks/sky130_tt.fem`, written by `stacks/settle_fem.tcl`. A boundary file
+settled for another stack fails.
 
-The report gives, per net: total, ground and each coupling from the field solver, with its
-standard error where the solver gives one and the window leakage (0 for boxes and cross
-sections); Magic's value of each; the difference (Magic − field) in %. Then a text
-histogram per layer of those differences over every net and component solved in the
-session. It is written to `out/CELL/CORNER/capacitance.txt`.
+### 7.2 Magic's column and the report
 
-Example:
+Magic's column is per unit length. It is the plain extraction of the structure's wires
+alone at their drawn length, less the same at half of it (drawn by
+`structures/draw.py -length`), divided by the difference of the lengths, so that the line
+ends cancel.
+
+The report gives, for each net, the total, the ground and each coupling from the field
+solver, with its standard error where the solver gives one and the window leakage, which is
+0 for boxes and cross sections. Beside each it gives Magic's value and the difference
+(Magic − field) in %. A text histogram per layer of those differences follows, over every
+net and component solved in the session. The report is written to
+`out/CELL/CORNER/capacitance.txt`.
+
+The following command checks pair_m1's victim with the 2D solver.
 
     check_capacitance -net victim -tol_total 0.005 -seed 1 -solver fem
 
-Proof 4, the fem solver against exact forms (`fem::proof4`, run by tests/fem.test with
-`-node_cap 20000`; figures from that run at commit b52b289). With a uniform permittivity,
-each two-wire cross section is compared with a closed form that is exact, so the
-tolerance is the solver's own, 0.5%:
+### 7.3 Proof 4, the fem solver against exact forms
+
+`fem::proof4` compares the fem solver with closed forms. tests/fem.test runs it with
+`-node_cap 20000`, and the figures below are from that run at commit b52b289. With a
+uniform permittivity each two-wire cross section is compared with a closed form that is
+exact, so the tolerance is the solver's own, 0.5%. The cases are given in the following
+table.
 
 | Case | Exact form | Field solution |
 |---|---|---|
 | two round wires, a = 0.5 µm, d = 2 µm | π ε / acosh(d / 2a) | within 0.5% (fem-1.2) |
 | a round wire over the plane, a = 0.5 µm, h = 2 µm | 2π ε / acosh(h / a) | within 0.5% (fem-1.3) |
-| two coplanar strips of zero thickness, W = S = 1 µm, far from ground | ε K(k′)/K(k) = 1.5634 ε, k = S/(S + 2W) | limit over T = 0.05, 0.025, 0.0125 µm: 1.5645 ε, +0.072% (fem-1.7) |
+| two coplanar strips of zero thickness, W = S = 1 µm, far from ground | ε K(k′)/K(k) = 1.5634 ε, k = S/(S + 2W) | 1.5645 ε as the limit over T = 0.05, 0.025 and 0.0125 µm, +0.072% (fem-1.7) |
 
-K is the complete elliptic integral of the first kind, by the arithmetic–geometric mean
-(the conformal-mapping result for coplanar strips). The 2D solver cannot mesh a strip of
-zero thickness, so the strips are drawn at three thicknesses, each half the last, and the
-value at T = 0 is taken from C(T) = C0 + a T + b T ln T through the three (the steps
-shrink by 1/1.81 each, not by 1/2 as a term in T alone would give). The two-line formula
-of Sakurai and Tamaru (1983) is recomputed and printed beside the field solution, and not
-compared: its stated accuracy and range of validity are not at hand.
+K is the complete elliptic integral of the first kind, computed by the arithmetic–geometric
+mean. The coplanar strips' form is the conformal-mapping result. The 2D solver cannot mesh
+a strip of zero thickness, so the strips are drawn at three thicknesses, each half the
+last. The value at T = 0 is taken from C(T) = C0 + a T + b T ln T through the three,
+because the steps shrink by 1/1.81 each and not by 1/2 as a term in T alone would give. The
+two-line formula of Sakurai and Tamaru (1983) is computed again and printed beside the
+field solution, and it is not compared, since its stated accuracy and range of validity
+are not at hand.
 
-## reduce_net
+## 8 reduce_net
 
-Reduces one extracted net to the load that timing sees.
+reduce_net reduces one extracted net to the load that timing sees.
 
     reduce_net -net NET [-models {moments elmore pi twopole}] [-ramp TR]
 
+The switches are given in the following table.
+
 | Switch | Description |
 |---|---|
-| -net | A net of the extraction. |
-| -models | Any of moments, elmore, pi, twopole. The default is all four. |
-| -ramp | The 0-100% time of the saturated ramp for which the two-pole figures are given. Default 100 ps. |
+| -net | A net of the extraction. A net that is not in it fails, naming the extraction's nets. |
+| -models | Any of moments, elmore, pi and twopole. The default is all four, and another name fails. |
+| -ramp | The 0–100% time of the saturated ramp for which the two-pole figures are given, a time above 0. The default is 100 ps. |
 
-Couplings are grounded (quiet aggressors, Miller factor 1). Each load carries its
-receiver's input pin capacitance, by edge (architecture.md, Cells in every simulation):
+### 8.1 Loads
+
+Couplings are grounded, as quiet aggressors with a Miller factor of 1. Each load carries
+its receiver's input pin capacitance by edge (architecture.md, Cells in every simulation).
+The source of the figure depends on the receiver, as the following table gives.
 
 | Receiver | Rising edge at the pin | Falling edge at the pin |
 |---|---|---|
-| a cell the project characterises (nand3_1, a221oi_1, mux2i_2, sdfxtp_1) | rise_capacitance of `liberty/sky130_CORNER.lib` | fall_capacitance |
-| any other cell | charge over swing in ngspice (`decks/pin_capacitance.sp`), the mean of rise and fall | the same |
+| a cell that `liberty/grid.tcl` lists, which includes the four receivers nand3_1, a221oi_1, mux2i_2 and sdfxtp_1 | rise_capacitance of `liberty/sky130_CORNER.lib` | fall_capacitance of the same Liberty |
+| any other cell | charge over swing in ngspice (`decks/pin_capacitance.sp`), the mean of the rise and fall figures, with the side levels of section 13.3 | the same figure |
 
-A characterised receiver whose Liberty file, cell or pin is missing fails, naming it.
-The models reduce_net returns are those of a rising edge at the receivers (each load's
-`cpin` is its `cpin_rise`), as the reduced SPEF ships them (design review D1); correlate's
-proof 1 takes each input edge's own.
+Each load of the result holds the keys cpin_rise and cpin_fall, the pin capacitance of a
+rising and of a falling edge at the pin, and cpin_source, which is liberty or ngspice. The
+load's cpin, which every model of reduce_net takes, equals its cpin_rise. The models that
+reduce_net returns are therefore those of a rising edge at the receivers, as the reduced
+SPEF ships them (section 10).
 
-- moments: y1, y2, y3 of the admittance at the driver's pin node, bottom-up: a resistor R in
-  front of a subtree with moments (a1, a2, a3) gives (a1, a2 − R a1², a3 − 2R a1 a2 + R² a1³).
-- elmore: at each load, the sum over the resistors on its path of R times the whole
-  capacitance downstream.
-- pi: c_far = y2²/y3, R = −y3²/y2³, c_near = y1 − c_far. c_near sits at the driver; SPEF
-  and OpenSTA call it C2, and c_far C1. Non-physical moments (y2 ≥ 0, y3 ≤ 0, c_near < 0)
-  fail; nothing is clamped.
-- twopole: at each load the transfer moments m1, m2, m3 by path tracing
-  (m_q(i) = −Σ over resistors e on the path to i of R_e Σ over nodes j downstream of e of
-  C_j m_(q−1)(j)); the [1/2] Padé approximation from them, or the [0/2] form from m1 and m2
-  where the [1/2] poles are not both real and negative (the result and the printed line say
-  which and why); its 50% delay and 20–80% slew for a step and for the saturated ramp, by
-  bisection with a fixed count of steps.
+Where another step needs the other edge, edge_graph sets every load's cpin to the figure
+of that edge plus any extra load, and what cpin held before is dropped. edge_graph serves
+proof 1's pi of each input edge, proof 3's ramp decks with pin capacitance, drive_net and
+the full read-back's falling output. It takes each figure through load_cpin. A load that
+lacks the edge's figure fails, naming the net, the load and the edge, and the other edge's
+figure is never taken in its place (review R9). A figure that is not a finite capacitance
+of 0 F or more fails as well.
 
-A net whose resistor graph has a loop is a mesh: its moments come from nodal analysis
-(one solve per moment, math::linearalgebra), its Elmore delay is −m1, and the result says
-kind mesh; correlate's Elmore bound gates only trees. None of the five structures is a
-mesh; tests/twopole.test takes a loop net through the nodal path.
+Where a load's receiver is a characterised cell, reduce_net checks the Liberty's
+nom_voltage and nom_temperature against the session's corner, as drive_net does, and a
+Liberty of other conditions fails (design review L1). A Liberty file, cell or pin that is
+missing fails, naming it. The parsed Liberty is kept by its path and modification time, so
+a Liberty written during the session is read again.
 
-Example:
+### 8.2 Models
+
+The models are computed as follows.
+
+The moments y1, y2 and y3, in F, F s and F s², are those of the admittance at the driver's
+pin node. They are built bottom-up. A resistor R in front of a subtree with the moments
+(a1, a2, a3) gives (a1, a2 − R a1², a3 − 2R a1 a2 + R² a1³).
+
+The Elmore delay at each load, in s, is the sum over the resistors on its path of R times
+the whole capacitance downstream of the resistor.
+
+The pi is the O'Brien-Savarino pi, with c_far = y2²/y3, R = −y3²/y2³ and
+c_near = y1 − c_far. c_near sits at the driver, and SPEF and OpenSTA call it C2 and c_far
+C1. Moments that are not physical (y2 ≥ 0, y3 ≤ 0 or c_near < 0) fail, and nothing is
+clamped.
+
+The two-pole model of each load starts from the transfer moments m1, m2 and m3 by path
+tracing, with m_q(i) = −Σ over the resistors e on the path to i of R_e Σ over the nodes j
+downstream of e of C_j m_(q−1)(j). It is the [1/2] Padé approximation from them, or the
+[0/2] form from m1 and m2 where the [1/2] poles are not both real and negative. The result
+and the printed line say which form was taken and why. The model's 50% delay and 20–80%
+slew are given for a step and for the saturated ramp, found by bisection with a fixed count
+of steps.
+
+A net whose resistor graph has a loop is a mesh. Its moments come from nodal analysis, with
+one solve per moment (math::linearalgebra), its Elmore delay is −m1, and the result says
+kind mesh. None of the five structures is a mesh, and tests/twopole.test takes a loop net
+through the nodal path.
+
+### 8.3 Result
+
+reduce_net returns a dict with the keys net, graph, stamp, kind and moments, and elmore,
+pi and twopole where those models were asked for. It prints the moments and each model,
+writes the result to `out/CELL/CORNER/reduce.tcl` and keeps it in the session.
+
+The following command reduces line_m1's net without the two-pole model.
 
     reduce_net -net w -models {moments elmore pi}
 
-## correlate
+## 9 drive_net
 
-The proof in ngspice.
-
-    correlate -net NET [-points unseen] [-proof all|pi|elmore|drive|path|sta] [-driver CELL]
-
-| Switch | Description |
-|---|---|
-| -net | A reduced net. |
-| -points | unseen: the unseen points of `liberty/grid.tcl`. grid is not built yet. |
-| -proof | pi (proof 1), elmore (proof 2, with the two-pole step comparison where reduce_net made a two-pole model), all (both), drive (drive_net against the full decks of proof 1), path (proof 3's ngspice side) or sta (proof 3; see sta_path). drive, path and sta are not part of all. The default is all. |
-| -driver | The driver of proof 1: a driver of liberty/grid.tcl (sky130_fd_sc_hd__inv_4, pin Y; sky130_fd_sc_hd__clkbuf_8, pin X). The default is the structure's annotated driver. |
-
-Proof 1, pi playback: the driver's netlist drives the pi; the same netlist drives the full
-extracted network with the receivers' netlists at the loads (side inputs at their
-non-controlling level). Each input edge's pi holds the receivers' capacitance for the
-edge they see (reduce_net); where the two pis differ, the input's two edges run in two pi
-decks. At every unseen point, for the input rising and falling, the 50%
-delay (from the input's 50%) and the 20–80% slew at the driver's pin are compared. The
-input is a straight ramp of the point's 20–80% slew. The extra load of a point (its total
-less the net's y1) is shared equally over the loads, in the full network and in the pi
-(whose moments are taken again with it).
-
-Proof 2, Elmore bound: an ideal step at the root of the full network, each load its
-receiver's pin capacitance; Elmore / simulated 50% delay at every load. The bound gates
-only trees. The same run judges the two-pole model's step delay at every load, in % of
-ngspice's own step delay with no floor (the locked row twopole_step_rel_err; a wire's step
-delay is often under 1 ps), and also in % of max(ngspice, 40 ps), printed beside.
-
-Deck timing follows from the point (review R4):
-
-| Deck | Window or stop time | Greatest time step |
-|---|---|---|
-| proof 1 (pi_playback.sp) | after each input edge: ramp + t_intrinsic + 20 (r_drive C_total + T_net) | ln 4 r_fast C_total / 50; a half-edge at the pin (20–50% or 50–80%) that gets fewer than 20 steps is run again with input corners every 1/50 of it over the edge; 2 runs at most |
-| proof 2 (elmore_step.sp) | the step at 100 tmax, rising in tmax; stop 20 times the greatest Elmore delay after it | the least Elmore delay / 200, then at most 1/100 of the least measured 50% delay (run again at 1/200 of it when over); 2 runs at most |
-
-ramp is the input's 0–100% time (slew / 0.6); C_total the point's total load; T_net the
-net's greatest Elmore delay over every node (or the pi's R c_far when greater); r_drive,
-r_fast and t_intrinsic the driver's figures in `liberty/grid.tcl`, measured on the
-extracted cells by `liberty/drive_resistance.tcl` (inv_4: 1891.55 Ω, 599.905 Ω,
-986.368 ps; clkbuf_8: 945.822 Ω, 600.901 Ω, 416.895 ps; run 2026-12-20). r_drive C_total + T_net is the
-greatest Elmore delay of the net behind r_drive, which no time constant of the network
-exceeds. clkbuf_8 on line_m1 at 73.1 ps and 1033 fF, which did not settle under the old
-fixed window of 5 ns + 4 ramps, settles and measures both edges (tests/correlate.test
-correlate-36). The step run's farthest load must end within 1% of VDD.
-
-Receivers' side inputs, in playback and for their pin capacitance: the first combination,
-in port order, at which the pin switches the output (nand3_1 A: B, C high; a221oi_1 A1;
-mux2i_2 A0: A1, S low); sdfxtp_1 D, which switches no output combinationally, with CLK,
-SCE and SCD low.
-
-A point error is |model − ngspice| / max(ngspice, 40 ps), in %: the specification's "5% or
-2 ps". A run whose driver pin has not settled (within 1% of VDD) before an edge or at the
-end fails. The benches gate each figure of each point on its own: a figure that misses
-(one point, one input edge, the delay or the slew) is left out of that gate alone, named
-in `signoff/benches/structures.tcl` and in signoff/pending with its error (review R3).
-
-Unseen points (`liberty/grid.tcl`): three input slews, the geometric midpoints of the
-first, the middle and the last interval of a fixed slew axis (10 ps to 1.5 ns, 7
-points); three total loads: the net's y1 (no extra load: the pi the reduced SPEF will ship)
-and the geometric midpoints of a middle and of the last interval above y1 of a fixed load
-axis (0.5 fF to unseen_load_end, 7 points). unseen_load_end is the driver's
-max_capacitance as measured at issue 7 on the kit's SPICE netlist (inv_4 564.725 fF,
-clkbuf_8 1137.298 fF), kept so that the list does not move when the characterisation grid
-or a cell figure changes. No unseen point is a value of the characterisation grid, and
-every one lies inside it (tests/correlate.test, correlate-10 and correlate-19). A net that
-leaves fewer than two intervals above its y1 fails (second review, case 4).
-
-Every deck grounds the couplings' far ends.
-
-Example:
-
-    correlate -net w -points unseen
-
-## drive_net
-
-The load that the driver's tables see, and the waveform behind it (architecture.md, Drive;
-second review, case 2).
+drive_net gives the load that the driver's tables see, and the waveform behind it
+(architecture.md, Drive, and second review, case 2).
 
     drive_net -net NET -driver CELL -pin PIN [-ceff] [-slew PS]
+
+The switches are given in the following table.
 
 | Switch | Description |
 |---|---|
 | -net | A net that reduce_net has reduced. |
 | -driver | The driving cell, a cell of the project's Liberty `liberty/sky130_CORNER.lib`. |
 | -pin | Its output pin. The cell must have one timing arc to it, from one input, with no `when`. |
-| -ceff | Run the Ceff iteration and the Thevenin driver. Without it only the lumped figures are given. |
-| -slew | The input's 20–80% slew, in ps. The default is the driver's three unseen slews (`liberty/grid.tcl`), one row each. |
+| -ceff | Runs the Ceff iteration and the Thevenin driver. Without it only the lumped figures are given. |
+| -slew | The input's 20–80% slew in ps, a number above 0. The default is the driver's three unseen slews of `liberty/grid.tcl`, one row each. |
 
-For each edge of the output pin, with the pi and the two-pole models of that edge (the
-receivers' rise_capacitance when the output rises, fall_capacitance when it falls):
+### 9.1 Figures
 
-| Figure | How |
+For each edge of the output pin drive_net takes the pi and the two-pole models of that edge,
+made by edge_graph (section 8.1). It gives the figures of the following table.
+
+| Figure | How it is found |
 |---|---|
-| lumped delay and slew | the tables at (input slew, c_near + c_far) |
-| Ceff | start at c_near + c_far; each pass looks up the output slew at (input slew, Ceff), takes Tr = slew / 0.6 and sets Ceff = c_near + c_far (1 − (2 R c_far / Tr)(1 − exp(−Tr / (2 R c_far)))); stop under 0.1% change; fail after 30 passes |
-| Ceff delay | the delay table at (input slew, Ceff) |
-| Thevenin driver | a ramp of 0–100% time dt, starting t0 after the input's 50% point, behind R_d = ln 2 × the delay table's slope in load at c_near + c_far (a central difference over ±5%; the rule of Dartu, Menezes and Pileggi as OpenSTA's dmp_ceff_elmore applies it): on a lumped Ceff it gives the table's 20–80% slew and 50% delay |
-| pin slew | the 20–80% slew of the Thevenin driver's response on the pi (two poles and a zero, closed form) |
-| load delay and slew | the pin's response through each load's two-pole model from the pin (reduce_net's [1/2] Padé, or its [0/2] form), as poles and residues of the product; 50% delay from the input's 50% point |
+| lumped delay and slew | The tables are read at the input slew and c_near + c_far. |
+| Ceff | The iteration of section 9.2. |
+| Ceff delay | The delay table is read at the input slew and Ceff. |
+| Thevenin driver | A ramp behind a resistance R_d, fitted as section 9.3 gives. On a lumped Ceff it reproduces the table's 20–80% slew and 50% delay. |
+| pin slew | The 20–80% slew of the Thevenin driver's response on the pi. The response has two poles and a zero in closed form, and its crossings are found as section 9.4 gives. |
+| load delay and slew | The pin's response through each load's two-pole model from the pin, reduce_net's [1/2] Padé or its [0/2] form, as poles and residues of the product. The 50% delay is taken from the input's 50% point. |
 
 The Liberty's nom_voltage and nom_temperature must equal the session's corner (design
-review L1); a lookup outside a table's axes fails, naming cell, pin and value. The result
-goes to `out/CELL/CORNER/drive.tcl` and into the session.
+review L1). The arc must hold one table of each kind, indexed by input_net_transition and
+total_output_net_capacitance, and a pin that is not an output fails. A lookup outside a
+table's axes fails, naming the cell, the pin and the value.
 
-Example:
+### 9.2 Ceff
+
+The iteration starts at Ceff = c_near + c_far. Each pass looks up the output slew at the
+input slew and Ceff, takes Tr = slew / 0.6, and sets
+
+    Ceff = c_near + c_far (1 − (2 R c_far / Tr)(1 − exp(−Tr / (2 R c_far))))
+
+Tr is the 0–100% time of a saturated ramp whose 20–80% slew is the table's. The formula
+gives the capacitance that holds the pi's charge at the 50% point of that ramp at the pin.
+The iteration stops when Ceff changes by less than 0.1%. When it has not settled after 30
+passes it fails, and the failure gives the last four values of Ceff. A slew table that
+gives a slew not above 0 fails as well.
+
+### 9.3 Thevenin driver
+
+The source is a ramp of 0–100% time dt that starts t0 after the input's 50% point, behind
+the resistance R_d. R_d is ln 2 times the delay table's slope in load at c_near + c_far.
+This is the rule of Dartu, Menezes and Pileggi as OpenSTA's dmp_ceff_elmore applies it
+(dcalc/DmpCeff.cc, gateModelRd).
+
+A CMOS driver's delay grows with its load as through a resistance R_eq, the delay table's
+slope over ln 2. On a shielded net the pin's tail is set by the driver's linear-region
+resistance, which is about half of R_eq. For a long-channel square-law device it is
+(V_DD − V_t) / (2 I_sat), against about 3 V_DD / (4 I_sat) for R_eq. R_d, at ln 2 × slope,
+is (ln 2)² R_eq = 0.48 R_eq. R_d thus comes from a rule and not from a fit of the pin's
+tail, which no table holds.
+
+The slope is a central difference over ±5% of c_near + c_far. Where one side leaves the
+table's load axis, the difference is taken on the other side alone, from c_near + c_far
+itself. A load whose 5% neighbours both lie outside the axis fails, and so does a slope, or
+a table slew at Ceff, that is not above 0.
+
+dt is the ramp time whose response through τ = R_d Ceff has the table's 20–80% slew at
+Ceff. Where ln 4 τ, the slew of a step through τ, is already that slew or more, the source
+is a step (dt = 0) and its slew exceeds the table's. The row's slew_fit then says step, and
+otherwise ramp. t0 is the table's delay at Ceff less the response's 50% time, so that the
+source's 50% delay on a lumped Ceff is the table's.
+
+### 9.4 Responses and crossings
+
+The pin's transfer function from the source is (1 + s R c_far) / (1 + b1 s + b2 s²), with
+b1 = R c_far + R_d (c_near + c_far) and b2 = R_d R c_near c_far. A load's response is the
+product of this function with the load's two-pole model, expanded in partial fractions.
+Where a pole of the one equals a pole of the other within 1e-6 of the larger, drive_net
+fails.
+
+The crossings of the single-pole response that fits dt and t0 have a closed form after the
+ramp. During the ramp they are found by Newton's method, in at most 50 steps, to 1e-12 of
+the root. The 20%, 50% and 80% crossings of the pin's and the loads' responses are found by
+sampling the response at 1000 points over the ramp time and 20 of the slowest time
+constants, then by 60 steps of bisection in the first interval that reaches each level. A
+level that the response does not reach in that span fails. A ramp shorter than 1e-6 of the
+slowest time constant is taken as a step.
+
+### 9.5 Result
+
+drive_net returns a dict with the keys net, driver, pin, input, sense, ceff, rows and
+stamp. ceff is 1 with -ceff and 0 without it. Each row holds slew, edge, pi, c_total,
+delay_lumped and slew_lumped. With -ceff a row also holds the keys of the following table.
+
+| Key | Value |
+|---|---|
+| ceff, passes | Ceff and the number of passes it took. |
+| rd, dt, t0 | The Thevenin driver of section 9.3. |
+| delay_ceff, slew_ceff | The tables' delay and slew at Ceff. |
+| slope | The delay table's slope in load. |
+| slew_fit | step or ramp, as section 9.3 gives. |
+| slew_model | The pin's slew. |
+| delay_pin | The pin's 50% delay from the input's 50% point. |
+| loads | A dict from each load's label to {node delay slew form}, form being the two-pole model's form. |
+
+drive_net keeps the result in the session under its net and writes it to
+`out/CELL/CORNER/drive.tcl`, a file named by the structure's cell and not by the driver's.
+
+The following command runs the Ceff iteration on pair_m1's victim.
 
     drive_net -net victim -driver sky130_fd_sc_hd__inv_4 -pin Y -ceff
 
-`correlate -proof drive` compares these figures with ngspice: the full decks of proof 1
-(the driver's netlist, the full network, the receivers' netlists) at the unseen points,
-both input edges, each load's 20%, 50% and 80% crossings measured as well. The pi decks are
-not run. The bench `drive` of `signoff/sky130_drive.toml` gates the greatest errors
-(locked rows ceff_delay_err, drive_slew_err, drive_load_delay_err); the lumped figures'
-errors are printed beside and gate nothing.
+`correlate -proof drive` compares these figures with ngspice (section 13.7).
 
-Limitations: the rule for R_d is made for CMOS drivers, whose pin tail follows their
-linear-region resistance, about half their delay-equivalent resistance. A linear resistor
-driver of 600 Ω gets R_d 288.27 Ω, and the second review's shielded case a pin slew of
-80.0 ps against its true 323 ps (tests/drive_net.test drive_net-5, a listed miss).
-`reports/thevenin_fit.md` compares it with a rule that is exact for a resistor, on 180
-point-edges of the kit's drivers: 14 against 42 over 10%.
+## 10 write_spef
 
-## write_spef
-
-The session's extracted nets as IEEE 1481 SPEF, and the structure's Verilog beside it.
+write_spef writes the session's extracted nets as IEEE 1481 SPEF, and the structure's
+Verilog beside it.
 
     write_spef [-reduced 0|1] [-driver CELL] FILE
 
+The switches are given in the following table.
+
 | Switch | Description |
 |---|---|
-| -reduced | 1 (or `-reduced` alone): every net as *R_NET. 0, the default: every net as *D_NET. |
-| -driver | Every net driven by CELL, a driver of `liberty/grid.tcl`, in place of the structure's annotated driver (proof 3 times each structure with both drivers). |
-| FILE | The SPEF. The Verilog goes to FILE's root + `.v`. |
+| -reduced | 1, or `-reduced` alone, writes every net as *R_NET. 0, the default, writes every net as *D_NET. |
+| -driver | Every net is driven by CELL, a driver of `liberty/grid.tcl`, in place of the structure's annotated driver. Proof 3 times each structure with both drivers. |
+| FILE | The SPEF. The Verilog goes to FILE's root followed by `.v`. |
 
-Header: `*T_UNIT 1 PS`, `*C_UNIT 1 FF`, `*R_UNIT 1 OHM`, `*L_UNIT 1 HENRY`, and a
-`*NAME_MAP` of nets and instances. An instance is its terminal's label with `.` as `_`
-(victim_drv, victim_l1).
+The header holds `*T_UNIT 1 PS`, `*C_UNIT 1 FF`, `*R_UNIT 1 OHM` and `*L_UNIT 1 HENRY`, and
+a `*NAME_MAP` of the nets and the instances. An instance is named by its terminal's label
+with `.` replaced by `_`, as in victim_drv and victim_l1.
 
-| Form | Holds |
+The two forms hold what the following table gives.
+
+| Form | Contents |
 |---|---|
-| *D_NET | *CONN (driver pin `O`, receiver pins `I`, each with `*D` and its cell), *CAP (grounded and coupling), *RES: the wire and its couplings only. OpenSTA adds each load's Liberty pin capacitance when it reduces a *D_NET (design review D4). |
-| *R_NET | *DRIVER, *CELL, *C2_R1_C1 c_near R c_far (C2 the near capacitor, at the driver), *LOADS with one *RC per load, its Elmore delay. The pi and the Elmore delays hold the receivers' rise_capacitance, because OpenSTA 3.1.0 keeps an *R_NET pi for a rising output only (design review D1; docs/findings.md). |
+| *D_NET | *CONN with the driver pin as `O` and the receiver pins as `I`, each with `*D` and its cell, *CAP with the grounded and coupling capacitances, and *RES. It holds the wire and its couplings only, because OpenSTA adds each load's Liberty pin capacitance when it reduces a *D_NET (design review D4). |
+| *R_NET | *DRIVER, *CELL, *C2_R1_C1 with c_near, R and c_far (C2 being the near capacitor, at the driver), and *LOADS with one *RC per load holding its Elmore delay. |
+
+The pi and the Elmore delays of an *R_NET hold the receivers' rise_capacitance, because
+OpenSTA 3.1.0 keeps an *R_NET pi for a rising output only (design review D1,
+docs/findings.md). The read-back and proof 3 therefore judge the reduced SPEF on rising
+outputs alone.
 
 A coupling between two nets of the structure is written in both nets' *CAP sections, each
-net's node first, so that each node carries what reduce_net grounds on it; a coupling to a
+net's node first, so that each node carries what reduce_net grounds on it. A coupling to a
 placed cell's own node is written as grounded capacitance. Nets that reduce_net has not
 reduced are reduced for the SPEF with the same code (reduce_graph), without changing the
 session.
 
-Example:
+The following command writes pair_m1's reduced SPEF.
 
     write_spef -reduced out/pair_m1.spef
 
-## spef_readback
+## 11 spef_readback
 
 OpenSTA reads a SPEF that write_spef wrote, and its figures are held against reduce_net's.
 
     spef_readback -spef FILE -verilog FILE -mode reduced|full [-driver CELL]
 
+The switches are given in the following table.
+
 | Switch | Description |
 |---|---|
 | -spef | A SPEF of the session's structure. |
 | -verilog | The Verilog written beside it. |
-| -driver | The driver every net has in the SPEF (write_spef -driver). The default is the structure's annotated drivers. |
-| -mode | reduced: sta::find_pi_elmore and sta::find_elmore for a rising output against c_near, R, c_far and each Elmore delay. full: OpenSTA's own reduction after a dmp_ceff_elmore timing update, both edges, against reduce_net's for the same edge. |
+| -mode | reduced or full, as section 11.1 describes them. |
+| -driver | The driver that every net has in the SPEF (write_spef -driver). The default is the structure's annotated drivers. |
 
-It runs `sta -no_init -no_splash -exit sta/readback.tcl`. Any line of OpenSTA's that starts
-`Error` or `Warning`, a status other than 0, or a line it cannot read fails, with
-OpenSTA's own message. The bench `spef_readback` of `signoff/sky130_drive.toml` gates the
-greatest errors (locked rows spef_reduced_readback_err and spef_full_readback_err, 1%).
+### 11.1 Comparison
 
-Example:
+OpenSTA reads the project's Liberty of the session's corner (`liberty/sky130_CORNER.lib`),
+the Verilog and the SPEF given, with the structure's cell as the top module. Each net's
+driver pin and load pins come from the session's extraction and structure.
+
+In reduced mode OpenSTA takes the *R_NET's pi and Elmore delays as the SPEF gives them.
+sta::find_pi_elmore's c2, rpi and c1 are compared with reduce_net's c_near, R and c_far,
+and sta::find_elmore at each load with reduce_net's Elmore delay, for a rising driver
+output. The falling output is not compared (section 10), and the result records what
+OpenSTA returned for it.
+
+In full mode `sta/readback.tcl` sets the delay calculator dmp_ceff_elmore and an input
+transition of 50 ps on every input port, and runs sta::find_delays, the timing update of
+OpenSTA 3.1.0, which has no sta::update_timing. Before that update sta::find_pi_elmore on a
+*D_NET returns nothing (design review D4). The 50 ps moves no figure read here, since the
+reduction of a *D_NET does not depend on it. Both driver outputs are compared. The rising
+output is compared with reduce_net's result as it stands, whose loads carry cpin_rise. For
+the falling output the loads carry cpin_fall, and the moments, the pi and the Elmore delays
+are computed again (rc::admittance_moments, rc::pi and rc::elmore, or their nodal forms on
+a mesh).
+
+The error of each figure is its relative error (section 1.2) against reduce_net's value.
+
+### 11.2 What the two read-backs catch
+
+The two read-backs check different things. In the reduced read-back, reduce_net's pi and
+Elmore delays are written into the *R_NET, and OpenSTA's reading of them is compared with
+those same values. It therefore catches a fault in write_spef's units or format, such as
+the kilohm fault of `tests/faults/spef_kilohm.patch`, and never a fault in the reduction,
+because a wrong pi reaches both sides of the comparison unchanged. In the full read-back
+OpenSTA reduces the *D_NET itself, so its pi and Elmore delays are a second computation
+from the extracted network, and a fault in reduce_net's reduction shows as a difference.
+The bench spef_readback gates both (section 16.6), and section 17 gives the faults that
+must fail it.
+
+### 11.3 Running OpenSTA
+
+spef_readback runs `sta -no_init -no_splash -exit sta/readback.tcl`, and sta_path runs
+`sta/path.tcl` in the same way. The inputs are set as environment variables of the
+session's own process while OpenSTA runs, and restored afterwards. The log holds the
+command, the variables and OpenSTA's output. spef_readback writes it to
+`out/CELL/CORNER/readback_MODE.log`.
+
+Any line of OpenSTA's output that starts with `Error` or `Warning` fails, with OpenSTA's own
+message. So do an exit status other than 0 and an OpenSTA that is killed, the failure
+naming the status or the signal. The scripts' own errors, such as a missing variable or a
+pin that is not in the linked design, reach the session as OpenSTA's `Error` lines.
+
+`sta/readback.tcl` takes the variables SL_LIBERTY, SL_VERILOG, SL_TOP, SL_SPEF, SL_MODE and
+SL_PINS. SL_PINS is a Tcl list with one element per net, {NET DRIVER_PIN {LOAD_PIN ...}},
+the pins named as OpenSTA names them (victim_drv/Y). For each net and each driver output,
+rise and fall, it prints sta::find_pi_elmore at the driver pin and sta::find_elmore at
+each load, in SI as OpenSTA returns them. The lines are `sl_readback pi NET EDGE C2 RPI C1`,
+or `sl_readback pi NET EDGE none` where OpenSTA returns no pi, and
+`sl_readback elmore NET EDGE LOAD_PIN T`, between `sl_readback begin MODE` and
+`sl_readback end`. OpenSTA gives an Elmore delay of 0.0 where it has none.
+
+### 11.4 Result and printed lines
+
+spef_readback returns a dict with the keys of the following table.
+
+| Key | Value |
+|---|---|
+| mode, spef, verilog | As given, the paths normalised. |
+| rows | A list of {net edge figure sta ours err_pct}. figure is c_near, R, c_far or elmore:LOAD_PIN, and sta and ours are in SI (F, Ω, s). |
+| greatest | {NET/EDGE/FIGURE err_pct}, the greatest error over the rows. |
+| not_compared | In reduced mode, one dict per net, {net NET edge fall pi {...} elmore {LOAD_PIN T ...}}, with what OpenSTA returned for the falling output. In OpenSTA 3.1.0 that is an empty pi and an Elmore delay of 0.0. In full mode the list is empty. |
+| log | The file that holds OpenSTA's output. |
+
+spef_readback prints one line with the greatest error. In reduced mode it also prints one
+line per net with what OpenSTA returned for the falling output.
+
+### 11.5 Failures
+
+Besides the failures of section 11.3, spef_readback fails when sta is not on PATH, when a
+file given or the project's Liberty is missing, naming it, and when -mode is neither
+reduced nor full, naming the value. It fails on a line of OpenSTA's output that
+`sta/readback.tcl` does not print, naming the line, on an output that does not begin with
+`sl_readback begin MODE` or ends before `sl_readback end`, and on a line after
+`sl_readback end`. It also fails when the
+output lacks a figure of a net, and when OpenSTA returns no pi where one is compared.
+
+### 11.6 Precision
+
+OpenSTA keeps single precision. Over the five bench structures its figures differ from
+reduce_net's by at most 0.000032%, at pair_m1's victim in the full SPEF, on c_near
+(`signoff/benches/spef_readback.tcl` at commit 0deb539). The nets compared are the
+session's, so a SPEF of another structure fails in OpenSTA's link or read and not in
+spef_readback's comparison.
+
+The following command reads back pair_m1's reduced SPEF.
 
     spef_readback -spef out/pair_m1.spef -verilog out/pair_m1.v -mode reduced
 
-## sta_path
+## 12 sta_path
 
-OpenSTA times the session's structure on a SPEF that write_spef wrote (proof 3).
+OpenSTA times the session's structure on a SPEF that write_spef wrote. sta_path is
+OpenSTA's side of proof 3 (section 13.9).
 
     sta_path -spef FILE -verilog FILE -calc dmp_ceff_elmore|arnoldi [-driver CELL]
+
+The switches are given in the following table.
 
 | Switch | Description |
 |---|---|
 | -spef | A SPEF of the session's structure, reduced or full. |
 | -verilog | The Verilog written beside it. |
-| -calc | OpenSTA's delay calculator. |
-| -driver | The driver every net has in the SPEF (write_spef -driver). The default is the structure's annotated drivers. |
+| -calc | OpenSTA's delay calculator, dmp_ceff_elmore or arnoldi. |
+| -driver | The driver that every net has in the SPEF (write_spef -driver). The default is the structure's annotated drivers. |
 
-It runs `sta -no_init -no_splash -exit sta/path.tcl` at the driver's three unseen input
-slews with no extra load (p1, p4, p7). For each net and output edge it reads from the timing
-graph (get_timing_edges, get_property) the driver arc's delay, the slew at the driver pin,
-and each load's wire delay, slew, arrival and sta::find_elmore. Under dmp_ceff_elmore it
-also reads report_dcalc's Delay, Slew and Driver waveform slew for the driver arc; the
-graph's delay equals report_dcalc's Delay and the graph's pin slew its Driver waveform
-slew (tests/sta_path.test sta_path-6 and -7). Under arnoldi report_dcalc prints the table
-at the total capacitance, not the delay used (design review D3), and is not read.
-report_dcalc prints nothing for a wire arc in OpenSTA 3.1.0; the wire delays come from
-the graph. Any line of OpenSTA's that starts `Error` or `Warning`, a status other than 0,
-or a line it cannot read fails, with OpenSTA's own message.
+### 12.1 The run of OpenSTA
 
-Example:
+sta_path runs `sta -no_init -no_splash -exit sta/path.tcl` as section 11.3 describes, with
+the project's Liberty of the session's corner (`liberty/sky130_CORNER.lib`), the Verilog
+and the SPEF given, the structure's cell as the top module and the delay calculator given.
+The log goes to `out/CELL/CORNER/sta_path_NAME_CALC.log`, NAME being the SPEF's file name
+without its extension.
+
+`sta/path.tcl` reads the Liberty, the Verilog and the SPEF, links the design and sets the
+delay calculator. It then times the driver's three unseen input slews with no extra load,
+p1, p4 and p7 of `liberty/grid.tcl` (section 13.2). For each slew it sets that slew with
+set_input_transition on every input port, the same slew for the rise and the fall. The
+nets' drivers must have the same unseen slews, and where they do not, sta_path fails and
+asks for -driver. The input port's arrival is 0 at the input's 50% point, so a load's
+arrival is the driver arc's delay plus the wire arc's delay.
+
+`sta/path.tcl` takes its inputs from the environment variables of the following table,
+which sta_path sets.
+
+| Variable | Description |
+|---|---|
+| SL_LIBERTY | The project's Liberty of the session's corner. |
+| SL_VERILOG | The structure's Verilog, written beside the SPEF by write_spef. |
+| SL_TOP | The top module, which is the structure's cell. |
+| SL_SPEF | The SPEF, reduced or full. |
+| SL_CALC | The delay calculator, dmp_ceff_elmore or arnoldi. |
+| SL_SLEWS | The input slews, a Tcl list of {ID SECONDS}. |
+| SL_PATHS | A Tcl list with one element per net, {NET PORT DRIVER_IN DRIVER_OUT {LOAD_PIN ...}}. The pins are named as OpenSTA names them (w_drv/A, w_drv/Y, w_l1/A), and PORT is the input port that drives DRIVER_IN. |
+
+### 12.2 Figures read
+
+For each slew, net and output edge `sta/path.tcl` reads from the timing graph
+(get_timing_edges, get_property) the driver arc's delay and the slew at the driver pin. At
+each load it reads the wire arc's delay, the load's slew, its arrival and sta::find_elmore
+from the driver pin. Times are converted from OpenSTA's user units with sta::time_ui_sta.
+
+Under dmp_ceff_elmore it also reads report_dcalc's Delay, Slew and Driver waveform slew for
+the driver arc. report_dcalc's Slew is the table's slew at Ceff, and its Driver waveform
+slew is the slew that the timing graph keeps at the driver pin. The graph's delay equals
+report_dcalc's Delay, and the graph's pin slew equals its Driver waveform slew
+(tests/sta_path.test sta_path-6 and -7). Under arnoldi report_dcalc prints the table at
+the total capacitance and not the delay used (design review D3), so it is not read.
+
+`sta/path.tcl` prints one line per figure, in the forms of the following table. Times are
+in seconds, and EDGE is the edge of the driver's output, rise or fall. The output begins
+with `sl_path begin CALC` and ends with `sl_path end`.
+
+| Line | Figures |
+|---|---|
+| sl_path driver SLEW_ID NET EDGE DELAY SLEW | The driver arc's delay from the timing graph and the slew at the driver pin. |
+| sl_path pi SLEW_ID NET EDGE C2 RPI C1 | The pi that sta::find_pi_elmore returns for the edge, or the word none in place of the three figures when it returns none. |
+| sl_path load SLEW_ID NET EDGE LOAD_PIN WIRE_DELAY SLEW ARRIVAL ELMORE | The wire arc's delay, the load's slew, its arrival on the timed path from the net's input port, and sta::find_elmore from the driver pin. |
+| sl_path dcalc SLEW_ID NET EDGE DELAY SLEW WSLEW | report_dcalc's Delay, Slew and Driver waveform slew for the driver arc, or the word none in place of WSLEW when report_dcalc prints no Driver waveform slew. It is printed under dmp_ceff_elmore only. |
+| sl_path wire_dcalc SLEW_ID NET EDGE LOAD_PIN N | The number of characters that report_dcalc printed for that edge of the wire arc from the driver pin to the load. It is printed under dmp_ceff_elmore only, once for the rise and once for the fall. |
+
+### 12.3 report_dcalc of the wire arcs
+
+For each load, `sta/path.tcl` runs report_dcalc from the driver pin to the load pin and
+splits its text at the arcs' header lines, such as `Y ^ -> A ^`. The driver's edge of a
+wire arc is the header's first edge. The lines that report_dcalc prints before its first
+arc (Library, Cell, Arc sense and Arc type) are common to both edges. Each edge's count is
+the number of characters of that common part and of the edge's own arc, from its header
+line to the next header line, with the white space at the start and the end left out. An
+empty report gives 0 for both edges. A report that is not empty fails when it has a line
+before its first arc that is not one of the common lines, two arcs of one edge, or no arc
+of an edge.
+
+The common part is real. In the run of review R11 the report of a driver arc (line_m1, full
+SPEF, inv_4) began with the four lines `Library: ...`, `Cell: sky130_fd_sc_hd__inv_4`,
+`Arc sense: negative_unate` and `Arc type: combinational`, followed by the arcs `A ^ -> Y v`
+and `A v -> Y ^`, each ending with a dotted line and a blank line.
+
+In OpenSTA 3.1.0 report_dcalc prints nothing for a wire arc, because its report_edge_dcalc
+skips every timing edge of the role wire. Every count of a run is therefore 0, the counts
+show that finding in each run (docs/findings.md), and the wire delays come from the graph.
+
+### 12.4 Result
+
+sta_path returns a dict with the keys calc, spef, verilog, log and figures. The figures
+are a dict keyed by slew, net and edge, and under each edge they hold the keys of the
+following table. Times are in seconds.
+
+| Key | Value |
+|---|---|
+| delay | The driver arc's delay. |
+| slew | The slew at the driver pin. |
+| pi | {C2 RPI C1} from sta::find_pi_elmore, or an empty list where OpenSTA finds none. |
+| dcalc | {delay S slew S wslew S} from report_dcalc, with wslew empty where report_dcalc prints no Driver waveform slew. It is present under dmp_ceff_elmore only. |
+| loads | For each load pin, {wire S slew S arrival S elmore S}. |
+| wire_dcalc | For each load pin, the count of characters that report_dcalc printed for that edge of the wire arc. It is present under dmp_ceff_elmore only. |
+
+A count is therefore found at SLEW_ID, NET, EDGE, wire_dcalc, LOAD_PIN. On a reduced SPEF
+a falling output has no pi in OpenSTA 3.1.0 (section 10). Its figures are returned as
+OpenSTA gives them, and proof 3 does not judge them.
+
+### 12.5 Failures
+
+Besides the failures of section 11.3, sta_path fails when sta is not on PATH, when a file
+given is missing, and when -calc is neither dmp_ceff_elmore nor arnoldi, naming the file or
+the value. It fails, naming the line, on a figure that is not a finite number, including a
+Driver waveform slew of Inf, and on a wire_dcalc count that is not a whole number of zero
+or more. It fails on a second line of the same figure, that is a second driver, pi or dcalc
+line of the same slew, net and edge, or a second load or wire_dcalc line of the same slew,
+net, edge and load pin. A dcalc or wire_dcalc line under arnoldi fails, since
+`sta/path.tcl` prints none there. So do a line between the first and last lines that
+`sta/path.tcl` does not print, a line of an unknown kind or with the wrong number of
+fields, an edge other than rise or fall, a line before `sl_path begin`, and a begin line
+that names another calculator. sta_path also fails when OpenSTA's output ends before its
+last line, or lacks a figure of a net, slew, edge or load, including under dmp_ceff_elmore
+the dcalc line and the wire_dcalc count of either edge. A missing or unreadable Liberty is
+left to OpenSTA, and the failure then carries OpenSTA's message.
+
+`sta/path.tcl` itself stops with an error when an environment variable is missing or
+empty, when SL_CALC is not one of the two calculators, when an element of SL_PATHS does not
+have five parts, when a pin is not in the linked design, when there is not exactly one
+timing edge where one must be, and when it cannot read report_dcalc's text.
+
+### 12.6 Tests
+
+tests/sta_path.test holds the tests of proof 3. They compare the ideal-ramp deck with a hand
+RC case, check the signed error's sense and the gates' picks, and compare report_dcalc with
+the timing graph. They also split a wire arc's report by edge through a test stand-in for
+report_dcalc, and check OpenSTA's failures and the parsing of `sta/path.tcl`'s output.
+
+The following commands write line_m1's full SPEF with inv_4 and time it under arnoldi.
 
     write_spef -driver sky130_fd_sc_hd__inv_4 out/line_m1_full.spef
     sta_path -spef out/line_m1_full.spef -verilog out/line_m1_full.v -calc arnoldi -driver sky130_fd_sc_hd__inv_4
 
-`correlate -proof path` runs the same path in ngspice: proof 1's full deck (the driver's
-netlist, the network, the receivers' netlists) at those slews, and `decks/ramp_root.sp`,
-an ideal ramp of the pin's measured slew forced at the root, with the receivers' netlists
-and, beside it, with each receiver as its Liberty pin capacitance of the edge.
-`correlate -proof sta` writes the structure's SPEF, reduced and full, with the driver, and
-compares sta_path's figures with those runs in three cases: reduced_dmp (rising outputs,
-design review D1), full_dmp and full_arnoldi (both edges). The bench `sta_path` of
-`signoff/sky130_sta.toml` gates the driver delay (5% of max(ngspice, 40 ps)), the pin slew
-(10% of max(ngspice, 30 ps)) and sta::find_elmore over the ideal-ramp delay (at least 1.0,
-design review D2); OpenSTA's wire delay and timed path to each load are reported as signed
-errors, optimistic (OpenSTA early) or pessimistic, in `reports/sta_tt.md`.
+## 13 correlate
 
-## characterise
+correlate runs the proofs in ngspice, and proof 3 against OpenSTA as well.
 
-NLDM Liberty of kit cells from the project's own ngspice runs, one library per corner
-(architecture.md, Characterisation).
+    correlate -net NET [-points unseen] [-proof all|pi|elmore|drive|path|sta] [-driver CELL]
 
-    characterise -cells CELLS -corner CORNER -out FILE [-label TEXT]
+The switches are given in the following table.
 
 | Switch | Description |
 |---|---|
-| -cells | Cells of the session's netlists, each with a grid in `liberty/grid.tcl`: combinational cells, and the clocked sdfxtp_1. A cell that no netlist holds fails, naming it. |
-| -sample | 1: a clocked cell runs only the subset of its grid that CI's sample names in `liberty/grid.tcl`. Default 0. |
+| -net | A net that reduce_net has reduced. |
+| -points | unseen, the unseen points of `liberty/grid.tcl` (section 13.2). grid is not built yet, and any other value fails. |
+| -proof | pi runs proof 1 and elmore proof 2, with the two-pole step comparison where reduce_net made a two-pole model. all, the default, runs both. drive runs drive_net against the full decks of proof 1, path runs proof 3's ngspice side and sta runs proof 3. drive, path and sta are not part of all. |
+| -driver | The driver of the pi, drive, path and sta proofs, a driver of `liberty/grid.tcl` (sky130_fd_sc_hd__inv_4 with pin Y, or sky130_fd_sc_hd__clkbuf_8 with pin X). Its output pin takes the net's driver terminal. The default is the structure's annotated driver. Proof 2 has no driver. |
+
+A net that the structure's annotation gives no driver fails when -driver is not given, and
+the failure asks for -driver. correlate writes its report to `out/CELL/CORNER/correlate.txt`,
+prints it, and keeps its result in the session.
+
+### 13.1 Decks
+
+Every deck grounds the far ends of the couplings, so that the aggressors are quiet. A
+deck's network holds either the receivers' netlists or a capacitance at every load. Where
+it holds the netlists, each receiver's side inputs stand at the levels of section 13.3.
+Load capacitance given for some loads and not for others fails, naming the net and the
+loads it leaves out, since those loads would otherwise take 0 F.
+
+### 13.2 Unseen points
+
+The unseen points of a driver are nine, p1 to p9, with the slews outer and the loads inner.
+The three input slews are the geometric midpoints of the first, the middle and the last
+interval of a fixed slew axis of 7 points from 10 ps to 1.5 ns. The three total loads are
+the net's y1, which adds no extra load and is the pi that the reduced SPEF will ship, and
+the geometric midpoints of a middle and of the last interval above y1 of a fixed load axis
+of 7 points from 0.5 fF to unseen_load_end. p1, p4 and p7 are therefore the three slews
+with no extra load.
+
+unseen_load_end is the driver's max_capacitance as it was measured at issue 7 on the kit's
+SPICE netlist, 564.725 fF for inv_4 and 1137.298 fF for clkbuf_8. It is kept so that the
+list does not move when the characterisation grid or a cell figure changes. No unseen point
+is a value of the characterisation grid, and every one lies inside it (tests/correlate.test
+correlate-10 and correlate-19). A net that leaves fewer than two intervals above its y1
+fails (second review, case 4).
+
+### 13.3 Receivers' side inputs
+
+In playback and for their pin capacitance, the receivers' side inputs take the first
+combination, in port order, at which the pin switches the output. For nand3_1 A that is B
+and C high, for a221oi_1 A1 it is A2 high with B1, B2 and C1 low, and for mux2i_2 A0 it is
+A1 and S low. sdfxtp_1 D switches no output combinationally, and it takes CLK, SCE and SCD
+low.
+
+### 13.4 Proof 1, pi playback
+
+The driver's netlist drives the pi. The same netlist drives the full extracted network,
+with the receivers' netlists at the loads. Each input edge's pi holds the receivers'
+capacitance of the edge they see (section 8.1). For an inverting driver the receivers fall
+while the input rises. Where the pis of the receivers' two edges are equal, one pi deck
+holds both input edges. Where they differ, the deck of the input's rising edge takes the pi
+of the receivers' edge at that time, and a second deck takes the other.
+
+At every unseen point, for the input rising and falling, the 50% delay from the input's 50%
+point and the 20–80% slew at the driver's pin are compared by their point errors (section
+1.2). The input is a straight ramp of the point's 20–80% slew. The extra load of a point,
+its total less the net's y1, is shared equally over the loads, in the full network and in
+the pi, whose moments are taken again with it. The full deck also measures each load's
+20%, 50% and 80% crossings after each input edge, so that the drive and path proofs read
+the loads' delays and slews from it. A run whose driver pin has not settled before an edge
+or at the end fails.
+
+### 13.5 Deck timing
+
+Each deck's timing follows from its point (review R4), as the following table gives.
+
+| Deck | Window or stop time | Greatest time step |
+|---|---|---|
+| proof 1 (`pi_playback.sp`) | ramp + t_intrinsic + 20 (r_drive C_total + T_net) after each input edge | ln 4 r_fast C_total / 50, refined where a half-edge needs it |
+| proof 2 (`elmore_step.sp`) | The step stands at 100 tmax and rises in tmax, and the run stops 20 times the greatest Elmore delay after it. | The least Elmore delay / 200, then at most 1/100 of the least measured 50% delay. |
+
+In the table ramp is the input's 0–100% time, slew / 0.6, and C_total is the point's total
+load. T_net is the net's greatest Elmore delay over every node, or the pi's R c_far where
+that is greater. r_drive, r_fast and t_intrinsic are the driver's figures in
+`liberty/grid.tcl`. r_drive is measured from the slower output edge's 20–80% slews at two
+loads, with slew = ln 4 × R × C, and r_fast is the same figure of the faster output edge.
+t_intrinsic covers the cell's own delay and its output edge at small loads.
+`liberty/drive_resistance.tcl` measured the three on the extracted cells (run 2026-12-20),
+as the following table gives.
+
+| Driver | r_drive | r_fast | t_intrinsic |
+|---|---|---|---|
+| inv_4 | 1891.55 Ω | 599.905 Ω | 986.368 ps |
+| clkbuf_8 | 945.822 Ω | 600.901 Ω | 416.895 ps |
+
+In proof 1 the first input edge starts at 100 ps. The second starts one window later, and
+the run stops one window after that. The final level check is read 2 tmax before the stop.
+The window holds 20 time constants because the time constants of an RC network are the
+eigenvalues of the positive matrix R·C, whose greatest row sum is the greatest Elmore delay
+of the net behind r_drive, r_drive C_total + T_net, so that no time constant exceeds it.
+Twenty of them bring each mode of a linear response down by exp(−20), about 2 × 10⁻⁹, so
+the pin settles with room for the driver's nonlinearity. clkbuf_8 on line_m1 at 73.1 ps
+and 1033 fF did not settle under the old fixed window of 5 ns + 4 ramps, and it now settles
+and measures both edges (tests/correlate.test correlate-36). tmax, the table's greatest
+time step, is 1/50 of the fastest 20–80% output edge expected into the lumped load. The
+input ramp is written as 50 collinear PWL segments. ngspice puts a time point on every
+corner, so the ramp itself is resolved.
+
+After a run of proof 1, each half of each edge at the driver pin, 20–50% and 50–80%, must
+be resolved by a time step of at most 1/20 of its duration, in the pi deck and in the full
+deck. The step counted is the rerun's fine step where the half-edge ends inside the span of
+fine corners, and tmax after it. A point that misses runs again with extra input corners,
+which leave the input's level unchanged. The corners stand every 1/50 of the fastest missed
+half-edge, from the start of each input edge through 1.25 times the latest end of a missed
+half-edge, and that span is held to 0.9 of the window. The fine step is thus paid where the
+edge is and not over the whole window. A point that still misses after 2 runs fails,
+naming the deck, the input edge, the half, its duration and its time step. More than 100000
+fine corners on one edge fail as well, naming the step and the span. The rule was set on
+line_m1 driven by inv_4 at p3, where the pin falls from 80% to 50% in 50 ps and from 50% to
+20% in 230 ps. With the time step at 5.24 ps the pi's delay was 0.47 ps short of its value
+at a step of 0.05 ps, and at 1.5 ps it was 0.04 ps short (runs at commit f5d2193).
+
+A point whose input slew or total load is not a number greater than 0, or a net whose
+greatest Elmore delay is below 0, fails, naming the value. The edge times are rounded as
+the deck writes them.
+
+In proof 2 the first tmax of the table meets the table's later rule, 1/100 of the least
+50% delay, wherever the Elmore delay is at most twice the 50% delay. A
+single RC gives a ratio of 1/ln 2, about 1.44. Near the root of a branched tree nothing
+bounds the ratio, and fanout4's f.l1 is near 3, so each run is checked, and a run that
+misses runs again at 1/200 of the least measured 50% delay. A step deck that still misses
+after 2 runs fails, naming each run's time step and the least 50% delay with its load. The
+Elmore delays that time the deck are the network's own, −m1 by nodal analysis, and not the
+Elmore delays that the proof judges. A wrong Elmore model, such as the fault
+elmore_no_downstream, must then fail the bound on a value and cannot cut the reference run
+short.
+
+### 13.6 Proof 2, Elmore bound and two-pole step
+
+An ideal step drives the root of the full network, each load being its receiver's pin
+capacitance (cpin). The ratio of the Elmore delay to the simulated 50% delay is taken at
+every load. The bound gates only trees, and on a mesh the ratio is reported and gates
+nothing. A net whose least Elmore delay at a load is not
+greater than 0 fails before the deck runs. Each simulated 50% delay is taken from the middle
+of the step's rise, and one that is not greater than 0 fails, naming its load. The step
+run's farthest load must settle by the end of the run.
+
+The same run judges the two-pole model's step delay at every load by its relative error
+(section 1.2) against ngspice's own step delay, with no floor (the locked row
+twopole_step_rel_err), because a wire's step delay is often under 1 ps. The point error of
+the same delay is printed beside it.
+
+### 13.7 drive_net against ngspice (`-proof drive`)
+
+`correlate -proof drive` compares drive_net's figures with the full decks of proof 1, that
+is the driver's netlist, the full network and the receivers' netlists, at the unseen
+points and both input edges. The pi decks are not run. The Ceff delay and each load's
+two-pole delay are judged by their point errors, and the Thevenin slew at the pin by its
+slew error (section 1.2). The lumped figures' errors are given beside them.
+
+### 13.8 Proof 3 in ngspice (`-proof path`)
+
+The path runs at the driver's three unseen points with no extra load, p1, p4 and p7, whose
+total load is the net's y1. A driver without exactly three such points fails. The real
+driver runs in proof 1's full deck at those slews. `decks/ramp_root.sp` then forces an
+ideal ramp at the root, with the receivers' netlists at the loads and, in a deck beside it,
+with each receiver as its Liberty pin capacitance of the edge, the linear load that
+OpenSTA's Elmore holds.
+
+The ideal ramp's 20–80% slew is the pin's slew in the real driver's run for the same output
+edge. Its first edge starts at 100 ps. Each window is the ramp's 0–100% time plus 20 times
+the net's greatest nodal Elmore delay plus 1 ns, and the greatest time step is the shorter
+ramp's 0–100% time divided by 200. Each load's delay behind the ideal ramp is measured by
+ngspice from the root's 50% to the load's 50%, and not read as the difference of two
+crossing times, since a sub-picosecond delay taken as the difference of two times of
+nanoseconds would keep only three digits. Each load must settle by the end of each window,
+in the deck with the receivers' netlists and in the pin-capacitance deck of the same output
+edge, or the run fails, naming the load.
+
+### 13.9 Proof 3 against OpenSTA (`-proof sta`)
+
+`correlate -proof sta` writes the structure's SPEF with the driver, reduced and full, as
+`CELL_DRIVER_reduced.spef` and `CELL_DRIVER_full.spef` under `out/CELL/CORNER/spef/`. It
+runs sta_path on them in the three cases of the following table, and compares sta_path's
+figures with the runs of section 13.8.
+
+| Case | SPEF | Delay calculator | Output edges judged |
+|---|---|---|---|
+| reduced_dmp | reduced | dmp_ceff_elmore | rising only (section 10) |
+| full_dmp | full | dmp_ceff_elmore | both |
+| full_arnoldi | full | arnoldi | both |
+
+The driver delay is judged by its point error and the pin slew by its slew error (section
+1.2). The Elmore figure is sta::find_elmore over the ideal ramp's 50% delay with the
+receivers' netlists (design review D2). The Elmore figure takes the dmp_ceff_elmore cases
+alone, and full_arnoldi is left out by its case name, because sta::find_elmore returns 0.0
+at every load under arnoldi in OpenSTA 3.1.0 (review R7). In a judged dmp case a load whose
+OpenSTA Elmore delay is missing, not a number or not above 0 fails, naming the load, so that
+a SPEF that lost one load's Elmore cannot pass by dropping it. An ideal-ramp delay that is
+not above 0 fails in the same way. The comparison is the proc sta_compare in
+`correlate.tcl`.
+
+Beside the judged ratio the Elmore delay is also divided by the ideal ramp's delay with each
+receiver as its Liberty pin capacitance of the edge. This second ratio gates nothing. A
+receiver is not linear, and where the judged ratio misses, the second says whether the
+receiver's model causes the miss. OpenSTA's wire delay and timed path to each load are given
+as signed errors (section 1.2) in `reports/sta_tt.md`.
+
+The report also counts the characters that report_dcalc printed for each wire arc under
+dmp_ceff_elmore (section 12.3) and says how many reports were empty. A wire arc with no
+count fails, naming the pin.
+
+The following command runs proofs 1 and 2 on line_m1's net.
+
+    correlate -net w -points unseen
+
+## 14 characterise
+
+characterise writes an NLDM Liberty of kit cells from the project's own ngspice runs, one
+library per corner (architecture.md, Characterisation).
+
+    characterise -cells CELLS -corner CORNER -out FILE [-label TEXT] [-sample 0|1]
+
+The switches are given in the following table.
+
+| Switch | Description |
+|---|---|
+| -cells | Cells of the session's netlists, each with a grid in `liberty/grid.tcl`. These are combinational cells and the clocked sdfxtp_1. Every cell is looked up before the first run, so a cell that no netlist or grid holds fails at once, naming it. A list that names no cell fails. |
 | -corner | The session's corner (read_kit). Another corner fails, naming both. |
 | -out | The Liberty file to write. Its folder is made. |
-| -label | A line of the header comment: the command and commit that made the file. |
+| -label | A line of the header comment, giving the command and commit that made the file. |
+| -sample | 1 runs a clocked cell only on the subset of its grid that CI's sample names in `liberty/grid.tcl`. The default is 0, and another value fails. |
 
-The cells are simulated as read_kit includes them: the kit's layout extracted with its
-capacitance. What the library holds, in Liberty's own names:
+### 14.1 Contents of the library
+
+The cells are simulated as read_kit includes them, that is the kit's layout extracted with
+its capacitance. The library holds the groups and attributes of the following table, in
+Liberty's own names.
 
 | Group or attribute | How it is measured |
 |---|---|
-| header | time_unit 1ns, capacitive_load_unit 1 pf, voltage_unit 1V, leakage_power_unit 1nW; input and output thresholds 50%; slew thresholds 20% and 80%; slew_derate_from_library 1; nom_process, nom_voltage, nom_temperature and operating_conditions of the corner |
-| area | the kit's LEF, SIZE w BY h (µm²) |
-| function | switch-level evaluation of the netlist over every input state; a sum of products (Quine–McCluskey) or its complement, whichever has fewer literals |
-| timing | per arc: related_pin, timing_sense from the function, timing_type combinational, when, and cell_rise, cell_fall, rise_transition, fall_transition on the cell's grid (input_net_transition × total_output_net_capacitance). Delay from the input's 50% to the output's 50%; transition 20–80%; the input a straight ramp |
-| internal_power | per arc: rise_power and fall_power (pJ) on the same grid: the energy vvpwr delivers from the input edge to the next, less its static current's over the same window, less the load's C·VDD² where the supply charges it (the output rising) |
-| pin capacitance | capacitance, rise_capacitance, fall_capacitance: charge over swing (`decks/pin_capacitance.sp`, a 100 ps ramp), with the first sensitising side state |
-| leakage_power | per input state with its when, at the DC operating point with gmin 1e-15 S (`decks/characterise_leakage.sp`); cell_leakage_power their mean (nW) |
-| max_capacitance | `liberty/grid.tcl`'s figure, the grid's last load |
+| header | time_unit 1ns, capacitive_load_unit 1 pf, voltage_unit 1V and leakage_power_unit 1nW. The input and output thresholds are 50%, the slew thresholds 20% and 80%, and slew_derate_from_library is 1. nom_process, nom_voltage, nom_temperature and operating_conditions are those of the corner. |
+| area | SIZE w BY h in the kit's LEF, in µm². |
+| function | Switch-level evaluation of the netlist over every input state gives a sum of products (Quine–McCluskey) of the 1s or the complement of that of the 0s, whichever has fewer literals. On a tie the sum of products of the 1s is taken. A constant output fails. |
+| timing | Each arc has related_pin, timing_sense from the function, timing_type combinational and when, with cell_rise, cell_fall, rise_transition and fall_transition on the cell's grid (input_net_transition × total_output_net_capacitance). Delay is taken from the input's 50% to the output's 50%, and transition from 20% to 80%. The input is a straight ramp. |
+| internal_power | Each arc has rise_power and fall_power, in pJ, on the same grid. Each is the energy that vvpwr delivers from the start of the input edge to the end of its window, less the static current's over the same window, less the load's C·VDD² where the supply charges it, that is where the output rises. |
+| pin capacitance | capacitance, rise_capacitance and fall_capacitance are charge over swing (`decks/pin_capacitance.sp`, a 100 ps ramp), with the first sensitising side state. |
+| leakage_power | Each input state has its when and the power at the DC operating point with gmin 1e-15 S (`decks/characterise_leakage.sp`). Leakage is the power that vvpwr and the inputs held at VDD deliver. cell_leakage_power is the mean, in nW. |
+| max_capacitance | The figure of `liberty/grid.tcl`, which is the grid's last load. |
 
-Method:
+### 14.2 Delay decks
 
-- Delay decks (`decks/characterise_delay.sp`): both edges of an arc in one deck. The window
-  after each edge is ramp + t_intrinsic + 20 r_drive C, with the cell's figures of
-  `liberty/grid.tcl` (correlate's rule, review R4) and t_intrinsic at the point's own
-  slew (linear between its values at 10 ps and 1.5 ns); the first time step at most 1/50
-  of the greater of ln 4 r_fast C and the cell's fastest output edge at 0.5 fF at that
-  slew; a point whose fastest output edge gets fewer than 20 steps runs again at 1/50 of
-  it, 2 runs at most. The output must stand within 1% of VDD
-  of its rail before each edge and at the end, or the run fails naming its deck.
-- Side states: where more than one state of the other inputs sensitises an arc, each runs
-  at the grid's four corners and centre; states more than 5% apart on either edge at a
-  probe get separate arcs, each with its own when, and each edge's tables take the
-  slowest state of its arc. Each arc's when must allow exactly the states simulated for
-  it, or the run fails. inv_4, clkbuf_8 and nand3_1 have one sensitising state an arc;
-  a221oi_1 has 3 for each of A1, A2, B1, B2 and 9 for C1; mux2i_2 2 for A0 and A1.
-- Non-unate inputs: mux2i_2's S raises Y where A0 is high and A1 low, and lowers it where
-  A0 is low and A1 high. It is written as two timing groups, positive_unate with when
-  "A0&!A1" and negative_unate with when "!A0&A1", so that each edge of S has both edges
-  of Y, each under the when that selects it.
-- Leakage: the operating point at reltol 1e-6 and abstol 1e-18 A; a run whose log shows
-  ngspice's transient operating point (its last resort, which gave -0.63 µW for one
-  state of mux2i_2) runs again with the next of a fixed list of tolerances, three at most.
-- max_capacitance: at the grid's last point (1.5 ns, max_capacitance) the slowest arc's
-  slower output slew must be 1.5 ns within 1%, or the run fails: the grid no longer fits
-  the netlist, and `liberty/max_capacitance.tcl` must run again.
-- One pool a cell: every point and edge of every arc, the pin capacitances and the leakage
-  states; one ngspice thread a run. Progress on standard error: runs done of total, and the
-  slowest run. Each cell's run count, core-minutes (the sum of its runs' wall clock) and
-  wall clock are printed and returned.
+Both edges of an arc run in one deck (`decks/characterise_delay.sp`). The deck holds two
+copies of the cell, one for each edge of the related pin. Each copy starts from the DC
+operating point with the pin at its first level, so that the inner nodes of a transistor
+stack have settled before the edge.
 
-Clocked cells (sdfxtp_1; `tcl/stray_ledger/characterise_ff.tcl`, decks
-`decks/characterise_constraint.sp`): every deck first clocks a known value into the cell
-with an initial CLK pulse, sets the inputs, then gives the measured CLK edge. Q's level is
-always read at a fixed time after that edge, and Q's 50% crossing is measured on a node
-that crosses whether or not Q moves, so no measurement is unset by design; a delay counts
+The window after each edge is ramp + t_intrinsic + 20 r_drive C, with the cell's figures of
+`liberty/grid.tcl`. This is correlate's rule of section 13.5, and t_intrinsic is taken at
+the point's own slew, linear between its values at 10 ps and 1.5 ns. Both copies' edges
+start at 100 ps, and the run stops one window later. The first time step is at most 1/50 of
+the greater of ln 4 r_fast C and the cell's fastest output edge at 0.5 fF at that slew. A
+point whose fastest output edge gets fewer than 20 steps runs again at 1/50 of it. A point
+that still misses after the second run fails, naming its deck. The output must have
+settled at its rail before each edge and at the end, or the run fails, naming its deck.
+
+t_intrinsic and the fastest output edge are read at a slew inside the axis of 10 ps to
+1.5 ns. A slew outside it fails, naming the cell, the figure and the slew. Only
+floating-point rounding at the ends, a relative 1e-9, is allowed, so an axis end computed as
+1.5000000000000002e-9 s counts as 1.5 ns. A cell whose `liberty/grid.tcl` entry lacks a
+figure's 10 ps or 1.5 ns value, or holds one that is not a finite number, fails as well,
+naming it. The same rule serves the CLK to Q decks of sdfxtp_1, which take t_intrinsic and
+the fastest output edge at their CLK slew. No caller leaves the axis, since every grid slew
+of every cell and every CLK slew of sdfxtp_1, in the whole grid and in CI's sample, lies
+inside it (2019 calls traced at commit daa47dc).
+
+### 14.3 Side states
+
+Where more than one state of the other inputs sensitises an arc, each state runs at the
+grid's four corners and centre, the probes. The states are then grouped into arcs, each
+with its own when, so that no two states of one arc lie more than 5% apart on either edge
+at any probe. Each state, slowest first, joins the first group whose every member lies
+within that band of it. A state's slowness is the sum, over the probes and both edges, of
+its delay divided by the greatest delay of any state at that probe and edge. The state
+whose tables an edge takes is the member slowest by the same sum over that edge alone. The
+probes' runs are kept as points of the grid. Each arc's when must allow exactly the states
+simulated for it, or the run fails.
+
+inv_4, clkbuf_8 and nand3_1 have one sensitising state an arc. a221oi_1 has 3 for each of
+A1, A2, B1 and B2, and 9 for C1. mux2i_2 has 2 for A0 and 2 for A1.
+
+mux2i_2's S is not unate. It raises Y where A0 is high and A1 low, and lowers it where A0 is
+low and A1 high. It is written as two timing groups, positive_unate with when "A0&!A1" and
+negative_unate with when "!A0&A1", so that each edge of S has both edges of Y, each under the
+when that selects it.
+
+### 14.4 Leakage, max_capacitance and runs
+
+The leakage deck takes the operating point at reltol 1e-6 and abstol 1e-18 A. A run whose
+log shows ngspice's transient operating point runs again with the next of a fixed list of
+tolerances, three sets at most. That operating point is ngspice's last resort, and it gave
+-0.63 µW for one state of mux2i_2. A leakage that is not above 0 fails, naming its deck.
+
+At the grid's last point, 1.5 ns and max_capacitance, the slowest arc's slower output slew,
+over every side state simulated at that point, must be 1.5 ns within 1%. Otherwise the run
+fails, since the grid no longer fits the netlist, and `liberty/max_capacitance.tcl` must
+run again.
+
+Each cell has one pool, which holds every point and edge of every arc, the pin capacitances
+and the leakage states, with one ngspice thread a run. Progress goes to standard error as
+the runs done of the total and the slowest run. Each cell's run count, core-minutes and
+wall clock are printed. characterise returns a dict from each cell to its cost,
+{runs N core_seconds S wall_seconds S}. Core-seconds are the sum of the cell's runs' wall
+clock, one core a run.
+
+### 14.5 Clocked cells
+
+sdfxtp_1 is characterised by `tcl/stray_ledger/characterise_ff.tcl` with the decks
+`decks/characterise_constraint.sp`. Every deck first clocks a known value into the cell
+with an initial CLK pulse, sets the inputs, and then gives the measured CLK edge. Q's level
+is always read at a fixed time after that edge, and Q's 50% crossing is measured on a node
+that crosses whether or not Q moves, so no measurement is unset by design. A delay counts
 only where Q started at its rail and captured.
 
+The clocked cell's groups and attributes are measured as the following table gives.
+
 | Group or attribute | How it is measured |
 |---|---|
-| ff | clocked_on CLK; next_state from clocking each of the 8 data states in and reading Q: "(D&!SCE) \| (SCD&SCE)" |
-| Q timing | timing_type rising_edge, timing_sense non_unate: cell_rise, cell_fall, rise_transition, fall_transition on the CLK slew × Q load grid, D carrying the value (SCD, SCE low) |
-| setup_rising, hold_rising | for D, SCD and SCE, rise_constraint (data rising) and fall_constraint, on a 3 × 3 grid of data slew (index_1, constrained_pin_transition) × CLK slew (index_2), 10 ps to 1.5 ns; each the greatest over the side states that let the pin change the next state |
-| min_pulse_width | on CLK: rise_constraint the high pulse, fall_constraint the low pulse, at each CLK slew of the same axis, the greatest over the 8 data states (the scan path's included) |
-| leakage_power | every state of CLK, D, SCD, SCE and Q (32), each from a transient that clocks Q in, sets the inputs and holds them 20 µs, the mean supply current over the last 5 µs |
-| internal_power | on Q, related to CLK, from the CLK to Q decks; on each input, its own edges with Q not switching (1-D on its slew), the mean over the states of the other inputs and Q that the edge can be given in |
+| ff | clocked_on is CLK. next_state comes from clocking each of the 8 data states in and reading Q, giving "(D&!SCE) \| (SCD&SCE)". |
+| Q timing | timing_type rising_edge and timing_sense non_unate, with cell_rise, cell_fall, rise_transition and fall_transition on the grid of CLK slew × Q load, D carrying the value with SCD and SCE low. |
+| setup_rising, hold_rising | For D, SCD and SCE, rise_constraint (data rising) and fall_constraint on a 3 × 3 grid of data slew (index_1, constrained_pin_transition) × CLK slew (index_2), from 10 ps to 1.5 ns. Each is the greatest over the side states that let the pin change the next state. |
+| min_pulse_width | On CLK, rise_constraint is the high pulse and fall_constraint the low pulse, at each CLK slew of the same axis, the greatest over the 8 data states with the scan path's included. |
+| leakage_power | Every state of CLK, D, SCD, SCE and Q, 32 in all. Each comes from a transient that clocks Q in, sets the inputs and holds them 20 µs, as the mean supply current over the last 5 µs. |
+| internal_power | On Q, related to CLK, from the CLK to Q decks. On each input, its own edges with Q not switching (1-D on its slew), the mean over the states of the other inputs and Q that the edge can be given in. |
 
-The criterion of setup, hold and pulse width: Q captures the value, and CLK to Q is at most
-1.1 times its value with a long setup (or hold, or pulse): a 10% push-out. The search is a
-bisection of 13 steps between two ends simulated first, which must fall on opposite sides
-of the criterion (1 ns clear of the clock on the side that holds, 0.5 ns past it on the
-other, besides half of each edge's ramp), or the search fails naming the pin, edge and
-point; the value is the last passing point, and a final bracket wider than 1 ps and 1% of
-the value fails. Each deck's first run at the passing end gives the reference CLK to Q.
+The criterion of setup, hold and pulse width is that Q captures the value and CLK to Q is
+at most 1.1 times its value with a long setup, hold or pulse, a push-out of 10%. The search
+is a bisection of 13 steps between two ends that are simulated first. The ends must fall on
+opposite sides of the criterion, 1 ns clear of the clock on the side that holds and 0.5 ns
+past it on the other, besides half of each edge's ramp, or the search fails, naming the pin,
+the edge and the point. The value is the last passing point, and a final bracket wider than
+1 ps and 1% of the value fails. Each deck's first run at the passing end gives the
+reference CLK to Q.
 
-Grids (`liberty/grid.tcl`), geometric, 10 points on each axis:
+### 14.6 Grids
+
+Each cell's grid in `liberty/grid.tcl` is geometric, with 10 points on each axis, as the
+following table gives.
 
 | Cell | input_net_transition | total_output_net_capacitance | max_capacitance measured by |
 |---|---|---|---|
 | inv_4 | 10 ps to 1.5 ns | 0.5 fF to 562.919 fF | `liberty/max_capacitance.tcl`, 2026-12-20 |
 | clkbuf_8 | 10 ps to 1.5 ns | 0.5 fF to 1133.042 fF | the same run |
-| nand3_1 | 10 ps to 1.5 ns | 0.5 fF to 137.570 fF (pin C, the least of A, B, C) | the same run |
-| a221oi_1 | 10 ps to 1.5 ns | 0.5 fF to 42.112 fF (C1 with A1, B1 high, the least of 21 inputs and side states) | the same run |
-| mux2i_2 | 10 ps to 1.5 ns | 0.5 fF to 134.328 fF (A1 with S high, A0 low, the least of 6) | the same run |
+| nand3_1 | 10 ps to 1.5 ns | 0.5 fF to 137.570 fF (pin C, the least of A, B and C) | the same run |
+| a221oi_1 | 10 ps to 1.5 ns | 0.5 fF to 42.112 fF (C1 with A1 and B1 high, the least of 21 inputs and side states) | the same run |
+| mux2i_2 | 10 ps to 1.5 ns | 0.5 fF to 134.328 fF (A1 with S high and A0 low, the least of 6) | the same run |
 | sdfxtp_1 (CLK slew × Q load) | 10 ps to 1.5 ns | 0.5 fF to 141.555 fF | `liberty/ff_figures.tcl`, 2026-12-20 |
 
-signoff/sky130_cells.toml judges the library: logic, liberty (OpenSTA and Yosys read it),
-arcs at and between grid points, pin capacitance, leakage and energy, and the median error
-against the kit's tt tables (reference). Its figures are in reports/liberty_tt.md.
-tests/characterise_checks.test holds capacitance, leakage, energy and max_capacitance
+### 14.7 Scripts and the sample
+
+`liberty/characterise_tt.tcl` writes the committed `liberty/sky130_tt.lib`.
+`liberty/characterise_sample.tcl` writes CI's sample, which holds inv_4, and sdfxtp_1 at
+the CLK slew and load indices 0, 5 and 9, D's setup and hold, the pulse widths and input
+energies at 10 ps, and the leakage of the four states with CLK, SCD and SCE low.
+signoff/sky130_cells.toml judges the library (section 16.8).
+tests/characterise_checks.test holds the capacitance, leakage, energy and max_capacitance
 tighter than signoff's factor of 1.35, each at one point against a second simulation.
 
-Example:
+The following commands characterise inv_4 and nand3_1 at tt.
 
     read_kit -pdk sky130A -corner tt
     characterise -cells {sky130_fd_sc_hd__inv_4 sky130_fd_sc_hd__nand3_1} -corner tt \
         -out build/liberty/sample/sky130_tt.lib
 
-`liberty/characterise_tt.tcl` writes the committed `liberty/sky130_tt.lib`;
-`liberty/characterise_sample.tcl` writes CI's sample: inv_4, and sdfxtp_1 at CLK slew and
-load indices 0, 5 and 9, D's setup and hold, the pulse widths and input energies at 10 ps,
-and the leakage of the four states with CLK, SCD and SCE low.
+## 15 write_liberty
 
-## write_liberty
+write_liberty writes the Liberty of cells that characterise ran in this session, as
+characterise wrote them.
 
-Writes the Liberty of cells that characterise ran in this session, as it wrote them.
+    write_liberty -cells CELLS -out FILE [-label TEXT] [-sample 0|1]
 
-    write_liberty -cells CELLS -out FILE [-label TEXT]
+The switches are given in the following table.
 
 | Switch | Description |
 |---|---|
-| -cells | Cells characterised in this session at the session's kit and corner. Any other fails, naming it. |
+| -cells | Cells characterised in this session at the session's kit and corner. Any other cell fails, naming it, and a list that names no cell fails. |
 | -out | The Liberty file to write. |
 | -label | A line of the header comment. |
-| -sample | 1: a clocked cell cut to CI's sample's subset of its grid. Default 0. |
+| -sample | 1 cuts a clocked cell to the subset of its grid that CI's sample names. The default is 0. |
 
-It writes `liberty/sample/sky130_tt.lib`, the committed side of CI's sample: inv_4 and
-sdfxtp_1 of the same run as `liberty/sky130_tt.lib` (with -sample 1, sdfxtp_1 cut to the
-sample's subset of its grid), which signoff's [[rebuilt]] compares with the cells that CI
-characterises again (1% or 0.5 ps).
+The text is the same that characterise writes for those cells, with the cells in the order
+given. The project uses write_liberty to write `liberty/sample/sky130_tt.lib`, the committed
+side of CI's sample. It holds inv_4 and sdfxtp_1 of the same run as `liberty/sky130_tt.lib`,
+with sdfxtp_1 cut by -sample 1. signoff's [[rebuilt]] entry compares it with the cells that
+CI characterises again (section 16.8).
 
-Example:
+The following command writes nand3_1's Liberty.
 
     write_liberty -cells {sky130_fd_sc_hd__nand3_1} -out b.lib
 
-## Limitations
+## 16 Benches and their gates
 
-- Cells are turned only about the vertical axis when placed; a terminal on a vertical wire
-  end keeps the cell unturned (the structures end every run in a stub along x).
-- The receivers enter the reduced models as linear pin capacitances (charge over swing,
-  or nand3_1's Liberty figure). On a short net this misstates the driver's delay: with
-  inv_4, the delay at p7 (input rise, 988 ps) of four nets and at p1 (input rise, 15.2 ps)
-  of fanout4 misses the pi bound for that reason, and each of those five figures stands in
-  signoff/pending (docs/findings.md).
-- The two-pole model misses 5% of ngspice's step delay at fanout4's f.l1 (6.40%) and f.l2
-  (6.02%), the loads on the first two branches, whose responses carry the rest of the tree
-  behind them; both stand in signoff/pending.
-- characterise handles combinational cells and one clocked cell, sdfxtp_1 (one rising-edge
-  clock, one output, no set or reset). A combinational input's own internal energy (the
-  output not switching) is not characterised. Pin capacitance is taken with one side
-  state. CLK to Q is taken on the D path (SCE low); the scan path (SCE high, SCD carrying
-  the value) gave the same delays within 0.25 ps at four points from 10 ps and 0.5 fF to
-  1.5 ns and 141 fF (run 2026-12-20), and is not characterised apart.
-- A wire node that lies inside a placed cell's bounding box, other than a label or a pin
-  node, is dropped with the cell.
-- The spread of capacitance over a net's nodes cuts each drawn box at the midpoints between
-  the nodes on it; boxes of one net that overlap (a via pad on a wire, a stub on a branch)
-  count their overlap twice in the weights, before the weights are scaled to Magic's
-  figure. A met2 box over another net's met1 keeps its ground weight there.
+### 16.1 Configurations
+
+signoff judges the project through four configurations under `signoff/`. Each
+configuration includes its locked part, `signoff/NAME.limits.toml`, an unchanged copy of
+the specification's file that holds the kind, the kit, the corners and the limits. The
+configuration itself holds what follows the implementation, which is the cells, the
+benches, the project's own rows and the faults. The cells of every configuration are the
+kit's layout extracted with its capacitance (`parasitics = "c"`, architecture.md, Cells in
+every simulation). The four configurations are given in the following table.
+
+| Configuration | What it judges | Benches |
+|---|---|---|
+| `signoff/sky130_nets.toml` | The reduced net models (pi, Elmore and two-pole) against ngspice, and the cells' netlists. | pi_playback, elmore_bound, twopole_step, netlist_match, pi_playback_line_m1, elmore_bound_fanout4 |
+| `signoff/sky130_drive.toml` | drive_net and the SPEF that write_spef writes, on the nets of the sky130 wire structures, with the two drivers and the four receivers as its cells. | drive, spef_readback, spef_readback_line_m1 |
+| `signoff/sky130_sta.toml` | Proof 3, OpenSTA's timing of the structures on the project's Liberty and write_spef's SPEF, against ngspice. | sta_path |
+| `signoff/sky130_cells.toml` | The Liberty of the six cells, `liberty/sky130_tt.lib`. | none of the project's (section 16.8) |
+
+### 16.2 Rows
+
+Each bench prints figures as `NAME = VALUE`, and signoff's rows bound them, as the
+following table gives. A locked row is the specification's. A project's row is the
+project's own, most of them re-running a bench on the one structure that catches a fault
+(design review B1).
+
+| Row | Figure | Bound | Kind |
+|---|---|---|---|
+| pi_delay_err | pi_playback.delay_err_pct | at most 5, point error | locked |
+| pi_slew_err | pi_playback.slew_err_pct | at most 5, point error | locked |
+| elmore_bound | elmore_bound.ratio_min | at least 1.0 | locked |
+| twopole_step_rel_err | twopole_step.delay_rel_err_pct | at most 5, relative error | locked |
+| netlist_elements_differ | netlist_match.elements_differ | at most 0 elements | project's |
+| pi_delay_err_line_m1 | pi_playback_line_m1.delay_err_pct | at most 5, point error | project's |
+| elmore_bound_fanout4 | elmore_bound_fanout4.ratio_min | at least 1.0 | project's |
+| ceff_delay_err | drive.ceff_delay_err_pct | at most 5, point error | locked |
+| drive_slew_err | drive.slew_err_pct | at most 10, slew error | locked |
+| drive_load_delay_err | drive.load_delay_err_pct | at most 5, point error | locked |
+| spef_reduced_readback_err | spef_readback.reduced_err_pct | at most 1, relative error | locked |
+| spef_full_readback_err | spef_readback.full_err_pct | at most 1, relative error | locked |
+| spef_reduced_readback_err_line_m1 | spef_readback_line_m1.reduced_err_pct | at most 1, relative error | project's |
+| spef_full_readback_err_line_m1 | spef_readback_line_m1.full_err_pct | at most 1, relative error | project's |
+| sta_driver_delay_err | sta_path.driver_delay_err_pct | at most 5, point error | locked |
+| sta_driver_slew_err | sta_path.driver_slew_err_pct | at most 10, slew error | locked |
+| sta_elmore_bound | sta_path.elmore_ratio_min | at least 1.0 | locked |
+
+A project's row that re-runs a bench has the bound of the locked row of the same figure.
+
+### 16.3 Structures and runs
+
+Each bench is a script under `signoff/benches/`, run as
+`bin/stray-ledger signoff/benches/NAME.tcl`. The benches source
+`signoff/benches/structures.tcl`, which names the structures, nets and drivers they run
+and the session they share. The structures are line_m1 (w), pair_m1 (victim, agg1, agg2),
+cross_m1m2 (a, b), fanout4 (f) and ladder_via (v), and the drivers inv_4 and clkbuf_8. Each
+structure is loaded, extracted and reduced net by net at signoff's corner, or at tt outside
+signoff, and then runs one proof.
+
+When SL_BENCH_STRUCTURES is set, it names the structures that a bench runs, and a name that
+is not a bench structure fails. A row that a fault re-runs thereby takes only the structure
+that catches the fault. By default every structure runs. Under signoff the models header
+and the cell netlists are signoff's (read_kit, section 3), and the results go under
+`$SIGNOFF_DIR/out`.
+
+### 16.4 Gates and left-out figures
+
+A figure of a reduced model that misses its bound is left out of that one figure's gate,
+and it stands in signoff/pending by name with its measured error until it passes
+(architecture.md, Proof, review R3). A figure is one point of one net, so a delay left out
+keeps its slew in the gate, and every other point stays in. `structures.tcl` lists the
+left-out figures by the keys of the following table, and the pending key of each is
+`stray-ledger:FIGURE:KEY`. tests/pending.test holds the two lists equal.
+
+| Figure | Key | What it is |
+|---|---|---|
+| pi_delay, pi_slew | STRUCTURE/NET/DRIVER/POINT/EDGE | Proof 1's 50% delay or 20–80% slew at the driver pin, EDGE being the input's. |
+| twopole_step | STRUCTURE/NET/LOAD | The two-pole step delay. |
+| ceff_delay | STRUCTURE/NET/DRIVER/POINT/EDGE | drive_net's Ceff delay at the driver pin. |
+| drive_slew | STRUCTURE/NET/DRIVER/POINT/EDGE | drive_net's Thevenin slew at the driver pin. |
+| load_delay | STRUCTURE/NET/DRIVER/POINT/EDGE/LOAD | The two-pole load delay behind drive_net's pin waveform. |
+| sta_delay, sta_slew | STRUCTURE/NET/DRIVER/CASE/POINT/EDGE | OpenSTA's driver arc delay and pin slew, EDGE being the driver's output. |
+| sta_elmore | STRUCTURE/NET/DRIVER/CASE/POINT/EDGE/LOAD | OpenSTA's Elmore over the ideal-ramp delay, left out when it is under its bound. |
+
+A gate takes the items of one figure, its bound and its left-out list. A figure that must be
+high, such as an Elmore ratio, misses under its bound, and any other figure misses over it.
+The gate prints every left-out item with its value and every other item that misses, so
+that a failing run names every miss, and it returns the greatest or least of the rest.
+
+A left-out item that meets its bound fails the bench, since it must leave signoff/pending.
+A left-out item of a structure that the run covered, which the run does not produce, also
+fails. A left-out item of a structure that the run skipped is not judged. A gate whose every
+row is left out fails, naming its figure, since it would gate nothing.
+
+A gate, and the pick of a greatest or least figure, fails on a value that is not a finite
+number (NaN, infinite, empty or text), naming its row, in both senses (review R8). A bound
+that is not a finite number fails too, and a pick from no values fails.
+
+### 16.5 Benches of signoff/sky130_nets.toml
+
+The bench pi_playback runs proof 1 on every net of the bench structures with each driver.
+It prints delay_err_pct and slew_err_pct, each the greatest point error over every net,
+driver, unseen point and input edge, leaving out the figures of pi_delay and pi_slew
+(section 16.4).
+
+The bench elmore_bound runs proof 2 on every net. It prints ratio_min, the least ratio of
+section 13.6 over every load of every tree, and it names each mesh. The bench simulates no
+cell and lists none, since every receiver's pin capacitance comes from
+`liberty/sky130_tt.lib` through reduce_net.
+
+The bench twopole_step runs proof 2's step run on every net. It prints delay_rel_err_pct,
+the greatest relative error of the two-pole step delay over every load, leaving out the
+loads of twopole_step.
+
+The bench netlist_match compares the cells that signoff simulates for the configuration
+($SIGNOFF_NETLIST) with the files that read_kit includes outside signoff,
+`build/extracted/CELL.spice`. Every .subckt of $SIGNOFF_NETLIST is compared element by
+element. It prints cells_compared and elements_differ, the number of elements that differ
+or that one of the two lacks. A missing SIGNOFF_NETLIST, a cell that `build/extracted`
+lacks and cannot extract, or a netlist that does not parse fails the bench. 0 of the six
+cells' elements differ at the run of reports/liberty_tt.md.
+
+The benches pi_playback_line_m1 and elmore_bound_fanout4 re-run pi_playback on line_m1 alone
+and elmore_bound on fanout4 alone, for the faults of section 17.
+
+### 16.6 Benches of signoff/sky130_drive.toml
+
+The bench drive runs `correlate -proof drive` (section 13.7) on every net of the bench
+structures with each driver. It prints three gated figures, each the greatest over every
+net, driver, point and edge. ceff_delay_err_pct is the point error of the Ceff delay at the
+driver pin, slew_err_pct the slew error of the Thevenin slew at the pin on the pi, and
+load_delay_err_pct the point error of each load's two-pole 50% delay behind the pin's
+waveform, from the driver's input. Beside them it prints lumped_delay_err_pct and
+lumped_slew_err_pct, the lumped c_near + c_far figures' errors, which gate nothing. The
+gates leave out the figures of ceff_delay, drive_slew and load_delay (section 16.4).
+
+The bench spef_readback runs every bench structure through extraction and reduce_net. For
+each structure it writes the full and the reduced SPEF with write_spef into the run's out
+folder and reads each back with spef_readback, the reduced SPEF for a rising output and the
+full SPEF for both output edges (section 11.1). It prints reduced_err_pct and full_err_pct,
+each the greatest relative error over every net, figure and edge compared, and it names the
+net, edge and figure where each greatest lies. The bench reads no limit, because signoff's
+rows bound the two figures. It simulates no cell, but the Verilog that it writes takes each
+cell's ports from the cell's netlist ($SIGNOFF_NETLIST), so the bench lists the cells. The
+bench spef_readback_line_m1 runs it with `SL_BENCH_STRUCTURES=line_m1` for the faults of
+section 17.
+
+### 16.7 Bench of signoff/sky130_sta.toml
+
+The bench sta_path runs `correlate -proof sta` (section 13.9) on every net of the bench
+structures with each driver, at the driver's three unseen slews with no extra load. It
+prints three gated figures. driver_delay_err_pct is the greatest point error of OpenSTA's
+driver arc delay over every net, driver, slew, output edge and case. driver_slew_err_pct is
+the greatest slew error of the slew at the driver pin over the same. elmore_ratio_min is the
+least Elmore figure of section 13.9, over every load of the cases it takes. Beside them,
+gating nothing, it prints elmore_ratio_pincap_min, the same ratio with each receiver as its
+Liberty pin capacitance, and, for each delay calculator, the most optimistic and most
+pessimistic signed errors of the wire delay and of the timed path to each load, in ps, over
+the judged output edges. The gates leave out the figures of sta_delay, sta_slew and
+sta_elmore (section 16.4) and print them by name with their figures.
+
+### 16.8 signoff/sky130_cells.toml
+
+signoff/sky130_cells.toml judges `liberty/sky130_tt.lib`, written by
+`bin/stray-ledger liberty/characterise_tt.tcl`. It checks the logic and the Liberty itself,
+which OpenSTA and Yosys must read, the arcs at and between grid points, the pin capacitance,
+the leakage and the energy, and the median error against the kit's tt tables (reference).
+Its figures are in `reports/liberty_tt.md`. Its [[rebuilt]] entry compares CI's sample,
+characterised again at tt by `bin/stray-ledger liberty/characterise_sample.tcl` into
+`build/liberty/sample/sky130_tt.lib`, with the same cells of the committed
+`liberty/sample/sky130_tt.lib`, within 1% or 0.5 ps.
+
+## 17 Planted faults
+
+Each planted fault is a patch under `tests/faults/`, which signoff's [[fault]] entries apply
+to a copy of the project. The faults of the configurations are given in the following
+table, with what each must fail.
+
+| Configuration | Fault | Patch | Must fail |
+|---|---|---|---|
+| sky130_nets | elmore_no_downstream | `tests/faults/elmore_no_downstream.patch` | spec:elmore_bound_fanout4 |
+| sky130_nets | pi_swapped | `tests/faults/pi_swapped.patch` | spec:pi_delay_err_line_m1 |
+| sky130_nets | magic_coupling_doubled | `tests/faults/magic_coupling_doubled.patch` | `tests/run tests/magic_column.test`, which must say "Magic column differs from Magic's plain netlist" |
+| sky130_drive | spef_kilohm | `tests/faults/spef_kilohm.patch` | spec:spef_reduced_readback_err_line_m1 |
+| sky130_drive | pi_swapped_full_readback | `tests/faults/pi_swapped.patch` | spec:spef_full_readback_err_line_m1 |
+
+pi_swapped_full_readback uses the same patch as pi_swapped, against the full read-back
+instead of proof 1. In the signoff run of `signoff/sky130_drive.toml` on a working tree of
+commit cdd3ab9 (2026-12-21), full_err_pct on line_m1 is 0.0000% on the clean tree. With the
+pi swapped it is 427.13%, at the c_far of net w for the falling output, while
+reduced_err_pct stays at 0.0000%. `tests/faults/ground_1p3.patch` is no signoff fault, and
+tests/spread.test applies it (section 6.3).
+
+tests/faults.test checks that every patch under `tests/faults/` opens with the words
+'deliberate test bug' before its first diff line (review R5). It checks that each [[fault]]
+of `signoff/sky130_nets.toml` and `signoff/sky130_drive.toml` names a patch whose opening
+lines name the row that the fault must fail (fails = "spec:ROW"), or the test file of its
+command. For `signoff/sky130_drive.toml` it also checks that each patch applies to the tree
+(`patch -p1 --dry-run`). A patch that two faults use must name the rows of both, and
+`tests/faults/pi_swapped.patch` names spec:pi_delay_err_line_m1 and
+spec:spef_full_readback_err_line_m1.
+
+## 18 check_pending
+
+`signoff/check_pending` reads the pending list, prints it, and fails when a row of it is
+keyed on a check that never stands on that list.
+
+    signoff/check_pending [FILE]
+
+FILE is the pending list, and the default is `signoff/pending`. `.ci/run` runs the script
+on `signoff/pending` after the signoff runs.
+
+Each row of the list is a key followed by a reason, and a line whose first word starts with
+`#` is a comment. The check of a key is its first part (spec:x) or, when the configuration's
+name comes first, its second part (sky130_nets:spec:x). A row fails when its check is spec,
+arcs or reference, because an accuracy gate never stands on the list. A row also fails when
+its check is rebuilt, with or without an item after it (sky130_cells:rebuilt,
+sky130_cells:rebuilt:ITEM, rebuilt:x). CI's sample against the committed cells is how the
+models are shown to be written afresh, so that check never stands on the list either. A key
+whose check only starts with one of these words, such as stray-ledger:specimen:x or
+stray-ledger:rebuilding:x, is the project's own. A word in a row's reason does not count.
+
+The exit status is 0 when no row fails. It is 1 when a row fails, and the script then
+prints on standard error, for each kind of check that fails, a line with its reason and the
+keys of the failing rows. It is 2 when the file is missing or cannot be read.
+
+## 19 Reports and their generators
+
+Each report under `reports/` is a Markdown file written by a script that is run with
+`bin/stray-ledger`, and it names the command and the commit it was made at. Where tracked files differed from
+that commit, the commit carries "+changes". The reports are given in the following table.
+
+| Report | Generator | Contents |
+|---|---|---|
+| `reports/CELL_tt.md`, for line_m1, pair_m1, cross_m1m2, fanout4 and ladder_via | `reports/CELL_tt.tcl`, through `reports/report.tcl` | A fresh session reads sky130A at tt, runs load_structure and extract_rc, and then reduce_net and correlate (proof 2, and proof 1 with each driver) on each net. For pair_m1 it also runs read_stack and check_capacitance -solver fem on its three nets, since the installed OpenROAD has no field solver. |
+| `reports/sta_tt.md` | `reports/sta_tt.tcl` | Proof 3 at tt on every net of the five structures with each driver, per delay calculator and SPEF form. It runs the bench sta_path's own computation. |
+| `reports/liberty_tt.md` | `reports/liberty_tt.tcl` | The cost of characterising each cell of `liberty/sky130_tt.lib` and of CI's sample, and what signoff found when it simulated the cells again. |
+| `reports/thevenin_fit.md` | `reports/thevenin_fit.tcl` | Two rules for drive_net's Thevenin resistance R_d, each against ngspice's 20–80% slew at the driver pin. |
+
+`reports/liberty_tt.tcl` reads `build/liberty/sky130_tt.cost` and
+`build/liberty/sample/cost`, written by `liberty/characterise_tt.tcl` and
+`liberty/characterise_sample.tcl`, the header of `liberty/sky130_tt.lib`, and
+`build/signoff/sky130_cells/report.json`, written by `signoff run signoff/sky130_cells.toml`.
+A missing file, a cost line that does not parse, or a report whose verdict is not PASS
+fails.
+
+`reports/thevenin_fit.tcl` takes points that are not the unseen points of
+`liberty/grid.tcl`, which the bench drive gates. The points are on line_m1 w, pair_m1
+victim, cross_m1m2 a, fanout4 f and ladder_via v, with each of the two drivers, at input
+slews of 12, 120 and 700 ps and total loads of y1, 1.8 y1 and y1 + 0.6 (C_end − y1), on both
+input edges, 180 point-edges in all. C_end is 500 fF for inv_4 and 1000 fF for clkbuf_8.
+ngspice runs proof 1's full decks (correlate's proof_pi, on the full net only).
+
+Both rules take the plan's Ceff (section 9.2). The rule dmp is drive_net's (section 9.3),
+in which R_d is ln 2 times the delay table's slope at c_near + c_far and dt and t0 come from
+the table's slew and delay at Ceff. The rule slew solves R_d and dt so that the ramp's slew
+through R_d Ceff equals the table's at Ceff and R_d d(slew)/d(τ) equals the slew table's
+slope at Ceff, and t0 comes from the delay. No R_d fits by the slew rule where the slew
+table's slope at Ceff exceeds the slew over Ceff, and the report counts such points as
+without a fit. At commit 78d74c7 the dmp rule misses 10% at 14 of the 180 point-edges and
+the slew rule at 42.
+
+`reports/second_review/shield.sp` is the deck of the second review's case 2. A 600 Ω
+linear driver with an ideal step drives the pi of section 20's resistor case, and the deck
+measures the pin's 20%, 50% and 80% crossings and the far end's 50% crossing.
+
+## 20 Limitations
+
+Cells are turned only about the vertical axis when they are placed. A terminal on a
+vertical wire end keeps the cell unturned, and the structures end every run in a stub along
+x.
+
+A wire node that lies inside a placed cell's bounding box, other than a label or a pin
+node, is dropped with the cell.
+
+The spread of capacitance over a net's nodes cuts each drawn box at the midpoints between
+the nodes on it. Boxes of one net that overlap, such as a via pad on a wire or a stub on a
+branch, count their overlap twice in the weights, before the weights are scaled to Magic's
+figure. A met2 box over another net's met1 keeps its ground weight there.
+
+The receivers enter the reduced models as linear pin capacitances, charge over swing or the
+Liberty's figure. On a short net this misstates the driver's delay. With inv_4, the delay
+at p7 (input rise, 988 ps) of four nets and at p1 (input rise, 15.2 ps) of fanout4 misses
+the pi bound for that reason, and each of those five figures stands in signoff/pending
+(docs/findings.md).
+
+The two-pole model misses 5% of ngspice's step delay at fanout4's f.l1 (6.40%) and f.l2
+(6.02%), the loads on the first two branches, whose responses carry the rest of the tree
+behind them (signoff run `signoff/sky130_nets.toml` at commit 065e790). Both stand in
+signoff/pending.
+
+drive_net takes only a driver with the single arc that its -pin switch asks for (section
+9). The plan's drivers, inv_4 and clkbuf_8, have one, and a cell with more arcs to the pin
+fails, naming their related pins. Its rule for R_d is made for CMOS drivers, whose pin tail
+follows their linear-region resistance, about half their delay-equivalent resistance. The
+second review's case 2 is a linear resistor driver of 600 Ω into c_near 15 fF, R 900 Ω and
+c_far 300 fF. It gets R_d 288.27 Ω, and the shielded case a pin slew of 80.0 ps against its
+true 323 ps (tests/drive_net.test drive_net-5, a listed miss). The slew rule with which
+`reports/thevenin_fit.md` compares R_d fits R_d to the slew table's slope at Ceff, and it
+returns R exactly on that case (section 19).
+
+characterise handles combinational cells and one clocked cell, sdfxtp_1, which has one
+rising-edge clock, one output, and no set or reset. A cell whose output is neither 0 nor 1
+at switch level in some input state, such as a three-state output or a clocked cell that
+`liberty/grid.tcl` does not name as clocked, fails, naming the cell and the state. A
+combinational input's own internal energy, with the output not switching, is not
+characterised. Pin capacitance is taken with one side state only (section 14.1). CLK to Q
+is taken on the D path with SCE low. The scan path, with SCE high and SCD carrying the
+value, gave the same delays within 0.25 ps at four points from 10 ps and 0.5 fF to 1.5 ns
+and 141 fF (run 2026-12-20), and it is not characterised apart.
