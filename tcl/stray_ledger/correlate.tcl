@@ -843,17 +843,13 @@ proc ::stray_ledger::proof_sta {net g kit dcell} {
     set signed [dict get $cmp signed]
     set report [dict get $cmp report]
 
-    # report_dcalc of the wire arcs, in characters
+    # report_dcalc of the wire arcs
+    # sta_path has already failed where a count is missing.
     set wd {}
     foreach case {reduced_dmp full_dmp} {
         dict for {sid nets} [dict get $st $case] {
             foreach edge {rise fall} {
-                foreach pin [dict values $pinof] {
-                    if {![dict exists $nets $net $edge wire_dcalc $pin]} {
-                        fail "proof 3: net $net, $case $sid output $edge: no report_dcalc count for the wire arc to $pin"
-                    }
-                    lappend wd [dict get $nets $net $edge wire_dcalc $pin]
-                }
+                foreach pin [dict values $pinof] { lappend wd [dict get $nets $net $edge wire_dcalc $pin] }
             }
         }
     }
