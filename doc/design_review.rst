@@ -367,7 +367,8 @@ The third round read, ran and measured commit cce0c7e. Its findings are these.
      - ``signoff run signoff/sky130_drive.toml`` on a working tree of commit cdd3ab9
        with the row and the fault: full_err_pct on line_m1 is 0.0000% clean and
        427.1269% under pi_swapped_full_readback, which equals the hand run at commit
-       0deb539, while the reduced read-back stays at 0.0000% under the swap.
+       0deb539, while the reduced read-back stays at 0.0000% under the swap. .ci/run on
+       a clean clone at commit 7daf4c8 catches the fault at the same 427.1269%.
        tests/faults.test faults-2b to -2e hold each fault's patch to the rows it names.
    * - R11
      - Smaller faults: check_pending let a rebuilt row stand; sta/path.tcl labelled
