@@ -122,7 +122,7 @@ proc ::stray_ledger::sta_path_parse {text calc log} {
         }
         if {[llength $w] != $want} { fail "sta_path: a line of OpenSTA's output with [llength $w] fields, not $want: '$line' (log $log)" }
         foreach v $nums {
-            if {![string is double -strict $v] || [string match -nocase *nan* $v] || [string match -nocase *inf* $v]} {
+            if {![rc::finite $v]} {
                 fail "sta_path: '$v' is not a number in '$line' (log $log)"
             }
         }
