@@ -47,17 +47,21 @@ proc si {v} { return [sta::time_ui_sta $v] }
 # report_dcalc
 # ------------------------------------------------------------------------------------------
 
+# report_dcalc's text of one arc
+proc dcalc_text {from to} {
+    sta::redirect_string_begin
+    set rc [catch {report_dcalc -from $from -to $to -digits 6 -max} msg]
+    set text [sta::redirect_string_end]
+    if {$rc} { error "sta/path.tcl: report_dcalc from [get_full_name $from] to [get_full_name $to]: $msg" }
+    return $text
+}
+
 # driver arc, per output edge
 #
 # Each edge gives {EDGE DELAY SLEW WAVEFORM_SLEW} in s. SLEW is the table's slew at Ceff and
 # WAVEFORM_SLEW the slew the graph keeps at the pin, "" where report_dcalc prints none.
 proc dcalc {from to} {
-    sta::redirect_string_begin
-    if {[catch {report_dcalc -from $from -to $to -digits 6 -max} msg]} {
-        sta::redirect_string_end
-        error "sta/path.tcl: report_dcalc from [get_full_name $from] to [get_full_name $to]: $msg"
-    }
-    set text [sta::redirect_string_end]
+    set text [dcalc_text $from $to]
     set out {}
     set cur {}
     foreach line [split $text \n] {
@@ -88,10 +92,7 @@ proc dcalc {from to} {
 # OpenSTA 3.1.0 prints nothing for a wire arc, as its report_edge_dcalc skips edges of the
 # role wire. The counts show that finding in each run.
 proc wire_dcalc {from to} {
-    sta::redirect_string_begin
-    set rc [catch {report_dcalc -from $from -to $to -digits 6 -max} msg]
-    set text [sta::redirect_string_end]
-    if {$rc} { error "sta/path.tcl: report_dcalc from [get_full_name $from] to [get_full_name $to]: $msg" }
+    set text [dcalc_text $from $to]
     if {[string trim $text] eq ""} { return {rise 0 fall 0} }
 
     # The Library, Cell, Arc sense and Arc type lines before the first arc belong to both
