@@ -587,4 +587,16 @@ test correlate-61 {network lines: load capacitance for every load or for none; a
          [catch {::stray_ledger::network_lines $g [dict create v.a 1e-15]} m] $m
 } -result {{{c1 n1 0 1.1e-14} {c2 n2 0 4.2e-14}} {{c1 n1 0 1e-14} {c2 n2 0 4e-14}} 1 {network_lines: net v: no load capacitance for v.b}}
 
+test correlate-62 {proof 3's comparison takes every point of ngspice's rows from OpenSTA's merged figures; a point they lack fails, naming it} -body {
+    set ng [dict create rows {}]
+    set st [dict create]
+    foreach id {p1 p2} {
+        dict lappend ng rows [dict create id $id out_edge rise delay_pin 50e-12 slew_pin 60e-12 loads {}]
+        foreach case {reduced_dmp full_dmp full_arnoldi} { dict set st $case $id w rise [dict create delay 51e-12 slew 61e-12 loads {}] }
+    }
+    set keys [lmap it [dict get [::stray_ledger::sta_compare w sky130_fd_sc_hd__inv_4 $ng $st {}] items driver_delay] { lindex $it 0 }]
+    dict unset st full_dmp p2
+    list $keys [catch {::stray_ledger::sta_compare w sky130_fd_sc_hd__inv_4 $ng $st {}} m] $m
+} -result {{reduced_dmp/p1/rise full_dmp/p1/rise full_arnoldi/p1/rise reduced_dmp/p2/rise full_dmp/p2/rise full_arnoldi/p2/rise} 1 {proof 3: net w, full_dmp: OpenSTA gave no figures for point p2 output rise}}
+
 cleanupTests

@@ -1,3 +1,7 @@
+# ==========================================================================================
+# launcher.test  tests of bin/stray-ledger
+# ==========================================================================================
+
 source [file join [file dirname [info script]] common.tcl]
 
 set launcher [file join $::sl_root bin stray-ledger]
@@ -38,6 +42,12 @@ test launcher-5 {a missing script fails} -body {
     set rc [catch {exec [info nameofexecutable] $::launcher [file join $::tmp none.tcl] 2>@1} out]
     list $rc [regexp {cannot read} $out]
 } -result {1 1}
+
+test launcher-7 {the words after the script reach it as ::argv and ::argc, and none without them} -body {
+    set p [file join $::tmp words.tcl]
+    set f [open $p w]; puts $f {puts "[llength $::argv] $::argc [join $::argv ,]"}; close $f
+    list [exec [info nameofexecutable] $::launcher $p 1 32 {two words}] [exec [info nameofexecutable] $::launcher $p]
+} -result {{3 3 1,32,two words} {0 0 }}
 
 # examples/line_m1.tcl's opening comment names what is built (review R5): every command on
 # its 'Built' lines is a command of the package.

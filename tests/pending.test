@@ -68,7 +68,7 @@ test pending-8 {each figure left out of a bench's gate has its pending row, and 
         if {[regexp {^stray-ledger:(pi_delay|pi_slew|twopole_step|ceff_delay|drive_slew|load_delay|sta_delay|sta_slew|sta_elmore):} $k]} { lappend have $k }
     }
     list [lsort [lmap k $want {expr {$k in $have ? [continue] : $k}}]] [lsort [lmap k $have {expr {$k in $want ? [continue] : $k}}]] [llength $want]
-} -result {{} {} 101}
+} -result {{} {} 342}
 
 # ------------------------------------------------------------------------------------------
 # rebuilt

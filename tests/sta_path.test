@@ -111,6 +111,32 @@ test sta_path-8 {arnoldi: the graph's figures, no report_dcalc} -body {
     list [expr {[dict get $f delay] > 0}] [dict exists $f dcalc] [dict keys [dict get $f loads]]
 } -result {1 0 w_l1/A}
 
+test sta_path-8b {-points times the points given under their ids: one at p1's slew gives p1's figures, and the greater slew the slower pin slew} -body {
+    set slew1 [lindex [::stray_ledger::grid::unseen_slews sky130_fd_sc_hd__inv_4] 0]
+    set base [dict get [sta_path -spef [dict get $full spef] -verilog [dict get $full verilog] -calc arnoldi \
+                  -driver sky130_fd_sc_hd__inv_4] figures]
+    set r [dict get [sta_path -spef [dict get $full spef] -verilog [dict get $full verilog] -calc arnoldi \
+                  -driver sky130_fd_sc_hd__inv_4 -points [list [list x1 $slew1] {x2 500e-12}]] figures]
+    list [dict keys $r] [expr {[dict get $r x1 w rise] eq [dict get $base p1 w rise]}] \
+         [expr {[dict get $r x2 w rise slew] > [dict get $r x1 w rise slew]}]
+} -result {{x1 x2} 1 1}
+
+test sta_path-8c {a garbled -points fails before OpenSTA runs, naming it: a slew of 0 (just past its limit), below 0, not a number, a short or long element, a bad id, an id twice} -body {
+    lmap pts {{{p1 0}} {{p1 -1e-12}} {{p1 abc}} {{p1 Inf}} {{p1}} {{p1 1e-11 x}} {{p-1 1e-11}} {{p1 1e-11} {p1 2e-11}}} {
+        catch {sta_path -spef [dict get $full spef] -verilog [dict get $full verilog] -calc arnoldi -points $pts} m
+        set m
+    }
+} -result {{sta_path: -points slew of p1 is '0', not a time in s above 0} {sta_path: -points slew of p1 is '-1e-12', not a time in s above 0} {sta_path: -points slew of p1 is 'abc', not a time in s above 0} {sta_path: -points slew of p1 is 'Inf', not a time in s above 0} {sta_path: -points element 'p1' is not {ID SLEW_S}} {sta_path: -points element 'p1 1e-11 x' is not {ID SLEW_S}} {sta_path: -points id 'p-1' is not a word of letters, digits and _} {sta_path: -points names p1 twice}}
+
+test sta_path-8d {write_spef -load {w 3} on line_m1: the *D_NET total and the *R_NET c_near + c_far grow by 3 fF; a net not in the design and a garbled FF fail} -body {
+    set f3 [write_spef -driver sky130_fd_sc_hd__inv_4 -load {w 3} [file join $dir line_m1_load_full.spef]]
+    set r3 [write_spef -driver sky130_fd_sc_hd__inv_4 -load {w 3} -reduced [file join $dir line_m1_load_reduced.spef]]
+    list [format %.6f [expr {([dict get $f3 nets w total_cap] - [dict get $full nets w total_cap]) * 1e15}]] \
+         [format %.6f [expr {([dict get $r3 nets w total_cap] - [dict get $reduced nets w total_cap]) * 1e15}]] \
+         [catch {write_spef -load {v 3} [file join $dir x.spef]} m1] $m1 \
+         [catch {write_spef -load {w 3fF} [file join $dir x.spef]} m2] $m2
+} -result {3.000000 3.000000 1 {write_spef: -load names net 'v', which is not in the design; nets: w} 1 {write_spef: -load of net w is '3fF', not a number of fF of 0 or more}}
+
 # ------------------------------------------------------------------------------------------
 # report_dcalc of a wire arc, by edge
 # ------------------------------------------------------------------------------------------

@@ -1,13 +1,17 @@
-# write_spef: the SPEF text of hand nets, read back by a small SPEF parser written here,
-# values compared in SI after the header's units; the order of *C2_R1_C1; the couplings'
-# rule; the Verilog, linked by OpenSTA; the command's options. No extraction runs here
-# (tests/readback.test reads an extracted structure back through OpenSTA).
+# ==========================================================================================
+# write_spef.test  tests of write_spef
+# ==========================================================================================
+
 source [file join [file dirname [info script]] common.tcl]
 
 read_kit -pdk sky130A -corner tt
 
-# ---- A small SPEF parser, independent of write_spef --------------------------------------
-# parse_spef TEXT -> dict
+# ------------------------------------------------------------------------------------------
+# SPEF parser
+# ------------------------------------------------------------------------------------------
+
+# SPEF text read back
+# The parser is written here, apart from write_spef. It returns a dict of
 #   units  {T s C F R ohm L H}: the SI value of one unit of each
 #   names  {INDEX NAME ...}
 #   nets   NAME -> {kind D total F conn {{PIN DIR CELL} ...} caps {NODE F ...} (summed by node)
@@ -91,12 +95,17 @@ proc parse_spef {text} {
     return $out
 }
 
-# near A B: A and B agree to 1e-9 of B.
+# ------------------------------------------------------------------------------------------
+# Hand nets
+# ------------------------------------------------------------------------------------------
+
+# agreement to 1e-9
 proc near {a b} { expr {abs($a - $b) <= 1e-9 * abs($b)} }
 
-# Two hand nets, a and b: each a driver (inv_4), two resistors, three grounded capacitors
-# and a load (nand3_1 A); a holds 0.5 fF of coupling to b on its node a.1, b holds the same
-# 0.5 fF to a on its node b.1.
+# two hand nets
+# Nets a and b each have a driver (inv_4), two resistors, three grounded capacitors and a
+# load (nand3_1 A). Net a holds 0.5 fF of coupling to b on its node a.1, and b holds the
+# same 0.5 fF to a on its node b.1.
 proc hand_net {n r1 r2 c1 c2 c3 coup} {
     dict create net $n root $n.d caps [dict create $n.d $c1 $n.1 $c2 $n.l $c3] \
         res [list [list $n.d $n.1 $r1] [list $n.1 $n.l $r2]] couplings $coup \
@@ -110,6 +119,10 @@ proc hand_design {coup_a coup_b} {
         b [dict create graph [hand_net b 300.0 50.0 3e-15 1e-15 5e-15 $coup_b] driver [dict merge $drv {label b.drv}]]]
 }
 set hand [hand_design {{a.1 b.s1 b.1 0.5e-15}} {{b.1 a.s1 a.1 0.5e-15}}]
+
+# ------------------------------------------------------------------------------------------
+# Full form
+# ------------------------------------------------------------------------------------------
 
 test write_spef-1 {the hand nets' *D_NET read back: units, grounded capacitors, the coupling, resistors and total, in SI} -body {
     set p [parse_spef [lindex [::stray_ledger::spef_full_text $hand] 0]]
@@ -171,7 +184,12 @@ test write_spef-6 {a coupling that one net holds and the other does not fails} -
     ::stray_ledger::spef_full_text [hand_design {{a.1 b.s1 b.1 0.5e-15}} {}]
 } -returnCodes error -result {write_spef: net a holds 0.5 fF of coupling to net b, and net b holds 0 fF to net a; the two sides of one coupling must agree within 0.1%}
 
-# A reduced net whose c_near and c_far differ: 10 fF at the driver, 300 ohm, 40 fF far.
+# ------------------------------------------------------------------------------------------
+# Reduced form
+# ------------------------------------------------------------------------------------------
+
+# reductions by hand
+# Net a's c_near and c_far differ, 10 fF at the driver, 300 ohm and 40 fF far.
 set reds [dict create \
     a [dict create pi {c_near 10e-15 R 300.0 c_far 40e-15} elmore {a.l 20e-12}] \
     b [dict create pi {c_near 2e-15 R 1000.0 c_far 7e-15} elmore {b.l 8.5e-12}]]
@@ -183,6 +201,10 @@ test write_spef-7 {*C2_R1_C1 holds c_near first (C2, at the driver), then R, the
          [lmap v [dict get $a pi] {format %.6g $v}] [regexp -line {^\*C2_R1_C1 10 300 40$} $text] \
          [lmap {k v} [dict get $a rc] {list $k [format %.6g $v]}] [format %.6g [dict get $a total]]
 } -result {R a_drv:Y sky130_fd_sc_hd__inv_4 {1e-14 300 4e-14} 1 {{a_l1:A 2e-11}} 5e-14}
+
+# ------------------------------------------------------------------------------------------
+# Units, header and Verilog
+# ------------------------------------------------------------------------------------------
 
 test write_spef-8 {the unit procs: one place each for R, C and T} -body {
     list [::stray_ledger::spef_r 446.25860878] [::stray_ledger::spef_c 13.9200419362e-15] [::stray_ledger::spef_t 40.9129847392e-12]
@@ -216,13 +238,17 @@ test write_spef-11 {OpenSTA links the hand Verilog against the project's Liberty
     list [llength [split $out \n]] [lindex $out 0] [lmap v [lrange $out 1 end] {format %.6g $v}]
 } -result {1 pi {1e-14 300 4e-14}}
 
+# ------------------------------------------------------------------------------------------
+# Options
+# ------------------------------------------------------------------------------------------
+
 test write_spef-12 {write_spef without an extraction fails, naming extract_rc} -body {
     write_spef [file join $::env(SL_OUT) none.spef]
 } -returnCodes error -result {write_spef: no extract in the session; run extract_rc first}
 
 test write_spef-13 {an unknown option fails, naming it} -body {
     write_spef -corner tt x.spef
-} -returnCodes error -result {write_spef: unknown option '-corner'; options are -reduced, -driver}
+} -returnCodes error -result {write_spef: unknown option '-corner'; options are -reduced, -driver, -load}
 
 test write_spef-14 {a value of -reduced other than 0 or 1 fails, naming it} -body {
     write_spef -reduced yes x.spef
@@ -230,10 +256,80 @@ test write_spef-14 {a value of -reduced other than 0 or 1 fails, naming it} -bod
 
 test write_spef-15 {no FILE fails with the synopsis; -reduced as the last argument fails} -body {
     list [catch {write_spef} m1] $m1 [catch {write_spef -reduced} m2] $m2
-} -result {1 {write_spef: no FILE; write_spef [-reduced 0|1] [-driver CELL] FILE} 1 {write_spef: -reduced is the last argument; FILE comes last: write_spef [-reduced 0|1] [-driver CELL] FILE}}
+} -result {1 {write_spef: no FILE; write_spef [-reduced 0|1] [-driver CELL] [-load {NET FF ...}] FILE} 1 {write_spef: -reduced is the last argument; FILE comes last: write_spef [-reduced 0|1] [-driver CELL] [-load {NET FF ...}] FILE}}
 
 test write_spef-16 {a FILE that ends in .v fails: the Verilog takes that name} -body {
     write_spef -reduced x.v
 } -returnCodes error -result {write_spef: FILE 'x.v' ends in .v; the Verilog netlist takes that name}
+
+# ------------------------------------------------------------------------------------------
+# Extra load
+# ------------------------------------------------------------------------------------------
+
+# two loads on net a
+# Net a's node a.1 carries a second receiver, a.l2, so that -load {a 3} puts 1.5 fF on each
+# of a.1 and a.l.
+set hand2 $hand
+dict set hand2 nets a graph loads a.1 {cell sky130_fd_sc_hd__nand3_1 pin A label a.l2 cpin 0.0}
+
+# text less the date, the totals, the extra load's lines and the -load comments
+proc plain {text} {
+    set out {}
+    foreach line [split $text \n] {
+        if {[regexp {^\*(DATE|D_NET) } $line] || [string match {* // extra load} $line]} continue
+        if {[string match {// write_spef -load:*} $line] || [string match {// It *} $line]} continue
+        lappend out [regsub {^\d+ } $line {}]
+    }
+    return [join $out \n]
+}
+
+test write_spef-17 {-load {a 3} in the full form: a's *D_NET total grows by 3 fF, each of its two load nodes by 1.5 fF, b is untouched, and the rest of the text is unchanged} -body {
+    set t0 [lindex [::stray_ledger::spef_full_text $hand2] 0]
+    lassign [::stray_ledger::spef_full_text $hand2 [::stray_ledger::spef_load $hand2 {a 3}]] t1 nets
+    set p0 [parse_spef $t0]
+    set p1 [parse_spef $t1]
+    set grow {}
+    foreach key {{a total} {a caps a_l2:A} {a caps a_l1:A} {a caps a_drv:Y} {b total}} {
+        lappend grow [format %.9f [expr {([dict get $p1 nets {*}$key] - [dict get $p0 nets {*}$key]) * 1e15}]]
+    }
+    list $grow [regexp -all -line {^\d+ \*\d+:A 1.5 // extra load$} $t1] [expr {[plain $t0] eq [plain $t1]}] \
+        [format %.6g [expr {[dict get $nets a extra_load] * 1e15}]] [dict exists $nets b extra_load]
+} -result {{3.000000000 1.500000000 1.500000000 0.000000000 0.000000000} 2 1 3 0}
+
+test write_spef-18 {-load {a 3} in the reduced form: c_near + c_far grows by 3 fF, and the Elmore delays by R x C by hand: a.1 100 ohm x 3 fF, a.l that plus 250 ohm x 1.5 fF} -body {
+    set r0 [::stray_ledger::spef_reductions t $hand2 {a 0.0 b 0.0}]
+    set x [::stray_ledger::spef_load $hand2 {a 3 b 0}]
+    set p0 [dict get [parse_spef [lindex [::stray_ledger::spef_reduced_text $hand2 $r0] 0]] nets]
+    set p1 [dict get [parse_spef [lindex [::stray_ledger::spef_reduced_text $hand2 [::stray_ledger::spef_reductions t $hand2 $x] $x] 0]] nets]
+    set sum {{pi} { expr {[lindex $pi 0] + [lindex $pi 2]}}}
+    list [format %.6f [expr {([apply $sum [dict get $p1 a pi]] - [apply $sum [dict get $p0 a pi]]) * 1e15}]] \
+         [format %.6f [expr {([dict get $p1 a total] - [dict get $p0 a total]) * 1e15}]] \
+         [format %.6f [expr {([dict get $p1 a rc a_l2:A] - [dict get $p0 a rc a_l2:A]) * 1e12}]] \
+         [format %.6f [expr {([dict get $p1 a rc a_l1:A] - [dict get $p0 a rc a_l1:A]) * 1e12}]] \
+         [expr {[dict get $p1 b pi] eq [dict get $p0 b pi]}]
+} -result {3.000000 3.000000 0.300000 0.675000 1}
+
+test write_spef-19 {OpenSTA reads the full SPEF with -load {a 3} with no message, and its wire capacitance of net a grows by 3 fF} -body {
+    set dir [file join $::env(SL_OUT) write_spef_load]
+    file mkdir $dir
+    ::stray_ledger::write_atomic $dir/hand.v [::stray_ledger::spef_verilog_text $hand2]
+    ::stray_ledger::write_atomic $dir/plain.spef [lindex [::stray_ledger::spef_full_text $hand2] 0]
+    ::stray_ledger::write_atomic $dir/load.spef [lindex [::stray_ledger::spef_full_text $hand2 [::stray_ledger::spef_load $hand2 {a 3}]] 0]
+    ::stray_ledger::write_atomic $dir/link.tcl [join [list \
+        "read_liberty [file join $::sl_root liberty sky130_tt.lib]" "read_verilog $dir/hand.v" "link_design hand" \
+        "read_spef $dir/plain.spef" "report_net -digits 6 a" "read_spef $dir/load.spef" "report_net -digits 6 a"] \n]
+    set out [exec sta -no_init -no_splash -exit $dir/link.tcl 2>@1]
+    set wire [lmap {- v} [regexp -all -inline -line {^ Wire capacitance: ([0-9.]+)-} $out] { set v }]
+    list [regexp -line {^(Warning|Error)} $out] [llength $wire] [format %.6f [expr {([lindex $wire 1] - [lindex $wire 0]) * 1e3}]]
+} -result {0 2 3.000000}
+
+test write_spef-20 {-load of 0 fF puts nothing on the nodes; one just under 0, a garbled figure, an odd list, a net named twice and a net not in the design fail, naming it} -body {
+    set out [list [::stray_ledger::spef_load $hand2 {a 0}]]
+    foreach load {{a -0.001} {a 3x} {a Inf} {a NaN} {a} {a 1 a 2} {c 1}} {
+        catch {::stray_ledger::spef_load $hand2 $load} m
+        lappend out $m
+    }
+    set out
+} -result {{a 0.0} {write_spef: -load of net a is '-0.001', not a number of fF of 0 or more} {write_spef: -load of net a is '3x', not a number of fF of 0 or more} {write_spef: -load of net a is 'Inf', not a number of fF of 0 or more} {write_spef: -load of net a is 'NaN', not a number of fF of 0 or more} {write_spef: -load 'a' is not a list of NET FF pairs} {write_spef: -load names net a twice} {write_spef: -load names net 'c', which is not in the design; nets: a, b}}
 
 cleanupTests

@@ -249,7 +249,6 @@ proc ::stray_ledger::correlate {args} {
     variable root
     set o [parse_options correlate $args {-net required -points unseen -proof all -driver ""}]
     set net [dict get $o net]
-    if {[dict get $o points] ne "unseen"} { fail "correlate: -points '[dict get $o points]' is not built; use unseen" }
     set proof [dict get $o proof]
     if {$proof ni {all pi elmore drive path sta}} { fail "correlate: -proof '$proof' is not one of all, pi, elmore, drive, path, sta" }
     set kit [need correlate kit]
@@ -258,10 +257,21 @@ proc ::stray_ledger::correlate {args} {
     set red [dict get $S reduce $net]
     check_stamp correlate "reduction of $net" $red
     set g [dict get $red graph]
+
+    # points
+    set spec [dict get $o points]
+    set dcell [net_driver $net [dict get $o driver]]
+    if {$spec ne "unseen" && $proof in {all path sta}} {
+        fail "correlate: -proof $proof runs at the unseen points; -points '$spec' is for the proofs pi and drive"
+    }
+    # The unseen points pass as "", so that the proofs name them so.
+    set points [expr {$proof eq "elmore" ? {} : [correlate_points $net $g $dcell $spec]}]
+    if {$spec eq "unseen"} { set points "" }
+
     set result [dict create net $net stamp [stamp]]
     set lines {}
     if {$proof in {all pi}} {
-        set r [proof_pi $net $g $kit [dict get $o driver]]
+        set r [proof_pi $net $g $kit $dcell $points]
         dict set result pi $r
         lappend lines {*}[dict get $r report]
     }
@@ -272,8 +282,13 @@ proc ::stray_ledger::correlate {args} {
     }
 
     # proofs run alone
-    if {$proof in {drive path sta}} {
-        set r [proof_$proof $net $g $kit [dict get $o driver]]
+    if {$proof eq "drive"} {
+        set r [proof_drive $net $g $kit $dcell $points]
+        dict set result drive $r
+        lappend lines {*}[dict get $r report]
+    }
+    if {$proof in {path sta}} {
+        set r [proof_$proof $net $g $kit $dcell]
         dict set result $proof $r
         lappend lines {*}[dict get $r report]
     }
@@ -281,6 +296,56 @@ proc ::stray_ledger::correlate {args} {
     write_atomic [file join [out_dir] correlate.txt] "[join $lines \n]\n"
     foreach l $lines { puts "correlate: $l" }
     return $result
+}
+
+# points of -points
+# SPEC is unseen, grid (the driver's table grid at or above the net's y1), or a list of
+# {SLEW LOAD} pairs, SLEW in ps and LOAD the extra load at the net's loads in all, in fF.
+# Returns {id slew total} records. A point outside the driver's axes fails, naming it.
+proc ::stray_ledger::correlate_points {net g dcell spec} {
+    lassign [rc::admittance_moments $g] y1
+    set tables [drive::driver_tables correlate $dcell [dict get [grid::driver $dcell] output]]
+    set points {}
+    switch -- $spec {
+        unseen { set points [grid::unseen_points $dcell $y1] }
+        grid {
+            set t [dict get $tables rise delay]
+            set i 0
+            foreach s [dict get $t index_1] {
+                incr i
+                set j 0
+                foreach c [dict get $t index_2] {
+                    incr j
+                    set total [expr {$c * [dict get $tables cap_F]}]
+                    if {$total < $y1} { continue }
+                    lappend points [dict create id g${i}_$j slew [expr {$s * [dict get $tables time_s]}] total $total]
+                }
+            }
+            if {![llength $points]} {
+                fail [format "correlate: net %s: no load of %s's grid lies at or above the net's y1, %.4f fF" \
+                          $net $dcell [expr {$y1*1e15}]]
+            }
+        }
+        default {
+            if {[catch {llength $spec} n] || $n == 0} {
+                fail "correlate: -points '$spec' is not unseen, grid or a list of {SLEW LOAD} pairs"
+            }
+            set k 0
+            foreach pair $spec {
+                incr k
+                if {[catch {llength $pair} m] || $m != 2} {
+                    fail "correlate: point x$k, '$pair', is not a pair {SLEW LOAD} (ps, fF)"
+                }
+                lappend points [dict replace [drive::given_point "correlate: point x$k" {*}$pair $y1] id x$k]
+            }
+        }
+    }
+    foreach p $points {
+        set who [format "correlate: net %s, driver %s, point %s (slew %.4g ps, %.4f fF in all)" $net $dcell \
+            [dict get $p id] [expr {[dict get $p slew]*1e12}] [expr {[dict get $p total]*1e15}]]
+        foreach edge {rise fall} { drive::check_point $tables $edge [dict get $p slew] [dict get $p total] $who }
+    }
+    return $points
 }
 
 # ------------------------------------------------------------------------------------------
@@ -633,26 +698,35 @@ proc ::stray_ledger::proof_pi {net g kit dcell {points ""} {decks {pi full}}} {
 # ------------------------------------------------------------------------------------------
 
 # drive_net against the full decks
-proc ::stray_ledger::proof_drive {net g kit dcell} {
+# POINTS as proof_pi's, "" for the unseen points. Items ceff_delay, slew and load_delay
+# gate; ramp_delay (the plan's first form), table_delay (the table at the corrected Ceff)
+# and the lumped figures stand beside them.
+proc ::stray_ledger::proof_drive {net g kit dcell {points ""}} {
     set dcell [net_driver $net $dcell]
     set dd [grid::driver $dcell]
     set tables [drive::driver_tables correlate $dcell [dict get $dd output]]
-    set pp [proof_pi $net $g $kit $dcell "" {full}]
+    set pp [proof_pi $net $g $kit $dcell $points {full}]
     set rows {}
-    set items [dict create ceff_delay {} slew {} load_delay {} lumped_delay {} lumped_slew {}]
-    set report [list "drive_net against the full net $net, driver $dcell ([dict get $dd output]), at the unseen points, both input edges;\
-                     delays in % of max(ngspice, 40 ps), slews in % of max(ngspice, 30 ps)"]
+    set items [dict create ceff_delay {} slew {} load_delay {} ramp_delay {} table_delay {} lumped_delay {} lumped_slew {}]
+    set report [list "drive_net against the full net $net, driver $dcell ([dict get $dd output]), at the\
+                     [expr {$points eq "" ? "unseen" : "given"}] points, both input edges; delays in % of max(ngspice, 40 ps),\
+                     slews in % of max(ngspice, 30 ps)"]
     foreach row [dict get $pp rows] {
         set in [dict get $row edge]
         set out [drive::out_edge $tables $in]
         set pt [drive::point $g $tables $out [dict get $row slew] 1 correlate [dict get $row extra]]
         set key "[dict get $row id]/$in"
+        set full [dict get $row delay_full]
         set e [dict create \
-            ceff_delay [point_error [dict get $pt delay_ceff] [dict get $row delay_full]] \
-            lumped_delay [point_error [dict get $pt delay_lumped] [dict get $row delay_full]] \
-            slew [slew_error [dict get $pt slew_model] [dict get $row slew_full]] \
-            lumped_slew [slew_error [dict get $pt slew_lumped] [dict get $row slew_full]]]
+            ceff_delay   [point_error [dict get $pt delay_ceff] $full] \
+            ramp_delay   [point_error [dict get $pt delay_ramp] $full] \
+            table_delay  [point_error [dict get $pt delay_table] $full] \
+            lumped_delay [point_error [dict get $pt delay_lumped] $full] \
+            slew         [slew_error [dict get $pt slew_model] [dict get $row slew_full]] \
+            lumped_slew  [slew_error [dict get $pt slew_lumped] [dict get $row slew_full]]]
         dict for {f v} $e { dict lappend items $f [list $key $v] }
+
+        # loads
         set lerr [dict create]
         set lines {}
         dict for {lab lf} [dict get $row loads_full] {
@@ -665,15 +739,21 @@ proc ::stray_ledger::proof_drive {net g kit dcell} {
                 [expr {[dict get $m slew]*1e12}] [expr {[dict get $lf slew]*1e12}]]
         }
         lappend rows [dict merge $row [dict create out_edge $out model $pt errors $e load_errors $lerr]]
-        lappend report [format "  %s input %s (output %s): slew %.1f ps, load %.2f fF, Ceff %.2f fF, R_d %.1f ohm:\
-            delay Ceff %.2f ps, lumped %.2f ps, full %.2f ps (%.2f%%, lumped %.2f%%); slew Thevenin %.2f ps, lumped %.2f ps,\
-            full %.2f ps (%.2f%%, lumped %.2f%%)" [dict get $row id] $in $out [expr {[dict get $row slew]*1e12}] \
-            [expr {[dict get $row total]*1e15}] [expr {[dict get $pt ceff]*1e15}] [dict get $pt rd] \
-            [expr {[dict get $pt delay_ceff]*1e12}] [expr {[dict get $pt delay_lumped]*1e12}] [expr {[dict get $row delay_full]*1e12}] \
-            [dict get $e ceff_delay] [dict get $e lumped_delay] [expr {[dict get $pt slew_model]*1e12}] \
-            [expr {[dict get $pt slew_lumped]*1e12}] [expr {[dict get $row slew_full]*1e12}] [dict get $e slew] [dict get $e lumped_slew]]
+        lappend report [format "  %s input %s (output %s): slew %.1f ps, load %.2f fF, Ceff %.2f fF (%d passes), R_d %.1f ohm:\
+            delay at the pin's 50%% %.2f ps, full %.2f ps (%.2f%%); beside it the table at Ceff %.2f ps (%.2f%%), the first form's\
+            Ceff %.2f fF and table %.2f ps (%.2f%%), lumped %.2f ps (%.2f%%); slew Thevenin %.2f ps, lumped %.2f ps, full %.2f ps\
+            (%.2f%%, lumped %.2f%%)" [dict get $row id] $in $out [expr {[dict get $row slew]*1e12}] \
+            [expr {[dict get $row total]*1e15}] [expr {[dict get $pt ceff]*1e15}] [dict get $pt passes] [dict get $pt rd] \
+            [expr {[dict get $pt delay_ceff]*1e12}] [expr {$full*1e12}] [dict get $e ceff_delay] \
+            [expr {[dict get $pt delay_table]*1e12}] [dict get $e table_delay] \
+            [expr {[dict get $pt ceff_ramp]*1e15}] [expr {[dict get $pt delay_ramp]*1e12}] [dict get $e ramp_delay] \
+            [expr {[dict get $pt delay_lumped]*1e12}] [dict get $e lumped_delay] \
+            [expr {[dict get $pt slew_model]*1e12}] [expr {[dict get $pt slew_lumped]*1e12}] [expr {[dict get $row slew_full]*1e12}] \
+            [dict get $e slew] [dict get $e lumped_slew]]
         lappend report {*}$lines
     }
+
+    # greatest of each
     set out [dict create driver $dcell rows $rows]
     dict for {f its} $items {
         set gr [greatest $its]
@@ -693,8 +773,9 @@ proc ::stray_ledger::proof_drive {net g kit dcell} {
 # real driver and ideal ramp
 #
 # OpenSTA's Elmore is held against the ideal ramp's delay (D2). Rows, one per point and
-# output edge: id slew in_edge out_edge delay_pin slew_pin loads, and loads LABEL -> {node
-# delay wire ramp_delay ramp_delay_pincap}, wire the load's 50% less the pin's (s).
+# output edge: id slew total extra in_edge out_edge delay_pin slew_pin loads, and loads
+# LABEL -> {node delay wire ramp_delay ramp_delay_pincap}, wire the load's 50% less the
+# pin's (s). The result also holds the net's y1 and the nine points.
 proc ::stray_ledger::proof_path {net g kit dcell} {
     variable root
     set vdd [dict get $kit vdd]
@@ -702,42 +783,46 @@ proc ::stray_ledger::proof_path {net g kit dcell} {
     set dd [grid::driver $dcell]
     set inv [dict get $dd inverting]
     lassign [rc::admittance_moments $g] y1
-    set pts {}
-    foreach p [grid::unseen_points $dcell $y1] {
-        if {[dict get $p total] == $y1} { lappend pts $p }
-    }
-    if {[llength $pts] != 3} { fail "correlate: net $net: [llength $pts] unseen points carry no extra load, not 3" }
+    set pts [grid::unseen_points $dcell $y1]
     set pp [proof_pi $net $g $kit $dcell $pts {full}]
     set loads [dict get $g loads]
+    set nload [dict size $loads]
 
     # real driver by output edge
     set real [dict create]
     foreach row [dict get $pp rows] {
         set in [dict get $row edge]
         set out [expr {$inv ? ($in eq "rise" ? "fall" : "rise") : $in}]
-        dict set real [dict get $row id] $out [dict create id [dict get $row id] slew [dict get $row slew] in_edge $in \
-            out_edge $out delay_pin [dict get $row delay_full] slew_pin [dict get $row slew_full] loads_full [dict get $row loads_full]]
+        dict set real [dict get $row id] $out [dict create id [dict get $row id] slew [dict get $row slew] \
+            total [dict get $row total] extra [dict get $row extra] in_edge $in out_edge $out \
+            delay_pin [dict get $row delay_full] slew_pin [dict get $row slew_full] loads_full [dict get $row loads_full]]
     }
 
     # ideal-ramp decks
     #
     # caprise and capfall hold each receiver as its Liberty pin capacitance of the edge, the
-    # linear load that OpenSTA's Elmore holds.
-    set nets [dict create]
-    lassign [network_lines $g {}] nl map
-    dict set nets ramp [concat $nl [receiver_lines $loads $map]]
-    foreach e {rise fall} {
-        set lc [dict create]
-        dict for {n ld} $loads { dict set lc $n [load_cpin $net $n $ld $e] }
-        dict set nets cap$e [lindex [network_lines $g $lc] 0]
-    }
-    set tnet 0.0
-    dict for {n m} [dict get [rc::nodal $g 1] moments] { set tnet [expr {max($tnet, -[lindex $m 0])}] }
+    # linear load that OpenSTA's Elmore holds. Every deck holds the point's extra load at each
+    # load's node, as proof 1's full deck does.
     set includes [spice::kit_includes]
     set jobs {}
     set plan [dict create]
     foreach p $pts {
         set id [dict get $p id]
+        set extra [expr {([dict get $p total] - $y1) / $nload}]
+        set extracap [dict create]
+        dict for {n ld} $loads { dict set extracap $n $extra }
+        set nets [dict create]
+        lassign [network_lines $g $extracap] lines map
+        dict set nets ramp [concat $lines [receiver_lines $loads $map]]
+        foreach e {rise fall} {
+            set lc [dict create]
+            dict for {n ld} $loads { dict set lc $n [expr {[load_cpin $net $n $ld $e] + $extra}] }
+            dict set nets cap$e [lindex [network_lines $g $lc] 0]
+        }
+        set tnet 0.0
+        dict for {n m} [dict get [rc::nodal [edge_graph $g rise $extra] 1] moments] { set tnet [expr {max($tnet, -[lindex $m 0])}] }
+
+        # timing and measures
         set r1 [expr {[dict get $real $id rise slew_pin] / 0.6}]
         set r2 [expr {[dict get $real $id fall slew_pin] / 0.6}]
         set t1 [spice::num 100e-12]
@@ -761,7 +846,8 @@ proc ::stray_ledger::proof_path {net g kit dcell} {
         dict set plan $id [dict create t1 $t1 t2 $t2 r1 $r1 r2 $r2 tmax $tmax tstop $tstop]
         foreach m {ramp caprise capfall} what {"the receivers' netlists" "the receivers' rise_capacitance" "the receivers' fall_capacitance"} {
             lappend jobs [list ${id}_$m [spice::fill [file join $root decks ramp_root.sp] [dict create \
-                title "an ideal ramp at the root of net $net, the pin slews of $dcell at point $id; loads: $what" \
+                title [format "an ideal ramp at the root of net %s, the pin slews of %s at point %s; loads: %s, and %.4g fF extra at each" \
+                    $net $dcell $id $what [expr {$extra * 1e15}]] \
                 includes [expr {$m eq "ramp" ? $includes : ""}] vdd $vdd input_pwl [join $pwl { }] \
                 network [join [dict get $nets $m] \n] measures [join $meas \n] tstop $tstop tmax $tmax]]]
         }
@@ -771,8 +857,8 @@ proc ::stray_ledger::proof_path {net g kit dcell} {
     dict for {n ld} $loads { incr k; lappend expect r${k}_e1_d r${k}_e2_d r${k}_e1_end r${k}_e2_end }
     set res [pool::run [out_dir decks ramp_root $net $dcell] $jobs -expect $expect]
     set rows {}
-    set report [list "proof 3 (the path in ngspice), net $net, driver $dcell: the real driver at the unseen slews with no extra load,\
-        and an ideal ramp of the pin's slew at the root (loads: the receivers' netlists; beside it their pin capacitance)"]
+    set report [list "proof 3 (the path in ngspice), net $net, driver $dcell: the real driver at the nine unseen points, each point's extra load\
+        shared among the loads' nodes, and an ideal ramp of the pin's slew at the root (loads: the receivers' netlists; beside it their pin capacitance)"]
     foreach p $pts {
         set id [dict get $p id]
         set pl [dict get $plan $id]
@@ -794,8 +880,9 @@ proc ::stray_ledger::proof_path {net g kit dcell} {
                 set ldel [dict get $row loads_full $lab delay]
                 dict set lf $lab [dict create node $n delay $ldel wire [expr {$ldel - [dict get $row delay_pin]}] \
                     ramp_delay $rd(ramp) ramp_delay_pincap $rd(cap$out)]
-                lappend report [format "  %s output %s (input %s, %.1f ps): pin delay %.3f ps, slew %.3f ps; load %s: delay %.3f ps, wire %.3f ps;\
-                    ideal ramp of %.3f ps: %.4f ps (pin capacitance: %.4f ps)" $id $out [dict get $row in_edge] [expr {[dict get $row slew]*1e12}] \
+                lappend report [format "  %s output %s (input %s, %.1f ps, load %.2f fF): pin delay %.3f ps, slew %.3f ps; load %s: delay %.3f ps,\
+                    wire %.3f ps; ideal ramp of %.3f ps: %.4f ps (pin capacitance: %.4f ps)" $id $out [dict get $row in_edge] \
+                    [expr {[dict get $row slew]*1e12}] [expr {[dict get $row total]*1e15}] \
                     [expr {[dict get $row delay_pin]*1e12}] [expr {[dict get $row slew_pin]*1e12}] $lab [expr {$ldel*1e12}] \
                     [expr {($ldel - [dict get $row delay_pin])*1e12}] [expr {[dict get $row slew_pin]*1e12}] [expr {$rd(ramp)*1e12}] \
                     [expr {$rd(cap$out)*1e12}]]
@@ -805,7 +892,7 @@ proc ::stray_ledger::proof_path {net g kit dcell} {
             lappend rows $row
         }
     }
-    return [dict create driver $dcell rows $rows report $report]
+    return [dict create driver $dcell y1 $y1 points $pts rows $rows report $report]
 }
 
 # ------------------------------------------------------------------------------------------
@@ -823,17 +910,36 @@ proc ::stray_ledger::signed_error {model ref} {
 #
 # Items driver_delay, driver_slew and elmore gate, keyed CASE/POINT/EDGE and elmore's
 # CASE/POINT/EDGE/LOAD. elmore_pincap gates nothing and says whether an elmore miss is the
-# receiver model's, since it holds each receiver as its Liberty pin capacitance.
+# receiver model's, since it holds each receiver as its Liberty pin capacitance. figures
+# holds sta_path's figures as CASE -> POINT -> NET -> EDGE, merged over the total loads.
 proc ::stray_ledger::proof_sta {net g kit dcell} {
     variable S
     set dcell [net_driver $net $dcell]
     set ng [proof_path $net $g $kit $dcell]
-    set base [file join [out_dir spef] [dict get $S structure cell]_$dcell]
-    write_spef -driver $dcell -reduced ${base}_reduced.spef
-    write_spef -driver $dcell ${base}_full.spef
+
+    # points by total load
+    set groups [dict create]
+    foreach p [dict get $ng points] {
+        dict lappend groups [dict get $p total] [list [dict get $p id] [dict get $p slew]]
+    }
+
+    # SPEFs and OpenSTA at each total load
+    # Each total has its own SPEFs, the extra load on the net under test alone, and
+    # OpenSTA times that total's points on them. The figures merge by point id.
     set st [dict create]
-    foreach case {reduced_dmp full_dmp full_arnoldi} form {reduced full full} calc {dmp_ceff_elmore dmp_ceff_elmore arnoldi} {
-        dict set st $case [dict get [sta_path -spef ${base}_$form.spef -verilog ${base}_$form.v -calc $calc -driver $dcell] figures]
+    set spefs {}
+    set k 0
+    dict for {total pl} $groups {
+        set base [file join [out_dir spef] [dict get $S structure cell]_${net}_${dcell}_load[incr k]]
+        set load [list $net [expr {($total - [dict get $ng y1]) * 1e15}]]
+        write_spef -driver $dcell -load $load -reduced ${base}_reduced.spef
+        write_spef -driver $dcell -load $load ${base}_full.spef
+        lappend spefs [format "%s: extra load %.4g fF on net %s, %s_reduced.spef and %s_full.spef" \
+            [join [lmap q $pl { lindex $q 0 }] {, }] [lindex $load 1] $net [file tail $base] [file tail $base]]
+        foreach case {reduced_dmp full_dmp full_arnoldi} form {reduced full full} calc {dmp_ceff_elmore dmp_ceff_elmore arnoldi} {
+            set f [sta_path -spef ${base}_$form.spef -verilog ${base}_$form.v -calc $calc -driver $dcell -points $pl]
+            dict for {sid nets} [dict get $f figures] { dict set st $case $sid $nets }
+        }
     }
     set loads [dict get $g loads]
     set pinof [dict create]
@@ -842,6 +948,7 @@ proc ::stray_ledger::proof_sta {net g kit dcell} {
     set items  [dict get $cmp items]
     set signed [dict get $cmp signed]
     set report [dict get $cmp report]
+    foreach line $spefs { lappend report "  SPEFs of $line" }
 
     # report_dcalc of the wire arcs
     # sta_path has already failed where a count is missing.
@@ -854,7 +961,7 @@ proc ::stray_ledger::proof_sta {net g kit dcell} {
         }
     }
     lappend report "report_dcalc of the wire arcs under dmp_ceff_elmore: [llength $wd] reports, [llength [lsearch -all -exact $wd 0]] of them empty"
-    set out [dict create driver $dcell items $items signed $signed path $ng wire_dcalc_chars $wd]
+    set out [dict create driver $dcell items $items signed $signed path $ng figures $st wire_dcalc_chars $wd]
     foreach fgr {driver_delay driver_slew} {
         set gr [greatest [dict get $items $fgr]]
         dict set out ${fgr}_err_pct [lindex $gr 1]
@@ -880,6 +987,9 @@ proc ::stray_ledger::sta_compare {net dcell ng st pinof} {
         set id [dict get $row id]
         set out [dict get $row out_edge]
         foreach case {reduced_dmp full_dmp full_arnoldi} {
+            if {![dict exists $st $case $id $net $out]} {
+                fail "proof 3: net $net, $case: OpenSTA gave no figures for point $id output $out"
+            }
             set f [dict get $st $case $id $net $out]
             set judged [expr {!($case eq "reduced_dmp" && $out eq "fall")}]
             set elmore_judged [expr {$judged && $case ne "full_arnoldi"}]

@@ -91,10 +91,66 @@ proc ::stray_ledger::drive::check_conditions {lib kit cmd} {
 }
 
 # ------------------------------------------------------------------------------------------
-# Ceff iteration
+# Ceff through the driver's resistance
 # ------------------------------------------------------------------------------------------
 
-# plan's Ceff for a ramp
+# damped fixed point
+# NEXT is a command prefix that takes a Ceff and returns {NEXT_CEFF PAYLOAD}. A pass whose
+# step reverses the previous step's direction has overshot, and from then on every step is
+# halved once more at each reversal. Returns {ceff passes damped trace payload}, ceff the
+# value whose pass moved it by under ceff_tol, payload that pass's.
+proc ::stray_ledger::drive::settle {next c0 who} {
+    variable ceff_passes
+    variable ceff_tol
+    set c     $c0
+    set share 1.0
+    set prev  0.0
+    set damped 0
+    set trace {}
+    for {set k 1} {$k <= $ceff_passes} {incr k} {
+        lassign [{*}$next $c] f payload
+        if {![rc::finite $f] || !($f > 0)} {
+            fail [format "%s: pass %d from Ceff %.4f fF gave '%s', not a capacitance above 0" $who $k [expr {$c*1e15}] $f]
+        }
+        lappend trace [list $c $f]
+        set step [expr {$f - $c}]
+        if {abs($step) < $ceff_tol * $c} {
+            return [dict create ceff $c passes $k damped $damped trace $trace payload $payload]
+        }
+        if {$prev != 0.0 && ($step > 0) != ($prev > 0)} {
+            set share [expr {$share / 2.0}]
+            incr damped
+        }
+        set prev $step
+        set c [expr {$c + $share * $step}]
+    }
+    set last {}
+    foreach t [lrange $trace end-3 end] { lappend last [format "%.4f fF" [expr {[lindex $t 0]*1e15}]] }
+    fail "$who: Ceff did not settle within 0.1% in $ceff_passes passes ($damped damped); its last values:\
+          [join $last {, }]"
+}
+
+# one pass of the corrected form
+# The Thevenin source fitted at C drives the pi. The next Ceff is the pi's charge at the
+# pin's own 50% crossing over half the swing, c_near + 2 c_far v_far. Returns {NEXT FIT},
+# FIT the source's fit with the pin's delay_pin, slew_pin and v_far.
+proc ::stray_ledger::drive::charge_pass {pi tables edge slew ctotal cmd c} {
+    set th [fit $tables $edge $slew $c $ctotal $cmd]
+    set rd [dict get $th rd]
+    set dt [dict get $th dt]
+    set t0 [dict get $th t0]
+    lassign [figures [step_terms [pin_tf $pi $rd]] $dt $t0] t50 pinslew
+    set far [step_terms [pin_tf $pi $rd far]]
+    set vfar [rc::response $far {*}[ramp_input $far $dt] [expr {$t50 - $t0}]]
+    set next [expr {[dict get $pi c_near] + 2.0 * [dict get $pi c_far] * $vfar}]
+    return [list $next [dict merge $th [dict create delay_pin $t50 slew_pin $pinslew v_far $vfar]]]
+}
+
+# ------------------------------------------------------------------------------------------
+# The plan's first form
+# ------------------------------------------------------------------------------------------
+
+# Ceff of an ideal ramp
 proc ::stray_ledger::drive::ceff_of {pi tr} {
     set cn [dict get $pi c_near]
     set cf [dict get $pi c_far]
@@ -104,9 +160,11 @@ proc ::stray_ledger::drive::ceff_of {pi tr} {
     return [expr {$cn + $cf * (1.0 - (1.0 - exp(-$x)) / $x)}]
 }
 
-# Ceff by iteration
-# Returns {ceff passes trace}, trace the {Ceff slew} of each pass.
-proc ::stray_ledger::drive::ceff {pi tables edge slew cmd} {
+# Ceff matched with an ideal ramp
+# The ramp is the slew table's at each Ceff, with no driver resistance. Drive_net reports
+# the table's delay at this Ceff beside the corrected form, gating nothing. Returns {ceff
+# passes trace}, trace the {Ceff slew} of each pass.
+proc ::stray_ledger::drive::ceff_ramp {pi tables edge slew cmd} {
     variable ceff_passes
     variable ceff_tol
     set c [expr {[dict get $pi c_near] + [dict get $pi c_far]}]
@@ -218,12 +276,14 @@ proc ::stray_ledger::drive::fit {tables edge slew ceff ctotal cmd} {
 # A transfer function d + sum r / (s - p) is held as {d {{p r} ...}}, p and r complex
 # {re im}. rc::response takes its step response's terms {pr pi kr ki}, k = r / p.
 
-# source to pin through the pi
-proc ::stray_ledger::drive::pin_tf {pi rd} {
+# source to pin or far end through the pi
+# The two share the denominator 1 + b1 s + b2 s^2. The pin's numerator is 1 + s R c_far,
+# the far end's 1.
+proc ::stray_ledger::drive::pin_tf {pi rd {node pin}} {
     set cn [dict get $pi c_near]
     set cf [dict get $pi c_far]
     set r [dict get $pi R]
-    set n1 [expr {$r * $cf}]
+    set n1 [expr {$node eq "far" ? 0.0 : $r * $cf}]
     set b1 [expr {$r * $cf + $rd * ($cn + $cf)}]
     set b2 [expr {$rd * $r * $cn * $cf}]
     if {$b2 <= 1e-12 * $b1 * $b1} {
@@ -300,6 +360,21 @@ proc ::stray_ledger::drive::step_terms {tf} {
     return $out
 }
 
+# slowest time constant
+proc ::stray_ledger::drive::slowest {terms} {
+    set slow 0.0
+    foreach t $terms { set slow [expr {max($slow, -1.0 / [lindex $t 0])}] }
+    return $slow
+}
+
+# input of a response
+# A ramp shorter than 1e-6 of the slowest time constant is taken as a step, because the
+# ramp's closed form divides by its time. Returns {INPUT DT} for rc::response.
+proc ::stray_ledger::drive::ramp_input {terms dt} {
+    if {$dt <= 1e-6 * [slowest $terms]} { return {step 0.0} }
+    return [list ramp $dt]
+}
+
 # t50 and slew of a response
 # Returns {t50 slew}, t50 from the input's 50% point with the ramp starting at T0.
 proc ::stray_ledger::drive::figures {terms dt t0} {
@@ -307,15 +382,9 @@ proc ::stray_ledger::drive::figures {terms dt t0} {
     variable scan_tau
     variable bisect_steps
 
-    # slowest time constant
-    set slow 0.0
-    foreach t $terms { set slow [expr {max($slow, -1.0 / [lindex $t 0])}] }
-
-    # A ramp shorter than 1e-6 of the slowest time constant is taken as a step, because the
-    # ramp's closed form divides by its time.
-    if {$dt <= 1e-6 * $slow} { set dt 0.0 }
-    set span [expr {$dt + $scan_tau * $slow}]
-    set input [expr {$dt > 0 ? "ramp" : "step"}]
+    # span of the search
+    lassign [ramp_input $terms $dt] input dt
+    set span [expr {$dt + $scan_tau * [slowest $terms]}]
 
     # first sample past each level
     set levels {0.2 0.5 0.8}
@@ -351,7 +420,8 @@ proc ::stray_ledger::drive::figures {terms dt t0} {
 
 # one row at one edge and slew
 # EXTRA (F) is added to each load's capacitance of the edge. GIVEN, a pi {c_near R c_far},
-# is taken in place of G's, and the row then has no loads.
+# is taken in place of G's, and the row then has no loads. Without CEFF the row holds the
+# lumped figures alone.
 proc ::stray_ledger::drive::point {g tables edge slew ceff cmd {extra 0.0} {given ""}} {
 
     # pi at the output edge
@@ -366,26 +436,31 @@ proc ::stray_ledger::drive::point {g tables edge slew ceff cmd {extra 0.0} {give
         }
         set pi [rc::pi $y1 $y2 $y3]
     }
+    set ct [expr {[dict get $pi c_near] + [dict get $pi c_far]}]
+    set who [format "%s: net %s, driver %s, input slew %.4g ps, %.4f fF in all, output %s" $cmd \
+        [expr {$given ne "" ? "(a given pi)" : [dict get $g net]}] [dict get $tables cell] \
+        [expr {$slew*1e12}] [expr {$ct*1e15}] $edge]
+    check_point $tables $edge $slew $ct $who
 
     # lumped load
-    set ct [expr {[dict get $pi c_near] + [dict get $pi c_far]}]
     set row [dict create slew $slew edge $edge pi $pi c_total $ct \
         delay_lumped [look $tables $edge delay $slew $ct] slew_lumped [look $tables $edge slew $slew $ct]]
     if {!$ceff} { return $row }
 
-    # Ceff and the Thevenin driver
-    set ce [ceff $pi $tables $edge $slew $cmd]
-    set c [dict get $ce ceff]
-    set th [fit $tables $edge $slew $c $ct $cmd]
+    # Ceff through R_d
+    set ce [settle [list [namespace current]::charge_pass $pi $tables $edge $slew $ct $cmd] $ct $who]
+    set c  [dict get $ce ceff]
+    set th [dict get $ce payload]
     set rd [dict get $th rd]
     set dt [dict get $th dt]
     set t0 [dict get $th t0]
 
-    # pin
-    set pin [pin_tf $pi $rd]
-    lassign [figures [step_terms $pin] $dt $t0] pin50 pinslew
+    # the plan's first form, beside
+    set first [ceff_ramp $pi $tables $edge $slew $cmd]
+    set cr [dict get $first ceff]
 
     # loads behind the pin
+    set pin [pin_tf $pi $rd]
     set loads [dict create]
     set labels [dict create]
     if {$given ne ""} { set ge [dict create loads {}] }
@@ -398,9 +473,46 @@ proc ::stray_ledger::drive::point {g tables edge slew ceff cmd {extra 0.0} {give
         dict set loads [dict get $labels $n] [dict create node $n delay $l50 slew $lslew form [dict get $model form]]
     }
 
-    return [dict merge $row [dict create ceff $c passes [dict get $ce passes] rd $rd dt $dt t0 $t0 \
-        delay_ceff [dict get $th delay] slew_ceff [dict get $th slew] slope [dict get $th slope] slew_fit [dict get $th slew_fit] \
-        slew_model $pinslew delay_pin $pin50 loads $loads]]
+    return [dict merge $row [dict create \
+        ceff         $c \
+        passes       [dict get $ce passes] \
+        damped       [dict get $ce damped] \
+        rd           $rd \
+        dt           $dt \
+        t0           $t0 \
+        slope        [dict get $th slope] \
+        slew_fit     [dict get $th slew_fit] \
+        v_far        [dict get $th v_far] \
+        delay_ceff   [dict get $th delay_pin] \
+        slew_model   [dict get $th slew_pin] \
+        delay_table  [dict get $th delay] \
+        slew_ceff    [dict get $th slew] \
+        ceff_ramp    $cr \
+        passes_ramp  [dict get $first passes] \
+        delay_ramp   [look $tables $edge delay $slew $cr] \
+        loads        $loads]]
+}
+
+# point inside the driver's axes
+# The delay and slew tables of the edge must both hold SLEW and TOTAL; nothing is
+# extrapolated, and a point outside fails naming it.
+proc ::stray_ledger::drive::check_point {tables edge slew total who} {
+    set ts [dict get $tables time_s]
+    set cf [dict get $tables cap_F]
+    foreach what {delay slew} {
+        set t [dict get $tables $edge $what]
+        foreach {value axis unit scale name} [list $slew index_1 ps 1e12 "input slew" $total index_2 fF 1e15 "load"] {
+            set ax [dict get $t $axis]
+            set k [expr {$axis eq "index_1" ? $ts : $cf}]
+            set lo [expr {[lindex $ax 0] * $k}]
+            set hi [expr {[lindex $ax end] * $k}]
+            if {![rc::finite $value] || $value < $lo * (1 - 1e-9) || $value > $hi * (1 + 1e-9)} {
+                fail [format "%s: the point's %s, %s %s, lies outside %s's %s %s axis, %.4g to %.4g %s" $who $name \
+                    [expr {[rc::finite $value] ? [format %.4g [expr {$value * $scale}]] : "'$value'"}] $unit \
+                    [dict get $tables cell] $edge $what [expr {$lo * $scale}] [expr {$hi * $scale}] $unit]
+            }
+        }
+    }
 }
 
 # ------------------------------------------------------------------------------------------
@@ -425,6 +537,15 @@ proc ::stray_ledger::drive::out_edge {tables in_edge} {
     }
 }
 
+# one point from -slew and -load
+# SLEW in ps and LOAD in fF, the extra load at the net's loads in all. Returns {id given
+# slew S total F}, TOTAL the net's Y1 and the extra.
+proc ::stray_ledger::drive::given_point {cmd slew load y1} {
+    if {![rc::finite $slew] || !($slew > 0)} { fail "$cmd: -slew '$slew' is not a slew in ps greater than 0" }
+    if {![rc::finite $load] || $load < 0} { fail "$cmd: -load '$load' is not an extra load in fF of 0 or more" }
+    return [dict create id given slew [expr {$slew * 1e-12}] total [expr {$y1 + $load * 1e-15}]]
+}
+
 proc ::stray_ledger::drive_net {args} {
     variable S
 
@@ -434,10 +555,10 @@ proc ::stray_ledger::drive_net {args} {
     foreach a $args {
         if {$a eq "-ceff"} { set ceff 1 } else { lappend rest $a }
     }
-    set o [parse_options drive_net $rest {-net required -driver required -pin required -slew ""}]
-    set net [dict get $o net]
+    set o [parse_options drive_net $rest {-net required -driver required -pin required -slew "" -load ""}]
+    set net  [dict get $o net]
     set cell [dict get $o driver]
-    set pin [dict get $o pin]
+    set pin  [dict get $o pin]
 
     # reduction and driver
     need drive_net reduce
@@ -445,33 +566,42 @@ proc ::stray_ledger::drive_net {args} {
     set red [dict get $S reduce $net]
     check_stamp drive_net "reduction of $net" $red
     set tables [drive::driver_tables drive_net $cell $pin]
+    set g [dict get $red graph]
+    lassign [rc::admittance_moments $g] y1
+    set nl [dict size [dict get $g loads]]
 
-    # input slews
-    if {[dict get $o slew] eq ""} {
-        set slews [grid::unseen_slews $cell]
+    # points
+    if {[dict get $o slew] ne ""} {
+        set load [expr {[dict get $o load] eq "" ? 0 : [dict get $o load]}]
+        set points [list [drive::given_point drive_net [dict get $o slew] $load $y1]]
+    } elseif {[dict get $o load] ne ""} {
+        fail "drive_net: -load needs -slew; without both, drive_net runs the unseen points"
     } else {
-        set v [dict get $o slew]
-        if {![string is double -strict $v] || !($v > 0)} { fail "drive_net: -slew '$v' is not a slew in ps greater than 0" }
-        set slews [list [expr {$v * 1e-12}]]
+        set points [grid::unseen_points $cell $y1]
     }
 
     # rows at both output edges
-    set g [dict get $red graph]
     set rows {}
     set lines [list [format "drive_net: net %s, driver %s (%s -> %s, %s), %s" $net $cell [dict get $tables input] $pin \
-        [dict get $tables sense] [expr {$ceff ? "Ceff and Thevenin driver" : "lumped load only"}]]]
-    foreach s $slews {
+        [dict get $tables sense] [expr {$ceff ? "Ceff through R_d and the Thevenin driver" : "lumped load only"}]]]
+    foreach p $points {
+        set s [dict get $p slew]
+        set extra [expr {([dict get $p total] - $y1) / $nl}]
         foreach edge {rise fall} {
-            set r [drive::point $g $tables $edge $s $ceff drive_net]
+            set r [dict merge [dict create id [dict get $p id] extra $extra] \
+                       [drive::point $g $tables $edge $s $ceff drive_net $extra]]
             lappend rows $r
-            lappend lines [format "drive_net:   input slew %.2f ps, output %s: lumped %.4f fF: delay %.3f ps, slew %.3f ps" \
-                [expr {$s*1e12}] $edge [expr {[dict get $r c_total]*1e15}] [expr {[dict get $r delay_lumped]*1e12}] \
-                [expr {[dict get $r slew_lumped]*1e12}]]
+            lappend lines [format "drive_net:   %s, input slew %.2f ps, extra %.4f fF at each load, output %s: lumped %.4f fF:\
+                delay %.3f ps, slew %.3f ps" [dict get $p id] [expr {$s*1e12}] [expr {$extra*1e15}] $edge \
+                [expr {[dict get $r c_total]*1e15}] [expr {[dict get $r delay_lumped]*1e12}] [expr {[dict get $r slew_lumped]*1e12}]]
             if {$ceff} {
-                lappend lines [format "drive_net:     Ceff %.4f fF (%d passes): delay %.3f ps; Thevenin R_d %.2f ohm, ramp %.3f ps from %.3f ps:\
-                    pin slew %.3f ps (pin 50%% at %.3f ps)" [expr {[dict get $r ceff]*1e15}] [dict get $r passes] \
-                    [expr {[dict get $r delay_ceff]*1e12}] [dict get $r rd] [expr {[dict get $r dt]*1e12}] \
-                    [expr {[dict get $r t0]*1e12}] [expr {[dict get $r slew_model]*1e12}] [expr {[dict get $r delay_pin]*1e12}]]
+                lappend lines [format "drive_net:     Ceff %.4f fF (%d passes, %d damped): delay %.3f ps at the pin's 50%%;\
+                    Thevenin R_d %.2f ohm, ramp %.3f ps from %.3f ps: pin slew %.3f ps" [expr {[dict get $r ceff]*1e15}] \
+                    [dict get $r passes] [dict get $r damped] [expr {[dict get $r delay_ceff]*1e12}] [dict get $r rd] \
+                    [expr {[dict get $r dt]*1e12}] [expr {[dict get $r t0]*1e12}] [expr {[dict get $r slew_model]*1e12}]]
+                lappend lines [format "drive_net:     beside it, gating nothing: the table at that Ceff %.3f ps; the plan's\
+                    first form, Ceff %.4f fF of an ideal ramp, table delay %.3f ps" [expr {[dict get $r delay_table]*1e12}] \
+                    [expr {[dict get $r ceff_ramp]*1e15}] [expr {[dict get $r delay_ramp]*1e12}]]
                 dict for {lab l} [dict get $r loads] {
                     lappend lines [format "drive_net:     load %s: two-pole \[%s\] behind the pin: delay %.3f ps, slew %.3f ps" \
                         $lab [dict get $l form] [expr {[dict get $l delay]*1e12}] [expr {[dict get $l slew]*1e12}]]

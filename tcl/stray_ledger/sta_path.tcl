@@ -9,9 +9,10 @@ namespace eval ::stray_ledger { namespace export sta_path }
 # ------------------------------------------------------------------------------------------
 
 proc ::stray_ledger::sta_path {args} {
-    set o [parse_options sta_path $args {-spef required -verilog required -calc required -driver ""}]
+    set o [parse_options sta_path $args {-spef required -verilog required -calc required -driver "" -points ""}]
     set calc [dict get $o calc]
     if {$calc ni {dmp_ceff_elmore arnoldi}} { fail "sta_path: -calc '$calc' is not dmp_ceff_elmore or arnoldi" }
+    set sl [sta_path_points [dict get $o points]]
     # A missing or unreadable Liberty is left to OpenSTA, whose message the failure carries.
     lassign [sta_inputs sta_path $o path.tcl "proof 3"] spef verilog design liberty script sta
 
@@ -30,13 +31,19 @@ proc ::stray_ledger::sta_path {args} {
         }
         lappend paths [list $net ${net}_in $inst/[dict get $dd input] $inst/[dict get $dd output] $lpins]
         set s [grid::unseen_slews $cell]
-        if {[llength $slews] && $slews ne $s} { fail "sta_path: the nets' drivers have different unseen slews; give -driver" }
+        if {![llength $sl] && [llength $slews] && $slews ne $s} {
+            fail "sta_path: the nets' drivers have different unseen slews; give -driver or -points"
+        }
         set slews $s
     }
 
+    # unseen slews without -points
+    # p1, p4 and p7 are the points of the three slews that carry no extra load.
+    if {![llength $sl]} {
+        foreach s $slews id {p1 p4 p7} { lappend sl [list $id $s] }
+    }
+
     # OpenSTA's run
-    set sl {}
-    foreach s $slews id {p1 p4 p7} { lappend sl [list $id $s] }
     set vars [dict create SL_LIBERTY $liberty SL_VERILOG $verilog SL_TOP [dict get $design cell] \
                   SL_SPEF $spef SL_CALC $calc SL_SLEWS $sl SL_PATHS $paths]
     set log [file join [out_dir] sta_path_[file rootname [file tail $spef]]_$calc.log]
@@ -68,6 +75,25 @@ proc ::stray_ledger::sta_path {args} {
         }
     }
     return [dict create calc $calc spef $spef verilog $verilog log $log figures $fig]
+}
+
+# points of -points
+# Each is {ID SLEW_S}, ID a word that OpenSTA's output lines carry and SLEW_S an input slew
+# in s above 0. An empty list gives none.
+proc ::stray_ledger::sta_path_points {points} {
+    if {[catch {llength $points}]} { fail "sta_path: -points '$points' is not a list of {ID SLEW_S}" }
+    set out {}
+    set seen [dict create]
+    foreach p $points {
+        if {[catch {llength $p} n] || $n != 2} { fail "sta_path: -points element '$p' is not {ID SLEW_S}" }
+        lassign $p id slew
+        if {![regexp {^[A-Za-z0-9_]+$} $id]} { fail "sta_path: -points id '$id' is not a word of letters, digits and _" }
+        if {[dict exists $seen $id]} { fail "sta_path: -points names $id twice" }
+        if {![rc::finite $slew] || $slew <= 0} { fail "sta_path: -points slew of $id is '$slew', not a time in s above 0" }
+        dict set seen $id 1
+        lappend out [list $id [expr {double($slew)}]]
+    }
+    return $out
 }
 
 # ------------------------------------------------------------------------------------------

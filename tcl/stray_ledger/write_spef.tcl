@@ -1,85 +1,15 @@
-# write_spef [-reduced 0|1] [-driver CELL] FILE
-#
-# Writes the session's extracted nets as IEEE 1481 SPEF, and beside FILE a Verilog netlist
-# of the structure (FILE's root + ".v") that OpenSTA links against the project's Liberty.
-#   -reduced 0   (the default; `write_spef FILE`) every net of the extraction as *D_NET:
-#                *CONN (the driver pin *I ... O, each receiver pin *I ... I, each with *D
-#                and its cell), *CAP and *RES. It holds the wire and its couplings only,
-#                not the receivers' pin capacitance: OpenSTA adds each load's Liberty pin
-#                capacitance when it reduces a *D_NET (design review D4).
-#   -reduced 1   (also `write_spef -reduced FILE`) every net as *R_NET with *DRIVER, *CELL,
-#                *C2_R1_C1 c_near R c_far (C2 the near capacitor, at the driver), *LOADS and
-#                one *RC per load with its Elmore delay. The pi and the Elmore delays are
-#                reduce_net's (the session's result, or reduce_graph's when reduce_net has not
-#                run on the net): they hold the receivers' rise_capacitance, because OpenSTA
-#                3.1.0 keeps an *R_NET pi for a rising output only (design review D1).
-#   -driver CELL every net driven by CELL, a driver of liberty/grid.tcl (its output pin on
-#                the driver's node) in place of the structure's annotated driver; proof 3
-#                times each structure with both drivers. The nets are as extracted with
-#                the annotated driver placed.
-#
-# Header: *SPEF "IEEE 1481-1998", *DESIGN (the structure's cell), *DATE, *VENDOR, *PROGRAM
-# "stray-ledger", *VERSION, *DESIGN_FLOW, *DIVIDER /, *DELIMITER :, *BUS_DELIMITER [ ],
-# *T_UNIT 1 PS, *C_UNIT 1 FF, *R_UNIT 1 OHM, *L_UNIT 1 HENRY, then a *NAME_MAP of the nets
-# and the instances. Values are written with 9 significant digits; the conversion from SI
-# to the header's units is in one proc each (spef_r, spef_c, spef_t).
-#
-# Names. An instance is the terminal's label with '.' replaced by '_' (victim.drv is
-# victim_drv), as the extraction view names it. In a *D_NET the driver's pin node is the
-# driver's pin (victim_drv:Y), each load node the receiver's pin (victim_l1:A), and every
-# other node NET:k, k counting from 1 in the order of the extraction's node names
-# (lsort -dictionary); a comment line before *CONN gives each k its node name.
-#
-# Couplings. extract_rc gives each net its own side of a coupling: the capacitance to
-# another net spread over the net's own nodes. A coupling to another net of the structure
-# is written as coupling capacitors, each in both nets' *CAP sections, the own net's node
-# first. Where net A holds a_i on its node i and net B holds b_j on its node j, with totals
-# TA and TB, the capacitor between i and j is a_i b_j / T, T = (TA + TB) / 2: its sum over
-# B's nodes is A's own figure at i (times TB / T), and over A's nodes B's at j. The two
-# sides must agree within 0.1% (Magic extracts one figure per pair of nets); a coupling that
-# one net holds and the other does not fails. A reader that grounds couplings, as OpenSTA
-# does without -keep_capacitive_coupling (SpefReader::makeCapacitor grounds the node of the
-# net being read only), then sees on each node what reduce_net grounds. A coupling whose
-# other side is not a net of the structure (a node of a placed cell, victim_drv.A,
-# agg1_drv.VPB) is written as a grounded capacitor on its node, with a comment naming the
-# other side, as reduce_net grounds every coupling. Each *D_NET's total is the sum of its
-# *CAP section's own side.
-#
-# The Verilog: a module named as the structure's cell; for each net an input port NET_in
-# driving the driver cell's first input (its netlist's port order; any other input of the
-# driver tied as receiver_side ties it for that input), the net as a wire, and each
-# receiver on it with its other inputs tied to 1'b0 or 1'b1 by ::stray_ledger::receiver_side
-# (correlate.tcl) and its outputs left unconnected.
-#
-# Both files go through write_atomic. Returns {spef PATH verilog PATH nets {NET {...}}},
-# per net the figures written (SI: F, ohm, s); the session records the paths and the stamp
-# under spef full or spef reduced.
-#
-# Options
-#   -reduced 0|1   the reduced form; written alone before FILE it means 1
-#   FILE           the SPEF file, the last argument
-# An unknown option fails, naming it; a value of -reduced other than 0 or 1 fails, naming it.
-#
-# Example
-#   write_spef -reduced out/pair_m1.spef      ;# and out/pair_m1.v
-#
-# Limitations
-#   The reduced form holds the rising output's pi and Elmore (the receivers'
-#   rise_capacitance); a falling output is gated with the full form (design review D1).
-#   Couplings to other nets of the structure are spread over the other net by its own
-#   shares, not placed pair by pair where the wires face each other; a crosstalk analysis
-#   that keeps coupling capacitors sees the right total on each node of each net, not the
-#   right pairing. Couplings are grounded until the crosstalk release.
-#   One driver per net. A driver with more than one input has its first input on the port.
-#   No *PORTS section: the nets' inputs are driven through the driver cells, which the
-#   Verilog holds; the SPEF names no top-level port.
+# ==========================================================================================
+# write_spef.tcl  the extracted nets as SPEF and Verilog
+# ==========================================================================================
 
 namespace eval ::stray_ledger {
-    # The header's units; spef_r, spef_c and spef_t convert SI to them.
-    variable spef_units "*T_UNIT 1 PS\n*C_UNIT 1 FF\n*R_UNIT 1 OHM\n*L_UNIT 1 HENRY"
-    # Two sides of one coupling must agree within this fraction.
+    variable spef_units          "*T_UNIT 1 PS\n*C_UNIT 1 FF\n*R_UNIT 1 OHM\n*L_UNIT 1 HENRY"
     variable spef_coupling_match 1e-3
 }
+
+# ------------------------------------------------------------------------------------------
+# Units
+# ------------------------------------------------------------------------------------------
 
 # spef_r OHMS, spef_c FARADS, spef_t SECONDS: a value in the header's R_UNIT (1 OHM),
 # C_UNIT (1 FF), T_UNIT (1 PS), as SPEF text. The only place where units are converted.
@@ -87,14 +17,19 @@ proc ::stray_ledger::spef_r {ohm} { return [format %.9g [expr {double($ohm)}]] }
 proc ::stray_ledger::spef_c {farad} { return [format %.9g [expr {$farad * 1e15}]] }
 proc ::stray_ledger::spef_t {sec} { return [format %.9g [expr {$sec * 1e12}]] }
 
+# ------------------------------------------------------------------------------------------
+# write_spef
+# ------------------------------------------------------------------------------------------
+
 proc ::stray_ledger::write_spef {args} {
     variable S
-    set synopsis "write_spef \[-reduced 0|1\] \[-driver CELL\] FILE"
+    set synopsis "write_spef \[-reduced 0|1\] \[-driver CELL\] \[-load {NET FF ...}\] FILE"
     if {![llength $args]} { fail "write_spef: no FILE; $synopsis" }
     set file [lindex $args end]
     set opts [lrange $args 0 end-1]
     if {$file eq "-reduced"} { fail "write_spef: -reduced is the last argument; FILE comes last: $synopsis" }
-    # -reduced written alone (last before FILE, or followed by another option) is -reduced 1
+
+    # -reduced alone is -reduced 1
     set o2 {}
     for {set i 0} {$i < [llength $opts]} {incr i} {
         set a [lindex $opts $i]
@@ -102,7 +37,7 @@ proc ::stray_ledger::write_spef {args} {
         if {$a eq "-reduced" && ($i + 1 >= [llength $opts] || [string match -* [lindex $opts $i+1]])} { lappend o2 1 }
         if {$a ne "-reduced" && [string match -* $a] && $i + 1 < [llength $opts]} { lappend o2 [lindex $opts [incr i]] }
     }
-    set o [parse_options write_spef $o2 {-reduced 0 -driver ""}]
+    set o [parse_options write_spef $o2 {-reduced 0 -driver "" -load ""}]
     set reduced [dict get $o reduced]
     if {$reduced ni {0 1}} { fail "write_spef: -reduced '$reduced' is not 0 or 1" }
     if {[string match -* $file]} { fail "write_spef: FILE '$file' looks like an option; $synopsis" }
@@ -110,22 +45,25 @@ proc ::stray_ledger::write_spef {args} {
     if {[file normalize $vfile] eq [file normalize $file]} {
         fail "write_spef: FILE '$file' ends in .v; the Verilog netlist takes that name"
     }
+
+    # design, driver and extra load
     set ex [need write_spef extract]
     check_stamp write_spef extraction $ex
     set design [spef_design write_spef]
     set design [spef_driven $design [dict get $o driver]]
+    set extra [spef_load $design [dict get $o load]]
+
+    # text of the form
     if {$reduced} {
-        set reds [dict create]
-        foreach net [dict keys [dict get $design nets]] {
-            dict set reds $net [spef_reduction write_spef $net]
-        }
-        lassign [spef_reduced_text $design $reds] text nets
+        lassign [spef_reduced_text $design [spef_reductions write_spef $design $extra] $extra] text nets
         set form reduced
     } else {
-        lassign [spef_full_text $design] text nets
+        lassign [spef_full_text $design $extra] text nets
         set form full
     }
     set vtext [spef_verilog_text $design]
+
+    # files and session
     write_atomic $file $text
     write_atomic $vfile $vtext
     set path [file normalize $file]
@@ -137,10 +75,13 @@ proc ::stray_ledger::write_spef {args} {
     return [dict create spef $path verilog $vpath nets $nets]
 }
 
-# spef_design CMD: what the SPEF and the Verilog are written from, out of the session:
-# {cell CELL nets {NET {graph G driver {label L cell C pin P}} ...}}, nets in the
-# extraction's order. Every net has one driver terminal and every load a label; else a
-# failure naming the net.
+# ------------------------------------------------------------------------------------------
+# Design
+# ------------------------------------------------------------------------------------------
+
+# nets and drivers from the session
+# Returns {cell CELL nets {NET {graph G driver {label L cell C pin P}} ...}}, nets in the
+# extraction's order.
 proc ::stray_ledger::spef_design {cmd} {
     variable S
     set ex [need $cmd extract]
@@ -162,8 +103,8 @@ proc ::stray_ledger::spef_design {cmd} {
     return [dict create cell [dict get $st cell] nets $nets]
 }
 
-# spef_driven DESIGN DCELL: DESIGN (spef_design's) with every net's driver taken by DCELL,
-# a driver of liberty/grid.tcl, its output pin on the driver's node; DCELL "" leaves it.
+# every net driven by one cell
+# DCELL "" leaves the annotated drivers.
 proc ::stray_ledger::spef_driven {design dcell} {
     if {$dcell eq ""} { return $design }
     set dd [grid::driver $dcell]
@@ -174,9 +115,29 @@ proc ::stray_ledger::spef_driven {design dcell} {
     return $design
 }
 
-# spef_reduction CMD NET: the reduction that the SPEF and the read-back use: the session's
-# reduce_net result for NET when it holds the pi and the Elmore delays (its stamp checked),
-# else ::stray_ledger::reduce_graph on the extraction's graph, {moments elmore pi}.
+# extra load by net
+# Returns NET -> the capacitance in F at each of its loads' nodes, the FF of -load shared
+# equally among the net's loads.
+proc ::stray_ledger::spef_load {design load} {
+    if {[catch {llength $load} n] || $n % 2} { fail "write_spef: -load '$load' is not a list of NET FF pairs" }
+    set nets [dict get $design nets]
+    set out [dict create]
+    foreach {net ff} $load {
+        if {![dict exists $nets $net]} {
+            fail "write_spef: -load names net '$net', which is not in the design; nets: [join [dict keys $nets] {, }]"
+        }
+        if {[dict exists $out $net]} { fail "write_spef: -load names net $net twice" }
+        if {![rc::finite $ff] || $ff < 0} { fail "write_spef: -load of net $net is '$ff', not a number of fF of 0 or more" }
+        set nl [dict size [dict get $nets $net graph loads]]
+        if {!$nl} { fail "write_spef: -load names net $net, which has no loads to carry it" }
+        dict set out $net [expr {$ff * 1e-15 / $nl}]
+    }
+    return $out
+}
+
+# reduction of one net
+# The session's reduce_net result when it holds the pi and the Elmore delays (its stamp
+# checked), else reduce_graph on the extraction's graph.
 proc ::stray_ledger::spef_reduction {cmd net} {
     variable S
     if {[dict exists $S reduce $net pi] && [dict exists $S reduce $net elmore]} {
@@ -188,13 +149,55 @@ proc ::stray_ledger::spef_reduction {cmd net} {
     return [reduce_graph $net [dict get $ex nets $net] {moments elmore pi} 100e-12]
 }
 
-# spef_inst LABEL: the instance name of a terminal label (victim.drv -> victim_drv).
+# reductions of every net
+# A net of EXTRA (spef_load's) is reduced with its extra on each load's node. reduce_graph
+# adds each receiver's rise_capacitance beside it, so the node holds what edge_graph rise
+# EXTRA gives it.
+proc ::stray_ledger::spef_reductions {cmd design extra} {
+    set reds [dict create]
+    dict for {net d} [dict get $design nets] {
+        if {![dict exists $extra $net]} {
+            dict set reds $net [spef_reduction $cmd $net]
+            continue
+        }
+        set g [dict get $d graph]
+        set x [dict get $extra $net]
+        foreach node [dict keys [dict get $g loads]] {
+            dict set g caps $node [expr {[dict get $g caps $node] + $x}]
+        }
+        dict set reds $net [reduce_graph $net $g {moments elmore pi} 100e-12]
+    }
+    return $reds
+}
+
+# extra load's header lines
+proc ::stray_ledger::spef_load_comments {design extra form} {
+    set out {}
+    dict for {net x} $extra {
+        set nl [dict size [dict get $design nets $net graph loads]]
+        set line [format "write_spef -load: net %s carries an extra %s fF, %s fF at each of its %d load(s)." \
+            $net [spef_c [expr {$x * $nl}]] [spef_c $x] $nl]
+        if {$form eq "full"} {
+            lappend out $line "It is a grounded capacitor of its own on each load's node, marked 'extra load', and the *D_NET total holds it."
+        } else {
+            lappend out $line "It stands on each load's node beside the receiver's rise_capacitance, and the pi and Elmore delays hold it."
+        }
+    }
+    return $out
+}
+
+# ------------------------------------------------------------------------------------------
+# Names and header
+# ------------------------------------------------------------------------------------------
+
+# instance of a terminal label
 proc ::stray_ledger::spef_inst {label} {
     return [string map {. _} $label]
 }
 
-# spef_names DESIGN: the name map: {map {NAME index ...} lines TEXT}, nets first, then the
-# instances, each net's driver then its loads (by node name).
+# name map
+# Returns {map {NAME index ...} lines TEXT}: the nets first, then the instances, each net's
+# driver then its loads by node name.
 proc ::stray_ledger::spef_names {design} {
     set map [dict create]
     set k 0
@@ -216,8 +219,9 @@ proc ::stray_ledger::spef_names {design} {
     return [dict create map $map lines $lines]
 }
 
-# spef_header DESIGN FLOW COMMENTS: the header lines, FLOW the *DESIGN_FLOW strings, each
-# of COMMENTS a '//' line after the units.
+# header lines
+# FLOW holds the *DESIGN_FLOW strings, and each of COMMENTS becomes a '//' line after the
+# units.
 proc ::stray_ledger::spef_header {design flow comments} {
     variable spef_units
     set version [package present stray_ledger]
@@ -235,8 +239,9 @@ proc ::stray_ledger::spef_header {design flow comments} {
     return $h
 }
 
-# spef_node_names NET G MAP DRIVER: dict node -> SPEF node name: the root the driver's pin,
-# each load its receiver's pin, every other node *NET_INDEX:k.
+# node names of a net
+# The root is the driver's pin, each load its receiver's pin, and every other node
+# *NET_INDEX:k.
 proc ::stray_ledger::spef_node_names {net g map driver} {
     set names [dict create]
     set root [dict get $g root]
@@ -252,11 +257,14 @@ proc ::stray_ledger::spef_node_names {net g map driver} {
     return $names
 }
 
-# spef_other_net DESIGN NET ONET ONODE: the net of the structure that holds the other side
-# of a coupling of NET, or "" when it is none (a node of a placed cell). It is ONET when
-# that is a net of the structure, else the net whose graph holds ONODE, else the net that
-# ONODE's name begins with (NET or NET.…: extract_rc names the other net by Magic's name
-# of it, a label such as b.s1).
+# ------------------------------------------------------------------------------------------
+# Couplings
+# ------------------------------------------------------------------------------------------
+
+# net on a coupling's other side
+# Returns ONET when it is a net of the structure, else the net whose graph holds ONODE,
+# else the net that ONODE's name begins with, else "" for a node of a placed cell.
+# extract_rc names the other net by Magic's name of it, a label such as b.s1.
 proc ::stray_ledger::spef_other_net {design net onet onode} {
     set nets [dict get $design nets]
     set found ""
@@ -275,16 +283,20 @@ proc ::stray_ledger::spef_other_net {design net onet onode} {
     return $found
 }
 
-# spef_couplings DESIGN: every net's couplings sorted out:
-#   {ground {NET {{node F other} ...}} pairs {NET {OTHER {{node other_node F} ...}}}}
-# ground: couplings to nodes that are not of the structure's nets, grounded on their node;
-# pairs: the coupling capacitors between the nets of the structure, the same capacitors
-# under both nets, each with its own node first (the rule in this file's header).
+# couplings sorted out
+# Returns {ground {NET {{node F other} ...}} pairs {NET {OTHER {{node other_node F} ...}}}}.
+# ground holds the couplings to nodes of no net of the structure. pairs holds the coupling
+# capacitors between nets of the structure, the same ones under both nets, each with its
+# own node first. Where net A holds a_i on node i and net B holds b_j on node j, the
+# capacitor between i and j is a_i b_j / T, T the mean of the two nets' totals, so that
+# each net's own node keeps its own figure.
 proc ::stray_ledger::spef_couplings {design} {
     variable spef_coupling_match
     set nets [dict get $design nets]
     set ground [dict create]
-    set view [dict create]   ;# NET -> OTHER -> node -> F
+    set view [dict create]
+
+    # each net's view, NET -> OTHER -> node -> F
     dict for {net d} $nets {
         dict set ground $net {}
         foreach c [dict get $d graph couplings] {
@@ -297,6 +309,8 @@ proc ::stray_ledger::spef_couplings {design} {
             }
         }
     }
+
+    # pairs, both sides checked
     set pairs [dict create]
     foreach a [dict keys $nets] { dict set pairs $a [dict create] }
     foreach a [dict keys $nets] {
@@ -331,9 +345,14 @@ proc ::stray_ledger::spef_couplings {design} {
     return [dict create ground $ground pairs $pairs]
 }
 
-# spef_full_text DESIGN: {TEXT NETS}: the SPEF with every net as *D_NET, and per net
-# {total_cap F nodes N resistors N coupling_caps N grounded_couplings N}.
-proc ::stray_ledger::spef_full_text {design} {
+# ------------------------------------------------------------------------------------------
+# Full form
+# ------------------------------------------------------------------------------------------
+
+# every net as *D_NET
+# Returns {TEXT NETS}, per net {total_cap F nodes N resistors N coupling_caps N
+# grounded_couplings N}, and extra_load F for a net of EXTRA.
+proc ::stray_ledger::spef_full_text {design {extra {}}} {
     set names [spef_names $design]
     set map [dict get $names map]
     set cp [spef_couplings $design]
@@ -342,13 +361,16 @@ proc ::stray_ledger::spef_full_text {design} {
         "(OpenSTA adds each load's Liberty pin capacitance when it reduces a *D_NET)." \
         "A coupling to another net of the structure is a coupling capacitor in both nets' *CAP sections," \
         "the own net's node first. A coupling to a node of a placed cell is grounded on its node, as" \
-        "reduce_net grounds every coupling (quiet aggressors, Miller factor 1); its line names the other side."]]
+        "reduce_net grounds every coupling (quiet aggressors, Miller factor 1); its line names the other side." \
+        {*}[spef_load_comments $design $extra full]]]
     append text "\n[dict get $names lines]\n"
     set out [dict create]
     dict for {net d} [dict get $design nets] {
         set g [dict get $d graph]
         set drv [dict get $d driver]
         set nn [spef_node_names $net $g $map $drv]
+
+        # grounded capacitors
         set caps {}
         set total 0.0
         dict for {node f} [dict get $g caps] {
@@ -363,6 +385,17 @@ proc ::stray_ledger::spef_full_text {design} {
             set total [expr {$total + $f}]
             incr nground
         }
+
+        # extra load
+        if {[dict exists $extra $net] && [dict get $extra $net] != 0} {
+            set x [dict get $extra $net]
+            foreach node [lsort -dictionary [dict keys [dict get $g loads]]] {
+                lappend caps "[dict get $nn $node] [spef_c $x] // extra load"
+                set total [expr {$total + $x}]
+            }
+        }
+
+        # coupling capacitors
         set ncoup 0
         dict for {m elems} [dict get $cp pairs $net] {
             set on [spef_node_names $m [dict get $design nets $m graph] $map [dict get $design nets $m driver]]
@@ -373,6 +406,8 @@ proc ::stray_ledger::spef_full_text {design} {
                 incr ncoup
             }
         }
+
+        # net text
         append text "*D_NET *[dict get $map $net] [spef_c $total]\n"
         dict for {node name} $nn {
             if {[string match "\\*[dict get $map $net]:*" $name]} { append text "// $name $node\n" }
@@ -394,21 +429,30 @@ proc ::stray_ledger::spef_full_text {design} {
         append text "*END\n\n"
         dict set out $net [dict create total_cap $total nodes [dict size [dict get $g caps]] \
             resistors [llength [dict get $g res]] coupling_caps $ncoup grounded_couplings $nground]
+        if {[dict exists $extra $net]} {
+            dict set out $net extra_load [expr {[dict get $extra $net] * [dict size [dict get $g loads]]}]
+        }
     }
     return [list $text $out]
 }
 
-# spef_reduced_text DESIGN REDS: {TEXT NETS}: the SPEF with every net as *R_NET, from REDS
-# (NET -> a reduce_net result with pi and elmore); per net {total_cap F c_near F R ohm
-# c_far F elmore {PIN s ...}}.
-proc ::stray_ledger::spef_reduced_text {design reds} {
+# ------------------------------------------------------------------------------------------
+# Reduced form
+# ------------------------------------------------------------------------------------------
+
+# every net as *R_NET
+# REDS maps each net to a reduction with pi and elmore. Returns {TEXT NETS}, per net
+# {total_cap F c_near F R ohm c_far F elmore {PIN s ...}}, and extra_load F for a net of
+# EXTRA, whose reduction must already hold it (spef_reductions).
+proc ::stray_ledger::spef_reduced_text {design reds {extra {}}} {
     set names [spef_names $design]
     set map [dict get $names map]
     set text [spef_header $design {NETLIST_TYPE_VERILOG} [list \
         "stray-ledger write_spef -reduced: every net as *R_NET: *C2_R1_C1 is c_near R c_far, C2 the near capacitor," \
         "at the driver; *RC the Elmore delay at each load. The pi and the Elmore delays hold the receivers'" \
         "rise_capacitance: OpenSTA 3.1.0 keeps an *R_NET pi for a rising output only; falling outputs are" \
-        "timed with the full SPEF. Couplings are grounded, as reduce_net grounds them."]]
+        "timed with the full SPEF. Couplings are grounded, as reduce_net grounds them." \
+        {*}[spef_load_comments $design $extra reduced]]]
     append text "\n[dict get $names lines]\n"
     set out [dict create]
     dict for {net d} [dict get $design nets] {
@@ -419,11 +463,15 @@ proc ::stray_ledger::spef_reduced_text {design reds} {
         set g [dict get $d graph]
         set drv [dict get $d driver]
         set p [dict get $r pi]
+
+        # driver and pi
         set y1 [expr {[dict get $p c_near] + [dict get $p c_far]}]
         append text "*R_NET *[dict get $map $net] [spef_c $y1]\n"
         append text "*DRIVER *[dict get $map [spef_inst [dict get $drv label]]]:[dict get $drv pin]\n"
         append text "*CELL [dict get $drv cell]\n"
         append text "*C2_R1_C1 [spef_c [dict get $p c_near]] [spef_r [dict get $p R]] [spef_c [dict get $p c_far]]\n"
+
+        # Elmore delay of each load
         append text "*LOADS\n"
         set el [dict create]
         foreach node [lsort -dictionary [dict keys [dict get $g loads]]] {
@@ -437,11 +485,20 @@ proc ::stray_ledger::spef_reduced_text {design reds} {
         append text "*END\n\n"
         dict set out $net [dict create total_cap $y1 c_near [dict get $p c_near] R [dict get $p R] \
             c_far [dict get $p c_far] elmore $el]
+        if {[dict exists $extra $net]} {
+            dict set out $net extra_load [expr {[dict get $extra $net] * [dict size [dict get $g loads]]}]
+        }
     }
     return [list $text $out]
 }
 
-# spef_verilog_text DESIGN: the structure's Verilog netlist (this file's header).
+# ------------------------------------------------------------------------------------------
+# Verilog
+# ------------------------------------------------------------------------------------------
+
+# structure's netlist
+# Each net is driven through its driver cell from an input port NET_in. Each receiver's
+# other inputs are tied as receiver_side ties them, and its outputs are left open.
 proc ::stray_ledger::spef_verilog_text {design} {
     set cell [dict get $design cell]
     set ports {}

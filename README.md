@@ -33,7 +33,7 @@ The project is built for sky130A at corner tt. The table lists the parts built s
 | Drivers | inv_4 and clkbuf_8 of sky130_fd_sc_hd |
 | Receivers | nand3_1, a221oi_1, mux2i_2 and sdfxtp_1 of sky130_fd_sc_hd |
 | Stack | the sky130 tt stack, generated from the kit's files |
-| Commands | read_kit, read_stack, load_structure, extract_rc, check_capacitance with a 2D finite-element cross-section solver, reduce_net (moments, Elmore, the pi and the two-pole model), drive_net (Ceff and a Thevenin driver), write_spef (full `*D_NET` and reduced `*R_NET`, with the structure's Verilog), spef_readback (OpenSTA reads the SPEF back), correlate, sta_path, characterise and write_liberty |
+| Commands | read_kit, read_stack, load_structure, extract_rc, check_capacitance with a 2D finite-element cross-section solver, reduce_net (moments, Elmore, the pi and the two-pole model), drive_net (Ceff through the driver's resistance, and a Thevenin driver), write_spef (full `*D_NET` and reduced `*R_NET`, with the structure's Verilog), spef_readback (OpenSTA reads the SPEF back), correlate, sta_path, characterise and write_liberty |
 | Proofs | proof 1 (pi playback), proof 2 (the Elmore bound, with the two-pole step delay), proof 3 (OpenSTA against ngspice on the same path) and the exact cases of proof 4 (two round wires, a wire over a plane and two coplanar strips) |
 | Liberty | `liberty/sky130_tt.lib`, the NLDM Liberty of inv_4, clkbuf_8, nand3_1, a221oi_1, mux2i_2 and the scan flip-flop sdfxtp_1 (CLK to Q, setup, hold and pulse width) at tt, from the project's own ngspice runs |
 
@@ -52,9 +52,8 @@ Every key there begins with `stray-ledger:`, which the table leaves out.
 | Yosys mapping of an 8-bit counter with every library written, and CI's sample for it | mapping:yosys, mapping:sample |
 | nand2_1 and dfxtp_1, the two-input gate and the flip-flop that the mapping needs | liberty:nand2_1/tt and liberty:dfxtp_1/tt, with their ss and ff rows |
 | The CCS driver and receiver tables | ccs:driver_tables, ccs:receiver_tables |
-| drive_net's corrected Ceff, and its options -ccs, -receiver ccs and -load | drive_net:ceff_form, drive_net:ccs, drive_net:receiver_ccs, drive_net:load |
-| correlate -points grid | correlate:points_grid |
-| Proof 3 at every point, and OpenSTA's ccs_ceff and prima in proof 3 | proof3:every_point, proof3:ccs_ceff, proof3:prima |
+| drive_net's options -ccs and -receiver ccs | drive_net:ccs, drive_net:receiver_ccs |
+| OpenSTA's ccs_ceff and prima in proof 3 | proof3:ccs_ceff, proof3:prima |
 | The cache of full decks shared by the benches of a corner | budget:deck_cache |
 | Magic's resistance against a conduction solution | check_resistance:getdp |
 | The next release, with whole routed nets, crosstalk and the stack and cells of ihp-sg13g2 | next_release:add_field_solver_nets, next_release:crosstalk, next_release:sg13g2 |
@@ -315,10 +314,11 @@ f.l2 (6.02%). Both loads are left out of that gate and named in signoff/pending.
 
 ### 8.5 drive_net
 
-drive_net's Ceff, the plan's single ramp, misses 5% at 40 of 288 point-edges, where wire
-resistance shields a far load. Its Thevenin slew misses 10% at 12, and the two-pole load
-delay behind it misses 5% at 12 of 396 (docs/findings.md). Each is left out of its gate
-alone and named in signoff/pending.
+drive_net's delay, the pin's 50% crossing by the Ceff that takes the pi's charge through
+the driver's resistance, misses 5% at 1 of 288 point-edges, where the pi itself misses on
+the receivers' load. The plan's first form, kept beside it, missed at 40. The Thevenin slew
+misses 10% at 11, and the two-pole load delay behind it misses 5% at 7 of 396
+(docs/findings.md). Each is left out of its gate alone and named in signoff/pending.
 
 The Thevenin resistance follows a rule made for CMOS drivers. A linear resistor driver's
 shielded slew comes out a quarter of its true value, which `tests/drive_net.test`

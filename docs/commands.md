@@ -53,19 +53,20 @@ text), naming it.
 `bin/stray-ledger` runs a session script command by command in tclsh, with the package
 loaded.
 
-    bin/stray-ledger [SCRIPT]
+    bin/stray-ledger [SCRIPT [WORD ...]]
 
-The launcher takes the argument in the following table.
+The launcher takes the arguments in the following table.
 
 | Argument | Description |
 |---|---|
 | SCRIPT | A Tcl script of session commands. Without it, the commands are read from standard input. |
+| WORD | A word that the script finds in `::argv`, in order. Without SCRIPT there are none. |
 
 A command that fails is reported with its line, and the commands after it still run.
 Lines that start with `#` are comments. The exit status is 0 when every command ran. It
 is 1 when any command failed, and every failure is then listed at the end (design review
-O5). A script that ends inside a command counts as a failed command. More than one
-argument, or a script that cannot be read, gives the exit status 2.
+O5). A script that ends inside a command counts as a failed command. A script that cannot
+be read gives the exit status 2.
 
 The following command runs the session on line_m1.
 
@@ -487,7 +488,7 @@ The following command reduces line_m1's net without the two-pole model.
 drive_net gives the load that the driver's tables see, and the waveform behind it
 (architecture.md, Drive, and second review, case 2).
 
-    drive_net -net NET -driver CELL -pin PIN [-ceff] [-slew PS]
+    drive_net -net NET -driver CELL -pin PIN [-ceff] [-slew PS [-load FF]]
 
 The switches are given in the following table.
 
@@ -497,39 +498,61 @@ The switches are given in the following table.
 | -driver | The driving cell, a cell of the project's Liberty `liberty/sky130_CORNER.lib`. |
 | -pin | Its output pin. The cell must have one timing arc to it, from one input, with no `when`. |
 | -ceff | Runs the Ceff iteration and the Thevenin driver. Without it only the lumped figures are given. |
-| -slew | The input's 20–80% slew in ps, a number above 0. The default is the driver's three unseen slews of `liberty/grid.tcl`, one row each. |
+| -slew | The input's 20–80% slew in ps, a number above 0. With it drive_net runs one point, whose id is given. |
+| -load | The extra load in fF at the net's loads, shared equally among them as the decks put it, a number of 0 or more. It needs -slew, and its default is 0. |
+
+Without -slew and -load drive_net runs the driver's nine unseen points of `liberty/grid.tcl`,
+p1 to p9 (section 13.2). A point whose input slew or total load lies outside the axes of
+the driver's delay or slew table of either edge fails, naming the net, the driver and the
+point, since nothing is extrapolated.
 
 ### 9.1 Figures
 
 For each edge of the output pin drive_net takes the pi and the two-pole models of that edge,
-made by edge_graph (section 8.1). It gives the figures of the following table.
+made by edge_graph (section 8.1) with the point's extra load at each load. It gives the
+figures of the following table.
 
 | Figure | How it is found |
 |---|---|
 | lumped delay and slew | The tables are read at the input slew and c_near + c_far. |
 | Ceff | The iteration of section 9.2. |
-| Ceff delay | The delay table is read at the input slew and Ceff. |
+| delay | The pin's 50% crossing on the pi, driven by the Thevenin driver fitted at Ceff, from the input's 50% point. |
 | Thevenin driver | A ramp behind a resistance R_d, fitted as section 9.3 gives. On a lumped Ceff it reproduces the table's 20–80% slew and 50% delay. |
 | pin slew | The 20–80% slew of the Thevenin driver's response on the pi. The response has two poles and a zero in closed form, and its crossings are found as section 9.4 gives. |
 | load delay and slew | The pin's response through each load's two-pole model from the pin, reduce_net's [1/2] Padé or its [0/2] form, as poles and residues of the product. The 50% delay is taken from the input's 50% point. |
+| table delay at Ceff | The delay table read at Ceff, given beside the delay and gating nothing. |
+| first form | The plan's first Ceff and the table's delay at it (section 9.6), given beside and gating nothing. |
 
 The Liberty's nom_voltage and nom_temperature must equal the session's corner (design
 review L1). The arc must hold one table of each kind, indexed by input_net_transition and
-total_output_net_capacitance, and a pin that is not an output fails. A lookup outside a
-table's axes fails, naming the cell, the pin and the value.
+total_output_net_capacitance. A missing table, a table that does not parse and a pin that
+is not an output fail. A lookup outside a table's axes fails, naming the cell, the pin and
+the value.
 
 ### 9.2 Ceff
 
-The iteration starts at Ceff = c_near + c_far. Each pass looks up the output slew at the
-input slew and Ceff, takes Tr = slew / 0.6, and sets
+Ceff is the capacitance that takes the pi's charge at the pin's own 50% crossing, with the
+driver's resistance between the source and the pin (architecture.md, Drive). The iteration
+starts at Ceff = c_near + c_far. Each pass fits the Thevenin driver of section 9.3 to the
+tables at Ceff, drives the pi with it in closed form, finds the pin's 50% crossing, and sets
+the next Ceff to the pi's charge at that time over half the swing,
 
-    Ceff = c_near + c_far (1 − (2 R c_far / Tr)(1 − exp(−Tr / (2 R c_far))))
+    Ceff' = c_near + 2 c_far v_far(t50)
 
-Tr is the 0–100% time of a saturated ramp whose 20–80% slew is the table's. The formula
-gives the capacitance that holds the pi's charge at the 50% point of that ramp at the pin.
-The iteration stops when Ceff changes by less than 0.1%. When it has not settled after 30
-passes it fails, and the failure gives the last four values of Ceff. A slew table that
-gives a slew not above 0 fails as well.
+v_far being the far capacitor's voltage, as a fraction of the swing, when the pin crosses
+50%. The iteration stops when a pass moves Ceff by less than 0.1%, and the delay and the
+pin slew are those of that pass.
+
+A pass overshoots when its step reverses the direction of the step before it. From then on
+each step is halved once more at every reversal, and the row counts the damped passes. When
+Ceff has not settled after 30 passes drive_net fails, naming the net, the driver, the input
+slew, the total load and the output edge, with the last four values of Ceff. A pass that
+gives a Ceff that is not a finite number above 0 fails as well. On the 288 point-edges of
+the bench drive at commit RUNCOMMIT no pass was damped, and the most passes taken were 12.
+
+On a lumped load (R = 0 or c_far = 0) the pin is a single pole through R_d Ceff, the first
+pass returns c_near + c_far, and the delay is the table's at c_near + c_far
+(tests/drive_net.test, drive_net-20 and drive_net-21).
 
 ### 9.3 Thevenin driver
 
@@ -559,7 +582,8 @@ source's 50% delay on a lumped Ceff is the table's.
 ### 9.4 Responses and crossings
 
 The pin's transfer function from the source is (1 + s R c_far) / (1 + b1 s + b2 s²), with
-b1 = R c_far + R_d (c_near + c_far) and b2 = R_d R c_near c_far. A load's response is the
+b1 = R c_far + R_d (c_near + c_far) and b2 = R_d R c_near c_far, and the far capacitor's is
+1 / (1 + b1 s + b2 s²). A load's response is the
 product of this function with the load's two-pole model, expanded in partial fractions.
 Where a pole of the one equals a pole of the other within 1e-6 of the larger, drive_net
 fails.
@@ -575,35 +599,54 @@ slowest time constant is taken as a step.
 ### 9.5 Result
 
 drive_net returns a dict with the keys net, driver, pin, input, sense, ceff, rows and
-stamp. ceff is 1 with -ceff and 0 without it. Each row holds slew, edge, pi, c_total,
-delay_lumped and slew_lumped. With -ceff a row also holds the keys of the following table.
+stamp. ceff is 1 with -ceff and 0 without it. Each row holds id, extra (the extra load at
+each load), slew, edge, pi, c_total, delay_lumped and slew_lumped. With -ceff a row also
+holds the keys of the following table.
 
 | Key | Value |
 |---|---|
-| ceff, passes | Ceff and the number of passes it took. |
-| rd, dt, t0 | The Thevenin driver of section 9.3. |
-| delay_ceff, slew_ceff | The tables' delay and slew at Ceff. |
+| ceff, passes, damped | Ceff, the number of passes it took and the number of them that were damped. |
+| delay_ceff | The delay, the pin's 50% crossing on the pi from the input's 50% point. |
+| slew_model | The pin's slew. |
+| v_far | The far capacitor's voltage at the pin's 50% crossing, as a fraction of the swing. |
+| rd, dt, t0 | The Thevenin driver of section 9.3, fitted at Ceff. |
+| delay_table, slew_ceff | The tables' delay and slew at Ceff. |
 | slope | The delay table's slope in load. |
 | slew_fit | step or ramp, as section 9.3 gives. |
-| slew_model | The pin's slew. |
-| delay_pin | The pin's 50% delay from the input's 50% point. |
+| ceff_ramp, passes_ramp, delay_ramp | The first form's Ceff, its passes and the delay table at it (section 9.6). |
 | loads | A dict from each load's label to {node delay slew form}, form being the two-pole model's form. |
 
 drive_net keeps the result in the session under its net and writes it to
 `out/CELL/CORNER/drive.tcl`, a file named by the structure's cell and not by the driver's.
 
-The following command runs the Ceff iteration on pair_m1's victim.
+The following commands run the Ceff iteration on pair_m1's victim, at the unseen points
+and then at one point of 100 ps with 20 fF at the net's load.
 
     drive_net -net victim -driver sky130_fd_sc_hd__inv_4 -pin Y -ceff
+    drive_net -net victim -driver sky130_fd_sc_hd__inv_4 -pin Y -ceff -slew 100 -load 20
 
 `correlate -proof drive` compares these figures with ngspice (section 13.7).
+
+### 9.6 The first form, beside
+
+The plan's first form matched the pi's charge with an ideal ramp at the pin and no driver
+resistance, and read the delay from the table at that Ceff. Each pass looks up the output
+slew at the input slew and Ceff, takes Tr = slew / 0.6, and sets
+
+    Ceff = c_near + c_far (1 − (2 R c_far / Tr)(1 − exp(−Tr / (2 R c_far))))
+
+Tr is the 0–100% time of a saturated ramp whose 20–80% slew is the table's. It stops at a
+change under 0.1% and fails after 30 passes. Where wire resistance shields c_far, too little
+charge reaches it, and the table's delay at that small Ceff is short. drive_net keeps this
+form beside the corrected one so that the change shows. docs/findings.md gives the two
+forms' errors.
 
 ## 10 write_spef
 
 write_spef writes the session's extracted nets as IEEE 1481 SPEF, and the structure's
 Verilog beside it.
 
-    write_spef [-reduced 0|1] [-driver CELL] FILE
+    write_spef [-reduced 0|1] [-driver CELL] [-load {NET FF ...}] FILE
 
 The switches are given in the following table.
 
@@ -611,6 +654,7 @@ The switches are given in the following table.
 |---|---|
 | -reduced | 1, or `-reduced` alone, writes every net as *R_NET. 0, the default, writes every net as *D_NET. |
 | -driver | Every net is driven by CELL, a driver of `liberty/grid.tcl`, in place of the structure's annotated driver. Proof 3 times each structure with both drivers. |
+| -load | A list of NET FF pairs. Each NET carries an extra load of FF fF, shared equally among its loads. The default is no extra load. |
 | FILE | The SPEF. The Verilog goes to FILE's root followed by `.v`. |
 
 The header holds `*T_UNIT 1 PS`, `*C_UNIT 1 FF`, `*R_UNIT 1 OHM` and `*L_UNIT 1 HENRY`, and
@@ -635,9 +679,65 @@ placed cell's own node is written as grounded capacitance. Nets that reduce_net 
 reduced are reduced for the SPEF with the same code (reduce_graph), without changing the
 session.
 
-The following command writes pair_m1's reduced SPEF.
+The header holds `*SPEF "IEEE 1481-1998"`, *DESIGN with the structure's cell, *DATE,
+*VENDOR and *PROGRAM "stray-ledger", *VERSION, *DESIGN_FLOW, `*DIVIDER /`, `*DELIMITER :`
+and `*BUS_DELIMITER [ ]` before the units. Values are written with nine significant
+digits. The conversion from SI to the header's units is made in one proc for each unit
+(spef_r, spef_c and spef_t).
+
+In a *D_NET the driver's node is the driver's pin, such as victim_drv:Y, and each load node
+is its receiver's pin, such as victim_l1:A. Every other node is NET:k, k counting from 1 in
+the order of the extraction's node names (lsort -dictionary), and a comment line before
+*CONN gives each k its node name.
+
+extract_rc gives each net its own side of a coupling, the capacitance to another net spread
+over the net's own nodes. Where net A holds a_i on its node i and net B holds b_j on its node
+j, with totals TA and TB, the capacitor between i and j is a_i b_j / T, where T is
+(TA + TB) / 2. The two sides must agree within 0.1%, since Magic extracts one figure per
+pair of nets, and a coupling that one net holds and the other does not fails. A reader that
+grounds couplings, as OpenSTA does without -keep_capacitive_coupling, then sees on each node
+what reduce_net grounds. A *D_NET's total is the sum of its *CAP section's own side.
+
+The Verilog module is named as the structure's cell. For each net it has an input port
+NET_in driving the driver cell's first input, the net as a wire, and each receiver on the
+net with its other inputs tied to 1'b0 or 1'b1 as section 13.3 gives and its outputs left
+unconnected. write_spef returns {spef PATH verilog PATH nets {NET {...}}}, the figures
+written per net in SI units, and the session records the paths and the stamp under spef
+full or spef reduced.
+
+### 10.1 Extra load
+
+-load puts an extra load of FF fF on each NET named, shared equally among the net's loads,
+so that each load's node carries FF divided by the number of loads, as proof 1's and proof
+3's ngspice decks put it. In the full form the extra load is a grounded capacitor of its own
+on each load's node, a line of the *CAP section that ends with the comment `// extra load`,
+and the *D_NET total holds it. A capacitor of 0 fF is not written. In the reduced form the
+net is reduced again by reduce_graph with the extra load on each load's node beside the
+receiver's rise_capacitance, so that the pi and each load's Elmore delay are those of the
+net with the extra load, and c_near + c_far grows by FF. The session's reduce_net result is
+not used for such a net and is not changed.
+
+Two comment lines after the units name each loaded net, its FF and its share. The other
+nets are written as without -load, and with no -load the text is the same as before, line
+for line. A NET that is not in the design, a NET named twice, a NET without loads, an FF
+that is not a finite number of 0 or more, and a list that is not of pairs fail, naming the
+value (tests/write_spef.test write_spef-17 to -20). The result's per-net figures gain the key
+extra_load, in F, for each NET given.
+
+### 10.2 Limitations
+
+The couplings to other nets of the structure are spread over the other net by its own
+shares, not placed pair by pair where the wires face each other. A crosstalk analysis that
+keeps coupling capacitors therefore sees the right total on each node of each net, but not
+the right pairing. Each net has one driver, and a driver with more than one input has its
+first input on the port. There is no *PORTS section, because the nets' inputs are driven
+through the driver cells, which the Verilog holds.
+
+The following commands write pair_m1's reduced SPEF, and line_m1's full SPEF with 77.39 fF
+extra on net w.
 
     write_spef -reduced out/pair_m1.spef
+    write_spef -driver sky130_fd_sc_hd__clkbuf_8 -load {w 77.39} out/line_m1_load2_full.spef
 
 ## 11 spef_readback
 
@@ -754,7 +854,7 @@ The following command reads back pair_m1's reduced SPEF.
 OpenSTA times the session's structure on a SPEF that write_spef wrote. sta_path is
 OpenSTA's side of proof 3 (section 13.9).
 
-    sta_path -spef FILE -verilog FILE -calc dmp_ceff_elmore|arnoldi [-driver CELL]
+    sta_path -spef FILE -verilog FILE -calc dmp_ceff_elmore|arnoldi [-driver CELL] [-points {{ID SLEW_S} ...}]
 
 The switches are given in the following table.
 
@@ -764,6 +864,7 @@ The switches are given in the following table.
 | -verilog | The Verilog written beside it. |
 | -calc | OpenSTA's delay calculator, dmp_ceff_elmore or arnoldi. |
 | -driver | The driver that every net has in the SPEF (write_spef -driver). The default is the structure's annotated drivers. |
+| -points | A list of {ID SLEW_S} pairs, the points that OpenSTA times. The default is p1, p4 and p7, the driver's three unseen slews. |
 
 ### 12.1 The run of OpenSTA
 
@@ -774,12 +875,19 @@ The log goes to `out/CELL/CORNER/sta_path_NAME_CALC.log`, NAME being the SPEF's 
 without its extension.
 
 `sta/path.tcl` reads the Liberty, the Verilog and the SPEF, links the design and sets the
-delay calculator. It then times the driver's three unseen input slews with no extra load,
-p1, p4 and p7 of `liberty/grid.tcl` (section 13.2). For each slew it sets that slew with
-set_input_transition on every input port, the same slew for the rise and the fall. The
-nets' drivers must have the same unseen slews, and where they do not, sta_path fails and
-asks for -driver. The input port's arrival is 0 at the input's 50% point, so a load's
-arrival is the driver arc's delay plus the wire arc's delay.
+delay calculator. It then times each point of -points, setting its input slew with
+set_input_transition on every input port, the same slew for the rise and the fall, and
+returns the figures keyed by the point's ID. An ID is a word of letters, digits and
+underscores, and each slew must be a finite number of seconds above 0. An element that is
+not a pair, an ID that is not such a word or is given twice, and a slew that is 0, negative
+or not finite fail before OpenSTA runs, naming the value (tests/sta_path.test sta_path-8b
+and -8c). A point's extra load is not a switch of sta_path, since it stands in the SPEF that
+write_spef -load wrote.
+
+Without -points sta_path times p1, p4 and p7 of `liberty/grid.tcl` (section 13.2), the
+driver's three unseen slews, and the nets' drivers must then have the same unseen slews,
+else sta_path fails and asks for -driver or -points. The input port's arrival is 0 at the
+input's 50% point, so a load's arrival is the driver arc's delay plus the wire arc's delay.
 
 `sta/path.tcl` takes its inputs from the environment variables of the following table,
 which sta_path sets.
@@ -898,14 +1006,14 @@ The following commands write line_m1's full SPEF with inv_4 and time it under ar
 
 correlate runs the proofs in ngspice, and proof 3 against OpenSTA as well.
 
-    correlate -net NET [-points unseen] [-proof all|pi|elmore|drive|path|sta] [-driver CELL]
+    correlate -net NET [-points unseen|grid|PAIRS] [-proof all|pi|elmore|drive|path|sta] [-driver CELL]
 
 The switches are given in the following table.
 
 | Switch | Description |
 |---|---|
 | -net | A net that reduce_net has reduced. |
-| -points | unseen, the unseen points of `liberty/grid.tcl` (section 13.2). grid is not built yet, and any other value fails. |
+| -points | unseen, the default, runs the unseen points of `liberty/grid.tcl` (section 13.2). grid and a list of pairs run other points (section 13.2.1) in the proofs pi and drive. |
 | -proof | pi runs proof 1 and elmore proof 2, with the two-pole step comparison where reduce_net made a two-pole model. all, the default, runs both. drive runs drive_net against the full decks of proof 1, path runs proof 3's ngspice side and sta runs proof 3. drive, path and sta are not part of all. |
 | -driver | The driver of the pi, drive, path and sta proofs, a driver of `liberty/grid.tcl` (sky130_fd_sc_hd__inv_4 with pin Y, or sky130_fd_sc_hd__clkbuf_8 with pin X). Its output pin takes the net's driver terminal. The default is the structure's annotated driver. Proof 2 has no driver. |
 
@@ -937,6 +1045,25 @@ list does not move when the characterisation grid or a cell figure changes. No u
 is a value of the characterisation grid, and every one lies inside it (tests/correlate.test
 correlate-10 and correlate-19). A net that leaves fewer than two intervals above its y1
 fails (second review, case 4).
+
+### 13.2.1 Other points
+
+-points grid runs every point of the driver's characterisation grid, the input_net_transition
+and total_output_net_capacitance axes of its delay table, whose load is at or above the
+net's y1. Its points are named gI_J, I counting the slews and J the loads from 1. A grid with
+no load at or above y1 fails.
+
+-points PAIRS runs a list of {SLEW LOAD} pairs, SLEW the input slew in ps and LOAD the extra
+load in fF at the net's loads in all, shared equally as in drive_net -load. Its points are
+named x1, x2 and so on in the order of the list. An empty list, an element that is not a
+pair, and a slew or load that is not a number above 0, or of 0 or more, fail, naming the
+point. The following command plays back two points of line_m1 with inv_4.
+
+    correlate -net w -driver sky130_fd_sc_hd__inv_4 -proof drive -points {{100 0} {50 20}}
+
+Each point of every kind must lie inside the axes of the driver's delay and slew tables of
+both edges, and a point outside fails, naming the net, the driver and the point. The proofs
+path and sta run the unseen points alone, and -points other than unseen fails with them.
 
 ### 13.3 Receivers' side inputs
 
@@ -1047,23 +1174,37 @@ the same delay is printed beside it.
 ### 13.7 drive_net against ngspice (`-proof drive`)
 
 `correlate -proof drive` compares drive_net's figures with the full decks of proof 1, that
-is the driver's netlist, the full network and the receivers' netlists, at the unseen
-points and both input edges. The pi decks are not run. The Ceff delay and each load's
-two-pole delay are judged by their point errors, and the Thevenin slew at the pin by its
-slew error (section 1.2). The lumped figures' errors are given beside them.
+is the driver's netlist, the full network and the receivers' netlists, at the points of
+-points and both input edges. The pi decks are not run. drive_net's delay, the pin's 50%
+crossing by the Ceff of section 9.2, and each load's two-pole delay are judged by their
+point errors, and the Thevenin slew at the pin by its slew error (section 1.2). Beside them,
+gating nothing, stand the errors of the first form's table delay (section 9.6), of the
+table's delay at the corrected Ceff and of the lumped figures.
 
 ### 13.8 Proof 3 in ngspice (`-proof path`)
 
-The path runs at the driver's three unseen points with no extra load, p1, p4 and p7, whose
-total load is the net's y1. A driver without exactly three such points fails. The real
-driver runs in proof 1's full deck at those slews. `decks/ramp_root.sp` then forces an
-ideal ramp at the root, with the receivers' netlists at the loads and, in a deck beside it,
-with each receiver as its Liberty pin capacitance of the edge, the linear load that
-OpenSTA's Elmore holds.
+The path runs at the driver's nine unseen points, p1 to p9 (section 13.2). The real driver
+runs in proof 1's full deck at those points, with the point's extra load, the total load
+less the net's y1 shared equally among the loads, as a grounded capacitor at each load's
+node. `decks/ramp_root.sp` then forces an ideal ramp at the root, with the receivers'
+netlists at the loads and, in a deck beside it, with each receiver as its Liberty pin
+capacitance of the edge, the linear load that OpenSTA's Elmore holds. Both decks hold the
+same extra load at each load's node, in the pin-capacitance deck added to the pin
+capacitance. The result holds the net's y1 and the nine points beside the rows, and each
+row holds the point's total load and its extra load per load.
+
+The ramp deck drives node root from a piecewise-linear source, 0 V until the first edge, a
+straight ramp to vdd, vdd until the second edge and a straight ramp back to 0 V. It runs at
+reltol=1e-6, abstol=1e-14 A, vntol=1e-9 V and chgtol=1e-18 C with Gear integration. The
+delays are sub-picosecond on a short net behind a ramp of hundreds of picoseconds, and at
+reltol=1e-4 an error of 0.18 mV on a ramp of 13.5 mV/ps would be 4% of fanout4's 0.3 ps. An
+abstol of 1e-15 A stopped a deck with the receivers' netlists at the ramp's start with
+"timestep too small".
 
 The ideal ramp's 20–80% slew is the pin's slew in the real driver's run for the same output
 edge. Its first edge starts at 100 ps. Each window is the ramp's 0–100% time plus 20 times
-the net's greatest nodal Elmore delay plus 1 ns, and the greatest time step is the shorter
+the net's greatest nodal Elmore delay, with the receivers' rise_capacitance and the extra
+load, plus 1 ns, and the greatest time step is the shorter
 ramp's 0–100% time divided by 200. Each load's delay behind the ideal ramp is measured by
 ngspice from the root's 50% to the load's 50%, and not read as the difference of two
 crossing times, since a sub-picosecond delay taken as the difference of two times of
@@ -1073,10 +1214,17 @@ edge, or the run fails, naming the load.
 
 ### 13.9 Proof 3 against OpenSTA (`-proof sta`)
 
-`correlate -proof sta` writes the structure's SPEF with the driver, reduced and full, as
-`CELL_DRIVER_reduced.spef` and `CELL_DRIVER_full.spef` under `out/CELL/CORNER/spef/`. It
-runs sta_path on them in the three cases of the following table, and compares sta_path's
-figures with the runs of section 13.8.
+`correlate -proof sta` writes, for each of the three total loads of the points, the
+structure's SPEFs with the driver, reduced and full, as `CELL_NET_DRIVER_loadK_reduced.spef`
+and `CELL_NET_DRIVER_loadK_full.spef` under `out/CELL/CORNER/spef/`. NET is the net under
+test, and K is 1 for the net's own y1 and 2 and 3 for the two greater totals. Each pair
+carries the total less y1 as the extra load of the net under test alone (write_spef
+-load), and the structure's other nets carry none. sta_path times the three points of that
+total on them, with -points, in the three cases of the following table. The figures of the
+three totals are merged by point id, so that the comparison with the runs of section 13.8
+sees p1 to p9. A point of ngspice's rows for which OpenSTA gave no figures fails, naming the
+point, the case and the output edge (tests/correlate.test correlate-62). The result also
+holds these figures under the key figures, as CASE -> POINT -> NET -> EDGE.
 
 | Case | SPEF | Delay calculator | Output edges judged |
 |---|---|---|---|
@@ -1419,13 +1567,17 @@ and elmore_bound on fanout4 alone, for the faults of section 17.
 ### 16.6 Benches of signoff/sky130_drive.toml
 
 The bench drive runs `correlate -proof drive` (section 13.7) on every net of the bench
-structures with each driver. It prints three gated figures, each the greatest over every
-net, driver, point and edge. ceff_delay_err_pct is the point error of the Ceff delay at the
-driver pin, slew_err_pct the slew error of the Thevenin slew at the pin on the pi, and
-load_delay_err_pct the point error of each load's two-pole 50% delay behind the pin's
-waveform, from the driver's input. Beside them it prints lumped_delay_err_pct and
-lumped_slew_err_pct, the lumped c_near + c_far figures' errors, which gate nothing. The
-gates leave out the figures of ceff_delay, drive_slew and load_delay (section 16.4).
+structures with each driver at the unseen points. It prints three gated figures, each the
+greatest over every net, driver, point and edge. ceff_delay_err_pct is the point error of
+drive_net's delay at the driver pin, slew_err_pct the slew error of the Thevenin slew at the
+pin on the pi, and load_delay_err_pct the point error of each load's two-pole 50% delay
+behind the pin's waveform, from the driver's input. The gates leave out the figures of
+ceff_delay, drive_slew and load_delay (section 16.4).
+
+Beside them, gating nothing, it prints ramp_delay_err_pct for the first form's table delay,
+table_delay_err_pct for the table's delay at the corrected Ceff, and lumped_delay_err_pct
+and lumped_slew_err_pct for the lumped c_near + c_far figures, each with the number of
+point-edges over the bound of its kind.
 
 The bench spef_readback runs every bench structure through extraction and reduce_net. For
 each structure it writes the full and the reduced SPEF with write_spef into the run's out
@@ -1441,7 +1593,7 @@ section 17.
 ### 16.7 Bench of signoff/sky130_sta.toml
 
 The bench sta_path runs `correlate -proof sta` (section 13.9) on every net of the bench
-structures with each driver, at the driver's three unseen slews with no extra load. It
+structures with each driver, at the driver's nine unseen points. It
 prints three gated figures. driver_delay_err_pct is the greatest point error of OpenSTA's
 driver arc delay over every net, driver, slew, output edge and case. driver_slew_err_pct is
 the greatest slew error of the slew at the driver pin over the same. elmore_ratio_min is the
@@ -1529,6 +1681,8 @@ that commit, the commit carries "+changes". The reports are given in the followi
 | `reports/sta_tt.md` | `reports/sta_tt.tcl` | Proof 3 at tt on every net of the five structures with each driver, per delay calculator and SPEF form. It runs the bench sta_path's own computation. |
 | `reports/liberty_tt.md` | `reports/liberty_tt.tcl` | The cost of characterising each cell of `liberty/sky130_tt.lib` and of CI's sample, and what signoff found when it simulated the cells again. |
 | `reports/thevenin_fit.md` | `reports/thevenin_fit.tcl` | Two rules for drive_net's Thevenin resistance R_d, each against ngspice's 20–80% slew at the driver pin. |
+| `reports/drive_tt.md` | `reports/drive_tt.tcl` | The greatest driver-pin delay and slew errors of drive_net and of OpenSTA's dmp_ceff_elmore at tt, for every net of the five structures with each driver. |
+| `reports/drive_draw.md` | `reports/drive_draw.tcl` | drive_net against ngspice at points drawn at random from a seed. It is a score and gates nothing. |
 
 `reports/liberty_tt.tcl` reads `build/liberty/sky130_tt.cost` and
 `build/liberty/sample/cost`, written by `liberty/characterise_tt.tcl` and
@@ -1544,7 +1698,7 @@ slews of 12, 120 and 700 ps and total loads of y1, 1.8 y1 and y1 + 0.6 (C_end �
 input edges, 180 point-edges in all. C_end is 500 fF for inv_4 and 1000 fF for clkbuf_8.
 ngspice runs proof 1's full decks (correlate's proof_pi, on the full net only).
 
-Both rules take the plan's Ceff (section 9.2). The rule dmp is drive_net's (section 9.3),
+Both rules take the plan's first Ceff (section 9.6), with which the report was made. The rule dmp is drive_net's (section 9.3),
 in which R_d is ln 2 times the delay table's slope at c_near + c_far and dt and t0 come from
 the table's slew and delay at Ceff. The rule slew solves R_d and dt so that the ramp's slew
 through R_d Ceff equals the table's at Ceff and R_d d(slew)/d(τ) equals the slew table's
@@ -1552,6 +1706,44 @@ slope at Ceff, and t0 comes from the delay. No R_d fits by the slew rule where t
 table's slope at Ceff exceeds the slew over Ceff, and the report counts such points as
 without a fit. At commit 78d74c7 the dmp rule misses 10% at 14 of the 180 point-edges and
 the slew rule at 42.
+
+`reports/drive_tt.tcl` runs `correlate -points unseen -proof drive` and
+`correlate -points unseen -proof sta` on every net of the bench structures with each
+driver, and writes `reports/drive_tt.md`.
+
+    bin/stray-ledger reports/drive_tt.tcl
+
+For each net and driver the report gives the greatest error of drive_net's corrected
+delay, of the first form's delay and of the Thevenin slew, and of OpenSTA's driver delay
+and pin slew under dmp_ceff_elmore on the reduced SPEF (reduced_dmp) and on the full SPEF
+(full_dmp). Each figure names the point and the driver's output edge where it occurs. The
+report takes the points at which each proof ran from its results, and names them. The
+delays are in one table and the slews in another.
+
+`reports/drive_draw.tcl` plays drive_net back against ngspice at points drawn from a seed.
+It is run as follows, SEED being a whole number and N the count of points, at least 1.
+
+    bin/stray-ledger reports/drive_draw.tcl SEED N
+
+Tcl's srand(SEED) seeds rand(), and each point takes four values from it in turn. The first
+picks one of the nets of the bench structures and the second one of the two drivers, each
+equally likely. The third gives the input slew, log-uniform over the driver's Liberty slew
+axis of 10 ps to 1.5 ns. The fourth gives the total load, log-uniform from the net's y1 to
+the driver's max_capacitance less the excess of the greater edge's y1 over the net's. The
+extra load thus runs up from 0, and both edges stay on the load axis. The total is drawn
+log-uniform because the Liberty's load axis is geometric. The slew is rounded to 0.01 ps
+and the extra load down to 0.001 fF.
+
+The points are grouped by structure, net and driver, and each group runs once through
+`correlate -proof drive -points PAIRS` (section 13.7). The report gives every point at both
+input edges with Ceff and its passes, the corrected delay, the first form's delay,
+ngspice's delay and slew, the Thevenin slew and each load's delay error. For each of the
+corrected delay, the first form's delay, the Thevenin slew and the load delay it counts the
+figures over the bound of signoff/sky130_drive.limits.toml and gives the worst. The first
+form is held to the corrected delay's bound. The draw is a score. It gates nothing, and
+nothing that gates depends on it. SL_BENCH_STRUCTURES narrows the nets drawn from, as it
+narrows the benches, and the report names the nets it drew from. A run that fails writes no
+report.
 
 `reports/second_review/shield.sp` is the deck of the second review's case 2. A 600 Ω
 linear driver with an ideal step drives the pi of section 20's resistor case, and the deck

@@ -155,32 +155,52 @@ outputs are gated with the full SPEF, which OpenSTA reduces itself for each edge
 read-back holds that reduction against reduce_net's, computed again with each receiver's
 fall_capacitance.
 
-## The plan's Ceff and the Thevenin driver on the kit's drivers
+## Ceff through the driver's resistance, and the plan's first form
 
-Run: `signoff run signoff/sky130_drive.toml` at commit 0a22e0d, bench drive
-(build/signoff/sky130_drive/spec/drive/tt/command.log): drive_net on the eight nets of the
-five structures, with inv_4 and clkbuf_8, at the nine unseen points, both input edges (288
-point-edges, 396 load figures), against ngspice on the full net with the receivers'
-netlists.
+Run: `signoff run signoff/sky130_drive.toml` at commit RUNCOMMIT, bench drive
+(build/signoff/sky130_drive/spec/drive/tt/command.log). drive_net ran on the eight nets of
+the five structures, with inv_4 and clkbuf_8, at the nine unseen points and both input
+edges (288 point-edges, 396 load figures), against ngspice on the full net with the
+receivers' netlists. The following table gives each figure's misses, the first form's in
+the same run.
 
-| Figure | Bound | Over it | Greatest | Lumped c_near + c_far, greatest |
-|---|---|---|---|---|
-| Ceff delay at the driver pin | 5% of max(ngspice, 40 ps) | 40 of 288 | 28.39% | 248.56% |
-| Thevenin slew at the driver pin | 10% of max(ngspice, 30 ps) | 12 of 288 | 19.07% | 43.53% |
-| two-pole load delay behind the pin | 5% of max(ngspice, 40 ps) | 12 of 396 | 9.37% | — |
+| Figure | Bound | Over it | Greatest |
+|---|---|---|---|
+| delay at the pin's 50% crossing, corrected Ceff | 5% of max(ngspice, 40 ps) | 1 of 288 | 5.64% |
+| table delay at the first form's Ceff | 5% of max(ngspice, 40 ps) | 40 of 288 | 28.39% |
+| table delay at the corrected Ceff | 5% of max(ngspice, 40 ps) | 10 of 288 | 8.08% |
+| Thevenin slew at the driver pin | 10% of max(ngspice, 30 ps) | 11 of 288 | 20.19% |
+| two-pole load delay behind the pin | 5% of max(ngspice, 40 ps) | 7 of 396 | 6.73% |
 
-- **Ceff.** The plan's single-ramp Ceff (charge matched at the 50% point of a ramp of
-  Tr = slew / 0.6) is short of the delay where wire resistance shields a large far
-  capacitance: every miss is at a net with an extra load at its far end (points p2, p3,
-  p5, p6, p8, p9) or on line_m1, whose 446 Ω shields 73 fF. Worst: clkbuf_8 on line_m1 at p3,
-  input rise, 171.10 ps against 238.94 ps. The lumped load misses by far more at the same
-  points (646.98 ps). Each miss stands in signoff/pending by name.
-- **Thevenin resistance.** R_d = ln 2 × the delay table's slope at c_near + c_far, the rule
-  of Dartu, Menezes and Pileggi as OpenSTA's dmp_ceff_elmore applies it. A rule that fits R_d
-  to the slew table's slope at Ceff, exact for a linear resistor driver, missed the 10% bound
-  at 42 of 180 other point-edges, against 14 for this rule (reports/thevenin_fit.md). With it,
-  the second review's linear 600 Ω case gives 80.0 ps against the true 323 ps
-  (tests/drive_net.test drive_net-5, a listed miss).
+The plan's first form matched the pi's charge at the 50% point of an ideal ramp at the pin,
+with no driver resistance, and read the delay from the table at that Ceff. Where wire
+resistance shields a large far capacitance, too little charge reaches it and the table's
+delay at that small Ceff is short. Every one of its 40 misses is on a net with an extra load
+at its far end (points p2, p3, p5, p6, p8 and p9) or on line_m1, whose 446 Ω shields 73 fF.
+Its worst is clkbuf_8 on line_m1 at p3, input rise, where it gives 171.10 ps at a Ceff of
+81.56 fF against 238.94 ps in ngspice.
+
+The corrected form drives the pi through R_d, takes Ceff from the charge at the pin's own
+50% crossing and the delay from that crossing. At the same point it gives a Ceff of
+136.70 fF and 236.99 ps. It misses once, by 5.64% at fanout4 with inv_4 at p1, input rise,
+where the pi itself misses by 5.13% on the receivers' load (section on receivers above),
+the point the design review's computation outside the project found. Reading the table at
+the corrected Ceff instead of the crossing still misses 10 point-edges, so both the charge
+through R_d and the delay from the pi are needed. OpenSTA 3.1.0's dmp_ceff_elmore also
+solves the charge through R_d but reads the table at its Ceff, and proof 3 gives its
+misses.
+
+The Thevenin slew is the pin's 20–80% slew on the pi from the source fitted at the
+corrected Ceff. It misses at 11 point-edges, all on line_m1, where the pin's tail follows the
+driver's non-linear output, which no linear source holds. The rows stay in signoff/pending
+until the current-source driver.
+
+R_d is ln 2 × the delay table's slope at c_near + c_far, the rule of Dartu, Menezes and
+Pileggi as OpenSTA's dmp_ceff_elmore applies it. A rule that fits R_d to the slew table's
+slope at Ceff, exact for a linear resistor driver, missed the 10% bound at 42 of 180 other
+point-edges, against 14 for this rule (reports/thevenin_fit.md, made under the first form).
+With it, the second review's linear 600 Ω case gives 81.2 ps against the true 323 ps
+(tests/drive_net.test drive_net-5, a listed miss).
 
 ## Proof 3: OpenSTA 3.1.0 against ngspice on the same path
 
