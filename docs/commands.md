@@ -548,7 +548,7 @@ each step is halved once more at every reversal, and the row counts the damped p
 Ceff has not settled after 30 passes drive_net fails, naming the net, the driver, the input
 slew, the total load and the output edge, with the last four values of Ceff. A pass that
 gives a Ceff that is not a finite number above 0 fails as well. On the 288 point-edges of
-the bench drive at commit RUNCOMMIT no pass was damped, and the most passes taken were 12.
+the bench drive at commit e2e4dc8 no pass was damped, and the most passes taken were 12.
 
 On a lumped load (R = 0 or c_far = 0) the pin is a single pole through R_d Ceff, the first
 pass returns c_near + c_far, and the delay is the table's at c_near + c_far

@@ -157,7 +157,7 @@ fall_capacitance.
 
 ## Ceff through the driver's resistance, and the plan's first form
 
-Run: `signoff run signoff/sky130_drive.toml` at commit RUNCOMMIT, bench drive
+Run: `signoff run signoff/sky130_drive.toml` at commit e2e4dc8, bench drive
 (build/signoff/sky130_drive/spec/drive/tt/command.log). drive_net ran on the eight nets of
 the five structures, with inv_4 and clkbuf_8, at the nine unseen points and both input
 edges (288 point-edges, 396 load figures), against ngspice on the full net with the
