@@ -488,9 +488,13 @@ parts is built yet; each stands in signoff/pending.
 
 The third round also measured, for the plan, drive_net's Ceff form (40 of 288
 point-edges over 5%, worst 28.4% on line_m1 with clkbuf_8) and the kit's own tt tables
-against the extracted cells. Those figures are in ``../shared/design-review.md``. The
-corrected Ceff form stands in signoff/pending as stray-ledger:drive_net:ceff_form, and
-each Ceff delay miss stands there by name.
+against the extracted cells. Those figures are in ``../shared/design-review.md``. Issue 19
+built the corrected Ceff form, in which the Thevenin source behind R_d drives the pi, Ceff
+takes the pi's charge at the pin's own 50% crossing and the delay is that crossing. At
+commit e2e4dc8 (``signoff run signoff/sky130_drive.toml``, bench drive) it misses once in
+288 point-edges, 5.64% at fanout4 with inv_4 at p1, input rise, where the pi misses on the
+receivers' load, and the first form, kept beside it, misses at the same 40. The miss
+stands in signoff/pending by name.
 
 9. The second review's cases
 ----------------------------

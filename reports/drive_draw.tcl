@@ -3,6 +3,7 @@
 # ==========================================================================================
 
 source signoff/benches/structures.tcl
+source reports/markdown.tcl
 
 # ------------------------------------------------------------------------------------------
 # Draw
@@ -121,22 +122,6 @@ proc draw_run {draws} {
 # ------------------------------------------------------------------------------------------
 # Report
 # ------------------------------------------------------------------------------------------
-
-# paragraph of TEXT, wrapped at 110 columns
-proc paragraph {text} {
-    set lines {}
-    set line ""
-    foreach word [regexp -all -inline {\S+} $text] {
-        if {$line ne "" && [string length $line] + 1 + [string length $word] > 110} {
-            lappend lines $line
-            set line $word
-        } else {
-            set line [expr {$line eq "" ? $word : "$line $word"}]
-        }
-    }
-    lappend lines $line
-    return "[join $lines \n]\n\n"
-}
 
 # worst and count over the bound
 proc draw_score {items bound} {
@@ -273,10 +258,7 @@ proc drive_draw {argv} {
     lassign $argv seed count
     set runs [draw_run [draw_points $seed $count]]
 
-    set commit [string trim [exec git rev-parse --short HEAD]]
-    if {[string trim [exec git status --porcelain --untracked-files=no -- . {:(exclude)reports/drive_draw.md}]] ne ""} {
-        append commit "+changes"
-    }
+    set commit [report_commit]
     ::stray_ledger::write_atomic reports/drive_draw.md [draw_markdown $seed $count $runs $commit]
     puts "reports/drive_draw.md written for seed $seed and $count points at commit $commit"
 }

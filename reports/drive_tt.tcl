@@ -3,6 +3,7 @@
 # ==========================================================================================
 
 source signoff/benches/structures.tcl
+source reports/markdown.tcl
 
 # ------------------------------------------------------------------------------------------
 # Worst of each figure
@@ -72,22 +73,6 @@ set results [bench_each {
 # ------------------------------------------------------------------------------------------
 # Report
 # ------------------------------------------------------------------------------------------
-
-# paragraph of TEXT, wrapped at 110 columns
-proc paragraph {text} {
-    set lines {}
-    set line ""
-    foreach word [regexp -all -inline {\S+} $text] {
-        if {$line ne "" && [string length $line] + 1 + [string length $word] > 110} {
-            lappend lines $line
-            set line $word
-        } else {
-            set line [expr {$line eq "" ? $word : "$line $word"}]
-        }
-    }
-    lappend lines $line
-    return "[join $lines \n]\n\n"
-}
 
 # a, b and c
 proc spoken {words} {
@@ -161,10 +146,7 @@ proc drive_tt_markdown {results commit} {
 }
 
 # commit
-set commit [string trim [exec git rev-parse --short HEAD]]
-if {[string trim [exec git status --porcelain --untracked-files=no -- . {:(exclude)reports/drive_tt.md}]] ne ""} {
-    append commit "+changes"
-}
+set commit [report_commit]
 
 # One command builds and writes the report, so that a failed run, which leaves results
 # unset, writes nothing.

@@ -3,6 +3,7 @@
 # ==========================================================================================
 
 source signoff/benches/structures.tcl
+source reports/markdown.tcl
 
 # ------------------------------------------------------------------------------------------
 # Proof 3 on every net and driver
@@ -51,10 +52,7 @@ proc spice_row {st id edge} {
 # Commit
 # ------------------------------------------------------------------------------------------
 
-set commit [string trim [exec git rev-parse --short HEAD]]
-if {[string trim [exec git status --porcelain --untracked-files=no -- . {:(exclude)reports/*.md}]] ne ""} {
-    append commit "+changes"
-}
+set commit [report_commit]
 
 # ------------------------------------------------------------------------------------------
 # Report

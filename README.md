@@ -329,8 +329,11 @@ drive_net-5 holds as a listed miss.
 OpenSTA 3.1.0 keeps a reduced SPEF's pi for rising outputs only. The reduced SPEF is
 therefore judged on rising outputs and the full SPEF on both (docs/findings.md).
 
-In proof 3, OpenSTA's arnoldi misses the driver delay (14.92%) and the pin slew (up to
-25.94%) on line_m1. dmp_ceff_elmore misses the delay of fanout4 at one point (5.37%),
-through the receivers' load. sta::find_elmore is under the ideal-ramp delay at 22 loads
-with the receivers' netlists, and at none with their pin capacitance. Each is left out of
-its gate alone and named in signoff/pending (docs/findings.md, reports/sta_tt.md).
+Proof 3 runs at the nine unseen points, the extra load written into the SPEF at each
+load's node. OpenSTA's dmp_ceff_elmore misses the driver delay at 2 point-edges of the reduced
+SPEF and 4 of the full, by up to 10.12%, and the pin slew at 1 and 6, by up to 20.63%. All
+are on line_m1 with a far load but for one delay on fanout4, through the receivers' load. arnoldi misses the delay at 38 and the slew at
+63, by up to 97.93% and 86.96%. sta::find_elmore is under the ideal-ramp delay at 101 loads
+and points of each dmp case with the receivers' netlists, and at none with their pin
+capacitance. Each is left out of its gate alone and named in signoff/pending
+(docs/findings.md, reports/sta_tt.md).

@@ -3,7 +3,7 @@
 What the project's runs found on the kit sky130A and on the tools, each with the run that
 shows it. They are reported, not gated: a finding on the kit's rules need not be zero.
 
-## Magic's capacitance rules against the field solution (corner tt)
+## 1 Magic's capacitance rules against the field solution (corner tt)
 
 Run: `bin/stray-ledger reports/pair_m1_tt.tcl` (reports/pair_m1_tt.md) and
 `check_capacitance -net w -solver fem` on line_m1. Per unit length, Magic's plain
@@ -23,7 +23,7 @@ coupling rules'.
 Magic couples a wire only to its nearest neighbour on a layer (`defaultsidewall`), so
 agg1 and agg2, 0.42 µm apart with the victim between, have no coupling in Magic.
 
-## Magic 8.3.629's resistance extraction and capacitance
+## 2 Magic 8.3.629's resistance extraction and capacitance
 
 Run: `bin/stray-ledger examples/line_m1.tcl` and `examples/pair_m1.tcl`
 (reports/line_m1_tt.md, reports/pair_m1_tt.md).
@@ -37,14 +37,14 @@ Run: `bin/stray-ledger examples/line_m1.tcl` and `examples/pair_m1.tcl`
   with extresist on, line_m1's netlist holds 84 resistors and none between two w.sK
   labels, against 185 `resist` lines of net w in the `.res.ext` file, which extract_rc reads.
 
-## The kit's resistance figures
+## 3 The kit's resistance figures
 
 Run: `tclsh stacks/make_sky130.tcl -corner tt` (stacks/sky130_tt.itf, its `note:` lines).
 libs.tech/combined/rescap/res_typical__cap_typical.spice and Magic's technology file
 differ on two sheet resistances: li1 12.2 Ω/sq against 12.8 Ω/sq (4.7%), met5 0.0285 Ω/sq
 against 0.029 Ω/sq. The stack follows rescap; Magic's extraction uses its own.
 
-## Receivers as linear pin capacitances
+## 4 Receivers as linear pin capacitances
 
 Run: `signoff run signoff/sky130_nets.toml` at commit 065e790, with every cell the kit's layout
 extracted with its capacitance (build/signoff/sky130_nets/spec/pi_playback/tt/command.log).
@@ -83,7 +83,7 @@ timing tool that loads the net with Liberty's pin capacitance makes the same err
 Each of the five figures stands in signoff/pending; the same nets pass with clkbuf_8, and
 every other net passes with both drivers.
 
-## The kit's tt Liberty against the extracted cells
+## 5 The kit's tt Liberty against the extracted cells
 
 Run: `signoff run signoff/sky130_cells.toml` at commit 065e790 (reports/liberty_tt.md).
 signoff's reference check takes the median of the errors of every delay and slew entry of
@@ -93,7 +93,7 @@ the project's liberty/sky130_tt.lib against the kit's sky130_fd_sc_hd__tt_025C_1
 a221oi_1 and mux2i_2 (`signoff run signoff/sky130_cells.toml` at commit a547174): 7.46%
 over 12120 entries; mux2i_2 is furthest, at 12.1%.
 
-## A transistor stack's inner node and the delay of the next edge
+## 6 A transistor stack's inner node and the delay of the next edge
 
 Run: `bin/stray-ledger liberty/characterise_tt.tcl` at commits 2a16593 and 0a6598d, each
 judged by `signoff run signoff/sky130_cells.toml`. At 2a16593 each delay deck ran an arc's
@@ -108,7 +108,7 @@ point; the greatest error over the 242 delay and slew items of the five cells fe
 2.51%. Energy moved too: two rise_power entries of nand3_1 moved by 1.3% and 1.5% when
 only the windows changed (commits 858b81c and 2a16593), for the same reason.
 
-## The two-pole model near the root of a tree
+## 7 The two-pole model near the root of a tree
 
 Run: `signoff run signoff/sky130_nets.toml` at commit 065e790, bench twopole_step, on the
 extracted cells (the figures of commit f5d2193, on the kit's SPICE netlists, in brackets).
@@ -120,7 +120,7 @@ tree behind the trunk: Elmore is 2.84 and 1.70 times their 50% delay. Both stand
 signoff/pending. At the old time step (0.5 ps on fanout4) the 0.27 ps delay of f.l1 was
 sampled, not measured (review R2).
 
-## OpenSTA 3.1.0 keeps an *R_NET pi for a rising output only
+## 8 OpenSTA 3.1.0 keeps an *R_NET pi for a rising output only
 
 Run (at commit 0deb539): `SL_BENCH_STRUCTURES=line_m1 bin/stray-ledger signoff/benches/spef_readback.tcl`,
 which writes line_m1's SPEF with write_spef, full and -reduced, into out/line_m1/tt/spef/
@@ -155,7 +155,7 @@ outputs are gated with the full SPEF, which OpenSTA reduces itself for each edge
 read-back holds that reduction against reduce_net's, computed again with each receiver's
 fall_capacitance.
 
-## Ceff through the driver's resistance, and the plan's first form
+## 9 Ceff through the driver's resistance, and the plan's first form
 
 Run: `signoff run signoff/sky130_drive.toml` at commit e2e4dc8, bench drive
 (build/signoff/sky130_drive/spec/drive/tt/command.log). drive_net ran on the eight nets of
@@ -183,7 +183,7 @@ Its worst is clkbuf_8 on line_m1 at p3, input rise, where it gives 171.10 ps at 
 The corrected form drives the pi through R_d, takes Ceff from the charge at the pin's own
 50% crossing and the delay from that crossing. At the same point it gives a Ceff of
 136.70 fF and 236.99 ps. It misses once, by 5.64% at fanout4 with inv_4 at p1, input rise,
-where the pi itself misses by 5.13% on the receivers' load (section on receivers above),
+where the pi itself misses by 5.13% on the receivers' load (section 4),
 the point the design review's computation outside the project found. Reading the table at
 the corrected Ceff instead of the crossing still misses 10 point-edges, so both the charge
 through R_d and the delay from the pi are needed. OpenSTA 3.1.0's dmp_ceff_elmore also
@@ -192,8 +192,10 @@ misses.
 
 The Thevenin slew is the pin's 20–80% slew on the pi from the source fitted at the
 corrected Ceff. It misses at 11 point-edges, all on line_m1, where the pin's tail follows the
-driver's non-linear output, which no linear source holds. The rows stay in signoff/pending
-until the current-source driver.
+driver's non-linear output, which no linear source holds. The table's slew at c_near +
+c_far misses at 8 point-edges in the same run, so the source fitted at Ceff is not better
+there than the lumped load. The rows stay in signoff/pending until the current-source
+driver.
 
 R_d is ln 2 × the delay table's slope at c_near + c_far, the rule of Dartu, Menezes and
 Pileggi as OpenSTA's dmp_ceff_elmore applies it. A rule that fits R_d to the slew table's
@@ -202,44 +204,56 @@ point-edges, against 14 for this rule (reports/thevenin_fit.md, made under the f
 With it, the second review's linear 600 Ω case gives 81.2 ps against the true 323 ps
 (tests/drive_net.test drive_net-5, a listed miss).
 
-## Proof 3: OpenSTA 3.1.0 against ngspice on the same path
+## 10 Proof 3: OpenSTA 3.1.0 against ngspice on the same path
 
-Run: `signoff run signoff/sky130_sta.toml` at commit 43ebaba, bench sta_path
-(build/signoff/sky130_sta/spec/sta_path/tt/command.log; reports/sta_tt.md holds every net's
-figures). The eight nets of the five structures, each with inv_4 and with clkbuf_8, at the
-driver's three unseen slews with no extra load (15.2, 185.9 and 988.0 ps), both output
-edges; OpenSTA on liberty/sky130_tt.lib and write_spef's SPEF, ngspice on the driver's
-netlist, the full extracted net and the receivers' netlists.
+Run: `signoff run signoff/sky130_sta.toml` at commit e2e4dc8, bench sta_path
+(build/signoff/sky130_sta/spec/sta_path/tt/command.log; reports/sta_tt.md, made at 8cba2b8,
+holds every net's figures and every miss). The eight nets of the five structures, each
+with inv_4 and with clkbuf_8, ran at the driver's nine unseen points (input slews of 15.2,
+185.9 and 988.0 ps, each at the net's own y1 and at two greater totals), both output edges.
+OpenSTA read liberty/sky130_tt.lib and write_spef's SPEF with the point's extra load at each
+load's node, and ngspice ran the driver's netlist, the full extracted net with the same
+extra load and the receivers' netlists. The following table gives each case's figures.
 
 | Case | Point-edges judged | Driver delay: greatest, over 5% | Pin slew: greatest, over 10% |
 |---|---|---|---|
-| reduced SPEF, dmp_ceff_elmore (rising outputs) | 48 | 3.40%, none | 8.33%, none |
-| full SPEF, dmp_ceff_elmore | 96 | 5.37%, 1 | 8.33%, none |
-| full SPEF, arnoldi | 96 | 14.92%, 1 | 25.94%, 6 |
+| reduced SPEF, dmp_ceff_elmore (rising outputs) | 144 | 6.90%, 2 | 10.72%, 1 |
+| full SPEF, dmp_ceff_elmore | 288 | 10.12%, 4 | 20.63%, 6 |
+| full SPEF, arnoldi | 288 | 97.93%, 38 | 86.96%, 63 |
 
-- **arnoldi on line_m1.** Every arnoldi miss is on line_m1, the net with the most
-  resistance (446 Ω in its pi). Worst: inv_4's falling output at 15.2 ps, 68.07 ps
-  against ngspice's 59.23 ps. On the same point dmp_ceff_elmore gives 60.39 ps.
-- **dmp_ceff_elmore's one miss.** fanout4 with inv_4, falling output at 15.2 ps: 36.18 ps
-  against 34.03 ps. It is the pi playback's miss at the same point (pi 36.08 ps): the four
-  receivers' load, which no linear pin capacitance gives (the section on receivers above).
-- **Wire delay and timed path, signed, gating nothing.** Under dmp_ceff_elmore the wire
-  delay ranges from 4.31 ps early to 0.40 ps late, and the timed path from 10.34 ps early
-  (line_m1, inv_4, 988 ps, rising output) to 3.68 ps late. Under arnoldi the wire delay is
-  from 0.05 ps early to 9.15 ps late, and the path from 7.81 ps early to 14.76 ps late.
-- **Elmore against an ideal ramp.** sta::find_elmore is at least the 50% delay of an
-  ideal ramp of the pin's slew at every load where each receiver is its Liberty pin
-  capacitance: the least ratio is 1.0000. With the receivers' netlists it falls to 0.9645
-  (fanout4 f.l3, inv_4, rising output, 988 ps). All 22 loads under 1.0 are rising outputs
-  of inv_4. A receiver's input rising draws more charge than its rise_capacitance while
-  its output falls. Each is left out of the Elmore gate by name (signoff/pending), with
-  its pin-capacitance figure beside it. Under arnoldi sta::find_elmore returns 0.0 at
-  every load, so the Elmore gate holds the dmp_ceff_elmore cases only.
-- **report_dcalc and the wire arcs.** report_dcalc -from a driver pin -to a load pin
-  prints nothing in OpenSTA 3.1.0. That held for all 132 wire-arc reports of the run, at
-  every load, slew and SPEF form ("report_dcalc of the wire arcs under dmp_ceff_elmore: 6
-  reports, 6 of them empty" on line_m1, and so on for each net and driver). The wire
-  delays come from the timing graph.
-  Under dmp_ceff_elmore the graph's driver arc delay equals report_dcalc's Delay. Its pin
-  slew equals report_dcalc's "Driver waveform slew", not its "Slew", which is the table's
-  slew at Ceff (tests/sta_path.test sta_path-6 and -7).
+Every dmp_ceff_elmore miss at the new points is on line_m1, the net whose 446 Ω shields
+its far capacitance, at a point with extra load. The greatest delay miss is inv_4's falling
+output at p3 (15.2 ps input, 314.4 fF in all), 84.07 ps against ngspice's 76.35 ps, where
+drive_net's corrected delay gives 76.36 ps. The design review measured OpenSTA's dmp pin
+slew 20.6% off ngspice at clkbuf_8, line_m1, p3, input fall, and this run gives 20.58%
+(434.08 ps against 360.00 ps), and 20.63% at p6. At p1, p4 and p7, the points with no extra
+load, the figures are those of the run at commit 43ebaba, including dmp_ceff_elmore's one
+miss on fanout4 with inv_4, falling output at 15.2 ps, 36.18 ps against 34.03 ps, which is
+the pi playback's miss at the same point, the receivers' load (section 4).
+
+arnoldi misses far more once a far load sits behind line_m1's resistance. Its driver delay
+for inv_4's falling output at p3 is 151.12 ps against 76.35 ps, and its pin slew there
+441.22 ps against 283.44 ps. At p1, with no extra load, it missed by 14.92% on the same
+edge. Every arnoldi miss is on line_m1 or at a point with extra load, and each stands in
+signoff/pending by name.
+
+The wire delay and the timed path to each load are signed errors that gate nothing. Under
+dmp_ceff_elmore the wire delay ranges from 66.67 ps early (line_m1 with clkbuf_8 at p3,
+rising output) to 9.96 ps late, and the path from 51.99 ps early to 12.52 ps late. Under
+arnoldi the wire delay ranges from 0.11 ps early to 93.32 ps late, and the path from
+14.39 ps early to 195.48 ps late.
+
+sta::find_elmore is at least the 50% delay of an ideal ramp of the pin's slew at every load
+where each receiver is its Liberty pin capacitance, at every point, with the extra load in
+both, and the least ratio is 1.0000. With the receivers' netlists it falls under 1.0 at 101
+loads and points of each dmp case, to 0.9645 at fanout4 f.l3 with inv_4 at p7 (988 ps,
+rising output), the run at 43ebaba's figure. A receiver's input rising draws more charge
+than its rise_capacitance while its output falls. Each is left out of the Elmore gate by
+name, with its pin-capacitance figure beside it. Under arnoldi sta::find_elmore returns 0.0
+at every load, so the Elmore gate holds the dmp_ceff_elmore cases only.
+
+report_dcalc -from a driver pin -to a load pin prints nothing in OpenSTA 3.1.0. That held
+for all 792 wire-arc reports of the run, at every load, point and SPEF form, so the wire
+delays come from the timing graph. Under dmp_ceff_elmore the graph's driver arc delay
+equals report_dcalc's Delay. Its pin slew equals report_dcalc's "Driver waveform slew",
+not its "Slew", which is the table's slew at Ceff (tests/sta_path.test sta_path-6 and -7).
