@@ -161,7 +161,7 @@ proc ::stray_ledger::drive::ceff_of {pi tr} {
 }
 
 # Ceff matched with an ideal ramp
-# The ramp is the slew table's at each Ceff, with no driver resistance. Drive_net reports
+# The ramp is the slew table's at each Ceff, with no driver resistance. drive_net reports
 # the table's delay at this Ceff beside the corrected form, gating nothing. Returns {ceff
 # passes trace}, trace the {Ceff slew} of each pass.
 proc ::stray_ledger::drive::ceff_ramp {pi tables edge slew cmd} {

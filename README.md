@@ -169,9 +169,11 @@ time of `tests/run` and of each signoff run, and the verdict.
 | 78d74c7 | issue 12, drive_net, write_spef, the SPEF read-back and the drive configuration | 15 min 22 s, with the machine shared with a proof-3 bench run | 50 min 11 s (2865 s + 145 s) | 310 s, 519 passed, 0 failed | nets 275 s, cells 32 s, drive 153 s | SIGNOFF PASS on all three |
 | 3c66482 | issue 13, proof 3 and the sta configuration | 17 min 24 s | 57 min 38 s (3293 s + 164 s) | 325 s, 532 passed, 0 failed | nets 243 s, cells 28 s, drive 154 s, sta 159 s | SIGNOFF PASS on all four |
 | 7daf4c8 | issue 18, the review's repairs, the full read-back row and its fault | 16 min 10 s | 57 min 6 s (3290 s + 136 s) | 266 s, 577 passed, 0 failed | nets 244 s, cells 27 s, drive 149 s, sta 157 s | SIGNOFF PASS on all four |
+| c8a31ab | issue 19, drive_net's corrected Ceff and proof 3 at the nine unseen points | 15 min 14 s | 61 min 12 s (3530 s + 142 s) | 222 s, 605 passed, 0 failed | nets 226 s, cells 26 s, drive 135 s, sta 181 s | SIGNOFF PASS on all four |
 
 The run at 7daf4c8 was made on 2026-12-21 with the machine to itself but for one run of
-`tests/correlate.test` beside it.
+`tests/correlate.test` beside it, and the run at c8a31ab on the same day with the machine
+to itself.
 
 The runs at dcc70a5 and e957222 were both made on 2026-12-20. The run at dcc70a5 shared
 the machine with other work of the project, test runs and ngspice sessions of two
@@ -199,30 +201,33 @@ minutes on 2 cores with three corners, counted as a sum of core-minutes per part
 The table gives each part's wall clock and core-minutes at the runs of section 5.1, and
 its budget in the present plan.
 
-| Part | 68d0070 | a94a7fd | 78d74c7 | 3c66482 | 7daf4c8 | Budget (core-minutes) |
-|---|---|---|---|---|---|---|
-| tests/run | 224 s, 3.94 | 305 s, 5.44 | 310 s, 5.50 | 325 s, 5.95 | 266 s, 4.95 | 8 |
-| signoff run signoff/sky130_nets.toml (the benches at tt, the three faults' re-runs and signoff's own work) | 223 s, 20.17 | 246 s, 21.86 | 275 s, 20.88 | 243 s, 21.89 | 244 s, 21.97 | 28 a corner for the nets, drive and sta configurations together |
-| CI's sample (`liberty/characterise_sample.tcl`) | 48 s, 6.17 | 122 s, 14.15 | 146 s, 14.04 | 130 s, 14.53 | 122 s, 14.71 | 10 |
-| signoff run signoff/sky130_cells.toml (signoff's re-simulation and `[[rebuilt]]`) | 6 s, 0.24 | 33 s, 1.42 | 32 s, 1.32 | 28 s, 1.28 | 27 s, 1.19 | 6 |
-| signoff run signoff/sky130_drive.toml (the benches drive and spef_readback at tt and the faults' re-runs) | not built | not built | 153 s, 8.36 | 154 s, 8.53 | 149 s, 8.83 | within the nets' row |
-| signoff run signoff/sky130_sta.toml (the bench sta_path at tt) | not built | not built | not built | 159 s, 5.36 | 157 s, 5.37 | within the nets' row |
-| all of .ci/run | 502 s, 30.6 | 705 s, 43.0 | 917 s, 50.2 | 1040 s, 57.6 | 965 s, 57.0 | 110 for three corners |
+| Part | 68d0070 | a94a7fd | 78d74c7 | 3c66482 | 7daf4c8 | c8a31ab | Budget (core-minutes) |
+|---|---|---|---|---|---|---|---|
+| tests/run | 224 s, 3.94 | 305 s, 5.44 | 310 s, 5.50 | 325 s, 5.95 | 266 s, 4.95 | 222 s, 4.12 | 8 |
+| signoff run signoff/sky130_nets.toml (the benches at tt, the three faults' re-runs and signoff's own work) | 223 s, 20.17 | 246 s, 21.86 | 275 s, 20.88 | 243 s, 21.89 | 244 s, 21.97 | 226 s, 21.41 | 28 a corner for the nets, drive and sta configurations together |
+| CI's sample (`liberty/characterise_sample.tcl`) | 48 s, 6.17 | 122 s, 14.15 | 146 s, 14.04 | 130 s, 14.53 | 122 s, 14.71 | 120 s, 14.35 | 10 |
+| signoff run signoff/sky130_cells.toml (signoff's re-simulation and `[[rebuilt]]`) | 6 s, 0.24 | 33 s, 1.42 | 32 s, 1.32 | 28 s, 1.28 | 27 s, 1.19 | 26 s, 1.12 | 6 |
+| signoff run signoff/sky130_drive.toml (the benches drive and spef_readback at tt and the faults' re-runs) | not built | not built | 153 s, 8.36 | 154 s, 8.53 | 149 s, 8.83 | 135 s, 8.13 | within the nets' row |
+| signoff run signoff/sky130_sta.toml (the bench sta_path at tt) | not built | not built | not built | 159 s, 5.36 | 157 s, 5.37 | 181 s, 12.00 | within the nets' row |
+| all of .ci/run | 502 s, 30.6 | 705 s, 43.0 | 917 s, 50.2 | 1040 s, 57.6 | 965 s, 57.0 | 910 s, 61.2 | 110 for three corners |
 
 CI's sample was inv_4 and nand3_1 at 68d0070, and has been the sample of section 4.4
 since a94a7fd. From issue 18 on, the drive configuration also re-runs the fault
-pi_swapped_full_readback, which only the run at 7daf4c8 holds.
+pi_swapped_full_readback. From issue 19 on, the bench drive computes Ceff through the
+driver's resistance, which its CPU barely shows, and the bench sta_path runs the nine unseen
+points in place of three, with three SPEFs a net and driver. That took sta from 5.37 to
+12.00 core-minutes (583 ngspice runs and 144 runs of sta, against 3 points' worth before).
 
-Against the present budgets, CI's sample is over at a94a7fd, 78d74c7, 3c66482 and 7daf4c8,
-where it used 14.71 core-minutes at 7daf4c8. The benches and faults of corner tt are over
-at 78d74c7, 3c66482 and 7daf4c8, where at 7daf4c8 the nets, drive and sta configurations
-come to 36.17 core-minutes. signoff does not give its
+Against the present budgets, CI's sample is over at every run from a94a7fd on, where it
+used 14.35 core-minutes at c8a31ab. The benches and faults of corner tt are over at every
+run from 78d74c7 on, where at c8a31ab the nets, drive and sta configurations come to 41.54
+core-minutes. signoff does not give its
 benches' and faults' CPU apart. The benches still run one structure at a time, and the
 full decks of a point are not shared between them, since the plan's deck cache and single
 pool (design review E2) are not built. signoff/pending holds the rows budget:sky130_nets,
 budget:ci_sample and budget:deck_cache for these.
 
-The whole of `.ci/run` at 7daf4c8 measured corner tt alone. The plan estimates about 131
+The whole of `.ci/run` at c8a31ab measured corner tt alone. The plan estimates about 131
 core-minutes for three corners on the pattern of the review run at cce0c7e, which is over
 its total.
 
