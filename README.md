@@ -53,6 +53,7 @@ Every key there begins with `stray-ledger:`, which the table leaves out.
 | nand2_1 and dfxtp_1, the two-input gate and the flip-flop that the mapping needs | liberty:nand2_1/tt and liberty:dfxtp_1/tt, with their ss and ff rows |
 | The CCS driver and receiver tables | ccs:driver_tables, ccs:receiver_tables |
 | drive_net's options -ccs and -receiver ccs | drive_net:ccs, drive_net:receiver_ccs |
+| correlate -points grid and pairs in proof 3 | correlate:points_path_sta |
 | OpenSTA's ccs_ceff and prima in proof 3 | proof3:ccs_ceff, proof3:prima |
 | The cache of full decks shared by the benches of a corner | budget:deck_cache |
 | Magic's resistance against a conduction solution | check_resistance:getdp |

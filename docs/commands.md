@@ -1064,6 +1064,7 @@ point. The following command plays back two points of line_m1 with inv_4.
 Each point of every kind must lie inside the axes of the driver's delay and slew tables of
 both edges, and a point outside fails, naming the net, the driver and the point. The proofs
 path and sta run the unseen points alone, and -points other than unseen fails with them.
+That part is not built and stands in signoff/pending as correlate:points_path_sta.
 
 ### 13.3 Receivers' side inputs
 
