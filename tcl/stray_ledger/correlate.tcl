@@ -258,15 +258,20 @@ proc ::stray_ledger::correlate {args} {
     check_stamp correlate "reduction of $net" $red
     set g [dict get $red graph]
 
-    # points
+    # driver and points
+    # Proof 2 has no driver, so a net without one still runs it. The unseen points pass as
+    # "", so that the proofs name them so.
     set spec [dict get $o points]
-    set dcell [net_driver $net [dict get $o driver]]
     if {$spec ne "unseen" && $proof in {all path sta}} {
         fail "correlate: -proof $proof runs at the unseen points; -points '$spec' is for the proofs pi and drive"
     }
-    # The unseen points pass as "", so that the proofs name them so.
-    set points [expr {$proof eq "elmore" ? {} : [correlate_points $net $g $dcell $spec]}]
-    if {$spec eq "unseen"} { set points "" }
+    set dcell ""
+    set points ""
+    if {$proof ne "elmore"} {
+        set dcell [net_driver $net [dict get $o driver]]
+        set points [correlate_points $net $g $dcell $spec]
+        if {$spec eq "unseen"} { set points "" }
+    }
 
     set result [dict create net $net stamp [stamp]]
     set lines {}
