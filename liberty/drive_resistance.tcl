@@ -50,8 +50,10 @@
 # the run. The loads come from grid.tcl's max_capacitance, which liberty/max_capacitance.tcl
 # measures; run that first when a cell is new.
 read_kit -pdk sky130A -corner tt
-foreach cell {sky130_fd_sc_hd__inv_4 sky130_fd_sc_hd__clkbuf_8 sky130_fd_sc_hd__nand3_1
-              sky130_fd_sc_hd__a221oi_1 sky130_fd_sc_hd__mux2i_2} {
+set cells {sky130_fd_sc_hd__inv_4 sky130_fd_sc_hd__clkbuf_8 sky130_fd_sc_hd__nand3_1
+           sky130_fd_sc_hd__a221oi_1 sky130_fd_sc_hd__mux2i_2 sky130_fd_sc_hd__nand2_1}
+if {[llength $::argv]} { set cells $::argv }
+foreach cell $cells {
     set cmax [dict get [::stray_ledger::grid::cell $cell] max_capacitance]
     set c0 0.5e-15
     set ca [expr {$cmax / 4.0}]

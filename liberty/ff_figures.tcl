@@ -23,7 +23,7 @@
 # its new rail there, or the script fails). Prints one line of figures; they are copied
 # by hand into liberty/grid.tcl with the date of the run.
 read_kit -pdk sky130A -corner tt
-set cell sky130_fd_sc_hd__sdfxtp_1
+set cell [expr {[llength $::argv] ? [lindex $::argv 0] : "sky130_fd_sc_hd__sdfxtp_1"}]
 set dir [::stray_ledger::out_dir ff_figures]
 # The measured edge at 50 ns, so that Q has settled after the initial pulse even at the
 # bracket's 300 fF (20 time constants of about 7.6 kohm), and Q read 40 ns after it.
@@ -36,7 +36,10 @@ proc ::ff_runs {cell t_check dir pts} {
         lassign $p name qdir cs load
         set d0 [expr {$qdir eq "rise" ? 0 : 1}]
         set inputs [dict create CLK [::stray_ledger::char::ff_clk [list [list $::t_edge $cs]]] \
-            D [list $d0 [list [list $::stray_ledger::char::ff_t_set 50e-12]]] SCD {0 {}} SCE {0 {}}]
+            D [list $d0 [list [list $::stray_ledger::char::ff_t_set 50e-12]]]]
+        foreach pin [dict get [::stray_ledger::spice::cell_pins ff_figures $cell] inputs] {
+            if {![dict exists $inputs $pin]} { dict set inputs $pin {0 {}} }
+        }
         lappend jobs [::stray_ledger::char::clocked_job ff_figures $cell $name $inputs $load $qdir $t_check \
             5e-12 "ff_figures $name"]
     }

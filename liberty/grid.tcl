@@ -177,6 +177,7 @@ dict set ::stray_ledger::grid::cells sky130_fd_sc_hd__inv_4 [dict create output 
 # sky130_fd_sc_hd__clkbuf_8, A to X. max_capacitance printed 1.1330419987347072e-12.
 dict set ::stray_ledger::grid::cells sky130_fd_sc_hd__clkbuf_8 [dict create output X \
     max_capacitance 1133.042e-15 n_slew 10 n_load 10 \
+    sample {slew {0 5 9} load {0 5 9}} \
     r_drive 945.822 r_fast 600.901 t_intrinsic 416.895e-12 \
     t_intrinsic_10ps 416.895e-12 t_intrinsic_1500ps 123.733e-12 edge_10ps 20.9491e-12 edge_1500ps 56.6856e-12]
 
@@ -213,6 +214,25 @@ dict set ::stray_ledger::grid::cells sky130_fd_sc_hd__mux2i_2 [dict create outpu
 # leakage of the four states with CLK, SCD and SCE low.
 dict set ::stray_ledger::grid::cells sky130_fd_sc_hd__sdfxtp_1 [dict create output Q clock CLK q Q \
     max_capacitance 141.555e-15 n_slew 10 n_load 10 n_constraint 3 \
-    sample {slew {0 5 9} load {0 5 9} caxis {0} constraint_pins {D} leakage {{CLK 0 SCD 0 SCE 0}}} \
     r_drive 7564.06 r_fast 3036.36 t_intrinsic 630.328e-12 \
     t_intrinsic_10ps 630.328e-12 t_intrinsic_1500ps 0.0 edge_10ps 18.1677e-12 edge_1500ps 18.1565e-12]
+
+
+# sky130_fd_sc_hd__nand2_1, A and B to Y. max_capacitance printed 1.4001184765556866e-13
+# from A and 1.3920902832561663e-13 from B; the least, B's. Both figures from runs of
+# 2026-12-21 (liberty/max_capacitance.tcl and liberty/drive_resistance.tcl with the cell's
+# name).
+dict set ::stray_ledger::grid::cells sky130_fd_sc_hd__nand2_1 [dict create output Y \
+    max_capacitance 139.209e-15 n_slew 10 n_load 10 \
+    sample {slew {0 5 9} load {0 5 9}} \
+    r_drive 7568.2 r_fast 4007.4 t_intrinsic 1870.46e-12 \
+    t_intrinsic_10ps 485.938e-12 t_intrinsic_1500ps 1870.46e-12 edge_10ps 17.2334e-12 edge_1500ps 152.092e-12]
+
+# sky130_fd_sc_hd__dfxtp_1, clocked on CLK rising, D in, Q out. Figures from
+# bin/stray-ledger liberty/ff_figures.tcl sky130_fd_sc_hd__dfxtp_1, run 2026-12-21:
+# max_capacitance printed 1.415388772e-13.
+dict set ::stray_ledger::grid::cells sky130_fd_sc_hd__dfxtp_1 [dict create output Q clock CLK q Q \
+    max_capacitance 141.539e-15 n_slew 10 n_load 10 n_constraint 3 \
+    sample {slew {0 5 9} load {0 5 9} caxis {0} constraint_pins {D} leakage {{CLK 0}}} \
+    r_drive 7563.91 r_fast 3035.94 t_intrinsic 635.059e-12 \
+    t_intrinsic_10ps 635.059e-12 t_intrinsic_1500ps 0.0 edge_10ps 18.326e-12 edge_1500ps 18.3484e-12]

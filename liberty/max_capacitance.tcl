@@ -16,13 +16,22 @@
 # line a cell (CELL OUT max_capacitance F, the least). The figure is copied by hand into
 # liberty/grid.tcl beside the cell, with the date of the run.
 read_kit -pdk sky130A -corner tt
-foreach {cell high} {
+
+# bracket top per cell
+set highs {
     sky130_fd_sc_hd__inv_4    2e-12
     sky130_fd_sc_hd__clkbuf_8 10e-12
     sky130_fd_sc_hd__nand3_1  2e-12
     sky130_fd_sc_hd__a221oi_1 2e-12
     sky130_fd_sc_hd__mux2i_2  2e-12
-} {
+    sky130_fd_sc_hd__nand2_1  2e-12
+}
+set cells [expr {[llength $::argv] ? $::argv : [dict keys $highs]}]
+foreach cell $cells {
+    if {![dict exists $highs $cell]} {
+        error "max_capacitance.tcl: no bracket for $cell; cells: [join [dict keys $highs] {, }]"
+    }
+    set high [dict get $highs $cell]
     set truth [::stray_ledger::char::truth max_capacitance $cell]
     set items {}
     foreach arc [::stray_ledger::char::arcs max_capacitance $cell $truth] {

@@ -670,12 +670,12 @@ proc ::stray_ledger::char::run_pool {dir jobs} {
 }
 
 # every figure of one cell
-proc ::stray_ledger::char::cell_data {cmd cell} {
+proc ::stray_ledger::char::cell_data {cmd cell {sample 0}} {
     variable max_slew
     variable max_slew_tol
     set kit [need $cmd kit]
     set vdd [dict get $kit vdd]
-    set ax [grid::table_axes $cell]
+    set ax [sample_axes [grid::table_axes $cell] [sample_spec $cell $sample]]
     set slews [dict get $ax slew]
     set loads [dict get $ax load]
     set truth [truth $cmd $cell]
@@ -897,6 +897,57 @@ proc ::stray_ledger::char::lef_area {cmd cell} {
 }
 
 # ------------------------------------------------------------------------------------------
+# CI's sample
+# ------------------------------------------------------------------------------------------
+
+# sample subset of a cell
+#
+# A cell whose grid entry has no sample key runs its whole grid in CI's sample too.
+proc ::stray_ledger::char::sample_spec {cell sample} {
+    set g [grid::cell $cell]
+    if {!$sample || ![dict exists $g sample]} { return {} }
+    return [dict get $g sample]
+}
+
+# axes cut to the sample's indices
+proc ::stray_ledger::char::sample_axes {axes spec} {
+    if {![dict size $spec]} { return $axes }
+    set out [dict create]
+    foreach axis {slew load} {
+        set values [dict get $axes $axis]
+        set picked {}
+        foreach i [dict get $spec $axis] {
+            if {![string is integer -strict $i] || $i < 0 || $i >= [llength $values]} {
+                fail "characterise: the sample's $axis index '$i' is outside the grid's [llength $values] points"
+            }
+            lappend picked [lindex $values $i]
+        }
+        dict set out $axis $picked
+    }
+    return $out
+}
+
+# combinational cell data cut to the sample
+#
+# What cell_data returns in the sample, so that write_liberty -sample 1 writes the
+# committed side of CI's sample from the run that wrote the library.
+proc ::stray_ledger::char::table_slice {d spec} {
+    set slews [dict get $spec slew]
+    set loads [dict get $spec load]
+    dict set d axes [sample_axes [dict get $d axes] $spec]
+    set arcs {}
+    foreach arc [dict get $d arcs] {
+        dict for {name rows} [dict get $arc tables] {
+            set cut [lmap i $slews { set row [lindex $rows $i]; lmap j $loads { lindex $row $j } }]
+            dict set arc tables $name $cut
+        }
+        lappend arcs $arc
+    }
+    dict set d arcs $arcs
+    return $d
+}
+
+# ------------------------------------------------------------------------------------------
 # characterise
 # ------------------------------------------------------------------------------------------
 
@@ -922,7 +973,7 @@ proc ::stray_ledger::characterise {args} {
         if {[dict exists [grid::cell $cell] clock]} {
             set d [char::ff_cell_data $cmd $cell [dict get $o sample]]
         } else {
-            set d [char::cell_data $cmd $cell]
+            set d [char::cell_data $cmd $cell [dict get $o sample]]
         }
         dict set ::stray_ledger::S characterise $cell [dict merge $d [dict create stamp [stamp]]]
         lappend data $d
@@ -1122,8 +1173,11 @@ proc ::stray_ledger::write_liberty {args} {
         }
         set d [dict get $S characterise $cell]
         check_stamp $cmd "characterisation of $cell" $d
-        if {[dict get $o sample] && [dict exists $d ff]} {
-            set d [char::ff_slice $d [dict get [grid::cell $cell] sample]]
+        set spec [char::sample_spec $cell [dict get $o sample]]
+        if {[dict size $spec] && [dict exists $d ff]} {
+            set d [char::ff_slice $d $spec]
+        } elseif {[dict size $spec]} {
+            set d [char::table_slice $d $spec]
         }
         lappend data $d
     }

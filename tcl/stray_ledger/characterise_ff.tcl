@@ -252,10 +252,17 @@ proc ::stray_ledger::char::clkq_inputs {cell qdir clk_slew load} {
     variable ff_init_slew
     variable ff_t_set
     set g [grid::cell $cell]
+    set clk [dict get $g clock]
     set d0 [expr {$qdir eq "rise" ? 0 : 1}]
-    return [dict create [dict get $g clock] [list 0 [list [list $ff_t_init $ff_init_slew] \
+    set inputs [dict create $clk [list 0 [list [list $ff_t_init $ff_init_slew] \
                 [list [expr {$ff_t_init + $ff_init_width}] $ff_init_slew] [list [clkq_t_meas $cell $clk_slew $load] $clk_slew]]] \
-        D [list $d0 [list [list $ff_t_set $ff_init_slew]]] SCD {0 {}} SCE {0 {}}]
+        D [list $d0 [list [list $ff_t_set $ff_init_slew]]]]
+
+    # other data pins low
+    foreach pin [dict get [spice::cell_pins characterise $cell] inputs] {
+        if {![dict exists $inputs $pin]} { dict set inputs $pin {0 {}} }
+    }
+    return $inputs
 }
 
 # char::clkq_t_meas CELL CLK_SLEW LOAD: the 50% crossing of a CLK to Q deck's measured
@@ -829,7 +836,7 @@ proc ::stray_ledger::char::ff_cell_data {cmd cell {sample 0}} {
     variable max_slew
     variable max_slew_tol
     variable ff_sample
-    set ff_sample [expr {$sample ? [dict get [grid::cell $cell] sample] : {}}]
+    set ff_sample [sample_spec $cell $sample]
     set g [grid::cell $cell]
     set clk [dict get $g clock]
     set dir [out_dir characterise $cell]

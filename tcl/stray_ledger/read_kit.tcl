@@ -8,7 +8,7 @@
 # The cells' netlists are the kit's layout extracted with its capacitance (architecture.md,
 # Cells in every simulation): every signoff configuration of the project sets
 # parasitics = "c", and outside signoff read_kit includes build/extracted/CELL.spice, one
-# file a cell, for the six cells of the plan (extracted_cells below). Those files are
+# file a cell, for the eight cells of the plan (extracted_cells below). Those files are
 # written by
 #
 #   signoff extract signoff/sky130_cells.toml CELL ...
@@ -35,6 +35,7 @@ namespace eval ::stray_ledger {
     variable extracted_cells {
         sky130_fd_sc_hd__inv_4 sky130_fd_sc_hd__clkbuf_8 sky130_fd_sc_hd__nand3_1
         sky130_fd_sc_hd__a221oi_1 sky130_fd_sc_hd__mux2i_2 sky130_fd_sc_hd__sdfxtp_1
+        sky130_fd_sc_hd__nand2_1 sky130_fd_sc_hd__dfxtp_1
     }
     # The configuration whose cells `signoff extract` extracts.
     variable extract_config signoff/sky130_cells.toml
