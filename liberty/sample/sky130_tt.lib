@@ -1,13 +1,13 @@
 /*
- * sky130_tt.lib: NLDM Liberty of 2 sky130_fd_sc_hd cell(s) at sky130A corner tt (1.80 V, 25 C),
+ * sky130_tt.lib: NLDM Liberty of 4 sky130_fd_sc_hd cell(s) at sky130A corner tt (1.80 V, 25 C),
  * from stray-ledger's own ngspice runs. Generated file: made by characterise (tcl/stray_ledger/characterise.tcl); do not edit.
- * Made by: bin/stray-ledger liberty/characterise_tt.tcl at commit 652652f (CI's sample: these cells of liberty/sky130_tt.lib, from the same run, sdfxtp_1 on its sample's subset of the grid)
+ * Made by: bin/stray-ledger liberty/characterise_tt.tcl at commit c00b436 (CI's sample: these cells of liberty/sky130_tt.lib from the same run, each on its sample's subset of the grid)
  * Cells: the kit's layout extracted with its capacitance (signoff extract), with the models of
  * libs.tech/combined. Delay from the input's 50% to the output's 50%; transition 20-80%;
  * the input a straight ramp. A delay is the slowest side state's that its when allows.
  * rise_power and fall_power: the supply's energy over the output edge, less the static current's,
  * less C vdd^2 of the load where the supply charges it (pJ). Leakage at gmin 1e-15 S (nW).
- * Grids: liberty/grid.tcl. Cells: sky130_fd_sc_hd__inv_4, sky130_fd_sc_hd__sdfxtp_1.
+ * Grids: liberty/grid.tcl. Cells: sky130_fd_sc_hd__inv_4, sky130_fd_sc_hd__nand2_1, sky130_fd_sc_hd__clkbuf_8, sky130_fd_sc_hd__dfxtp_1.
  */
 library ("stray_ledger_sky130_fd_sc_hd__tt_025C_1v80") {
     technology ("cmos");
@@ -59,29 +59,53 @@ library ("stray_ledger_sky130_fd_sc_hd__tt_025C_1v80") {
         index_1 ("0.01, 0.0174497, 0.0304492, 0.0531329, 0.0927154, 0.161785, 0.282311, 0.492624, 0.859614, 1.5");
         index_2 ("0.0005, 0.0010915, 0.00238274, 0.0052015, 0.0113549, 0.0247876, 0.0541112, 0.118125, 0.257865, 0.562919");
     }
-    lu_table_template ("del_sdfxtp_1") {
+    lu_table_template ("del_nand2_1") {
         variable_1 : input_net_transition;
         variable_2 : total_output_net_capacitance;
         index_1 ("0.01, 0.161785, 1.5");
-        index_2 ("0.0005, 0.0115124, 0.141555");
+        index_2 ("0.0005, 0.011406, 0.139209");
     }
-    power_lut_template ("pwr_sdfxtp_1") {
+    power_lut_template ("pwr_nand2_1") {
         variable_1 : input_transition_time;
         variable_2 : total_output_net_capacitance;
         index_1 ("0.01, 0.161785, 1.5");
-        index_2 ("0.0005, 0.0115124, 0.141555");
+        index_2 ("0.0005, 0.011406, 0.139209");
     }
-    lu_table_template ("con_sdfxtp_1") {
+    lu_table_template ("del_clkbuf_8") {
+        variable_1 : input_net_transition;
+        variable_2 : total_output_net_capacitance;
+        index_1 ("0.01, 0.161785, 1.5");
+        index_2 ("0.0005, 0.0365605, 1.13304");
+    }
+    power_lut_template ("pwr_clkbuf_8") {
+        variable_1 : input_transition_time;
+        variable_2 : total_output_net_capacitance;
+        index_1 ("0.01, 0.161785, 1.5");
+        index_2 ("0.0005, 0.0365605, 1.13304");
+    }
+    lu_table_template ("del_dfxtp_1") {
+        variable_1 : input_net_transition;
+        variable_2 : total_output_net_capacitance;
+        index_1 ("0.01, 0.161785, 1.5");
+        index_2 ("0.0005, 0.0115117, 0.141539");
+    }
+    power_lut_template ("pwr_dfxtp_1") {
+        variable_1 : input_transition_time;
+        variable_2 : total_output_net_capacitance;
+        index_1 ("0.01, 0.161785, 1.5");
+        index_2 ("0.0005, 0.0115117, 0.141539");
+    }
+    lu_table_template ("con_dfxtp_1") {
         variable_1 : constrained_pin_transition;
         variable_2 : related_pin_transition;
         index_1 ("0.01");
         index_2 ("0.01");
     }
-    lu_table_template ("mpw_sdfxtp_1") {
+    lu_table_template ("mpw_dfxtp_1") {
         variable_1 : related_pin_transition;
         index_1 ("0.01");
     }
-    power_lut_template ("pwr_in_sdfxtp_1") {
+    power_lut_template ("pwr_in_dfxtp_1") {
         variable_1 : input_transition_time;
         index_1 ("0.01");
     }
@@ -224,24 +248,289 @@ library ("stray_ledger_sky130_fd_sc_hd__tt_025C_1v80") {
             }
         }
     }
-    cell ("sky130_fd_sc_hd__sdfxtp_1") {
-        area : 26.2752;
-        cell_leakage_power : 0.0174455;
+    cell ("sky130_fd_sc_hd__nand2_1") {
+        area : 3.7536;
+        cell_leakage_power : 0.00145377;
         leakage_power () {
-            when : "!CLK&!D&!SCD&!SCE&!Q";
-            value : 0.0173859;
+            when : "!A&!B";
+            value : 2.11081e-05;
         }
         leakage_power () {
-            when : "!CLK&!D&!SCD&!SCE&Q";
-            value : 0.0151362;
+            when : "!A&B";
+            value : 0.000208184;
         }
         leakage_power () {
-            when : "!CLK&D&!SCD&!SCE&!Q";
-            value : 0.0211866;
+            when : "A&!B";
+            value : 0.000165692;
         }
         leakage_power () {
-            when : "!CLK&D&!SCD&!SCE&Q";
-            value : 0.0160731;
+            when : "A&B";
+            value : 0.0054201;
+        }
+        pg_pin ("VGND") {
+            pg_type : primary_ground;
+            voltage_name : "VGND";
+        }
+        pg_pin ("VNB") {
+            pg_type : pwell;
+            physical_connection : device_layer;
+            voltage_name : "VNB";
+        }
+        pg_pin ("VPB") {
+            pg_type : nwell;
+            physical_connection : device_layer;
+            voltage_name : "VPB";
+        }
+        pg_pin ("VPWR") {
+            pg_type : primary_power;
+            voltage_name : "VPWR";
+        }
+        pin ("A") {
+            direction : input;
+            capacitance : 0.00248328;
+            rise_capacitance : 0.00248291;
+            fall_capacitance : 0.00248365;
+            max_transition : 1.5;
+            related_power_pin : "VPWR";
+            related_ground_pin : "VGND";
+        }
+        pin ("B") {
+            direction : input;
+            capacitance : 0.00241503;
+            rise_capacitance : 0.00242677;
+            fall_capacitance : 0.00240329;
+            max_transition : 1.5;
+            related_power_pin : "VPWR";
+            related_ground_pin : "VGND";
+        }
+        pin ("Y") {
+            direction : output;
+            function : "!A | !B";
+            max_capacitance : 0.139209;
+            max_transition : 1.5;
+            related_power_pin : "VPWR";
+            related_ground_pin : "VGND";
+            timing () {
+                related_pin : "A";
+                timing_sense : negative_unate;
+                timing_type : combinational;
+                when : "B";
+                cell_rise ("del_nand2_1") {
+                    index_1 ("0.01, 0.161785, 1.5");
+                    index_2 ("0.0005, 0.011406, 0.139209");
+                    values ("0.0287905, 0.111448, 1.05247", \
+                            "0.0849379, 0.179557, 1.12295", \
+                            "0.307883, 0.60984, 1.74868");
+                }
+                cell_fall ("del_nand2_1") {
+                    index_1 ("0.01, 0.161785, 1.5");
+                    index_2 ("0.0005, 0.011406, 0.139209");
+                    values ("0.0223624, 0.0816122, 0.765482", \
+                            "0.0499531, 0.13458, 0.819061", \
+                            "0.0187706, 0.288692, 1.29882");
+                }
+                rise_transition ("del_nand2_1") {
+                    index_1 ("0.01, 0.161785, 1.5");
+                    index_2 ("0.0005, 0.011406, 0.139209");
+                    values ("0.0239368, 0.138337, 1.47881", \
+                            "0.0474794, 0.140318, 1.47881", \
+                            "0.182197, 0.377778, 1.49203");
+                }
+                fall_transition ("del_nand2_1") {
+                    index_1 ("0.01, 0.161785, 1.5");
+                    index_2 ("0.0005, 0.011406, 0.139209");
+                    values ("0.0172317, 0.095305, 1.00955", \
+                            "0.0403858, 0.10562, 1.00954", \
+                            "0.163636, 0.332032, 1.09989");
+                }
+            }
+            internal_power () {
+                related_pin : "A";
+                when : "B";
+                rise_power ("pwr_nand2_1") {
+                    index_1 ("0.01, 0.161785, 1.5");
+                    index_2 ("0.0005, 0.011406, 0.139209");
+                    values ("0.00772238, 0.00824888, 0.00835877", \
+                            "0.00709988, 0.0074828, 0.00823456", \
+                            "0.00922513, 0.00832663, 0.00780435");
+                }
+                fall_power ("pwr_nand2_1") {
+                    index_1 ("0.01, 0.161785, 1.5");
+                    index_2 ("0.0005, 0.011406, 0.139209");
+                    values ("6.6742e-05, 0.000300057, 0.000342583", \
+                            "-0.000632771, -0.000155478, 0.000279985", \
+                            "0.0013123, 0.000349756, 0.000121031");
+                }
+            }
+            timing () {
+                related_pin : "B";
+                timing_sense : negative_unate;
+                timing_type : combinational;
+                when : "A";
+                cell_rise ("del_nand2_1") {
+                    index_1 ("0.01, 0.161785, 1.5");
+                    index_2 ("0.0005, 0.011406, 0.139209");
+                    values ("0.0377686, 0.119453, 1.06051", \
+                            "0.101279, 0.188886, 1.13102", \
+                            "0.366675, 0.635927, 1.75818");
+                }
+                cell_fall ("del_nand2_1") {
+                    index_1 ("0.01, 0.161785, 1.5");
+                    index_2 ("0.0005, 0.011406, 0.139209");
+                    values ("0.0263066, 0.0852862, 0.769098", \
+                            "0.055191, 0.13073, 0.816176", \
+                            "0.0360442, 0.281632, 1.2167");
+                }
+                rise_transition ("del_nand2_1") {
+                    index_1 ("0.01, 0.161785, 1.5");
+                    index_2 ("0.0005, 0.011406, 0.139209");
+                    values ("0.031642, 0.146352, 1.48745", \
+                            "0.0505378, 0.147597, 1.48745", \
+                            "0.190856, 0.381109, 1.50004");
+                }
+                fall_transition ("del_nand2_1") {
+                    index_1 ("0.01, 0.161785, 1.5");
+                    index_2 ("0.0005, 0.011406, 0.139209");
+                    values ("0.0172384, 0.0953048, 1.00956", \
+                            "0.033624, 0.101246, 1.00956", \
+                            "0.152092, 0.27747, 1.06598");
+                }
+            }
+            internal_power () {
+                related_pin : "B";
+                when : "A";
+                rise_power ("pwr_nand2_1") {
+                    index_1 ("0.01, 0.161785, 1.5");
+                    index_2 ("0.0005, 0.011406, 0.139209");
+                    values ("0.0103193, 0.0105139, 0.010649", \
+                            "0.00980262, 0.0100806, 0.0105299", \
+                            "0.0117186, 0.0110504, 0.010448");
+                }
+                fall_power ("pwr_nand2_1") {
+                    index_1 ("0.01, 0.161785, 1.5");
+                    index_2 ("0.0005, 0.011406, 0.139209");
+                    values ("0.000135046, 0.000297683, 0.000328928", \
+                            "-0.000527728, -7.99096e-05, 0.000277951", \
+                            "0.000528949, -3.30881e-06, 9.18749e-05");
+                }
+            }
+        }
+    }
+    cell ("sky130_fd_sc_hd__clkbuf_8") {
+        area : 13.7632;
+        cell_leakage_power : 0.0138393;
+        leakage_power () {
+            when : "!A";
+            value : 0.0217959;
+        }
+        leakage_power () {
+            when : "A";
+            value : 0.00588262;
+        }
+        pg_pin ("VGND") {
+            pg_type : primary_ground;
+            voltage_name : "VGND";
+        }
+        pg_pin ("VNB") {
+            pg_type : pwell;
+            physical_connection : device_layer;
+            voltage_name : "VNB";
+        }
+        pg_pin ("VPB") {
+            pg_type : nwell;
+            physical_connection : device_layer;
+            voltage_name : "VPB";
+        }
+        pg_pin ("VPWR") {
+            pg_type : primary_power;
+            voltage_name : "VPWR";
+        }
+        pin ("A") {
+            direction : input;
+            capacitance : 0.00424785;
+            rise_capacitance : 0.00424819;
+            fall_capacitance : 0.00424751;
+            max_transition : 1.5;
+            related_power_pin : "VPWR";
+            related_ground_pin : "VGND";
+        }
+        pin ("X") {
+            direction : output;
+            function : "A";
+            max_capacitance : 1.13304;
+            max_transition : 1.5;
+            related_power_pin : "VPWR";
+            related_ground_pin : "VGND";
+            timing () {
+                related_pin : "A";
+                timing_sense : positive_unate;
+                timing_type : combinational;
+                cell_rise ("del_clkbuf_8") {
+                    index_1 ("0.01, 0.161785, 1.5");
+                    index_2 ("0.0005, 0.0365605, 1.13304");
+                    values ("0.0824826, 0.126016, 1.13817", \
+                            "0.138046, 0.181488, 1.19394", \
+                            "0.289612, 0.363289, 1.38242");
+                }
+                cell_fall ("del_clkbuf_8") {
+                    index_1 ("0.01, 0.161785, 1.5");
+                    index_2 ("0.0005, 0.0365605, 1.13304");
+                    values ("0.104865, 0.14484, 0.856756", \
+                            "0.174141, 0.213877, 0.92606", \
+                            "0.555931, 0.621686, 1.35173");
+                }
+                rise_transition ("del_clkbuf_8") {
+                    index_1 ("0.01, 0.161785, 1.5");
+                    index_2 ("0.0005, 0.0365605, 1.13304");
+                    values ("0.0209512, 0.0650664, 1.49894", \
+                            "0.0223997, 0.065467, 1.49894", \
+                            "0.0590435, 0.0999187, 1.49982");
+                }
+                fall_transition ("del_clkbuf_8") {
+                    index_1 ("0.01, 0.161785, 1.5");
+                    index_2 ("0.0005, 0.0365605, 1.13304");
+                    values ("0.0222063, 0.0524899, 0.96973", \
+                            "0.0222468, 0.0526408, 0.969715", \
+                            "0.0566857, 0.0905169, 0.971281");
+                }
+            }
+            internal_power () {
+                related_pin : "A";
+                rise_power ("pwr_clkbuf_8") {
+                    index_1 ("0.01, 0.161785, 1.5");
+                    index_2 ("0.0005, 0.0365605, 1.13304");
+                    values ("0.0397799, 0.0427539, 0.0462311", \
+                            "0.0385342, 0.0405838, 0.0448631", \
+                            "0.0418857, 0.041294, 0.045133");
+                }
+                fall_power ("pwr_clkbuf_8") {
+                    index_1 ("0.01, 0.161785, 1.5");
+                    index_2 ("0.0005, 0.0365605, 1.13304");
+                    values ("0.0500368, 0.0538442, 0.0578976", \
+                            "0.0489592, 0.0520484, 0.0567706", \
+                            "0.0529175, 0.0522153, 0.0576871");
+                }
+            }
+        }
+    }
+    cell ("sky130_fd_sc_hd__dfxtp_1") {
+        area : 20.0192;
+        cell_leakage_power : 0.0168222;
+        leakage_power () {
+            when : "!CLK&!D&!Q";
+            value : 0.0173019;
+        }
+        leakage_power () {
+            when : "!CLK&!D&Q";
+            value : 0.0150588;
+        }
+        leakage_power () {
+            when : "!CLK&D&!Q";
+            value : 0.0200375;
+        }
+        leakage_power () {
+            when : "!CLK&D&Q";
+            value : 0.0148907;
         }
         pg_pin ("VGND") {
             pg_type : primary_ground;
@@ -263,132 +552,92 @@ library ("stray_ledger_sky130_fd_sc_hd__tt_025C_1v80") {
         }
         ff ("IQ","IQ_N") {
             clocked_on : "CLK";
-            next_state : "(D&!SCE) | (SCD&SCE)";
+            next_state : "D";
         }
         pin ("CLK") {
             direction : input;
             clock : true;
-            capacitance : 0.00203699;
-            rise_capacitance : 0.00203688;
-            fall_capacitance : 0.00203711;
+            capacitance : 0.00203686;
+            rise_capacitance : 0.00203678;
+            fall_capacitance : 0.00203694;
             max_transition : 1.5;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
             internal_power () {
-                rise_power ("pwr_in_sdfxtp_1") {
+                rise_power ("pwr_in_dfxtp_1") {
                     index_1 ("0.01");
-                    values ("0.0192457");
+                    values ("0.0186078");
                 }
-                fall_power ("pwr_in_sdfxtp_1") {
+                fall_power ("pwr_in_dfxtp_1") {
                     index_1 ("0.01");
-                    values ("0.0307515");
+                    values ("0.0312126");
                 }
             }
             timing () {
                 related_pin : "CLK";
                 timing_type : min_pulse_width;
-                rise_constraint ("mpw_sdfxtp_1") {
+                rise_constraint ("mpw_dfxtp_1") {
                     index_1 ("0.01");
-                    values ("0.1601");
+                    values ("0.161564");
                 }
-                fall_constraint ("mpw_sdfxtp_1") {
+                fall_constraint ("mpw_dfxtp_1") {
                     index_1 ("0.01");
-                    values ("0.2621");
+                    values ("0.234526");
                 }
             }
         }
         pin ("D") {
             direction : input;
             nextstate_type : data;
-            capacitance : 0.00179808;
-            rise_capacitance : 0.00179788;
-            fall_capacitance : 0.00179828;
+            capacitance : 0.00182923;
+            rise_capacitance : 0.0018291;
+            fall_capacitance : 0.00182936;
             max_transition : 1.5;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
             internal_power () {
-                rise_power ("pwr_in_sdfxtp_1") {
+                rise_power ("pwr_in_dfxtp_1") {
                     index_1 ("0.01");
-                    values ("0.00343733");
+                    values ("0.00646973");
                 }
-                fall_power ("pwr_in_sdfxtp_1") {
+                fall_power ("pwr_in_dfxtp_1") {
                     index_1 ("0.01");
-                    values ("0.00843793");
+                    values ("0.0115305");
                 }
             }
             timing () {
                 related_pin : "CLK";
                 timing_type : setup_rising;
-                rise_constraint ("con_sdfxtp_1") {
+                rise_constraint ("con_dfxtp_1") {
                     index_1 ("0.01");
                     index_2 ("0.01");
-                    values ("0.135449");
+                    values ("0.0733073");
                 }
-                fall_constraint ("con_sdfxtp_1") {
+                fall_constraint ("con_dfxtp_1") {
                     index_1 ("0.01");
                     index_2 ("0.01");
-                    values ("0.207324");
+                    values ("0.113924");
                 }
             }
             timing () {
                 related_pin : "CLK";
                 timing_type : hold_rising;
-                rise_constraint ("con_sdfxtp_1") {
+                rise_constraint ("con_dfxtp_1") {
                     index_1 ("0.01");
                     index_2 ("0.01");
-                    values ("-0.077181");
+                    values ("-0.0313232");
                 }
-                fall_constraint ("con_sdfxtp_1") {
+                fall_constraint ("con_dfxtp_1") {
                     index_1 ("0.01");
                     index_2 ("0.01");
-                    values ("-0.0915934");
-                }
-            }
-        }
-        pin ("SCD") {
-            direction : input;
-            nextstate_type : scan_in;
-            capacitance : 0.00168229;
-            rise_capacitance : 0.00168894;
-            fall_capacitance : 0.00167563;
-            max_transition : 1.5;
-            related_power_pin : "VPWR";
-            related_ground_pin : "VGND";
-            internal_power () {
-                rise_power ("pwr_in_sdfxtp_1") {
-                    index_1 ("0.01");
-                    values ("0.00342072");
-                }
-                fall_power ("pwr_in_sdfxtp_1") {
-                    index_1 ("0.01");
-                    values ("0.011107");
-                }
-            }
-        }
-        pin ("SCE") {
-            direction : input;
-            nextstate_type : scan_enable;
-            capacitance : 0.00375349;
-            rise_capacitance : 0.00373402;
-            fall_capacitance : 0.00377295;
-            max_transition : 1.5;
-            related_power_pin : "VPWR";
-            related_ground_pin : "VGND";
-            internal_power () {
-                rise_power ("pwr_in_sdfxtp_1") {
-                    index_1 ("0.01");
-                    values ("0.0067362");
-                }
-                fall_power ("pwr_in_sdfxtp_1") {
-                    index_1 ("0.01");
-                    values ("0.01869");
+                    values ("-0.0335693");
                 }
             }
         }
         pin ("Q") {
             direction : output;
             function : "IQ";
-            max_capacitance : 0.141555;
+            max_capacitance : 0.141539;
             max_transition : 1.5;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
@@ -396,50 +645,50 @@ library ("stray_ledger_sky130_fd_sc_hd__tt_025C_1v80") {
                 related_pin : "CLK";
                 timing_type : rising_edge;
                 timing_sense : non_unate;
-                cell_rise ("del_sdfxtp_1") {
+                cell_rise ("del_dfxtp_1") {
                     index_1 ("0.01, 0.161785, 1.5");
-                    index_2 ("0.0005, 0.0115124, 0.141555");
-                    values ("0.27098, 0.35654, 1.3158", \
-                            "0.32508, 0.41064, 1.3698", \
-                            "0.49241, 0.57795, 1.5372");
+                    index_2 ("0.0005, 0.0115117, 0.141539");
+                    values ("0.27175, 0.35737, 1.3166", \
+                            "0.32594, 0.41154, 1.3707", \
+                            "0.49391, 0.57949, 1.5387");
                 }
-                cell_fall ("del_sdfxtp_1") {
+                cell_fall ("del_dfxtp_1") {
                     index_1 ("0.01, 0.161785, 1.5");
-                    index_2 ("0.0005, 0.0115124, 0.141555");
-                    values ("0.2858, 0.33374, 0.7537", \
-                            "0.33917, 0.38712, 0.807", \
-                            "0.49864, 0.54659, 0.9665");
+                    index_2 ("0.0005, 0.0115117, 0.141539");
+                    values ("0.28698, 0.33499, 0.7549", \
+                            "0.34006, 0.38808, 0.8081", \
+                            "0.49919, 0.54721, 0.9672");
                 }
-                rise_transition ("del_sdfxtp_1") {
+                rise_transition ("del_dfxtp_1") {
                     index_1 ("0.01, 0.161785, 1.5");
-                    index_2 ("0.0005, 0.0115124, 0.141555");
-                    values ("0.0252578, 0.136783, 1.50002", \
-                            "0.0252629, 0.136783, 1.50001", \
-                            "0.0253954, 0.136802, 1.50002");
+                    index_2 ("0.0005, 0.0115117, 0.141539");
+                    values ("0.0255337, 0.136972, 1.50002", \
+                            "0.0255407, 0.136973, 1.50002", \
+                            "0.0256949, 0.136993, 1.50002");
                 }
-                fall_transition ("del_sdfxtp_1") {
+                fall_transition ("del_dfxtp_1") {
                     index_1 ("0.01, 0.161785, 1.5");
-                    index_2 ("0.0005, 0.0115124, 0.141555");
-                    values ("0.0180593, 0.0620384, 0.605496", \
-                            "0.0180612, 0.0620346, 0.605496", \
-                            "0.0180747, 0.0620426, 0.605487");
+                    index_2 ("0.0005, 0.0115117, 0.141539");
+                    values ("0.0182301, 0.0622013, 0.605548", \
+                            "0.0182313, 0.0622029, 0.605547", \
+                            "0.0182483, 0.0622103, 0.605497");
                 }
             }
             internal_power () {
                 related_pin : "CLK";
-                rise_power ("pwr_sdfxtp_1") {
+                rise_power ("pwr_dfxtp_1") {
                     index_1 ("0.01, 0.161785, 1.5");
-                    index_2 ("0.0005, 0.0115124, 0.141555");
-                    values ("0.0379509, 0.0385724, 0.0390817", \
-                            "0.0371491, 0.0377841, 0.0382931", \
-                            "0.0372639, 0.0378754, 0.0383954");
+                    index_2 ("0.0005, 0.0115117, 0.141539");
+                    values ("0.0373433, 0.0379687, 0.038481", \
+                            "0.0365208, 0.0371611, 0.0376726", \
+                            "0.0365982, 0.0372121, 0.0377406");
                 }
-                fall_power ("pwr_sdfxtp_1") {
+                fall_power ("pwr_dfxtp_1") {
                     index_1 ("0.01, 0.161785, 1.5");
-                    index_2 ("0.0005, 0.0115124, 0.141555");
-                    values ("0.0405577, 0.0412301, 0.0414786", \
-                            "0.0397604, 0.0404423, 0.0406884", \
-                            "0.0402789, 0.0409822, 0.0412208");
+                    index_2 ("0.0005, 0.0115117, 0.141539");
+                    values ("0.0408631, 0.0415611, 0.0418126", \
+                            "0.0400266, 0.0407358, 0.0409866", \
+                            "0.0405047, 0.0412333, 0.0414799");
                 }
             }
         }
