@@ -1,42 +1,29 @@
-# liberty/ff_figures.tcl -- measures the clocked cell sdfxtp_1's figures for liberty/grid.tcl,
-# as liberty/max_capacitance.tcl and liberty/drive_resistance.tcl do for the others, on
-# CLK to Q decks (decks/characterise_constraint.sp): the initial pulse clocks in the value
-# Q leaves, D takes the other at ff_t_set, SCE and SCD low, and the measured CLK edge's 50%
-# crossing is at 50 ns.
-#
-#   bin/stray-ledger liberty/ff_figures.tcl
-#
-#   max_capacitance  the load on Q at which Q's slower 20-80% edge reaches 1.5 ns with a
-#                    1.5 ns CLK edge: bisection in log(load) between 0.5 fF and 300 fF, 20
-#                    steps, both ends simulated first (char::bisect_many)
-#   r_drive, r_fast  from Q's 20-80% slews at max_capacitance / 4 and max_capacitance
-#                    (slew = ln 4 R C), the greatest and least over both Q edges and CLK
-#                    slews of 10 ps and 1.5 ns, ohm
-#   t_intrinsic_10ps, t_intrinsic_1500ps, t_intrinsic
-#                    at 0.5 fF: CLK to Q less half the clock's ramp plus 20 of Q's own time
-#                    constants (its slew / ln 4), the greatest over both Q edges at each
-#                    CLK slew, and the greater of the two, s
-#   edge_10ps, edge_1500ps
-#                    Q's fastest 20-80% edge at 0.5 fF at each CLK slew, s
-#
-# Every deck reads Q 40 ns after the measured edge (every run must find Q at
-# its new rail there, or the script fails). Prints one line of figures; they are copied
-# by hand into liberty/grid.tcl with the date of the run.
+# ==========================================================================================
+# ff_figures.tcl  a flip-flop's figures for grid.tcl
+# ==========================================================================================
+
 read_kit -pdk sky130A -corner tt
+if {[llength $::argv] > 1} { error "ff_figures.tcl: one cell at a time; given [llength $::argv]: $::argv" }
 set cell [expr {[llength $::argv] ? [lindex $::argv 0] : "sky130_fd_sc_hd__sdfxtp_1"}]
 set dir [::stray_ledger::out_dir ff_figures]
-# The measured edge at 50 ns, so that Q has settled after the initial pulse even at the
-# bracket's 300 fF (20 time constants of about 7.6 kohm), and Q read 40 ns after it.
-set t_edge 50e-9
+
+# deck timeline
+# The measured edge stands at 50 ns so that Q has settled after the initial pulse even at
+# the bracket's 300 fF, 20 time constants of about 7.6 kohm.
+set t_edge  50e-9
 set t_check [expr {$t_edge + 40e-9}]
+
+# CLK to Q runs
 proc ::ff_runs {cell t_check dir pts} {
-    # pts: {name qdir clk_slew load}
+    # points: name, Q edge, CLK slew, load
     set jobs {}
     foreach p $pts {
         lassign $p name qdir cs load
         set d0 [expr {$qdir eq "rise" ? 0 : 1}]
         set inputs [dict create CLK [::stray_ledger::char::ff_clk [list [list $::t_edge $cs]]] \
             D [list $d0 [list [list $::stray_ledger::char::ff_t_set 50e-12]]]]
+
+        # other data pins low
         foreach pin [dict get [::stray_ledger::spice::cell_pins ff_figures $cell] inputs] {
             if {![dict exists $inputs $pin]} { dict set inputs $pin {0 {}} }
         }
@@ -49,6 +36,8 @@ proc ::ff_runs {cell t_check dir pts} {
     }
     return $r
 }
+
+# bisection's evaluation
 proc ::ff_eval {cell t_check dir pts} {
     set runs {}
     foreach pt $pts {
@@ -66,9 +55,13 @@ proc ::ff_eval {cell t_check dir pts} {
     }
     return $out
 }
+
+# max_capacitance
 set b [::stray_ledger::char::bisect_many [list [dict create id cmax pass [expr {log(0.5e-15)}] fail [expr {log(300e-15)}]]] \
     20 [list ::ff_eval $cell $t_check $dir]]
 set cmax [expr {exp([dict get $b cmax value])}]
+
+# runs at three loads
 set c0 0.5e-15
 set ca [expr {$cmax / 4.0}]
 set pts {}
@@ -78,6 +71,8 @@ foreach cs {10e-12 1.5e-9} {
     }
 }
 set r [::ff_runs $cell $t_check $dir $pts]
+
+# figures at each CLK slew
 set rs {}
 foreach cs {10e-12 1.5e-9} {
     set ti($cs) 0.0

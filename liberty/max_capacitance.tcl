@@ -1,20 +1,7 @@
-# liberty/max_capacitance.tcl -- measures each characterised cell's max_capacitance for
-# liberty/grid.tcl: the lumped load at which the slower of its output's rise and fall
-# 20-80% slews reaches 1.5 ns, with a 1.5 ns input slew (the slew axis's end), by
-# bisection in log(load), 20 steps, between 0.5 fF and the high end given beside each
-# cell. A cell with several inputs is measured from each input in each side state that
-# sensitises it (char::arcs; a non-unate input in the states of both its arcs), all of a
-# cell's bisections in step (spice::loads_for_slew), and its figure is the least: the load
-# at which its slowest arc reaches 1.5 ns.
-#
-#   bin/stray-ledger liberty/max_capacitance.tcl
-#
-# Cells are simulated as read_kit includes them: the kit's layout extracted with its
-# capacitance (build/extracted/CELL.spice).
-#
-# Prints one line an input and side state (CELL IN OUT STATE max_capacitance F) and one
-# line a cell (CELL OUT max_capacitance F, the least). The figure is copied by hand into
-# liberty/grid.tcl beside the cell, with the date of the run.
+# ==========================================================================================
+# max_capacitance.tcl  max_capacitance of combinational cells for grid.tcl
+# ==========================================================================================
+
 read_kit -pdk sky130A -corner tt
 
 # bracket top per cell
@@ -32,6 +19,8 @@ foreach cell $cells {
         error "max_capacitance.tcl: no bracket for $cell; cells: [join [dict keys $highs] {, }]"
     }
     set high [dict get $highs $cell]
+
+    # every input and side state
     set truth [::stray_ledger::char::truth max_capacitance $cell]
     set items {}
     foreach arc [::stray_ledger::char::arcs max_capacitance $cell $truth] {
@@ -39,8 +28,12 @@ foreach cell $cells {
             lappend items [dict create cell $cell in [dict get $arc pin] out [dict get $arc out] side $side]
         }
     }
+
+    # bisections in step
     set loads [::stray_ledger::spice::loads_for_slew -items $items -slew 1.5e-9 -target 1.5e-9 \
                    -steps 20 -high $high]
+
+    # least over the items
     set least ""
     foreach it $items c $loads {
         set st [::stray_ledger::char::when [dict get $it side]]

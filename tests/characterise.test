@@ -1,10 +1,8 @@
-source [file join [file dirname [info script]] common.tcl]
+# ==========================================================================================
+# characterise.test  characterise's logic, figures, writer and sample
+# ==========================================================================================
 
-# Tests of characterise.tcl: the logic of a cell's truth table (function, arcs), the
-# side-state probe (group_states), a point's figures from its measurements
-# (delay_result), the Liberty writer read back by liberty.tcl, run_pool on small RC decks,
-# the command's option checks and the cell area from the kit's LEF. Hand cases, each
-# with its expected value written out. Run folders go under $SL_OUT (build/tests/out).
+source [file join [file dirname [info script]] common.tcl]
 
 namespace eval ::stray_ledger::char {}
 set ::char_dir [file join $::env(SL_OUT) characterise_test]
@@ -450,5 +448,66 @@ test characterise-10.1 {a leakage run whose log shows the transient operating po
 test characterise-10.2 {a leakage folder with no run.log fails} -body {
     ::stray_ledger::char::leak_converged characterise mux2i A0 [file join $::env(SL_OUT) leak_conv nothing]
 } -returnCodes error -match glob -result {characterise: mux2i leakage at A0: no run.log in *}
+
+# ---------------------------------------------------------------------------------------
+# CI's sample
+
+test characterise-11.1 {sample_spec: nand2_1's subset in the sample, none outside it, none for inv_4, which runs whole} -body {
+    list [::stray_ledger::char::sample_spec sky130_fd_sc_hd__nand2_1 1] \
+         [::stray_ledger::char::sample_spec sky130_fd_sc_hd__nand2_1 0] \
+         [::stray_ledger::char::sample_spec sky130_fd_sc_hd__inv_4 1]
+} -result {{slew {0 5 9} load {0 5 9}} {} {}}
+
+test characterise-11.2 {sample_axes: indices 0, 5 and 9 of 10-point axes pick the first, sixth and last values; more indices keep their order; no subset keeps the axes} -body {
+    set axes [dict create slew {10 11 12 13 14 15 16 17 18 19} load {20 21 22 23 24 25 26 27 28 29}]
+    list [::stray_ledger::char::sample_axes $axes {slew {0 5 9} load {0 5 9}}] \
+         [::stray_ledger::char::sample_axes $axes {slew {0 2 5 9} load {0 5 7 9}}] \
+         [expr {[::stray_ledger::char::sample_axes $axes {}] eq $axes}]
+} -result {{slew {10 15 19} load {20 25 29}} {slew {10 12 15 19} load {20 25 27 29}} 1}
+
+test characterise-11.3 {sample_axes: index 10 of a 10-point axis, index -1 and a garbled index fail, naming the axis} -body {
+    set axes [dict create slew {10 11 12 13 14 15 16 17 18 19} load {20 21 22 23 24 25 26 27 28 29}]
+    lmap spec {{slew {0 5 9 10} load {0 5 9}} {slew {0 5 9} load {-1 0 5 9}} {slew {0 five 5 9} load {0 5 9}}} {
+        list [catch {::stray_ledger::char::sample_axes $axes $spec} m] $m
+    }
+} -result {{1 {characterise: the sample's slew index '10' is outside the grid's 10 points}} {1 {characterise: the sample's load index '-1' is outside the grid's 10 points}} {1 {characterise: the sample's slew index 'five' is outside the grid's 10 points}}}
+
+test characterise-11.4 {sample_axes: a subset without the first, the centre (5 of 10) or the last point fails, naming the index; with all three it passes} -body {
+    set axes [dict create slew {10 11 12 13 14 15 16 17 18 19} load {20 21 22 23 24 25 26 27 28 29}]
+    set out [lmap spec {{slew {1 5 9} load {0 5 9}} {slew {0 5 9} load {0 4 9}} {slew {0 5 8} load {0 5 9}}} {
+        list [catch {::stray_ledger::char::sample_axes $axes $spec} m] $m
+    }]
+    lappend out [dict get [::stray_ledger::char::sample_axes $axes {slew {0 4 5 9} load {0 5 9}}] slew]
+} -result {{1 {characterise: the sample's slew indices {1 5 9} lack 0; a sample keeps the first, centre and last}} {1 {characterise: the sample's load indices {0 4 9} lack 5; a sample keeps the first, centre and last}} {1 {characterise: the sample's slew indices {0 5 8} lack 9; a sample keeps the first, centre and last}} {10 14 15 19}}
+
+# ten by ten, every entry different
+proc hundred_table {offset} {
+    set table {}
+    for {set i 0} {$i < 10} {incr i} {
+        set row {}
+        for {set j 0} {$j < 10} {incr j} { lappend row [expr {$offset + 100 * $i + $j}] }
+        lappend table $row
+    }
+    return $table
+}
+
+test characterise-11.5 {table_slice: every table of every arc cut to rows 0, 5, 9 and columns 0, 5, 9, on tables whose entries all differ; the axes with them} -body {
+    set d [dict create cell c axes [dict create slew {10 11 12 13 14 15 16 17 18 19} load {20 21 22 23 24 25 26 27 28 29}] \
+        arcs [list [dict create pin A tables [dict create cell_rise [hundred_table 0] rise_transition [hundred_table 1000]]] \
+                   [dict create pin B tables [dict create cell_fall [hundred_table 2000]]]]]
+    set cut [::stray_ledger::char::table_slice $d {slew {0 5 9} load {0 5 9}}]
+    list [dict get $cut axes] [dict get [lindex [dict get $cut arcs] 0] tables cell_rise] \
+         [dict get [lindex [dict get $cut arcs] 0] tables rise_transition] \
+         [dict get [lindex [dict get $cut arcs] 1] tables cell_fall]
+} -result {{slew {10 15 19} load {20 25 29}} {{0 5 9} {500 505 509} {900 905 909}} {{1000 1005 1009} {1500 1505 1509} {1900 1905 1909}} {{2000 2005 2009} {2500 2505 2509} {2900 2905 2909}}}
+
+test characterise-11.6 {table_slice and ff_slice: a cell characterised on its sample already fails, naming it; a whole-grid cell (sampled 0) is cut} -body {
+    set d [dict create cell sky130_fd_sc_hd__nand2_1 sampled 1 axes [dict create slew {10 11 12 13 14 15 16 17 18 19} load {20 21 22 23 24 25 26 27 28 29}] \
+        arcs [list [dict create pin A tables [dict create cell_rise [hundred_table 0]]]]]
+    set a [list [catch {::stray_ledger::char::table_slice $d {slew {0 5 9} load {0 5 9}}} m] $m]
+    set b [list [catch {::stray_ledger::char::ff_slice [dict create cell sky130_fd_sc_hd__dfxtp_1 sampled 1] {slew {0 5 9} load {0 5 9} caxis {0}}} m] $m]
+    dict set d sampled 0
+    list $a $b [dict get [::stray_ledger::char::table_slice $d {slew {0 5 9} load {0 5 9}}] axes]
+} -result {{1 {write_liberty: sky130_fd_sc_hd__nand2_1 was characterised on its sample already; -sample 1 cuts a whole grid}} {1 {write_liberty: sky130_fd_sc_hd__dfxtp_1 was characterised on its sample already; -sample 1 cuts a whole grid}} {slew {10 15 19} load {20 25 29}}}
 
 cleanupTests

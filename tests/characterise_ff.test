@@ -1,8 +1,8 @@
-source [file join [file dirname [info script]] common.tcl]
+# ==========================================================================================
+# characterise_ff.test  the clocked part of characterise
+# ==========================================================================================
 
-# tests/characterise_ff.test -- the clocked part of characterise (tcl/stray_ledger/characterise_ff.tcl):
-# the bisection of setup, hold and pulse width, the side state whose constraint is greatest,
-# the next state of sdfxtp_1, and one setup value against a second, finer search.
+source [file join [file dirname [info script]] common.tcl]
 
 # A criterion that holds at and above a threshold T (a setup-like search: pass at the long end).
 proc ::threshold_eval {t pts} {
@@ -61,28 +61,39 @@ test ff-2.4 {pulse_corners: a pulse wider than its ramp is a trapezoid, a narrow
          [lmap v [::stray_ledger::char::pulse_corners 1e-9 40e-12 100e-12 0 1.8] { format %.4g $v }]
 } -result {{0.95 0 1.05 1.8 1.45 1.8 1.55 0} {9.5e-10 0 1.02e-09 1.26 1.09e-09 0}}
 
-test ff-4.1 {ff_axes: in the sample, CLK to Q at slew and load indices 0, 5, 9 and the constraints at the first point; the whole grid otherwise} -body {
-    set ::stray_ledger::char::ff_sample [dict get [::stray_ledger::grid::cell sky130_fd_sc_hd__sdfxtp_1] sample]
-    set a [::stray_ledger::char::ff_axes sky130_fd_sc_hd__sdfxtp_1 table]
-    set c [::stray_ledger::char::ff_axes sky130_fd_sc_hd__sdfxtp_1 caxis]
+test ff-4.1 {ff_axes: dfxtp_1 in the sample, CLK to Q at slew and load indices 0, 5, 9 and the constraints at the first point; the whole grid otherwise} -body {
+    set ::stray_ledger::char::ff_sample [::stray_ledger::char::sample_spec sky130_fd_sc_hd__dfxtp_1 1]
+    set a [::stray_ledger::char::ff_axes sky130_fd_sc_hd__dfxtp_1 table]
+    set c [::stray_ledger::char::ff_axes sky130_fd_sc_hd__dfxtp_1 caxis]
     set ::stray_ledger::char::ff_sample {}
-    set full [::stray_ledger::char::ff_axes sky130_fd_sc_hd__sdfxtp_1 table]
+    set full [::stray_ledger::char::ff_axes sky130_fd_sc_hd__dfxtp_1 table]
     list [llength [dict get $a slew]] [llength [dict get $a load]] \
         [expr {[lindex [dict get $a load] end] == [lindex [dict get $full load] end]}] [lmap v $c { format %.3g $v }] \
         [llength [dict get $full slew]]
 } -result {3 3 1 1e-11 10}
 
-test ff-4.2 {ff_leak_kept: the sample keeps the four states with CLK, SCD and SCE low, and only those} -body {
-    set ::stray_ledger::char::ff_sample [dict get [::stray_ledger::grid::cell sky130_fd_sc_hd__sdfxtp_1] sample]
+test ff-4.2 {ff_leak_kept: dfxtp_1's sample keeps the four states with CLK low, and only those} -body {
+    set ::stray_ledger::char::ff_sample [::stray_ledger::char::sample_spec sky130_fd_sc_hd__dfxtp_1 1]
     set kept 0
-    foreach st [::stray_ledger::char::states {CLK D SCD SCE}] {
+    foreach st [::stray_ledger::char::states {CLK D}] {
         foreach qv {0 1} { incr kept [::stray_ledger::char::ff_leak_kept $st $qv] }
     }
-    set one [::stray_ledger::char::ff_leak_kept {CLK 0 D 1 SCD 0 SCE 0} 1]
-    set other [::stray_ledger::char::ff_leak_kept {CLK 1 D 1 SCD 0 SCE 0} 1]
+    set one [::stray_ledger::char::ff_leak_kept {CLK 0 D 1} 1]
+    set other [::stray_ledger::char::ff_leak_kept {CLK 1 D 1} 1]
     set ::stray_ledger::char::ff_sample {}
-    list $kept $one $other [::stray_ledger::char::ff_leak_kept {CLK 1 D 1 SCD 0 SCE 0} 1]
+    list $kept $one $other [::stray_ledger::char::ff_leak_kept {CLK 1 D 1} 1]
 } -result {4 1 0 1}
+
+test ff-4.4 {ff_axes: a sample whose constraint index is past the constraint axis's 3 points fails, naming it} -body {
+    set ::stray_ledger::char::ff_sample {slew {0 5 9} load {0 5 9} caxis {3}}
+    set r [list [catch {::stray_ledger::char::ff_axes sky130_fd_sc_hd__dfxtp_1 caxis} m] $m]
+    set ::stray_ledger::char::ff_sample {}
+    set r
+} -result {1 {characterise: the sample's caxis index '3' is outside the grid's 3 points}}
+
+test ff-4.3 {sample_spec: sdfxtp_1 has no subset and runs its whole grid, as in the library} -body {
+    ::stray_ledger::char::sample_spec sky130_fd_sc_hd__sdfxtp_1 1
+} -result {}
 
 read_kit -pdk sky130A -corner tt
 set ::ff_dir [file join $::env(SL_OUT) characterise_ff]
@@ -91,6 +102,17 @@ file mkdir $::ff_dir
 test ff-3.1 {next_state of sdfxtp_1, by clocking each of the 8 data states in: (D&!SCE) | (SCD&SCE)} -body {
     dict get [::stray_ledger::char::next_state characterise sky130_fd_sc_hd__sdfxtp_1 [file join $::ff_dir ns]] function
 } -result {(D&!SCE) | (SCD&SCE)}
+
+test ff-3.4 {next_state of dfxtp_1, by clocking each of its 2 data states in: D} -body {
+    dict get [::stray_ledger::char::next_state characterise sky130_fd_sc_hd__dfxtp_1 [file join $::ff_dir ns_dfxtp]] function
+} -result {D}
+
+test ff-3.5 {clkq_inputs: dfxtp_1's deck drives CLK and D only; sdfxtp_1's holds SCD and SCE low with no edge} -body {
+    set plain [::stray_ledger::char::clkq_inputs sky130_fd_sc_hd__dfxtp_1 rise 10e-12 0.5e-15]
+    set scan  [::stray_ledger::char::clkq_inputs sky130_fd_sc_hd__sdfxtp_1 fall 10e-12 0.5e-15]
+    list [lsort [dict keys $plain]] [lindex [dict get $plain D] 0] \
+         [lsort [dict keys $scan]] [lindex [dict get $scan D] 0] [dict get $scan SCD] [dict get $scan SCE]
+} -result {{CLK D} 0 {CLK D SCD SCE} 1 {0 {}} {0 {}}}
 
 test ff-3.2 {one setup value, D rising with SCD and SCE low at 10 ps data and CLK slews, against a second search of 18 steps: within the first's final bracket} -body {
     set ns [dict create pins {D SCD SCE} values {0 0 0 1 1 0 1 1}]

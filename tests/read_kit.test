@@ -1,3 +1,7 @@
+# ==========================================================================================
+# read_kit.test  the kit, its corners and the cells' netlists
+# ==========================================================================================
+
 source [file join [file dirname [info script]] common.tcl]
 
 test read_kit-1 {a kit that is not supported fails and names the kits found} -body {
@@ -69,9 +73,9 @@ test read_kit-10 {netlist_diff: a .subckt with no .ends, an element named twice 
          [catch {::stray_ledger::netlist_diff "* nothing\n" $::nl_a} m3] $m3
 } -result {1 {netlist_diff: netlist a: .subckt inv has no .ends} 1 {netlist_diff: netlist a: element x0 is given twice in inv} 1 {netlist_diff: netlist a holds no .subckt}}
 
-test read_kit-11 {outside signoff the netlists are build/extracted/CELL.spice for the six cells} -body {
+test read_kit-11 {outside signoff the netlists are build/extracted/CELL.spice for the eight cells} -body {
     set k [read_kit -pdk sky130A -corner tt]
     lmap p [dict get $k netlists] { file join [file tail [file dirname $p]] [file tail $p] }
-} -result {extracted/sky130_fd_sc_hd__inv_4.spice extracted/sky130_fd_sc_hd__clkbuf_8.spice extracted/sky130_fd_sc_hd__nand3_1.spice extracted/sky130_fd_sc_hd__a221oi_1.spice extracted/sky130_fd_sc_hd__mux2i_2.spice extracted/sky130_fd_sc_hd__sdfxtp_1.spice}
+} -result {extracted/sky130_fd_sc_hd__inv_4.spice extracted/sky130_fd_sc_hd__clkbuf_8.spice extracted/sky130_fd_sc_hd__nand3_1.spice extracted/sky130_fd_sc_hd__a221oi_1.spice extracted/sky130_fd_sc_hd__mux2i_2.spice extracted/sky130_fd_sc_hd__sdfxtp_1.spice extracted/sky130_fd_sc_hd__nand2_1.spice extracted/sky130_fd_sc_hd__dfxtp_1.spice}
 
 cleanupTests

@@ -909,18 +909,34 @@ proc ::stray_ledger::char::sample_spec {cell sample} {
     return [dict get $g sample]
 }
 
+# values at the sample's indices
+proc ::stray_ledger::char::sample_pick {values indices what} {
+    set picked {}
+    foreach i $indices {
+        if {![string is integer -strict $i] || $i < 0 || $i >= [llength $values]} {
+            fail "characterise: the sample's $what index '$i' is outside the grid's [llength $values] points"
+        }
+        lappend picked [lindex $values $i]
+    }
+    return $picked
+}
+
 # axes cut to the sample's indices
+#
+# Each axis keeps its first, centre and last points, so that the side states' probes
+# (probe_points) and the max_capacitance check fall on the same points as in the library.
 proc ::stray_ledger::char::sample_axes {axes spec} {
     if {![dict size $spec]} { return $axes }
     set out [dict create]
     foreach axis {slew load} {
         set values [dict get $axes $axis]
-        set picked {}
-        foreach i [dict get $spec $axis] {
-            if {![string is integer -strict $i] || $i < 0 || $i >= [llength $values]} {
-                fail "characterise: the sample's $axis index '$i' is outside the grid's [llength $values] points"
+        set indices [dict get $spec $axis]
+        set picked [sample_pick $values $indices $axis]
+        set last [expr {[llength $values] - 1}]
+        foreach i [list 0 [expr {[llength $values] / 2}] $last] {
+            if {$i ni $indices} {
+                fail "characterise: the sample's $axis indices {$indices} lack $i; a sample keeps the first, centre and last"
             }
-            lappend picked [lindex $values $i]
         }
         dict set out $axis $picked
     }
@@ -932,6 +948,9 @@ proc ::stray_ledger::char::sample_axes {axes spec} {
 # What cell_data returns in the sample, so that write_liberty -sample 1 writes the
 # committed side of CI's sample from the run that wrote the library.
 proc ::stray_ledger::char::table_slice {d spec} {
+    if {[dict exists $d sampled] && [dict get $d sampled]} {
+        fail "write_liberty: [dict get $d cell] was characterised on its sample already; -sample 1 cuts a whole grid"
+    }
     set slews [dict get $spec slew]
     set loads [dict get $spec load]
     dict set d axes [sample_axes [dict get $d axes] $spec]
@@ -975,6 +994,7 @@ proc ::stray_ledger::characterise {args} {
         } else {
             set d [char::cell_data $cmd $cell [dict get $o sample]]
         }
+        dict set d sampled [expr {[dict size [char::sample_spec $cell [dict get $o sample]]] > 0}]
         dict set ::stray_ledger::S characterise $cell [dict merge $d [dict create stamp [stamp]]]
         lappend data $d
         dict set stats $cell [dict get $d stats]

@@ -1,58 +1,28 @@
-# characterise_ff.tcl -- the clocked part of characterise: the flip-flop sdfxtp_1.
-#
-# Procs of namespace ::stray_ledger::char used by characterise for a cell that
-# liberty/grid.tcl names as clocked (grid::cell's clock and q keys):
-#
-#   char::bisect_many    bisections with a fixed count of steps, run in step
-#   char::ff_pwl         the PWL text of an input from its first level and its edges
-#   char::clocked_job    one decks/characterise_constraint.sp run
-#   char::clocked_result its figures, checked
-#   char::next_state     the cell's next_state, by clocking every data state in
-#
-# Timeline of every clocked deck (s): CLK starts low and rises at ff_t_init for an initial
-# pulse of ff_init_width that clocks in a known value; every input that is not the one under
-# test takes its level for the measured edge at ff_t_set; the measured CLK edge's 50%
-# crossing is then as late as the deck needs (next_state: ff_t_meas; CLK to Q:
-# clkq_t_meas; setup and hold: late enough that the data edge's earliest start comes after
-# ff_t_set). A constrained input moves relative to that crossing.
-#
-# Limitations
-#
-#   - One clock pin, rising-edge; one output. No reset, set or enable pin.
+# ==========================================================================================
+# characterise_ff.tcl  characterise's rising-edge flip-flops, sdfxtp_1 and dfxtp_1
+# ==========================================================================================
 
 namespace eval ::stray_ledger::char {
-    # The clocked decks' timeline, s.
-    variable ff_t_init 0.2e-9
+    # deck timeline
+    variable ff_t_init     0.2e-9
     variable ff_init_width 0.6e-9
-    variable ff_init_slew 50e-12
-    variable ff_t_set 1.2e-9
-    variable ff_t_meas 3.0e-9
-    # The bisections' count of steps, and the CLK to Q push-out that the constraints allow:
-    # CLK to Q at most (1 + ff_pushout) times its value with a long setup (or hold, or pulse).
-    variable ff_steps 13
+    variable ff_init_slew  50e-12
+    variable ff_t_set      1.2e-9
+    variable ff_t_meas     3.0e-9
+
+    # bisection steps and CLK to Q push-out
+    variable ff_steps   13
     variable ff_pushout 0.10
-    # Q must stand within this share of vdd of a rail to count as that level.
+
+    # rail band, share of vdd
     variable ff_level 0.1
 }
 
-# char::bisect_many SEARCHES STEPS EVAL: bisections with a fixed count of steps, run in
-# step: every search's point of a step goes to EVAL in one call, so that one pool holds
-# them (architecture.md, Characterisation; design review L3).
-#
-#   SEARCHES  a list of dicts {id ID pass X fail X}: pass, the end of the bracket at which
-#             the criterion holds (a long setup), fail, the end at which it does not
-#   STEPS     the count of steps, an integer of 1 or more
-#   EVAL      a command prefix, called as EVAL POINTS with POINTS a list of {ID X}; it
-#             returns a list, in the same order, of dicts {ok 0|1 ...}: ok is 1 where the
-#             criterion holds at X
-#
-# Both ends of every bracket are evaluated first and must fall on opposite sides of the
-# criterion, or the call fails naming the search and what each end gave. Each step then
-# halves every bracket, keeping the end that passes. Returns a dict ID -> {value X width W
-# result R}: value is the last passing point (the constraint, on the safe side), width the
-# final bracket's width, |pass - fail| / 2^STEPS, and result EVAL's dict at value. A
-# non-finite end, two equal ends, an EVAL that returns another count of results or a
-# result without an ok of 0 or 1 fails.
+# ------------------------------------------------------------------------------------------
+# Bisection
+# ------------------------------------------------------------------------------------------
+
+# bisections in step, one pool a step
 proc ::stray_ledger::char::bisect_many {searches steps eval} {
     if {![string is integer -strict $steps] || $steps < 1} {
         fail "characterise: the bisection's step count is '$steps'; it must be an integer of 1 or more"
@@ -105,7 +75,7 @@ proc ::stray_ledger::char::bisect_many {searches steps eval} {
     return $out
 }
 
-# char::bisect_eval EVAL POINTS: EVAL's results, checked: one dict with ok (0 or 1) a point.
+# evaluation results, checked
 proc ::stray_ledger::char::bisect_eval {eval pts} {
     set rs [{*}$eval $pts]
     if {[llength $rs] != [llength $pts]} {
@@ -120,10 +90,11 @@ proc ::stray_ledger::char::bisect_eval {eval pts} {
     return $rs
 }
 
-# char::ff_pwl LEVEL EDGES VDD: the PWL text of an input that starts at LEVEL (0 or 1) and
-# makes the EDGES, a list of {t50 slew} (s), each a straight ramp to the other level whose
-# 50% crossing is at t50 and whose 20-80% slew is slew (0-100% in slew / 0.6), written as
-# 10 collinear segments. Edges must come in order and not overlap, or it fails.
+# ------------------------------------------------------------------------------------------
+# Clocked decks
+# ------------------------------------------------------------------------------------------
+
+# input PWL from its level and edges
 proc ::stray_ledger::char::ff_pwl {level edges vdd} {
     set v [expr {$level ? $vdd : 0.0}]
     set pwl [list 0 [spice::num $v]]
@@ -147,16 +118,7 @@ proc ::stray_ledger::char::ff_pwl {level edges vdd} {
     return [join $pwl { }]
 }
 
-# char::clocked_job CMD CELL NAME INPUTS LOAD QDIR T_CHECK TMAX WHAT ?OPTIONS?: one
-# decks/characterise_constraint.sp run: a dict {name deck expect t_clk t_check load qdir}.
-# INPUTS is a dict PIN -> {LEVEL EDGES} for every input (ff_pwl), the clock's last edge the
-# measured one; QDIR rise or fall, the way Q should move at the measured edge; T_CHECK the
-# time Q's level is read (and the energy window's end). OPTIONS (default the timing
-# tolerances) is the deck's .options line. REF (default the clock) is the input whose last
-# edge is the measured one, or qx (with T_REF) for a deck with no measured edge; T_REF,
-# when given, is the time its measurement starts in place of that edge's start; T_AVG,
-# when given, starts the window of i_avg (default halfway from the edge to T_CHECK). An input's spec may also be {pwl {t v t v ...}}, its corners as
-# given.
+# one characterise_constraint.sp deck
 proc ::stray_ledger::char::clocked_job {cmd cell name inputs load qdir t_check tmax what \
         {options "reltol=1e-4 abstol=1e-14 vntol=1e-7 chgtol=1e-18 method=gear"} {ref ""} {t_ref ""} {t_avg ""}} {
     set kit [need $cmd kit]
@@ -182,8 +144,8 @@ proc ::stray_ledger::char::clocked_job {cmd cell name inputs load qdir t_check t
     }
     if {$ref eq ""} { set ref $clk }
     if {$ref eq "qx"} {
-        # The reference is qx itself, which crosses 50% at t_qx whatever Q does (the
-        # leakage decks, whose clock has no edge near their end).
+        # A leakage deck has no clock edge near its end, so qx, which crosses 50% at t_qx
+        # whatever Q does, is the reference.
         dict set nodemap qx qx
         set t_clk [spice::num $t_ref]
     } elseif {$t_ref ne ""} {
@@ -208,11 +170,7 @@ proc ::stray_ledger::char::clocked_job {cmd cell name inputs load qdir t_check t
         t_check $t_check load $load qdir $qdir]
 }
 
-# char::clocked_result JOB R VDD: a clocked run's figures: dict {started 0|1 captured 0|1
-# delay S slew S energy J}: started, Q at the rail it leaves (within ff_level of vdd) as the
-# edge starts; captured, Q at the rail it should reach at t_check; delay from CLK's 50% to
-# Q's (the qx crossing: t_check when Q never moved); energy, the supply's over the edge
-# less its static current's and, for a rising Q, less the load's C vdd^2.
+# figures of a clocked run
 proc ::stray_ledger::char::clocked_result {job r vdd} {
     variable ff_level
     set rise [expr {[dict get $job qdir] eq "rise"}]
@@ -228,8 +186,7 @@ proc ::stray_ledger::char::clocked_result {job r vdd} {
         energy $energy]
 }
 
-# char::clocked_runs CMD DIR JOBS: the clocked JOBS in one pool; returns name ->
-# clocked_result, with the run's deck path under deck.
+# clocked jobs in one pool
 proc ::stray_ledger::char::clocked_runs {cmd dir jobs} {
     set kit [need $cmd kit]
     set r [run_pool $dir $jobs]
@@ -242,10 +199,11 @@ proc ::stray_ledger::char::clocked_runs {cmd dir jobs} {
     return $out
 }
 
-# char::clkq_inputs CELL QDIR CLK_SLEW LOAD: the inputs of a CLK to Q deck with LOAD on Q:
-# the initial pulse clocks in the value Q leaves (D, with SCE and SCD low), D takes the
-# value Q reaches at ff_t_set, and CLK's measured edge, of 20-80% slew CLK_SLEW, crosses
-# 50% at clkq_t_meas.
+# ------------------------------------------------------------------------------------------
+# CLK to Q inputs and timing
+# ------------------------------------------------------------------------------------------
+
+# CLK to Q deck inputs
 proc ::stray_ledger::char::clkq_inputs {cell qdir clk_slew load} {
     variable ff_t_init
     variable ff_init_width
@@ -265,10 +223,7 @@ proc ::stray_ledger::char::clkq_inputs {cell qdir clk_slew load} {
     return $inputs
 }
 
-# char::clkq_t_meas CELL CLK_SLEW LOAD: the 50% crossing of a CLK to Q deck's measured
-# edge: 1 ns after D settles at ff_t_set, and no sooner than Q has settled after the
-# initial pulse (its edge, the cell's t_intrinsic_10ps and 20 r_drive LOAD, as the
-# windows of char::point_timing); then the edge's half ramp.
+# measured edge's 50% crossing
 proc ::stray_ledger::char::clkq_t_meas {cell clk_slew load} {
     variable ff_t_set
     variable ff_t_init
@@ -277,17 +232,14 @@ proc ::stray_ledger::char::clkq_t_meas {cell clk_slew load} {
     return [expr {max($ff_t_set + 1e-9, $settle) + $clk_slew / 0.6 / 2.0}]
 }
 
-# char::ff_check_time CELL CLK_SLEW LOAD: the time a CLK to Q deck reads Q and ends its
-# energy window: clkq_t_meas, half the clock's ramp, t_intrinsic at CLK_SLEW (linear between
-# the cell's t_intrinsic_10ps and t_intrinsic_1500ps) and 20 r_drive LOAD, as
-# char::point_timing's window.
+# Q read and window end
 proc ::stray_ledger::char::ff_check_time {cell clk_slew load} {
     set g [grid::cell $cell]
     set ti [at_slew $cell t_intrinsic $clk_slew]
     return [expr {[clkq_t_meas $cell $clk_slew $load] + $clk_slew / 0.6 / 2.0 + $ti + 20.0 * [dict get $g r_drive] * $load}]
 }
 
-# char::ff_clk CELL EDGES: the clock input's spec: low, the initial pulse, then EDGES.
+# clock with the initial pulse first
 proc ::stray_ledger::char::ff_clk {edges} {
     variable ff_t_init
     variable ff_init_width
@@ -296,10 +248,11 @@ proc ::stray_ledger::char::ff_clk {edges} {
         [list [expr {$ff_t_init + $ff_init_width}] $ff_init_slew]] $edges]]
 }
 
-# char::next_state CMD CELL DIR: the next state of the clocked cell over its data states:
-# dict {pins {PIN ...} values {v ...} function F}, values over char::states of the data
-# pins (every input but the clock), each read from Q after one rising clock edge with the
-# data held (one deck a state). A Q that is at neither rail fails, naming the deck.
+# ------------------------------------------------------------------------------------------
+# Next state
+# ------------------------------------------------------------------------------------------
+
+# next state by clocking states in
 proc ::stray_ledger::char::next_state {cmd cell dir} {
     variable ff_t_meas
     variable ff_level
@@ -329,21 +282,23 @@ proc ::stray_ledger::char::next_state {cmd cell dir} {
     return [dict create pins $pins values $values function [function $cmd $cell $pins $values]]
 }
 
-# char::ns_value NS LEVELS: the next state at the data levels LEVELS (a dict PIN -> 0|1).
+# next state at data levels
 proc ::stray_ledger::char::ns_value {ns levels} {
     set k 0
     foreach p [dict get $ns pins] { set k [expr {2 * $k + [dict get $levels $p]}] }
     return [lindex [dict get $ns values] $k]
 }
 
-# char::constraint_axes CELL: the constraint grid: n_constraint geometric points from 10 ps
-# to 1.5 ns, for both the data slew and the CLK slew.
+# ------------------------------------------------------------------------------------------
+# Setup and hold
+# ------------------------------------------------------------------------------------------
+
+# constraint axis
 proc ::stray_ledger::char::constraint_axes {cell} {
     return [grid::geometric 10e-12 1.5e-9 [dict get [grid::cell $cell] n_constraint]]
 }
 
-# char::ff_side_states NS PIN: the states of the other data pins at which PIN changes the
-# next state, in char::states order.
+# side states that sensitise a pin
 proc ::stray_ledger::char::ff_side_states {ns pin} {
     set others [lsearch -all -inline -exact -not [dict get $ns pins] $pin]
     set out {}
@@ -355,31 +310,27 @@ proc ::stray_ledger::char::ff_side_states {ns pin} {
     return $out
 }
 
-# char::constraint_job CMD CELL NS KIND PIN EDGE SIDE DSLEW CSLEW LOAD X NAME: the clocked
-# deck of one setup or hold trial (KIND setup|hold) of data pin PIN, its edge EDGE (rise or
-# fall) with the other data pins at SIDE, data slew DSLEW, CLK slew CSLEW and Q's load
-# LOAD, at offset X (s): for setup the data edge's 50% crossing is X before the measured CLK edge's; for
-# hold, X after it, and the value it leaves is the one to capture. Returns clocked_job's
-# dict with kind, q0 and q1 added (Q before and after the edge, 0 or 1).
+# one setup or hold trial
 proc ::stray_ledger::char::constraint_job {cmd cell ns kind pin edge side dslew cslew load x name} {
     variable ff_t_set
     variable ff_init_slew
     set clk [dict get [grid::cell $cell] clock]
     set before [expr {$edge eq "rise" ? 0 : 1}]
     set after [expr {1 - $before}]
-    # The measured CLK edge comes late enough that the data edge, at its earliest (the
-    # setup bracket's passing end, the hold bracket's failing end), starts after ff_t_set.
+    # The measured CLK edge comes late enough that the data edge at its earliest, the setup
+    # bracket's passing end or the hold bracket's failing end, starts after ff_t_set.
     set t_meas [expr {$ff_t_set + 1.1e-9 + ($dslew + $cslew) / 0.6 / 2.0 + $dslew / 0.6}]
     set inputs [dict create $clk [ff_clk [list [list $t_meas $cslew]]]]
     dict for {p v} $side { dict set inputs $p [list $v {}] }
     if {$kind eq "setup"} {
-        # The initial pulse clocks in the value before the edge; the edge comes X before CLK.
+        # setup, data edge before CLK
         set q0 [ns_value $ns [dict merge $side [dict create $pin $before]]]
         set q1 [ns_value $ns [dict merge $side [dict create $pin $after]]]
         dict set inputs $pin [list $before [list [list [expr {$t_meas - $x}] $dslew]]]
     } else {
-        # The initial pulse clocks in the value after the edge; the pin then takes the value
-        # before it, which the measured CLK edge must capture, and leaves it X after CLK.
+        # hold, data edge after CLK
+        # The initial pulse clocks in the value after the edge, so that Q moves only when CLK
+        # captures the one before it.
         set q0 [ns_value $ns [dict merge $side [dict create $pin $after]]]
         set q1 [ns_value $ns [dict merge $side [dict create $pin $before]]]
         dict set inputs $pin [list $after [list [list $ff_t_set $ff_init_slew] [list [expr {$t_meas + $x}] $dslew]]]
@@ -389,19 +340,13 @@ proc ::stray_ledger::char::constraint_job {cmd cell ns kind pin edge side dslew 
     return [dict merge $j [dict create kind $kind q0 $q0 q1 $q1]]
 }
 
-# char::constraint_ends DSLEW CSLEW: the bracket of a setup or hold search, {pass fail}:
-# the data edge 1 ns clear of the CLK edge on the side that holds, and 0.5 ns clear on the
-# other, each besides both edges' half ramps.
+# setup and hold bracket
 proc ::stray_ledger::char::constraint_ends {dslew cslew} {
     set half [expr {($dslew + $cslew) / 0.6 / 2.0}]
     return [list [expr {1e-9 + $half}] [expr {-(0.5e-9 + $half)}]]
 }
 
-# char::constraint_eval CMD DIR JOBINFO REF POINTS: bisect_many's evaluation of setup and
-# hold trials: POINTS {ID X}; JOBINFO ID -> {args of constraint_job but X and NAME}; REF
-# ID -> the CLK to Q delay at the bracket's passing end (constraint_job's arguments but X
-# and NAME, in its order). ok: Q started at q0, captured q1,
-# and its delay is at most (1 + ff_pushout) REF (1.1 REF at the passing end itself).
+# setup and hold evaluation
 proc ::stray_ledger::char::constraint_eval {cmd dir jobinfo ref points} {
     variable ff_pushout
     variable ff_calls
@@ -423,16 +368,11 @@ proc ::stray_ledger::char::constraint_eval {cmd dir jobinfo ref points} {
     }
     return $out
 }
+
+# evaluation call count
 namespace eval ::stray_ledger::char { variable ff_calls 0 }
 
-# char::ff_constraints CMD CELL NS DIR: setup and hold of every data pin, both data edges,
-# over the constraint grid (data slew x CLK slew), each the greatest over the side states
-# that let the pin change the next state. Each is a bisect_many search of ff_steps steps
-# between constraint_ends, after a first run at the passing end gives the reference CLK to
-# Q delay. A search whose final bracket is wider than 1 ps and 1% of its value fails.
-# Returns dict PIN -> {setup|hold -> {rise|fall -> {rows ROWS state {...}}}}, ROWS over
-# the data slew (index_1, constrained_pin_transition) and columns over the CLK slew
-# (index_2, related_pin_transition), s.
+# setup and hold tables
 proc ::stray_ledger::char::ff_constraints {cmd cell ns dir} {
     variable ff_steps
     set ax [ff_axes $cell caxis]
@@ -460,7 +400,7 @@ proc ::stray_ledger::char::ff_constraints {cmd cell ns dir} {
             }
         }
     }
-    # The reference delays, at the passing ends.
+    # reference delays at passing ends
     set ref [dict create]
     set pts [lmap s $searches { list [dict get $s id] [dict get $s pass] }]
     foreach pt $pts r [constraint_eval $cmd $dir $jobinfo $ref $pts] {
@@ -482,7 +422,7 @@ proc ::stray_ledger::char::ff_constraints {cmd cell ns dir} {
         lassign $key pin kind edge i j
         dict set out $pin $kind $edge cell($i,$j) $best
     }
-    # Tables.
+    # tables
     set tables [dict create]
     dict for {pin kinds} $out {
         dict for {kind edges} $kinds {
@@ -500,10 +440,11 @@ proc ::stray_ledger::char::ff_constraints {cmd cell ns dir} {
     return $tables
 }
 
-# char::ff_clkq CMD CELL DIR: CLK to Q on the cell's grid (CLK slew x Q load), both Q
-# edges (clkq_inputs: D carries the value), every point in one pool: dict {rise {cell ROWS
-# transition ROWS power ROWS} fall {...}}, s and J. Each deck reads Q at ff_check_time; a
-# point whose Q did not start at its rail or did not capture fails, naming its deck.
+# ------------------------------------------------------------------------------------------
+# CLK to Q tables
+# ------------------------------------------------------------------------------------------
+
+# CLK to Q on the grid
 proc ::stray_ledger::char::ff_clkq {cmd cell dir} {
     set ax [ff_axes $cell table]
     set g [grid::cell $cell]
@@ -542,13 +483,11 @@ proc ::stray_ledger::char::ff_clkq {cmd cell dir} {
     return $out
 }
 
-# char::ff_pulse_job CMD CELL NS STATE LEVEL CSLEW W NAME: a clocked deck of a CLK pulse of
-# width W (50% to 50%, s), LEVEL high or low, both its edges of 20-80% slew CSLEW, that must
-# still clock in the next state of the data state STATE (Q the opposite before, the data
-# at STATE from ff_t_set). A pulse narrower than its edges' ramp
-# is a triangle that crosses 50% at the same two times but does not reach the other rail.
-# A high pulse starts from CLK low after the initial pulse; a low pulse from CLK high
-# since the initial rising edge, and ends with the rising edge that must capture.
+# ------------------------------------------------------------------------------------------
+# Pulse widths
+# ------------------------------------------------------------------------------------------
+
+# one pulse width trial
 proc ::stray_ledger::char::ff_pulse_job {cmd cell ns state level cslew w name} {
     variable ff_t_set
     variable ff_t_init
@@ -558,7 +497,7 @@ proc ::stray_ledger::char::ff_pulse_job {cmd cell ns state level cslew w name} {
     set vdd [dict get $kit vdd]
     set r [expr {$cslew / 0.6}]
     set ri [expr {$ff_init_slew / 0.6}]
-    # The capturing rising edge's 50% crossing.
+    # capturing edge's 50% crossing
     set t_cap [expr {$ff_t_set + 1.0e-9 + 2.0 * $r + $w}]
     if {$level eq "high"} {
         set corners [list 0 0 [expr {$ff_t_init - $ri / 2}] 0 [expr {$ff_t_init + $ri / 2}] $vdd \
@@ -571,8 +510,7 @@ proc ::stray_ledger::char::ff_pulse_job {cmd cell ns state level cslew w name} {
         set t_ref [expr {$t_cap - $w / 2}]
     }
     set clk [dict get [grid::cell $cell] clock]
-    # The initial pulse clocks in the opposite of the state's next value by D (SCD, SCE
-    # low); the data pins take STATE at ff_t_set.
+    # opposite value clocked in by D
     set q1 [ns_value $ns $state]
     set init [dict create]
     foreach p [dict get $ns pins] { dict set init $p [expr {$p eq "D" ? 1 - $q1 : 0}] }
@@ -588,9 +526,9 @@ proc ::stray_ledger::char::ff_pulse_job {cmd cell ns state level cslew w name} {
         $clk $t_ref]
 }
 
-# char::pulse_corners T50 W RAMP FROM TO: the PWL corners {t v ...} of a pulse from level
-# FROM to TO and back whose first 50% crossing is at T50 and second at T50 + W, each edge a
-# straight ramp of RAMP (0-100%) at full swing; a W below RAMP gives a triangle.
+# pulse corners
+# A width below the ramp gives a triangle with the same 50% crossings, which does not
+# reach the other rail.
 proc ::stray_ledger::char::pulse_corners {t50 w ramp from to} {
     if {$w >= $ramp} {
         return [list [expr {$t50 - $ramp / 2}] $from [expr {$t50 + $ramp / 2}] $to \
@@ -600,11 +538,7 @@ proc ::stray_ledger::char::pulse_corners {t50 w ramp from to} {
     return [list [expr {$t50 - $ramp / 2}] $from [expr {$t50 + $w / 2}] $peak [expr {$t50 + $w + $ramp / 2}] $from]
 }
 
-# char::ff_pulses CMD CELL NS DIR: min_pulse_width of the clock, high and low, at each CLK
-# slew of the constraint axis: the least width at which a pulse still clocks in the next
-# state, with CLK to Q at most (1 + ff_pushout) times its value at a 2 ns pulse, the
-# greatest over the 8 data states (the scan path's included); bisect_many between 2 ns and
-# 1 ps, ff_steps steps. Returns {high {W ...} low {W ...}}, s.
+# min_pulse_width, high and low
 proc ::stray_ledger::char::ff_pulses {cmd cell ns dir} {
     variable ff_steps
     set ax [ff_axes $cell caxis]
@@ -641,7 +575,7 @@ proc ::stray_ledger::char::ff_pulses {cmd cell ns dir} {
     return $out
 }
 
-# char::pulse_eval CMD CELL DIR INFO REF POINTS: bisect_many's evaluation of pulse widths.
+# pulse width evaluation
 proc ::stray_ledger::char::pulse_eval {cmd cell dir info ref points} {
     variable ff_pushout
     variable ff_calls
@@ -663,18 +597,14 @@ proc ::stray_ledger::char::pulse_eval {cmd cell dir info ref points} {
     return $out
 }
 
-# char::ff_leakage CMD CELL NS DIR: leakage_power of every state of the inputs and Q, each
-# from a transient that clocks Q in (the data at D = Q, SCD and SCE low), sets the inputs
-# (with CLK high, after a second rising edge, so that Q holds), holds them 20 us and takes
-# vvpwr's mean current over the last 5 us (i_avg), at gmin 1e-15 S, reltol 1e-5, abstol
-# 1e-16 A and vntol 1e-9 V, a time step of at most 2 ns. The supply current after the
-# inputs settle falls for microseconds (with every input and Q low: 131 pA at 100 ns,
-# 18.9 pA at 1 us, 10.0 pA at 10 us, 9.66 pA the mean over 15 to 20 us; run
-# 2026-12-20): an inner node drifts. An operating point cannot stand in: the latches'
-# state is not set by the inputs, and .nodeset on Q did not choose it. Returns a list of
-# {when W value P}, P = -vdd i_avg (W); the inputs' own current is not counted (the
-# models give the gates none). A Q that did not hold its value, or a leakage not above
-# 0, fails, naming the deck.
+# ------------------------------------------------------------------------------------------
+# Leakage
+# ------------------------------------------------------------------------------------------
+
+# leakage of every state
+# The supply current falls for microseconds after the inputs settle, as an inner node
+# drifts, so each state is held 20 us. An operating point cannot stand in, since the inputs
+# do not set the latches' state and .nodeset on Q did not choose it.
 proc ::stray_ledger::char::ff_leakage {cmd cell ns dir} {
     variable ff_t_init
     variable ff_init_width
@@ -729,15 +659,11 @@ proc ::stray_ledger::char::ff_leakage {cmd cell ns dir} {
     return $out
 }
 
-# char::ff_pin_power CMD CELL NS DIR: the internal energy of each input's own edges with Q
-# not switching, at each slew of the constraint axis, the mean over the states of the
-# other inputs and Q that the edge can be given in: for a data pin every state of the clock,
-# the other data pins and Q (16); for the clock's rising edge the data states whose next
-# state is Q (8), for its falling edge every data state and Q (16). Each deck clocks Q in
-# by D, sets the state (a second rising clock edge first where the clock is to be high),
-# gives the edge, and takes the supply's energy from the edge to 2 ns after it, less the
-# static current's. A deck whose Q moved fails, naming it. Returns dict PIN -> {rise {E
-# ...} fall {E ...}}, J, over the constraint axis.
+# ------------------------------------------------------------------------------------------
+# Input energy
+# ------------------------------------------------------------------------------------------
+
+# input energy with Q held
 proc ::stray_ledger::char::ff_pin_power {cmd cell ns dir} {
     variable ff_t_set
     variable ff_init_slew
@@ -754,7 +680,7 @@ proc ::stray_ledger::char::ff_pin_power {cmd cell ns dir} {
         for {set j 0} {$j < [llength $ax]} {incr j} {
             set sl [lindex $ax $j]
             foreach edge {rise fall} {
-                # The states: {DATA-STATE CLK-LEVEL Q}.
+                # cases: data state, CLK level, Q
                 set cases {}
                 if {$pin eq $clk} {
                     foreach st [states $dpins] {
@@ -826,12 +752,11 @@ proc ::stray_ledger::char::ff_pin_power {cmd cell ns dir} {
     return $res
 }
 
-# char::ff_cell_data CMD CELL: every figure of a clocked cell (liberty/grid.tcl names its
-# clock and q): dict {cell area ff {clocked_on CLK next_state F} clock CLK q Q data_pins
-# {...} inputs {...} caps {...} clkq {rise {cell transition power} fall {...}} constraints
-# {PIN {setup {rise ROWS fall ROWS} hold {...}}} pulses {high {...} low {...}} pin_power
-# {PIN {rise {...} fall {...}}} leakage {...} axes {slew load} caxis {...} max_capacitance
-# F stats {...}}, SI units.
+# ------------------------------------------------------------------------------------------
+# Cell data and Liberty
+# ------------------------------------------------------------------------------------------
+
+# every figure of a clocked cell
 proc ::stray_ledger::char::ff_cell_data {cmd cell {sample 0}} {
     variable max_slew
     variable max_slew_tol
@@ -844,7 +769,7 @@ proc ::stray_ledger::char::ff_cell_data {cmd cell {sample 0}} {
     set pool_before [pool::tally]
     set ns [next_state $cmd $cell $dir]
     set inputs [dict get [spice::cell_pins $cmd $cell] inputs]
-    # Pin capacitances, every other input low, in one pool.
+    # pin capacitances, others low
     set pjobs {}
     foreach pin $inputs {
         set side [dict create]
@@ -860,7 +785,7 @@ proc ::stray_ledger::char::ff_cell_data {cmd cell {sample 0}} {
         dict set caps $pin [spice::pin_capacitance_result $cmd $pj [dict get $pr $name] [file join $dir $name deck.sp]]
     }
     set clkq [ff_clkq $cmd $cell $dir]
-    # max_capacitance: the slower Q slew at the grid's last point.
+    # max_capacitance at the last point
     set worst [expr {max([lindex [dict get $clkq rise transition] end end], [lindex [dict get $clkq fall transition] end end])}]
     set ax [ff_axes $cell table]
     if {abs($worst / $max_slew - 1) > $max_slew_tol} {
@@ -883,9 +808,7 @@ proc ::stray_ledger::char::ff_cell_data {cmd cell {sample 0}} {
         caxis [ff_axes $cell caxis] max_capacitance [lindex [dict get $ax load] end] stats $stats]
 }
 
-# char::ff_liberty_lines D SHORT: the Liberty lines of a clocked cell's data D (ff_cell_data),
-# SHORT its name without the library's prefix; the templates del_SHORT, pwr_SHORT,
-# con_SHORT, mpw_SHORT and pwr_in_SHORT are char::liberty's.
+# Liberty lines of a clocked cell
 proc ::stray_ledger::char::ff_liberty_lines {d short} {
     variable unit
     set tu [dict get $unit time]
@@ -926,7 +849,7 @@ proc ::stray_ledger::char::ff_liberty_lines {d short} {
             }
             lappend L "${ind}    \}"
         } elseif {[dict exists $d constraints $pin]} {
-            # (CI's sample may hold some data pins' constraints only.)
+            # CI's sample may hold some data pins' constraints only.
             foreach kind {setup hold} {
                 lappend L "${ind}    timing () \{" "${ind}        related_pin : \"$clk\";" \
                     "${ind}        timing_type : ${kind}_rising;"
@@ -959,9 +882,8 @@ proc ::stray_ledger::char::ff_liberty_lines {d short} {
     return $L
 }
 
-# char::ff_greatest VALUES: VALUES a list of {KEY VALUE SIDE}, one a side state; returns a
-# dict KEY -> {VALUE SIDE}, the greatest value of each key (the slowest side state's
-# constraint) with its side state; on equal values the first given stays.
+# greatest over side states
+# On equal values the first given stays.
 proc ::stray_ledger::char::ff_greatest {values} {
     set out [dict create]
     foreach it $values {
@@ -971,30 +893,25 @@ proc ::stray_ledger::char::ff_greatest {values} {
     return $out
 }
 
-# ff_sample: the subset of the grid that ff_cell_data runs in CI's sample (grid::cell's
-# sample key: dict {slew IDX load IDX caxis IDX leakage {{PIN level ...} ...}}), or {} for
-# the whole grid.
+# ------------------------------------------------------------------------------------------
+# CI's sample
+# ------------------------------------------------------------------------------------------
+
+# sample subset, empty for the whole grid
 namespace eval ::stray_ledger::char { variable ff_sample {} }
 
-# char::ff_axes CELL WHICH: the axes ff_cell_data runs: WHICH table, dict {slew load}
-# (grid::table_axes), or caxis, the constraint axis; the sample's subset of each when
-# ff_sample is set.
+# axes run, cut to the sample
 proc ::stray_ledger::char::ff_axes {cell which} {
     variable ff_sample
     if {$which eq "table"} {
-        set ax [grid::table_axes $cell]
-        if {![dict size $ff_sample]} { return $ax }
-        return [dict create slew [lmap i [dict get $ff_sample slew] { lindex [dict get $ax slew] $i }] \
-                    load [lmap i [dict get $ff_sample load] { lindex [dict get $ax load] $i }]]
+        return [sample_axes [grid::table_axes $cell] $ff_sample]
     }
     set ax [constraint_axes $cell]
     if {![dict size $ff_sample]} { return $ax }
-    return [lmap i [dict get $ff_sample caxis] { lindex $ax $i }]
+    return [sample_pick $ax [dict get $ff_sample caxis] caxis]
 }
 
-# char::ff_leak_kept STATE QV: the leakage state STATE (inputs) with Q at QV runs: always
-# for the whole grid; in the sample, only the states its leakage list names (each a dict
-# of levels that the state must match, Q included).
+# leakage state kept in the sample
 proc ::stray_ledger::char::ff_leak_kept {st qv} {
     variable ff_sample
     if {![dict size $ff_sample]} { return 1 }
@@ -1009,17 +926,18 @@ proc ::stray_ledger::char::ff_leak_kept {st qv} {
     return 0
 }
 
-# char::ff_slice D SPEC: the clocked cell data D (ff_cell_data, whole grid) cut to the
-# sample's subset SPEC (grid::cell's sample): what ff_cell_data returns in the sample, so
-# that write_liberty -sample 1 writes the committed side of CI's sample from the run that
-# wrote the library.
+# clocked cell data cut to the sample
+#
+# What ff_cell_data returns in the sample, so that write_liberty -sample 1 writes the
+# committed side of CI's sample from the run that wrote the library.
 proc ::stray_ledger::char::ff_slice {d spec} {
+    if {[dict exists $d sampled] && [dict get $d sampled]} {
+        fail "write_liberty: [dict get $d cell] was characterised on its sample already; -sample 1 cuts a whole grid"
+    }
     set pick {{list idx} { lmap i $idx { lindex $list $i } }}
     set rows {{tab ri ci} { lmap i $ri { set r [lindex $tab $i]; lmap j $ci { lindex $r $j } } }}
-    set ax [dict get $d axes]
-    dict set d axes [dict create slew [apply $pick [dict get $ax slew] [dict get $spec slew]] \
-        load [apply $pick [dict get $ax load] [dict get $spec load]]]
-    dict set d caxis [apply $pick [dict get $d caxis] [dict get $spec caxis]]
+    dict set d axes [sample_axes [dict get $d axes] $spec]
+    dict set d caxis [sample_pick [dict get $d caxis] [dict get $spec caxis] caxis]
     foreach e {rise fall} {
         foreach k {cell transition power} {
             dict set d clkq $e $k [apply $rows [dict get $d clkq $e $k] [dict get $spec slew] [dict get $spec load]]

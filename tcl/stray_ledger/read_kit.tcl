@@ -1,21 +1,6 @@
-# read_kit -pdk PDK -corner CORNER
-#
-# One kit and one corner: the device models (libs.tech/combined, the ones signoff uses),
-# the cells' netlists and Magic's technology. Under signoff (SIGNOFF_CORNER set) the
-# models header and cell netlist are signoff's own, and the corner's conditions must
-# equal signoff's (design review L1).
-#
-# The cells' netlists are the kit's layout extracted with its capacitance (architecture.md,
-# Cells in every simulation): every signoff configuration of the project sets
-# parasitics = "c", and outside signoff read_kit includes build/extracted/CELL.spice, one
-# file a cell, for the eight cells of the plan (extracted_cells below). Those files are
-# written by
-#
-#   signoff extract signoff/sky130_cells.toml CELL ...
-#
-# which read_kit runs, from the checkout's root, for the cells whose file is missing. A
-# missing signoff command, a failed extraction or a file it did not write fails, naming
-# it. The kit's plain SPICE netlist is not used.
+# ==========================================================================================
+# read_kit.tcl  the session's kit, corner and cell netlists
+# ==========================================================================================
 
 namespace eval ::stray_ledger {
     # The corner table of the plan (architecture.md, Kit and corners).
@@ -57,7 +42,7 @@ proc ::stray_ledger::extracted_netlists {} {
     }
     if {[llength $missing]} {
         if {[auto_execok signoff] eq ""} {
-            fail "read_kit: build/extracted lacks [join $missing {, }], and the signoff command                  that extracts them is not on PATH"
+            fail "read_kit: build/extracted lacks [join $missing {, }], and the signoff command that extracts them is not on PATH"
         }
         set here [pwd]
         cd $root

@@ -32,10 +32,12 @@ The project is built for sky130A at corner tt. The table lists the parts built s
 | Structures | line_m1 (one met1 line), pair_m1 (a met1 victim between two aggressors), cross_m1m2 (a met1/met2 crossing), fanout4 (a met1 trunk with four met2 branches) and ladder_via (met1 and met2 rungs through via1) |
 | Drivers | inv_4 and clkbuf_8 of sky130_fd_sc_hd |
 | Receivers | nand3_1, a221oi_1, mux2i_2 and sdfxtp_1 of sky130_fd_sc_hd |
+| Cells for mapping | nand2_1 and the flip-flop dfxtp_1 of sky130_fd_sc_hd, which a mapped design needs besides the six cells of the nets |
 | Stack | the sky130 tt stack, generated from the kit's files |
-| Commands | read_kit, read_stack, load_structure, extract_rc, check_capacitance with a 2D finite-element cross-section solver, reduce_net (moments, Elmore, the pi and the two-pole model), drive_net (Ceff through the driver's resistance, and a Thevenin driver), write_spef (full `*D_NET` and reduced `*R_NET`, with the structure's Verilog), spef_readback (OpenSTA reads the SPEF back), correlate, sta_path, characterise and write_liberty |
+| Commands | read_kit, read_stack, load_structure, extract_rc, check_capacitance with a 2D finite-element cross-section solver, reduce_net (moments, Elmore, the pi and the two-pole model), drive_net (Ceff through the driver's resistance, and a Thevenin driver), write_spef (full `*D_NET` and reduced `*R_NET`, with the structure's Verilog), spef_readback (OpenSTA reads the SPEF back), correlate, sta_path, characterise, write_liberty and map_design (Yosys maps a design with a Liberty, proves it equal to the RTL and OpenSTA times it) |
 | Proofs | proof 1 (pi playback), proof 2 (the Elmore bound, with the two-pole step delay), proof 3 (OpenSTA against ngspice on the same path) and the exact cases of proof 4 (two round wires, a wire over a plane and two coplanar strips) |
-| Liberty | `liberty/sky130_tt.lib`, the NLDM Liberty of inv_4, clkbuf_8, nand3_1, a221oi_1, mux2i_2 and the scan flip-flop sdfxtp_1 (CLK to Q, setup, hold and pulse width) at tt, from the project's own ngspice runs |
+| Liberty | `liberty/sky130_tt.lib`, the NLDM Liberty of inv_4, clkbuf_8, nand3_1, a221oi_1, mux2i_2, nand2_1 and the flip-flops sdfxtp_1 and dfxtp_1 (CLK to Q, setup, hold and pulse width) at tt, from the project's own ngspice runs |
+| Mapping | `tests/cases/counter8.v`, an 8-bit counter with enable, mapped by Yosys with the committed library and with CI's sample, proved equal to its RTL and timed by OpenSTA (section 4.6) |
 
 Findings on the kit, on Magic and on OpenSTA are in `docs/findings.md`. The review table,
 with every finding of the design reviews and its fix, is `doc/design_review.rst`.
@@ -49,8 +51,6 @@ Every key there begins with `stray-ledger:`, which the table leaves out.
 | Part of the plan | Rows in signoff/pending |
 |---|---|
 | The corners ss and ff, with their stacks and the Liberty of every cell | corner:ss, corner:ff, stack:sky130_ss, stack:sky130_ff and liberty:CELL/ss and liberty:CELL/ff for each cell |
-| Yosys mapping of an 8-bit counter with every library written, and CI's sample for it | mapping:yosys, mapping:sample |
-| nand2_1 and dfxtp_1, the two-input gate and the flip-flop that the mapping needs | liberty:nand2_1/tt and liberty:dfxtp_1/tt, with their ss and ff rows |
 | The CCS driver and receiver tables | ccs:driver_tables, ccs:receiver_tables |
 | drive_net's options -ccs and -receiver ccs | drive_net:ccs, drive_net:receiver_ccs |
 | correlate -points grid and pairs in proof 3 | correlate:points_path_sta |
@@ -84,9 +84,10 @@ and the other tools are part of this machine.
 | gmsh, getdp | check_capacitance -solver fem (Debian packages gmsh and getdp) |
 | /usr/bin/time | the 2D solver's runs and `.ci/run`'s figures per part (Debian package time) |
 | nproc | the count of cores for the pool of runs (Debian package coreutils) |
-| patch | the planted faults in `tests/faults.test` and `tests/spread.test` (Debian package patch) |
+| patch | the planted faults in `tests/faults.test`, `tests/spread.test` and `tests/map_design.test` (Debian package patch) |
 | ngspice | every simulation, in batch mode with one thread a run |
-| sta (OpenSTA 3.1.0) | the SPEF read-back and proof 3 (`sta/`) |
+| sta (OpenSTA 3.1.0) | the SPEF read-back, proof 3 (`sta/`) and map_design's timing |
+| yosys (Yosys 0.69, with its yosys-abc) | map_design's mapping and its two proofs (`liberty/map_counter.tcl`, `tests/map_design.test`) |
 | `$PYTHON_EXE` with KLayout's Python module | `structures/draw.py` and `structures/read_gds.py` |
 | `$PDK_ROOT` with sky130A | the device models (libs.tech/combined), the cell netlists and the Magic views |
 | signoff | the project's sign-off |
@@ -133,9 +134,10 @@ pi_swapped and must fail the second.
 
 `.ci/run` installs the Debian packages of section 3 and checks that each tool, `$PDK_ROOT`
 and `$PYTHON_EXE` is present. It runs the tests and then signoff on the nets. It
-characterises CI's sample, which is inv_4 and sdfxtp_1 on a fixed subset of its grid at tt
-(`liberty/characterise_sample.tcl`). It then runs signoff on the cells, on drive_net and
-the SPEF, and on proof 3. Last, it prints `signoff/pending` through
+characterises CI's sample at tt (`liberty/characterise_sample.tcl`), which is inv_4 on its
+whole grid and nand2_1, clkbuf_8 and dfxtp_1 on fixed subsets of theirs. It maps the
+counter with the committed library and with that sample (section 4.6). It then runs signoff
+on the cells, on drive_net and the SPEF, and on proof 3. Last, it prints `signoff/pending` through
 `signoff/check_pending` and prints each part's wall clock and core-minutes.
 
 `signoff/check_pending` fails the run when the list holds a row keyed on an accuracy check
@@ -147,6 +149,29 @@ cells. None of these may stand on the list.
 The committed Liberty is a generated file. `bin/stray-ledger liberty/characterise_tt.tcl`
 writes `liberty/sky130_tt.lib` and `liberty/sample/sky130_tt.lib`, and their headers name
 that command and the commit it ran at.
+
+### 4.6 Mapping
+
+Yosys maps `tests/cases/counter8.v`, an 8-bit counter with enable, with every library the
+project writes, the committed `liberty/sky130_tt.lib` and the sample that `.ci/run` has just
+characterised. The command map_design runs Yosys's read_verilog, synth, dfflibmap -liberty,
+abc -liberty, opt_clean, stat -liberty and write_verilog. It then proves the mapped netlist
+equal to the RTL twice, each time in a Yosys run of equiv_make, equiv_simple, equiv_induct
+and equiv_status -assert. The first proof reads the cells' functions from the same Liberty
+with read_liberty without -lib, and so sees a fault of the mapping itself. ABC maps with
+the Liberty's functions, so a wrong function passes that proof. The second proof reads
+the kit's own functional Verilog of the cells
+(`$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/verilog/sky130_fd_sc_hd.v`, with FUNCTIONAL
+defined), and so sees a wrong function in the Liberty as well. Yosys reads no
+user-defined primitive, so `liberty/sky130_fd_sc_hd_udp.v` writes the kit's primitives
+that the cells use as Verilog modules, and a test checks each module against every row
+of its primitive's table that holds no x. OpenSTA then times the netlist with read_liberty,
+read_verilog, link_design, create_clock and report_checks. Any Yosys error or warning, any
+OpenSTA error or warning, a cell left unmapped, a signal not proved in either proof and a
+design with no timed path each fail. The one message allowed is ABC's "The network is
+combinational", matched by its text. `.ci/run` maps with `bin/stray-ledger
+liberty/map_counter.tcl liberty/sky130_tt.lib build/liberty/sample/sky130_tt.lib`
+(`docs/commands.md`, section 16).
 
 ## 5 Run time
 

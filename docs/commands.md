@@ -101,12 +101,13 @@ Only tt is in the specification and the benches so far.
 The cells are the kit's layout extracted with its capacitance. This is the netlist that
 signoff simulates for every configuration of the project, each of which sets
 `parasitics = "c"` (architecture.md, Cells in every simulation). Outside signoff read_kit
-includes `build/extracted/CELL.spice` for the six cells of the plan, and it writes a models
+includes `build/extracted/CELL.spice` for the eight cells of the plan, and it writes a models
 header that holds the same files as signoff's. For a cell whose file is missing it runs
 `signoff extract signoff/sky130_cells.toml CELL ...` from the checkout's root, which takes
-about 2 s. A missing signoff command or a failed extraction fails, naming it. The kit's
+about 2 s. A missing signoff command, a failed extraction or a file that the extraction
+did not write fails, naming it. The kit's
 plain SPICE netlist is not used, because the kit's Liberty differs from it by about 29% on
-inv_4's arcs. The bench netlist_match (section 16.5) counts the elements that differ
+inv_4's arcs. The bench netlist_match (section 17.5) counts the elements that differ
 between signoff's netlist and these files.
 
 Under signoff, that is with SIGNOFF_CORNER set, read_kit uses signoff's models header
@@ -787,7 +788,7 @@ the kilohm fault of `tests/faults/spef_kilohm.patch`, and never a fault in the r
 because a wrong pi reaches both sides of the comparison unchanged. In the full read-back
 OpenSTA reduces the *D_NET itself, so its pi and Elmore delays are a second computation
 from the extracted network, and a fault in reduce_net's reduction shows as a difference.
-The bench spef_readback gates both (section 16.6), and section 17 gives the faults that
+The bench spef_readback gates both (section 17.6), and section 18 gives the faults that
 must fail it.
 
 ### 11.3 Running OpenSTA
@@ -1268,11 +1269,11 @@ The switches are given in the following table.
 
 | Switch | Description |
 |---|---|
-| -cells | Cells of the session's netlists, each with a grid in `liberty/grid.tcl`. These are combinational cells and the clocked sdfxtp_1. Every cell is looked up before the first run, so a cell that no netlist or grid holds fails at once, naming it. A list that names no cell fails. |
+| -cells | Cells of the session's netlists, each with a grid in `liberty/grid.tcl`. These are combinational cells and the clocked cells sdfxtp_1 and dfxtp_1. Every cell is looked up before the first run, so a cell that no netlist or grid holds fails at once, naming it. A list that names no cell fails. |
 | -corner | The session's corner (read_kit). Another corner fails, naming both. |
 | -out | The Liberty file to write. Its folder is made. |
 | -label | A line of the header comment, giving the command and commit that made the file. |
-| -sample | 1 runs a clocked cell only on the subset of its grid that CI's sample names in `liberty/grid.tcl`. The default is 0, and another value fails. |
+| -sample | 1 runs each cell only on the subset of its grid that CI's sample names in `liberty/grid.tcl` (section 14.11). A cell with no subset runs its whole grid. The default is 0, and another value fails. |
 
 ### 14.1 Contents of the library
 
@@ -1299,23 +1300,25 @@ operating point with the pin at its first level, so that the inner nodes of a tr
 stack have settled before the edge.
 
 The window after each edge is ramp + t_intrinsic + 20 r_drive C, with the cell's figures of
-`liberty/grid.tcl`. This is correlate's rule of section 13.5, and t_intrinsic is taken at
-the point's own slew, linear between its values at 10 ps and 1.5 ns. Both copies' edges
-start at 100 ps, and the run stops one window later. The first time step is at most 1/50 of
-the greater of ln 4 r_fast C and the cell's fastest output edge at 0.5 fF at that slew. A
-point whose fastest output edge gets fewer than 20 steps runs again at 1/50 of it. A point
-that still misses after the second run fails, naming its deck. The output must have
-settled at its rail before each edge and at the end, or the run fails, naming its deck.
+`liberty/grid.tcl` (section 14.10). This is correlate's rule of section 13.5, and
+t_intrinsic is taken at the point's own slew, linear between its values at 10 ps and
+1.5 ns. Both copies' edges start at 100 ps, and the run stops one window later. The first
+time step is at most 1/50 of the greater of ln 4 r_fast C and the cell's fastest output edge
+at 0.5 fF at that slew. A point whose fastest output edge gets fewer than 20 steps runs
+again at 1/50 of it. A point that still misses after the second run fails, naming its deck.
+The output must have settled at its rail before each edge and at the end, or the run fails,
+naming its deck.
 
 t_intrinsic and the fastest output edge are read at a slew inside the axis of 10 ps to
 1.5 ns. A slew outside it fails, naming the cell, the figure and the slew. Only
 floating-point rounding at the ends, a relative 1e-9, is allowed, so an axis end computed as
 1.5000000000000002e-9 s counts as 1.5 ns. A cell whose `liberty/grid.tcl` entry lacks a
 figure's 10 ps or 1.5 ns value, or holds one that is not a finite number, fails as well,
-naming it. The same rule serves the CLK to Q decks of sdfxtp_1, which take t_intrinsic and
-the fastest output edge at their CLK slew. No caller leaves the axis, since every grid slew
-of every cell and every CLK slew of sdfxtp_1, in the whole grid and in CI's sample, lies
-inside it (2019 calls traced at commit daa47dc).
+naming it. The same rule serves the CLK to Q decks of the clocked cells, which take
+t_intrinsic and the fastest output edge at their CLK slew. No caller left the axis in 2019
+calls traced at commit daa47dc, which covered every grid slew of the six cells of that
+commit and every CLK slew of sdfxtp_1, in the whole grid and in CI's sample of that commit.
+nand2_1 and dfxtp_1 take their slews from the same axis, and their calls were not traced.
 
 ### 14.3 Side states
 
@@ -1329,8 +1332,8 @@ whose tables an edge takes is the member slowest by the same sum over that edge 
 probes' runs are kept as points of the grid. Each arc's when must allow exactly the states
 simulated for it, or the run fails.
 
-inv_4, clkbuf_8 and nand3_1 have one sensitising state an arc. a221oi_1 has 3 for each of
-A1, A2, B1 and B2, and 9 for C1. mux2i_2 has 2 for A0 and 2 for A1.
+inv_4, clkbuf_8, nand2_1 and nand3_1 have one sensitising state an arc. a221oi_1 has 3 for
+each of A1, A2, B1 and B2, and 9 for C1. mux2i_2 has 2 for A0 and 2 for A1.
 
 mux2i_2's S is not unate. It raises Y where A0 is high and A1 low, and lowers it where A0 is
 low and A1 high. It is written as two timing groups, positive_unate with when "A0&!A1" and
@@ -1347,7 +1350,8 @@ tolerances, three sets at most. That operating point is ngspice's last resort, a
 At the grid's last point, 1.5 ns and max_capacitance, the slowest arc's slower output slew,
 over every side state simulated at that point, must be 1.5 ns within 1%. Otherwise the run
 fails, since the grid no longer fits the netlist, and `liberty/max_capacitance.tcl` must
-run again.
+run again. A clocked cell is checked in the same way on Q's slower slew at the last point
+of its CLK to Q grid, and its failure names `liberty/ff_figures.tcl`.
 
 Each cell has one pool, which holds every point and edge of every arc, the pin capacitances
 and the leakage states, with one ngspice thread a run. Progress goes to standard error as
@@ -1358,56 +1362,228 @@ clock, one core a run.
 
 ### 14.5 Clocked cells
 
-sdfxtp_1 is characterised by `tcl/stray_ledger/characterise_ff.tcl` with the decks
-`decks/characterise_constraint.sp`. Every deck first clocks a known value into the cell
-with an initial CLK pulse, sets the inputs, and then gives the measured CLK edge. Q's level
-is always read at a fixed time after that edge, and Q's 50% crossing is measured on a node
-that crosses whether or not Q moves, so no measurement is unset by design. A delay counts
-only where Q started at its rail and captured.
+A clocked cell is one whose entry in `liberty/grid.tcl` names its clock and its output, by
+the keys clock and q. characterise takes a rising-edge flip-flop with one clock pin, one
+output and data pins, one of which is D, and with no reset or set. D carries the value in
+the CLK to Q decks, and every other data pin is held low there. sdfxtp_1 and dfxtp_1 are
+the clocked cells of the plan. Section 20 gives what is not characterised.
+
+The clocked cells are characterised by `tcl/stray_ledger/characterise_ff.tcl` with the
+decks `decks/characterise_constraint.sp`. Every deck first clocks a known value into the
+cell with an initial CLK pulse, sets the inputs, and then gives the measured CLK edge. Q's
+level is always read at a fixed time after that edge, and Q's 50% crossing is measured on a
+node that crosses whether or not Q moves, so no measurement is unset by design. A delay
+counts only where Q started at its rail and captured.
 
 The clocked cell's groups and attributes are measured as the following table gives.
 
 | Group or attribute | How it is measured |
 |---|---|
-| ff | clocked_on is CLK. next_state comes from clocking each of the 8 data states in and reading Q, giving "(D&!SCE) \| (SCD&SCE)". |
-| Q timing | timing_type rising_edge and timing_sense non_unate, with cell_rise, cell_fall, rise_transition and fall_transition on the grid of CLK slew × Q load, D carrying the value with SCD and SCE low. |
-| setup_rising, hold_rising | For D, SCD and SCE, rise_constraint (data rising) and fall_constraint on a 3 × 3 grid of data slew (index_1, constrained_pin_transition) × CLK slew (index_2), from 10 ps to 1.5 ns. Each is the greatest over the side states that let the pin change the next state. |
-| min_pulse_width | On CLK, rise_constraint is the high pulse and fall_constraint the low pulse, at each CLK slew of the same axis, the greatest over the 8 data states with the scan path's included. |
-| leakage_power | Every state of CLK, D, SCD, SCE and Q, 32 in all. Each comes from a transient that clocks Q in, sets the inputs and holds them 20 µs, as the mean supply current over the last 5 µs. |
-| internal_power | On Q, related to CLK, from the CLK to Q decks. On each input, its own edges with Q not switching (1-D on its slew), the mean over the states of the other inputs and Q that the edge can be given in. |
+| ff | clocked_on is CLK. next_state comes from clocking each data state in and reading Q. It is "(D&!SCE) \| (SCD&SCE)" for sdfxtp_1 and "D" for dfxtp_1 (tests/characterise_ff.test ff-3.1 and ff-3.4). |
+| Q timing | timing_type rising_edge and timing_sense non_unate, with cell_rise, cell_fall, rise_transition and fall_transition on the grid of CLK slew × Q load. |
+| setup_rising, hold_rising | For every data pin, rise_constraint (data rising) and fall_constraint on a 3 × 3 grid of data slew (index_1, constrained_pin_transition) × CLK slew (index_2), from 10 ps to 1.5 ns. Each is the greatest over the states of the other data pins that let the pin change the next state. |
+| min_pulse_width | On CLK, rise_constraint is the high pulse and fall_constraint the low pulse, at each CLK slew of the same axis. Each is the greatest over every data state, 8 for sdfxtp_1 with the scan path's included and 2 for dfxtp_1. |
+| leakage_power | Every state of the inputs and Q, 32 for sdfxtp_1 and 8 for dfxtp_1 (section 14.8). |
+| internal_power | On Q, related to CLK, from the CLK to Q decks. On each input, its own edges with Q not switching, 1-D on its slew (section 14.8). |
+| pin capacitance | As for a combinational cell, with every other input low. |
+| pin attributes | CLK has clock true, and D, SCD and SCE have the nextstate_type data, scan_in and scan_enable. Every pin has max_transition 1.5. |
+
+### 14.6 Clocked decks
+
+Every clocked deck follows one timeline. CLK starts low, and the initial pulse crosses 50%
+rising at 0.2 ns and falling at 0.8 ns. The inputs that change for the measured edge change
+at 1.2 ns. The measured CLK edge then comes as late as the deck needs, and a constrained
+input moves relative to that edge's 50% crossing. The edges of the initial pulse and those
+at 1.2 ns have a slew of 50 ps. Each input edge is a straight ramp whose 0–100% time is its
+20–80% slew over 0.6, written as 10 collinear PWL segments. An edge that overlaps the one
+before it or time 0 fails, and so does a deck that gives an input of the cell no level,
+naming the input.
+
+The timing decks run at reltol 1e-4, abstol 1e-14 A, vntol 1e-7 V and chgtol 1e-18 C with
+Gear integration. Q counts as being at a rail when it stands within 10% of VDD of it. A run
+gives its delay from the measured CLK edge's 50% crossing to Q's. Where Q does not move, its
+crossing is taken at the time at which Q is read. The run's energy is the supply's from the
+start of the measured edge to the time at which Q is read, less the static current's over
+the same time, and less the load's C·VDD² where Q rises.
+
+The next state comes from one deck a data state, with 0.5 fF on Q and the state held from
+the start. The measured edge crosses 50% at 3 ns with a slew of 50 ps, and Q is read 3 ns
+later. A Q at neither rail fails, naming the deck.
+
+In a CLK to Q deck, the initial pulse clocks in the value that Q leaves, and D takes the
+value that Q reaches at 1.2 ns. The measured edge starts 1 ns later, or later still where Q
+needs longer to settle after the initial pulse, that is 0.2 ns + t_intrinsic_10ps +
+20 r_drive C, with C the load on Q. Q is read, and the energy window ends, one window of
+section 14.2 after the measured edge starts, with t_intrinsic at the CLK slew. The first
+time step follows section 14.2 with the CLK slew in place of the input slew. The check of
+20 steps an output edge, and the second run it calls for, are not made on clocked decks.
+
+### 14.7 Setup, hold and pulse width
+
+A setup or hold trial gives one data pin one edge at an offset from the measured CLK edge,
+50% to 50%, with the other data pins at one of their states and 0.5 fF on Q. In a setup
+trial the data edge comes before CLK. The initial pulse clocks in the value before the data
+edge, and CLK must capture the value after it. In a hold trial the data edge comes after
+CLK. The initial pulse clocks in the value after the edge, the pin takes the value before
+it at 1.2 ns, and CLK must capture that value, so that Q moves only when the hold is met.
+The measured CLK edge crosses 50% at 1.2 ns + 1.1 ns, plus the half ramps of both edges,
+plus the data edge's whole ramp, so that the data edge starts after 1.2 ns at its earliest.
+Q is read 1 ns after the end of the clock's ramp.
+
+A pulse-width trial gives CLK one pulse of a width measured from 50% to 50%, both its edges
+at the CLK slew, after the data pins take one data state at 1.2 ns. The initial pulse
+clocks in, by D with the other data pins low, the opposite of that state's next value.
+Initial levels that do not clock in that value fail, naming them. A high pulse starts from CLK low
+after the initial pulse. A low pulse starts from CLK high, where it stays after the initial
+pulse's rising edge, and ends with the rising edge that captures. The capturing edge
+crosses 50% at 1.2 ns + 1 ns + two CLK ramps + the width. A pulse narrower than its edges'
+ramp is a triangle that crosses 50% at the same two times and does not reach the other rail.
 
 The criterion of setup, hold and pulse width is that Q captures the value and CLK to Q is
 at most 1.1 times its value with a long setup, hold or pulse, a push-out of 10%. The search
-is a bisection of 13 steps between two ends that are simulated first. The ends must fall on
-opposite sides of the criterion, 1 ns clear of the clock on the side that holds and 0.5 ns
-past it on the other, besides half of each edge's ramp, or the search fails, naming the pin,
-the edge and the point. The value is the last passing point, and a final bracket wider than
-1 ps and 1% of the value fails. Each deck's first run at the passing end gives the
-reference CLK to Q.
+is a bisection of 13 steps between two ends that are simulated first. For setup and hold
+the ends are 1 ns clear of the clock on the side that holds and 0.5 ns past it on the
+other, besides half of each edge's ramp. For pulse width they are 2 ns and 1 ps. The ends
+must fall on opposite sides of the criterion, or the search fails, naming the pin, the edge
+and the point. Each search's first run at the passing end gives the reference CLK to Q. The
+points of one step of every search run in one pool (design review L3). The value is the last
+passing point, and a final bracket wider than 1 ps and 1% of the value fails. Where two
+states give the same greatest value, the first in state order is kept.
 
-### 14.6 Grids
+### 14.8 Leakage and input energy of a clocked cell
 
-Each cell's grid in `liberty/grid.tcl` is geometric, with 10 points on each axis, as the
-following table gives.
+Each leakage state of the inputs and Q is a transient. The initial pulse clocks Q in by D,
+with the other data pins low, and the inputs take the state at 1.2 ns. Where CLK is to be
+high, a second rising CLK edge comes at 1.2 ns and the inputs change 0.5 ns later, so that Q
+holds. The inputs are held for 20 µs, and the leakage is VDD times vvpwr's mean current over
+the last 5 µs. The deck runs at gmin 1e-15 S, reltol 1e-5, abstol 1e-16 A and vntol 1e-9 V,
+with a time step of at most 2 ns. The inputs' own current is not counted, since the models
+give the gates none. A Q that did not hold its value, or a leakage not above 0, fails,
+naming the deck.
 
-| Cell | input_net_transition | total_output_net_capacitance | max_capacitance measured by |
-|---|---|---|---|
-| inv_4 | 10 ps to 1.5 ns | 0.5 fF to 562.919 fF | `liberty/max_capacitance.tcl`, 2026-12-20 |
-| clkbuf_8 | 10 ps to 1.5 ns | 0.5 fF to 1133.042 fF | the same run |
-| nand3_1 | 10 ps to 1.5 ns | 0.5 fF to 137.570 fF (pin C, the least of A, B and C) | the same run |
-| a221oi_1 | 10 ps to 1.5 ns | 0.5 fF to 42.112 fF (C1 with A1 and B1 high, the least of 21 inputs and side states) | the same run |
-| mux2i_2 | 10 ps to 1.5 ns | 0.5 fF to 134.328 fF (A1 with S high and A0 low, the least of 6) | the same run |
-| sdfxtp_1 (CLK slew × Q load) | 10 ps to 1.5 ns | 0.5 fF to 141.555 fF | `liberty/ff_figures.tcl`, 2026-12-20 |
+The state is held that long because the supply current falls for microseconds after the
+inputs settle, as an inner node drifts. With every input and Q low it was 131 pA at 100 ns,
+18.9 pA at 1 µs and 10.0 pA at 10 µs, and its mean over 15 µs to 20 µs was 9.66 pA (a run of
+2026-12-20). An operating point cannot stand in, since the inputs do not set the latches'
+state and a .nodeset on Q did not choose it.
 
-### 14.7 Scripts and the sample
+Each input's internal energy is taken on its own edges with Q not switching, at each slew
+of the constraint axis, as the mean over the states in which the edge can be given. For a
+data pin these are every state of CLK, the other data pins and Q. For CLK's rising edge
+they are the data states whose next state is Q, and for its falling edge every data state
+and Q. That makes 16, 8 and 16 states for sdfxtp_1, and 4, 2 and 4 for dfxtp_1. Each deck
+clocks Q in by D and sets the state at 1.2 ns. Where CLK is to be high, a second rising CLK
+edge comes at 1.2 ns and the state is set 0.5 ns later. The edge crosses 50% one ramp and
+1 ns after the state is set. Its energy is the supply's from the start of the edge to 2 ns
+after its end, less the static current's. A deck whose Q moved fails, naming it.
 
-`liberty/characterise_tt.tcl` writes the committed `liberty/sky130_tt.lib`.
-`liberty/characterise_sample.tcl` writes CI's sample, which holds inv_4, and sdfxtp_1 at
-the CLK slew and load indices 0, 5 and 9, D's setup and hold, the pulse widths and input
-energies at 10 ps, and the leakage of the four states with CLK, SCD and SCE low.
-signoff/sky130_cells.toml judges the library (section 16.8).
-tests/characterise_checks.test holds the capacitance, leakage, energy and max_capacitance
-tighter than signoff's factor of 1.35, each at one point against a second simulation.
+### 14.9 Grids
+
+Each cell's grid in `liberty/grid.tcl` is geometric, with 10 points on each axis. The
+input_net_transition axis, or the CLK slew of a clocked cell, runs from 10 ps to 1.5 ns.
+The total_output_net_capacitance axis runs from 0.5 fF to the cell's max_capacitance, as
+the following table gives. The clocked cells' constraint axis holds 3 geometric points from
+10 ps to 1.5 ns. `liberty/grid.tcl` also holds correlate's unseen points (section 13.2).
+
+| Cell | Load axis | max_capacitance measured by |
+|---|---|---|
+| inv_4 | 0.5 fF to 562.919 fF | `liberty/max_capacitance.tcl`, 2026-12-20 |
+| clkbuf_8 | 0.5 fF to 1133.042 fF | the same run |
+| nand3_1 | 0.5 fF to 137.570 fF (pin C, the least of A, B and C) | the same run |
+| a221oi_1 | 0.5 fF to 42.112 fF (C1 with A1 and B1 high, the least of 21 inputs and side states) | the same run |
+| mux2i_2 | 0.5 fF to 134.328 fF (A1 with S high and A0 low, the least of 6) | the same run |
+| sdfxtp_1 (Q load) | 0.5 fF to 141.555 fF | `liberty/ff_figures.tcl`, 2026-12-20 |
+| nand2_1 | 0.5 fF to 139.209 fF (pin B, the least of A and B) | `liberty/max_capacitance.tcl sky130_fd_sc_hd__nand2_1`, 2026-12-21 |
+| dfxtp_1 (Q load) | 0.5 fF to 141.539 fF | `liberty/ff_figures.tcl sky130_fd_sc_hd__dfxtp_1`, 2026-12-21 |
+
+### 14.10 Cell figures and their scripts
+
+Besides max_capacitance, each cell's entry in `liberty/grid.tcl` holds the figures of the
+following table. characterise times its decks with them (section 14.2), and correlate its
+playback decks (section 13.5). A resistance R that drives a capacitance C from a step gives
+a 20–80% slew of ln 4 R C. R is therefore taken from the output's 20–80% slews at two loads,
+C_a = max_capacitance / 4 and C_b = max_capacitance, as
+R = (slew(C_b) − slew(C_a)) / (ln 4 (C_b − C_a)). The two loads lie in the upper quarter of
+the load axis, where the slew grows linearly with the load, and R is taken at input slews of
+10 ps and 1.5 ns, the slew axis's ends.
+
+| Figure | How it is measured |
+|---|---|
+| r_drive | The greatest R over both output edges, both input slews, and every input in every side state that sensitises it, in Ω. |
+| r_fast | The least R over the same, in Ω. |
+| t_intrinsic | At 0.5 fF, the time from the end of the input ramp to the output's 50% crossing, plus 20 of the output's own time constants, its 20–80% slew over ln 4. It is the greatest over the same edges, slews, inputs and side states, and it is not below 0. |
+| t_intrinsic_10ps, t_intrinsic_1500ps | The same at one end of the slew axis alone. |
+| edge_10ps, edge_1500ps | The fastest output 20–80% edge at 0.5 fF over both edges, every input and side state, at one end of the slew axis. |
+
+Three scripts measure the figures, each run with `bin/stray-ledger` at sky130A corner tt, on
+the cells as read_kit includes them. Each takes the cells to measure as words after the
+script, and without them it measures the cells it lists, as the following table gives. Each
+prints its figures, and they are copied by hand into `liberty/grid.tcl` beside the cell,
+with the date of the run. max_capacitance is rounded to 0.001 fF there, and the other
+figures stand as printed.
+
+| Script | Cells without words | Figures |
+|---|---|---|
+| `liberty/max_capacitance.tcl` | inv_4, clkbuf_8, nand3_1, a221oi_1, mux2i_2 and nand2_1 | max_capacitance of a combinational cell |
+| `liberty/drive_resistance.tcl` | the same six | r_drive, r_fast and the figures at 0.5 fF of a combinational cell |
+| `liberty/ff_figures.tcl` | sdfxtp_1 | every figure of a clocked cell |
+
+`liberty/max_capacitance.tcl` finds the load at which the slower of the output's rise and
+fall slews reaches 1.5 ns with an input slew of 1.5 ns. It measures each input in each side
+state that sensitises it, and a non-unate input in the states of both its arcs. Each is a
+bisection in log(load) of 20 steps between 0.5 fF and the cell's bracket top in the script,
+10 pF for clkbuf_8 and 2 pF for the others. A cell's bisections run in step, with one pool a
+step. The cell's figure is the least, that is the load at which its slowest arc reaches
+1.5 ns. A cell without a bracket top fails, naming the cells that have one. The script
+prints a line for each input and side state and a line for the cell.
+
+`liberty/drive_resistance.tcl` reads max_capacitance from `liberty/grid.tcl`, so for a new
+cell `liberty/max_capacitance.tcl` runs first. Each measurement, at 0.5 fF, C_a or C_b and
+at each input slew, is one point of `decks/driver_slew.sp`, and a cell's points run in one
+pool. The script prints a line for each measurement, with its slews and delays, and a line
+for the cell with its seven figures.
+
+`liberty/ff_figures.tcl` runs CLK to Q decks of section 14.6, with the measured CLK edge's
+50% crossing at 50 ns and Q read 40 ns after it, at a greatest time step of 5 ps. At 50 ns
+Q has settled after the initial pulse even at 300 fF, which is 20 time constants of about
+7.6 kΩ. Each run must find Q at its rail before the edge and at the other rail when Q is
+read, or the script fails. max_capacitance is the load on Q at which Q's slower 20–80% edge
+reaches 1.5 ns with a CLK slew of 1.5 ns. It is a bisection in log(load) of 20 steps
+between 0.5 fF and 300 fF, both ends simulated first. The other figures are those of the
+table above, with CLK in place of the input and Q in place of the output.
+t_intrinsic_1500ps is 0 for both flip-flops, since Q's 50% crossing and 20 of its time
+constants come no later than the end of a 1.5 ns clock ramp. The script takes one cell a
+run, and more than one word after the script fails. It prints a line for each Q edge and
+CLK slew and a line with every figure.
+
+### 14.11 Scripts and the sample
+
+`bin/stray-ledger liberty/characterise_tt.tcl` characterises the eight cells at tt into the
+committed `liberty/sky130_tt.lib`. Its label names the commit of the checkout, with
+"+changes" where tracked files differ from it. From the same run it writes
+`liberty/sample/sky130_tt.lib`, the committed side of CI's sample, with write_liberty
+-sample 1 (section 15). `bin/stray-ledger liberty/characterise_sample.tcl` characterises the
+sample's cells again with -sample 1 into `build/liberty/sample/sky130_tt.lib`, and
+signoff's [[rebuilt]] entry compares the two (section 17.8).
+
+CI's sample holds the cells of the following table, each on the subset of its grid that the
+sample key of its entry in `liberty/grid.tcl` names. A cell with no sample key runs its
+whole grid.
+
+| Cell | Subset of the grid |
+|---|---|
+| inv_4 | The whole grid. |
+| nand2_1 | The slew and load indices 0, 5 and 9. |
+| clkbuf_8 | The slew and load indices 0, 5 and 9. |
+| dfxtp_1 | CLK to Q at the slew and load indices 0, 5 and 9. D's setup and hold, the pulse widths and the input energies at the constraint axis's first point, 10 ps. The leakage of the four states with CLK low. |
+
+sdfxtp_1, nand3_1, a221oi_1 and mux2i_2 are not in the sample. A subset keeps each axis's
+first, centre and last points (indices 0, 5 and 9 of ten), so that the side states' probes
+of section 14.3 and the max_capacitance check of section 14.4 fall on the same points as in
+the library. A subset without one of them fails, and so does an index outside the grid of
+any cell, naming it. tests/characterise_checks.test holds the
+capacitance, leakage, energy and max_capacitance tighter than signoff's factor of 1.35,
+each at one point against a second simulation.
 
 The following commands characterise inv_4 and nand3_1 at tt.
 
@@ -1429,21 +1605,275 @@ The switches are given in the following table.
 | -cells | Cells characterised in this session at the session's kit and corner. Any other cell fails, naming it, and a list that names no cell fails. |
 | -out | The Liberty file to write. |
 | -label | A line of the header comment. |
-| -sample | 1 cuts a clocked cell to the subset of its grid that CI's sample names. The default is 0. |
+| -sample | 1 cuts each cell that has a subset in CI's sample to that subset (section 14.11). A cell with no subset is written whole. The default is 0, and another value fails. |
 
 The text is the same that characterise writes for those cells, with the cells in the order
-given. The project uses write_liberty to write `liberty/sample/sky130_tt.lib`, the committed
-side of CI's sample. It holds inv_4 and sdfxtp_1 of the same run as `liberty/sky130_tt.lib`,
-with sdfxtp_1 cut by -sample 1. signoff's [[rebuilt]] entry compares it with the cells that
-CI characterises again (section 16.8).
+given. The project uses write_liberty with -sample 1 to write `liberty/sample/sky130_tt.lib`
+from the run that writes `liberty/sky130_tt.lib` (section 14.11). The cut is made on the
+whole grid's results, so the cells given to -sample 1 are those that characterise ran
+without it. A cell that characterise ran on its sample fails, naming it, since cutting it
+again would pick indices of the subset.
 
 The following command writes nand3_1's Liberty.
 
     write_liberty -cells {sky130_fd_sc_hd__nand3_1} -out b.lib
 
-## 16 Benches and their gates
+## 16 map_design
 
-### 16.1 Configurations
+map_design maps a design with a Liberty in Yosys, proves the mapped netlist equal to the
+RTL twice, and times it in OpenSTA (architecture.md, Characterisation, Mapping). The first
+proof reads the cells as the Liberty's functions, and the second as the kit's own Verilog
+of the cells.
+
+    map_design -liberty FILE -verilog FILE -top NAME -clock PORT -period NS
+
+read_kit must have run first, since the second proof reads the kit of the session. The
+switches are given in the following table.
+
+| Switch | Description |
+|---|---|
+| -liberty | The Liberty that maps the design and times it. |
+| -verilog | The design's RTL in plain Verilog-2005. |
+| -top | The top module, a name of letters, digits and underscores. |
+| -clock | The input port that carries the clock, a name of the same form. |
+| -period | The clock's period in ns, a finite number above 0. |
+
+A path may hold white space, `#` and `;`, which map_design quotes in its Yosys scripts. A
+path that holds a double quote, a backslash or a line break fails before any tool runs,
+since map_design cannot quote it. The same holds for the kit's Verilog, the primitives
+file and the results folder.
+
+### 16.1 Runs
+
+map_design first checks that the kit's Verilog and the project's primitives file can be
+read (section 16.2), and that yosys and sta are on PATH. It reads PATH at each call, so a
+change of PATH within a session counts. It then makes four runs in order, the mapping, the
+proof under the Liberty's functions, the proof under the kit's Verilog and the timing, and
+each must pass before the next starts. Its files go to `out/CELL/CORNER/map/TOP_HASH` as
+section 1.1 gives, where HASH is the first 12 hexadecimal digits of the SHA-256 of the
+-liberty file.
+
+The mapping runs `yosys -q -l map.log -s map.ys` with the commands of the following table,
+in this order.
+
+| Command | What it does |
+|---|---|
+| read_verilog VERILOG | Reads the RTL. |
+| synth -flatten -top TOP | Synthesises the design into Yosys's own gates and flip-flops, in one module. |
+| dfflibmap -liberty LIB | Maps the flip-flops to the Liberty's flip-flop cells. |
+| abc -liberty LIB | Maps the logic between the flip-flops to the Liberty's combinational cells. |
+| opt_clean | Removes the wires left unused. |
+| stat -liberty LIB | Counts the cells and sums their Liberty area. |
+| write_verilog -noattr -noexpr TOP.mapped.v | Writes the netlist with every cell as an instance. |
+
+LIB is a copy of the -liberty file in the results folder, named `liberty_HASH.lib` with the
+first 32 hexadecimal digits of the same hash. Yosys 0.69 keeps ABC's form of a Liberty in
+a cache under /tmp that is keyed by the Liberty's path, and uses a cached form as long as
+it is no older than the Liberty, to the second. A Liberty rewritten at the same path within
+that second, or copied there with its older time kept, is therefore mapped with its old
+cells. In a trial of 2026-12-21, a copy of CI's sample whose nand2_1 function was rewritten
+in place with its time kept was mapped to 32 inv_4, as before the change, where the same
+text under a new path gave 23. The copy's name changes with its content, so the cache
+never serves the form of another content.
+
+Each proof runs Yosys again, the first on `liberty_proof.ys` and the second on
+`kit_proof.ys`, with the commands of the following table. The two scripts differ only in
+the commands that read the cells, which section 16.2 gives.
+
+| Command | What it does |
+|---|---|
+| read_verilog VERILOG, prep -flatten -top TOP | Reads the RTL and elaborates it, flattened. |
+| rename TOP gold, design -stash gold | Keeps it as the gold design. |
+| The commands that read the cells | Define a module for each cell. |
+| read_verilog TOP.mapped.v, hierarchy -check -top TOP | Reads the mapped netlist, and fails on a module that no file read defines. |
+| proc, flatten | Turns the processes of the flip-flop modules into flip-flops, and replaces each cell by its logic. |
+| rename TOP gate, design -stash gate | Keeps it as the gate design. |
+| equiv_make gold gate equiv | Pairs the signals of the same name in the two designs, the ports and the registers' outputs among them. |
+| equiv_simple, equiv_induct | Proves each pair from its input cone, then proves the pairs left by induction over the clock cycles. |
+| equiv_status -assert | Fails on any pair left unproven. |
+
+On counter8 the 8 bits of count are paired, and equiv_simple proves all of them in each
+proof.
+
+The timing runs `sta -no_init -no_splash -exit timing.tcl` as section 11.3 describes, with
+the commands of the following table.
+
+| Command | What it does |
+|---|---|
+| read_liberty LIB | Reads the same copy of the Liberty that mapped the design. |
+| read_verilog TOP.mapped.v, link_design TOP | Reads the mapped netlist and links it. |
+| set_cmd_units -time ns | Gives the period and the report in ns, whatever the Liberty's time unit. |
+| create_clock -name PORT -period NS [get_ports PORT] | Sets an ideal clock on the port. |
+| report_checks -path_delay max -digits 4 | Reports the path with the least setup slack of each path group. |
+
+The ports carry no input or output delay, so only paths from a flip-flop to a flip-flop
+are timed. The worst path is the reported path with the least slack.
+
+### 16.2 The two proofs
+
+The first proof reads the cells with `read_liberty LIB`, without -lib, so that each cell
+is a module built from its function, and a flip-flop from its ff group. LIB is the copy
+that mapped the design.
+
+The second proof reads the cells with the commands of the following table, in this order.
+CELLS is the session's cell library, sky130_fd_sc_hd for the kit sky130A.
+
+| Command | What it does |
+|---|---|
+| read_verilog liberty/CELLS_udp.v | Reads the project's modules of the kit's primitives (section 16.3). |
+| read_verilog -DFUNCTIONAL -DUNIT_DELAY= $PDK_ROOT/sky130A/libs.ref/CELLS/verilog/CELLS.v | Reads the kit's Verilog of every cell of the library. |
+
+map_design takes the kit's folder and the cell library from the session's kit (section 3),
+and the primitives file from the checkout. The kit's file holds each cell in four forms,
+which the macros USE_POWER_PINS and FUNCTIONAL choose between. With FUNCTIONAL defined and
+USE_POWER_PINS not, each cell is its gate-level model, built from Verilog's gates (buf,
+not, nand, and, nor and others) and the kit's primitives, with no power pins and no timing
+checks, so that its ports are those of the mapped netlist. The flip-flops' models put the
+macro UNIT_DELAY before their primitive, and it is defined empty. Yosys reads the whole
+file in about half a second.
+
+ABC maps with the functions that the Liberty writes, so a netlist mapped with a wrong
+function equals the RTL under that same wrong function. The first proof therefore sees a
+fault of the mapping itself, in dfflibmap, abc or the netlist written, and does not see a
+wrong function in the Liberty. The second proof reads the cells from the kit, which does
+not depend on the Liberty, and so sees a wrong function as well. tests/map_design.test
+shows both on a copy of `liberty/sky130_tt.lib` in which
+`tests/faults/nand2_as_and2.patch` writes nand2_1's function as A & B. On that copy the
+first proof passes on the 8 bits of count, and the second leaves all 8 unproven
+(map_design-3). When the second proof fails after the first has passed, a cell's function
+in the Liberty differs from the kit's model, or a module of the primitives file differs
+from its primitive (section 16.3).
+
+### 16.3 The kit's primitives
+
+Yosys reads no user-defined primitive, and the kit writes its primitives as
+`primitive ... table` blocks in `primitives.v`, beside the cells' Verilog.
+`liberty/sky130_fd_sc_hd_udp.v` therefore defines each primitive that the functional
+models of the library's eight cells instantiate as a Verilog module of the same name. The
+cells connect the primitives by position, so each module keeps its primitive's ports in
+order, output first. The modules are given in the following table.
+
+| Module | Cells that instantiate it | Logic |
+|---|---|---|
+| sky130_fd_sc_hd__udp_mux_2to1 | sdfxtp_1 | X is A1 where S is 1, and A0 where S is 0. |
+| sky130_fd_sc_hd__udp_mux_2to1_N | mux2i_2 | Y is the inverse of the same choice. |
+| sky130_fd_sc_hd__udp_dff$P | dfxtp_1, sdfxtp_1 | Q takes D at the rising edge of CLK. |
+
+The other five cells are built from Verilog's gates alone. The power-aware and timing forms
+of the cells use other primitives, such as udp_dff$P_pp$PG$N with its notifier and power
+inputs, and map_design reads neither form.
+
+The modules are two-valued, where the primitives' tables also give x. tests/map_design.test
+checks each module against its primitive's table in the kit's `primitives.v`
+(map_design-26). It takes each row in two-valued logic, with ? and b taken both ways, and
+leaves out and counts each row that holds an x. It instantiates the module by position,
+as the cells do. Each case of a row is two sat commands in one Yosys run, one that must
+find the row's output reachable and one that must find its opposite unreachable, so that a
+case whose inputs cannot be set does not pass unseen. The flip-flop goes through
+clk2fflogic first, so that the two time steps of a case carry its row's clock, an edge or
+a steady level.
+The rows of each table are counted in the following table.
+
+| Primitive | Rows | Rows checked | Rows with an x |
+|---|---|---|---|
+| sky130_fd_sc_hd__udp_mux_2to1 | 6 | 6 | 0 |
+| sky130_fd_sc_hd__udp_mux_2to1_N | 6 | 6 | 0 |
+| sky130_fd_sc_hd__udp_dff$P | 9 | 4 | 5 |
+
+The four rows of udp_dff$P that are checked are its two rising-edge rows, its falling-edge
+row and its row of a change of D under a steady clock. The five rows left out give the
+output at a clock edge from or to x. A copy whose multiplexer gives 0 where A0 is 1, A1 is
+0 and S is 0 fails that one row. A copy whose flip-flop takes the falling edge fails both
+rising-edge rows and the falling-edge row (map_design-27).
+
+map_design-25 elaborates every cell of the committed library from the kit's Verilog with
+the primitives file, so a primitive missing from the file fails there even for a cell that
+counter8 does not use.
+
+### 16.4 Failures
+
+map_design fails on each case of the following table, naming what it saw and the log.
+
+| Failure | Why |
+|---|---|
+| read_kit has not run. | The second proof needs the session's kit. map_design fails before any tool runs. |
+| The kit's Verilog or the primitives file is missing or cannot be read. | It is named, before any tool runs. |
+| yosys or sta is not on PATH. | The runs cannot be made. map_design fails before either tool runs. |
+| A -liberty or -verilog file is missing or cannot be read. | It is named. |
+| A line of any Yosys log starts with ERROR. | Yosys stops on it. A garbled Liberty fails so in dfflibmap, which names the line that its parser could not read, and so does a library with no flip-flop that dfflibmap can use. |
+| A line of any Yosys log starts with Warning. | No Yosys warning is known to be harmless in these runs, and none is allowed. The runs of 2026-12-21 on CI's sample and on an eight-cell library printed none. |
+| A line that Yosys's log gives from ABC is not one of ABC's normal lines. | ABC's messages reach the log with the prefix `ABC:`. The normal lines are ABC's banner, its prompt, the echo of each command of its script, a blank line, YOSYS_ABC_DONE and Yosys's own line "using cached merged SCL". Any other ABC line fails, such as the "genlib library reader cannot detect the AND2, NAND2, OR2, and NOR2 gate" that the six cells of the nets give. |
+| Yosys exits with a status other than 0, or writes no log or no netlist. | The run did not finish. |
+| The netlist holds a cell whose type starts with `$`. | It is a cell of Yosys's own that no Liberty cell replaced. Each such type is named with its count. |
+| A netlist line is not one that write_verilog -noexpr writes. | The reader counts cells by their instance lines, and it cannot count a cell that it does not read. |
+| stat prints no "Chip area" line for the top module, or one that is not a number. | The area is part of the result. |
+| A proof leaves a signal unproven. | The mapped netlist differs from the RTL under that proof's cells. Up to five signals are named, with the count of the others. A failure of the second proof says that the first passed. |
+| A proof finds a module that no file read defines. | hierarchy -check stops on it. map_design names the module, and the cell that instantiates it where that is not the top. A cell of the netlist that the kit's Verilog lacks fails so, and so does a primitive that the primitives file lacks. |
+| A proof pairs no signal. | equiv_status -assert would pass on nothing. |
+| OpenSTA prints a line that starts with Error or Warning, or exits with a status other than 0. | These are the rules of section 11.3. A clock port that the design lacks fails so, with OpenSTA's warning that the port is not found. |
+| OpenSTA's report says "No paths found.", or holds no slack. | The design has no timed path. |
+| A slack is not a finite number, or a slack line comes without its Startpoint and Endpoint. | The report cannot be read. |
+
+One message is allowed, ABC's line `ABC: Warning: The network is combinational (run "fraig"
+or "fraig_sweep").`, matched by its whole text. Yosys hands ABC only the logic between the
+flip-flops, so ABC's scorr finds no latch and prints that line on every run, once for the
+abc inside synth and once for abc -liberty. A slack below 0 is a result and not a failure.
+
+### 16.5 Result
+
+map_design returns a dict with the keys of the following table.
+
+| Key | Value |
+|---|---|
+| top, liberty | As given, the path normalised. |
+| kit_verilog, primitives | The kit's Verilog and the primitives file that the second proof read. |
+| netlist | The mapped netlist, TOP.mapped.v in the results folder. |
+| cells | {TYPE COUNT ...} of the netlist's cells, sorted by type. |
+| cell_count | The count of all cells. |
+| area | stat's Chip area in m². The Liberty's area unit is taken as µm², the unit of the project's libraries (section 14.1). |
+| proved | 1. A proof that does not pass fails the command. |
+| equiv_cells | {liberty N kit N}, the count of signals paired and proved by each proof. |
+| period | The clock's period in s. |
+| slack, met | The worst path's slack in s, and 1 where OpenSTA reports it MET or 0 where it reports it VIOLATED. |
+| startpoint, endpoint | The worst path's Startpoint and Endpoint, as OpenSTA names them. |
+| logs | {map FILE liberty_proof FILE kit_proof FILE sta FILE}, the four runs' logs. |
+
+map_design prints one line, in the form of the following example.
+
+    map_design: counter8 with /repo/liberty/sky130_tt.lib: 53 cells, area 396.630 um2, proved equal to the RTL under the Liberty's functions and the kit's Verilog; worst path _90_ to _97_, slack 8420.1 ps (met) at 10 ns
+
+### 16.6 Script and tests
+
+`liberty/map_counter.tcl` runs `read_kit -pdk sky130A -corner tt`, then maps
+`tests/cases/counter8.v`, an 8-bit counter with enable and a synchronous reset, with each
+Liberty named after the script. The clock is the port clock at 10 ns. It prints
+map_design's line for each library that passes, and the line
+`map_counter.tcl: LIB FAILED: MESSAGE` on standard error for each library that fails. After
+the last library it fails when any library failed, so the exit status is 1. A run that
+names no library fails. `.ci/run` runs it on the committed library and on CI's sample with
+the following command.
+
+    bin/stray-ledger liberty/map_counter.tcl liberty/sky130_tt.lib build/liberty/sample/sky130_tt.lib
+
+tests/map_design.test maps counter8 with the committed library and checks that the netlist
+holds Liberty cells alone, nand2_1 and 8 dfxtp_1 among them, with its 8 outputs proved by
+both proofs and a path timed. It runs `liberty/map_counter.tcl` on the committed library
+and a garbled copy. It shows the planted function of section 16.2 and checks the
+primitives file as section 16.3 describes. It checks the failures of section 16.4 with a
+session without a kit, a kit folder without the cells' Verilog, a cell library without a
+primitives file, a netlist cell that the kit lacks, a copy of the primitives file without
+the flip-flop, a copy of the library without dfxtp_1, a copy cut short, a missing file, a
+PATH without yosys and one without sta, a clock port that counter8 lacks, an inverter
+between two ports as a design with no timed path, and stand-in tools for an Error line of
+OpenSTA's, the exit statuses of both tools and a netlist that holds a cell of Yosys's own.
+It reads hand-written text for the log, the netlist and the report, in which ABC's "The
+network is combinational" alone passes, and the same line with one more ABC error, a Yosys
+ERROR line and a Yosys Warning line each fail. The file takes about 12 core-seconds with
+the eight-cell library in the committed library's place.
+
+## 17 Benches and their gates
+
+### 17.1 Configurations
 
 signoff judges the project through four configurations under `signoff/`. Each
 configuration includes its locked part, `signoff/NAME.limits.toml`, an unchanged copy of
@@ -1458,9 +1888,9 @@ every simulation). The four configurations are given in the following table.
 | `signoff/sky130_nets.toml` | The reduced net models (pi, Elmore and two-pole) against ngspice, and the cells' netlists. | pi_playback, elmore_bound, twopole_step, netlist_match, pi_playback_line_m1, elmore_bound_fanout4 |
 | `signoff/sky130_drive.toml` | drive_net and the SPEF that write_spef writes, on the nets of the sky130 wire structures, with the two drivers and the four receivers as its cells. | drive, spef_readback, spef_readback_line_m1 |
 | `signoff/sky130_sta.toml` | Proof 3, OpenSTA's timing of the structures on the project's Liberty and write_spef's SPEF, against ngspice. | sta_path |
-| `signoff/sky130_cells.toml` | The Liberty of the six cells, `liberty/sky130_tt.lib`. | none of the project's (section 16.8) |
+| `signoff/sky130_cells.toml` | The Liberty of the eight cells, `liberty/sky130_tt.lib`. | none of the project's (section 17.8) |
 
-### 16.2 Rows
+### 17.2 Rows
 
 Each bench prints figures as `NAME = VALUE`, and signoff's rows bound them, as the
 following table gives. A locked row is the specification's. A project's row is the
@@ -1489,7 +1919,7 @@ project's own, most of them re-running a bench on the one structure that catches
 
 A project's row that re-runs a bench has the bound of the locked row of the same figure.
 
-### 16.3 Structures and runs
+### 17.3 Structures and runs
 
 Each bench is a script under `signoff/benches/`, run as
 `bin/stray-ledger signoff/benches/NAME.tcl`. The benches source
@@ -1505,7 +1935,7 @@ that catches the fault. By default every structure runs. Under signoff the model
 and the cell netlists are signoff's (read_kit, section 3), and the results go under
 `$SIGNOFF_DIR/out`.
 
-### 16.4 Gates and left-out figures
+### 17.4 Gates and left-out figures
 
 A figure of a reduced model that misses its bound is left out of that one figure's gate,
 and it stands in signoff/pending by name with its measured error until it passes
@@ -1538,12 +1968,12 @@ A gate, and the pick of a greatest or least figure, fails on a value that is not
 number (NaN, infinite, empty or text), naming its row, in both senses (review R8). A bound
 that is not a finite number fails too, and a pick from no values fails.
 
-### 16.5 Benches of signoff/sky130_nets.toml
+### 17.5 Benches of signoff/sky130_nets.toml
 
 The bench pi_playback runs proof 1 on every net of the bench structures with each driver.
 It prints delay_err_pct and slew_err_pct, each the greatest point error over every net,
 driver, unseen point and input edge, leaving out the figures of pi_delay and pi_slew
-(section 16.4).
+(section 17.4).
 
 The bench elmore_bound runs proof 2 on every net. It prints ratio_min, the least ratio of
 section 13.6 over every load of every tree, and it names each mesh. The bench simulates no
@@ -1563,9 +1993,9 @@ lacks and cannot extract, or a netlist that does not parse fails the bench. 0 of
 cells' elements differ at the run of reports/liberty_tt.md.
 
 The benches pi_playback_line_m1 and elmore_bound_fanout4 re-run pi_playback on line_m1 alone
-and elmore_bound on fanout4 alone, for the faults of section 17.
+and elmore_bound on fanout4 alone, for the faults of section 18.
 
-### 16.6 Benches of signoff/sky130_drive.toml
+### 17.6 Benches of signoff/sky130_drive.toml
 
 The bench drive runs `correlate -proof drive` (section 13.7) on every net of the bench
 structures with each driver at the unseen points. It prints three gated figures, each the
@@ -1573,7 +2003,7 @@ greatest over every net, driver, point and edge. ceff_delay_err_pct is the point
 drive_net's delay at the driver pin, slew_err_pct the slew error of the Thevenin slew at the
 pin on the pi, and load_delay_err_pct the point error of each load's two-pole 50% delay
 behind the pin's waveform, from the driver's input. The gates leave out the figures of
-ceff_delay, drive_slew and load_delay (section 16.4).
+ceff_delay, drive_slew and load_delay (section 17.4).
 
 Beside them, gating nothing, it prints ramp_delay_err_pct for the first form's table delay,
 table_delay_err_pct for the table's delay at the corrected Ceff, and lumped_delay_err_pct
@@ -1589,9 +2019,9 @@ net, edge and figure where each greatest lies. The bench reads no limit, because
 rows bound the two figures. It simulates no cell, but the Verilog that it writes takes each
 cell's ports from the cell's netlist ($SIGNOFF_NETLIST), so the bench lists the cells. The
 bench spef_readback_line_m1 runs it with `SL_BENCH_STRUCTURES=line_m1` for the faults of
-section 17.
+section 18.
 
-### 16.7 Bench of signoff/sky130_sta.toml
+### 17.7 Bench of signoff/sky130_sta.toml
 
 The bench sta_path runs `correlate -proof sta` (section 13.9) on every net of the bench
 structures with each driver, at the driver's nine unseen points. It
@@ -1603,9 +2033,9 @@ gating nothing, it prints elmore_ratio_pincap_min, the same ratio with each rece
 Liberty pin capacitance, and, for each delay calculator, the most optimistic and most
 pessimistic signed errors of the wire delay and of the timed path to each load, in ps, over
 the judged output edges. The gates leave out the figures of sta_delay, sta_slew and
-sta_elmore (section 16.4) and print them by name with their figures.
+sta_elmore (section 17.4) and print them by name with their figures.
 
-### 16.8 signoff/sky130_cells.toml
+### 17.8 signoff/sky130_cells.toml
 
 signoff/sky130_cells.toml judges `liberty/sky130_tt.lib`, written by
 `bin/stray-ledger liberty/characterise_tt.tcl`. It checks the logic and the Liberty itself,
@@ -1616,7 +2046,7 @@ characterised again at tt by `bin/stray-ledger liberty/characterise_sample.tcl` 
 `build/liberty/sample/sky130_tt.lib`, with the same cells of the committed
 `liberty/sample/sky130_tt.lib`, within 1% or 0.5 ps.
 
-## 17 Planted faults
+## 18 Planted faults
 
 Each planted fault is a patch under `tests/faults/`, which signoff's [[fault]] entries apply
 to a copy of the project. The faults of the configurations are given in the following
@@ -1637,6 +2067,12 @@ pi swapped it is 427.13%, at the c_far of net w for the falling output, while
 reduced_err_pct stays at 0.0000%. `tests/faults/ground_1p3.patch` is no signoff fault, and
 tests/spread.test applies it (section 6.3).
 
+`tests/faults/nand2_as_and2.patch` is no signoff fault either. tests/map_design.test
+applies it to a copy of `liberty/sky130_tt.lib`, where it writes nand2_1's function as
+A & B (section 16.2). Its hunk has no context lines, since nand2_1's line number in the
+library changes whenever the library is characterised again, and `patch` finds the line
+by its text.
+
 tests/faults.test checks that every patch under `tests/faults/` opens with the words
 'deliberate test bug' before its first diff line (review R5). It checks that each [[fault]]
 of `signoff/sky130_nets.toml` and `signoff/sky130_drive.toml` names a patch whose opening
@@ -1646,7 +2082,7 @@ command. For `signoff/sky130_drive.toml` it also checks that each patch applies 
 `tests/faults/pi_swapped.patch` names spec:pi_delay_err_line_m1 and
 spec:spef_full_readback_err_line_m1.
 
-## 18 check_pending
+## 19 check_pending
 
 `signoff/check_pending` reads the pending list, prints it, and fails when a row of it is
 keyed on a check that never stands on that list.
@@ -1670,7 +2106,7 @@ The exit status is 0 when no row fails. It is 1 when a row fails, and the script
 prints on standard error, for each kind of check that fails, a line with its reason and the
 keys of the failing rows. It is 2 when the file is missing or cannot be read.
 
-## 19 Reports and their generators
+## 20 Reports and their generators
 
 Each report under `reports/` is a Markdown file written by a script that is run with
 `bin/stray-ledger`, and it names the command and the commit it was made at. Where tracked files differed from
@@ -1747,10 +2183,10 @@ narrows the benches, and the report names the nets it drew from. A run that fail
 report.
 
 `reports/second_review/shield.sp` is the deck of the second review's case 2. A 600 Ω
-linear driver with an ideal step drives the pi of section 20's resistor case, and the deck
+linear driver with an ideal step drives the pi of section 21's resistor case, and the deck
 measures the pin's 20%, 50% and 80% crossings and the far end's 50% crossing.
 
-## 20 Limitations
+## 21 Limitations
 
 Cells are turned only about the vertical axis when they are placed. A terminal on a
 vertical wire end keeps the cell unturned, and the structures end every run in a stub along
@@ -1783,10 +2219,10 @@ second review's case 2 is a linear resistor driver of 600 Ω into c_near 15 fF, 
 c_far 300 fF. It gets R_d 288.27 Ω, and the shielded case a pin slew of 80.0 ps against its
 true 323 ps (tests/drive_net.test drive_net-5, a listed miss). The slew rule with which
 `reports/thevenin_fit.md` compares R_d fits R_d to the slew table's slope at Ceff, and it
-returns R exactly on that case (section 19).
+returns R exactly on that case (section 20).
 
-characterise handles combinational cells and one clocked cell, sdfxtp_1, which has one
-rising-edge clock, one output, and no set or reset. A cell whose output is neither 0 nor 1
+characterise handles combinational cells and rising-edge flip-flops with one clock pin, one
+output, data pins that include D, and no set or reset, which are sdfxtp_1 and dfxtp_1. A cell whose output is neither 0 nor 1
 at switch level in some input state, such as a three-state output or a clocked cell that
 `liberty/grid.tcl` does not name as clocked, fails, naming the cell and the state. A
 combinational input's own internal energy, with the output not switching, is not
@@ -1794,3 +2230,10 @@ characterised. Pin capacitance is taken with one side state only (section 14.1).
 is taken on the D path with SCE low. The scan path, with SCE high and SCD carrying the
 value, gave the same delays within 0.25 ps at four points from 10 ps and 0.5 fF to 1.5 ns
 and 141 fF (run 2026-12-20), and it is not characterised apart.
+
+map_design times only paths from a flip-flop to a flip-flop, for setup, with an ideal
+clock. It sets no input or output delay, no input slew, no load on the outputs and no hold
+check. Its proofs judge only the cells that the mapped netlist holds, and only in
+two-valued logic. Yosys proves equivalence only where its SAT solver and its induction
+reach, which the 8-bit counter is well within. map_design needs the whole session kit of
+read_kit, whose extracted netlists it does not use.

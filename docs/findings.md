@@ -257,3 +257,28 @@ for all 792 wire-arc reports of the run, at every load, point and SPEF form, so 
 delays come from the timing graph. Under dmp_ceff_elmore the graph's driver arc delay
 equals report_dcalc's Delay. Its pin slew equals report_dcalc's "Driver waveform slew",
 not its "Slew", which is the table's slew at Ceff (tests/sta_path.test sta_path-6 and -7).
+
+## 11 Yosys 0.69 and the mapping of a design
+
+A proof of a mapped netlist against the functions of the Liberty that mapped it cannot see
+a wrong function in that Liberty. ABC maps with the functions the Liberty writes, so the
+netlist equals the RTL under the same wrong function. In a trial of 2026-12-21 a copy of
+the library with nand2_1's function written as A & B (`tests/faults/nand2_as_and2.patch`)
+mapped counter8, and the proof under the copy's own functions proved all 8 bits of count.
+map_design therefore makes a second proof, with each cell read from the kit's own
+functional Verilog, and that proof leaves all 8 bits unproven on the same copy
+(tests/map_design.test map_design-3; `docs/commands.md`, section 16.2).
+
+Yosys 0.69 keeps ABC's form of a Liberty in a cache under /tmp, keyed by the Liberty's
+path, and uses a cached form while it is no older than the Liberty, to the second. A
+Liberty rewritten at the same path within that second, or copied there with its older time
+kept (`cp -p`, `rsync -a`), is mapped with its old cells. In the same trial a copy of CI's
+sample whose nand2_1 function was rewritten in place with its time kept mapped to 32 inv_4,
+as before the change, where the same text under a new path mapped to 23. map_design maps
+from a copy named by the hash of its content.
+
+The kit's cell Verilog cannot be read by Yosys as it is, because its primitives are
+user-defined primitives (`primitive ... table`), which Yosys does not read. With
+FUNCTIONAL defined and USE_POWER_PINS not, the eight cells of the library need three of
+them, and the project writes each as a module (`liberty/sky130_fd_sc_hd_udp.v`), checked
+against the kit's tables in every row without an x.
