@@ -130,7 +130,7 @@ test correlate-14 {a cell with no unseen points fails, naming it and the drivers
 
 test correlate-14b {a cell with no characterisation grid fails, naming it and the cells that have one} -body {
     ::stray_ledger::grid::table_axes sky130_fd_sc_hd__nocell
-} -returnCodes error -result {grid: no grid for cell sky130_fd_sc_hd__nocell; cells with a grid: sky130_fd_sc_hd__inv_4, sky130_fd_sc_hd__clkbuf_8, sky130_fd_sc_hd__nand3_1, sky130_fd_sc_hd__a221oi_1, sky130_fd_sc_hd__mux2i_2, sky130_fd_sc_hd__sdfxtp_1}
+} -returnCodes error -result {grid: no grid for cell sky130_fd_sc_hd__nocell; cells with a grid: sky130_fd_sc_hd__inv_4, sky130_fd_sc_hd__clkbuf_8, sky130_fd_sc_hd__nand3_1, sky130_fd_sc_hd__a221oi_1, sky130_fd_sc_hd__mux2i_2, sky130_fd_sc_hd__sdfxtp_1, sky130_fd_sc_hd__nand2_1, sky130_fd_sc_hd__dfxtp_1}
 
 test correlate-15 {correlate before reduce_net fails, naming the command to run} -body {
     ::stray_ledger::clear reduce
