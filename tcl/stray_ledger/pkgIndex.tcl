@@ -1,4 +1,7 @@
-# stray_ledger: one file per command, the shared parts, and the grid of liberty/grid.tcl.
+# ==========================================================================================
+# pkgIndex.tcl  the stray_ledger package and its files
+# ==========================================================================================
+
 package ifneeded stray_ledger 0.1 [list apply {{dir} {
     foreach f {session.tcl spice.tcl pool.tcl rcgraph.tcl
                fem.tcl openroad_fs.tcl
