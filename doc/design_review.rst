@@ -431,8 +431,8 @@ Each was mended with a test, as the following table gives.
 7. Design review at commit cce0c7e
 ----------------------------------
 
-One reader took the changed parts of the plan. Its findings are these. None of their
-parts is built yet; each stands in signoff/pending.
+One reader took the changed parts of the plan. Its findings are these. Issue 20 built the
+fix of E1. The parts of the others are not built yet, and each stands in signoff/pending.
 
 .. list-table::
    :header-rows: 1
@@ -447,9 +447,15 @@ parts is built yet; each stands in signoff/pending.
      - A sample of inv_4, nand2_1 and dfxtp_1 maps its flip-flops, but ABC stops with
        "Library with only 2 cell classes cannot be used".
      - Medium
-     - The sample holds a third combinational cell, clkbuf_8. Not built yet.
-     - None yet. Pending rows stray-ledger:mapping:yosys, stray-ledger:mapping:sample,
-       and the liberty rows of nand2_1 and dfxtp_1.
+     - The sample holds a third combinational cell, clkbuf_8. CI's sample is inv_4 on its
+       whole grid and nand2_1, clkbuf_8 and dfxtp_1 on subsets of theirs, and the library
+       holds all eight cells.
+     - ``bin/stray-ledger liberty/map_counter.tcl liberty/sky130_tt.lib
+       build/liberty/sample/sky130_tt.lib`` on a clone of commit f96f7fc maps counter8 with
+       the library to 53 cells and with the sample to 72, each proved equal to the RTL and
+       timed by OpenSTA with no warning. ``signoff run signoff/sky130_cells.toml`` on the
+       same clone gives SIGNOFF PASS on the eight cells, [[rebuilt]] included.
+       tests/map_design.test maps the committed library in tests/run.
    * - E2
      - A shared deck cache never hits: the same full deck differs in its include
        paths, a comment and a number's last digits.

@@ -478,6 +478,12 @@ test map_design-15 {the worst of two reported paths is taken, slack in ns as pri
     ::stray_ledger::map::worst_path map_design $report hand "hand text"
 } -result {slack -0.2500 met 0 startpoint reset endpoint _91_}
 
+test map_design-15b {the same two paths in the other order: the worst is still taken} -body {
+    set halves [split [string map [list "\n\nStartpoint: reset" "\x01Startpoint: reset"] $report] \x01]
+    set swapped "[lindex $halves 1]\n\n[lindex $halves 0]"
+    ::stray_ledger::map::worst_path map_design $swapped hand "hand text"
+} -result {slack -0.2500 met 0 startpoint reset endpoint _91_}
+
 test map_design-16 {a report whose slack is not a number, or that has no slack line, fails} -body {
     list [catch {::stray_ledger::map::worst_path map_design [string map {8.4201 nan} $report] hand "hand text"} m] $m \
         [catch {::stray_ledger::map::worst_path map_design "Startpoint: a\nEndpoint: b\n" hand "hand text"} m] $m

@@ -196,10 +196,13 @@ time of `tests/run` and of each signoff run, and the verdict.
 | 3c66482 | issue 13, proof 3 and the sta configuration | 17 min 24 s | 57 min 38 s (3293 s + 164 s) | 325 s, 532 passed, 0 failed | nets 243 s, cells 28 s, drive 154 s, sta 159 s | SIGNOFF PASS on all four |
 | 7daf4c8 | issue 18, the review's repairs, the full read-back row and its fault | 16 min 10 s | 57 min 6 s (3290 s + 136 s) | 266 s, 577 passed, 0 failed | nets 244 s, cells 27 s, drive 149 s, sta 157 s | SIGNOFF PASS on all four |
 | c8a31ab | issue 19, drive_net's corrected Ceff and proof 3 at the nine unseen points | 15 min 14 s | 61 min 12 s (3530 s + 142 s) | 222 s, 605 passed, 0 failed | nets 226 s, cells 26 s, drive 135 s, sta 181 s | SIGNOFF PASS on all four |
+| 0fa3eb4 | issue 20, nand2_1 and dfxtp_1, the new sample and the mapping of counter8 | 18 min 50 s | 59 min 29 s (3419 s + 151 s) | 329 s, 647 passed, 0 failed | nets 272 s, cells 38 s, drive 172 s, sta 222 s | SIGNOFF PASS on all four |
 
 The run at 7daf4c8 was made on 2026-12-21 with the machine to itself but for one run of
 `tests/correlate.test` beside it, and the run at c8a31ab on the same day with the machine
-to itself.
+to itself. The run at 0fa3eb4, also on 2026-12-21, had one run of `tests/map_design.test`
+beside it. Its parts took longer in wall clock than at c8a31ab with about the same CPU, and
+that difference was not looked into.
 
 The runs at dcc70a5 and e957222 were both made on 2026-12-20. The run at dcc70a5 shared
 the machine with other work of the project, test runs and ngspice sessions of two
@@ -227,33 +230,34 @@ minutes on 2 cores with three corners, counted as a sum of core-minutes per part
 The table gives each part's wall clock and core-minutes at the runs of section 5.1, and
 its budget in the present plan.
 
-| Part | 68d0070 | a94a7fd | 78d74c7 | 3c66482 | 7daf4c8 | c8a31ab | Budget (core-minutes) |
-|---|---|---|---|---|---|---|---|
-| tests/run | 224 s, 3.94 | 305 s, 5.44 | 310 s, 5.50 | 325 s, 5.95 | 266 s, 4.95 | 222 s, 4.12 | 8 |
-| signoff run signoff/sky130_nets.toml (the benches at tt, the three faults' re-runs and signoff's own work) | 223 s, 20.17 | 246 s, 21.86 | 275 s, 20.88 | 243 s, 21.89 | 244 s, 21.97 | 226 s, 21.41 | 28 a corner for the nets, drive and sta configurations together |
-| CI's sample (`liberty/characterise_sample.tcl`) | 48 s, 6.17 | 122 s, 14.15 | 146 s, 14.04 | 130 s, 14.53 | 122 s, 14.71 | 120 s, 14.35 | 10 |
-| signoff run signoff/sky130_cells.toml (signoff's re-simulation and `[[rebuilt]]`) | 6 s, 0.24 | 33 s, 1.42 | 32 s, 1.32 | 28 s, 1.28 | 27 s, 1.19 | 26 s, 1.12 | 6 |
-| signoff run signoff/sky130_drive.toml (the benches drive and spef_readback at tt and the faults' re-runs) | not built | not built | 153 s, 8.36 | 154 s, 8.53 | 149 s, 8.83 | 135 s, 8.13 | within the nets' row |
-| signoff run signoff/sky130_sta.toml (the bench sta_path at tt) | not built | not built | not built | 159 s, 5.36 | 157 s, 5.37 | 181 s, 12.00 | within the nets' row |
-| all of .ci/run | 502 s, 30.6 | 705 s, 43.0 | 917 s, 50.2 | 1040 s, 57.6 | 965 s, 57.0 | 910 s, 61.2 | 110 for three corners |
+| Part | 68d0070 | a94a7fd | 78d74c7 | 3c66482 | 7daf4c8 | c8a31ab | 0fa3eb4 | Budget (core-minutes) |
+|---|---|---|---|---|---|---|---|---|
+| tests/run | 224 s, 3.94 | 305 s, 5.44 | 310 s, 5.50 | 325 s, 5.95 | 266 s, 4.95 | 222 s, 4.12 | 329 s, 6.07 | 8 |
+| signoff run signoff/sky130_nets.toml (the benches at tt, the three faults' re-runs and signoff's own work) | 223 s, 20.17 | 246 s, 21.86 | 275 s, 20.88 | 243 s, 21.89 | 244 s, 21.97 | 226 s, 21.41 | 272 s, 22.66 | 28 a corner for the nets, drive and sta configurations together |
+| CI's sample (`liberty/characterise_sample.tcl`) | 48 s, 6.17 | 122 s, 14.15 | 146 s, 14.04 | 130 s, 14.53 | 122 s, 14.71 | 120 s, 14.35 | 88 s, 6.30 | 10 |
+| mapping (`liberty/map_counter.tcl`, both libraries) | not built | not built | not built | not built | not built | not built | 3 s, 0.04 | within the sample's row |
+| signoff run signoff/sky130_cells.toml (signoff's re-simulation and `[[rebuilt]]`) | 6 s, 0.24 | 33 s, 1.42 | 32 s, 1.32 | 28 s, 1.28 | 27 s, 1.19 | 26 s, 1.12 | 38 s, 1.72 | 6 |
+| signoff run signoff/sky130_drive.toml (the benches drive and spef_readback at tt and the faults' re-runs) | not built | not built | 153 s, 8.36 | 154 s, 8.53 | 149 s, 8.83 | 135 s, 8.13 | 172 s, 9.46 | within the nets' row |
+| signoff run signoff/sky130_sta.toml (the bench sta_path at tt) | not built | not built | not built | 159 s, 5.36 | 157 s, 5.37 | 181 s, 12.00 | 222 s, 13.14 | within the nets' row |
+| all of .ci/run | 502 s, 30.6 | 705 s, 43.0 | 917 s, 50.2 | 1040 s, 57.6 | 965 s, 57.0 | 910 s, 61.2 | 1125 s, 59.4 | 110 for three corners |
 
-CI's sample was inv_4 and nand3_1 at 68d0070, and has been the sample of section 4.4
-since a94a7fd. From issue 18 on, the drive configuration also re-runs the fault
+CI's sample was inv_4 and nand3_1 at 68d0070, inv_4 and sdfxtp_1 on a subset of its grid
+from a94a7fd to c8a31ab, and has been the sample of section 4.4 since issue 20. From issue 18 on, the drive configuration also re-runs the fault
 pi_swapped_full_readback. From issue 19 on, the bench drive computes Ceff through the
 driver's resistance, which its CPU barely shows, and the bench sta_path runs the nine unseen
 points in place of three, with three SPEFs a net and driver. That took sta from 5.37 to
 12.00 core-minutes (583 ngspice runs and 144 runs of sta, against 3 points' worth before).
 
-Against the present budgets, CI's sample is over at every run from a94a7fd on, where it
-used 14.35 core-minutes at c8a31ab. The benches and faults of corner tt are over at every
-run from 78d74c7 on, where at c8a31ab the nets, drive and sta configurations come to 41.54
-core-minutes. signoff does not give its
-benches' and faults' CPU apart. The benches still run one structure at a time, and the
+Against the present budgets, CI's sample was over at every run from a94a7fd to c8a31ab,
+and at 0fa3eb4 it is within its budget at 6.30 core-minutes, the mapping adding 0.04. The
+benches and faults of corner tt are over at every run from 78d74c7 on, where at 0fa3eb4
+the nets, drive and sta configurations come to 45.26 core-minutes. signoff does not give
+its benches' and faults' CPU apart. The benches still run one structure at a time, and the
 full decks of a point are not shared between them, since the plan's deck cache and single
-pool (design review E2) are not built. signoff/pending holds the rows budget:sky130_nets,
-budget:ci_sample and budget:deck_cache for these.
+pool (design review E2) are not built. signoff/pending holds the rows budget:sky130_nets
+and budget:deck_cache for these.
 
-The whole of `.ci/run` at c8a31ab measured corner tt alone. The plan estimates about 131
+The whole of `.ci/run` at 0fa3eb4 measured corner tt alone. The plan estimates about 131
 core-minutes for three corners on the pattern of the review run at cce0c7e, which is over
 its total.
 

@@ -1838,9 +1838,10 @@ map_design returns a dict with the keys of the following table.
 | startpoint, endpoint | The worst path's Startpoint and Endpoint, as OpenSTA names them. |
 | logs | {map FILE liberty_proof FILE kit_proof FILE sta FILE}, the four runs' logs. |
 
-map_design prints one line, in the form of the following example.
+map_design prints one line, as in the following example from `liberty/map_counter.tcl` on
+the committed library in a clone of commit f96f7fc, the clone's folder shortened to CLONE.
 
-    map_design: counter8 with /repo/liberty/sky130_tt.lib: 53 cells, area 396.630 um2, proved equal to the RTL under the Liberty's functions and the kit's Verilog; worst path _90_ to _97_, slack 8420.1 ps (met) at 10 ns
+    map_design: counter8 with CLONE/liberty/sky130_tt.lib: 53 cells, area 396.630 um2, proved equal to the RTL under the Liberty's functions and the kit's Verilog; worst path _90_ to _97_, slack 8403.9 ps (met) at 10 ns
 
 ### 16.6 Script and tests
 
