@@ -22,11 +22,7 @@ proc ::ff_runs {cell t_check dir pts} {
         set d0 [expr {$qdir eq "rise" ? 0 : 1}]
         set inputs [dict create CLK [::stray_ledger::char::ff_clk [list [list $::t_edge $cs]]] \
             D [list $d0 [list [list $::stray_ledger::char::ff_t_set 50e-12]]]]
-
-        # other data pins low
-        foreach pin [dict get [::stray_ledger::spice::cell_pins ff_figures $cell] inputs] {
-            if {![dict exists $inputs $pin]} { dict set inputs $pin {0 {}} }
-        }
+        set inputs [::stray_ledger::char::hold_low ff_figures $cell $inputs]
         lappend jobs [::stray_ledger::char::clocked_job ff_figures $cell $name $inputs $load $qdir $t_check \
             5e-12 "ff_figures $name"]
     }

@@ -943,22 +943,29 @@ proc ::stray_ledger::char::sample_axes {axes spec} {
     return $out
 }
 
+# a cell's data from its whole grid
+proc ::stray_ledger::char::whole_grid {d} {
+    if {[dict exists $d sampled] && [dict get $d sampled]} {
+        fail "write_liberty: [dict get $d cell] was characterised on its sample already; -sample 1 cuts a whole grid"
+    }
+}
+
+# table rows and columns at indices
+proc ::stray_ledger::char::table_cut {table rows columns} {
+    return [lmap i $rows { set row [lindex $table $i]; lmap j $columns { lindex $row $j } }]
+}
+
 # combinational cell data cut to the sample
 #
 # What cell_data returns in the sample, so that write_liberty -sample 1 writes the
 # committed side of CI's sample from the run that wrote the library.
 proc ::stray_ledger::char::table_slice {d spec} {
-    if {[dict exists $d sampled] && [dict get $d sampled]} {
-        fail "write_liberty: [dict get $d cell] was characterised on its sample already; -sample 1 cuts a whole grid"
-    }
-    set slews [dict get $spec slew]
-    set loads [dict get $spec load]
+    whole_grid $d
     dict set d axes [sample_axes [dict get $d axes] $spec]
     set arcs {}
     foreach arc [dict get $d arcs] {
         dict for {name rows} [dict get $arc tables] {
-            set cut [lmap i $slews { set row [lindex $rows $i]; lmap j $loads { lindex $row $j } }]
-            dict set arc tables $name $cut
+            dict set arc tables $name [table_cut $rows [dict get $spec slew] [dict get $spec load]]
         }
         lappend arcs $arc
     }

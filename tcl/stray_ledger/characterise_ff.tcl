@@ -216,8 +216,12 @@ proc ::stray_ledger::char::clkq_inputs {cell qdir clk_slew load} {
                 [list [expr {$ff_t_init + $ff_init_width}] $ff_init_slew] [list [clkq_t_meas $cell $clk_slew $load] $clk_slew]]] \
         D [list $d0 [list [list $ff_t_set $ff_init_slew]]]]
 
-    # other data pins low
-    foreach pin [dict get [spice::cell_pins characterise $cell] inputs] {
+    return [hold_low characterise $cell $inputs]
+}
+
+# other data pins low
+proc ::stray_ledger::char::hold_low {cmd cell inputs} {
+    foreach pin [dict get [spice::cell_pins $cmd $cell] inputs] {
         if {![dict exists $inputs $pin]} { dict set inputs $pin {0 {}} }
     }
     return $inputs
@@ -931,16 +935,12 @@ proc ::stray_ledger::char::ff_leak_kept {st qv} {
 # What ff_cell_data returns in the sample, so that write_liberty -sample 1 writes the
 # committed side of CI's sample from the run that wrote the library.
 proc ::stray_ledger::char::ff_slice {d spec} {
-    if {[dict exists $d sampled] && [dict get $d sampled]} {
-        fail "write_liberty: [dict get $d cell] was characterised on its sample already; -sample 1 cuts a whole grid"
-    }
-    set pick {{list idx} { lmap i $idx { lindex $list $i } }}
-    set rows {{tab ri ci} { lmap i $ri { set r [lindex $tab $i]; lmap j $ci { lindex $r $j } } }}
+    whole_grid $d
     dict set d axes [sample_axes [dict get $d axes] $spec]
     dict set d caxis [sample_pick [dict get $d caxis] [dict get $spec caxis] caxis]
     foreach e {rise fall} {
         foreach k {cell transition power} {
-            dict set d clkq $e $k [apply $rows [dict get $d clkq $e $k] [dict get $spec slew] [dict get $spec load]]
+            dict set d clkq $e $k [table_cut [dict get $d clkq $e $k] [dict get $spec slew] [dict get $spec load]]
         }
     }
     dict for {pin kinds} [dict get $d constraints] {
@@ -950,13 +950,13 @@ proc ::stray_ledger::char::ff_slice {d spec} {
         }
         dict for {kind edges} $kinds {
             dict for {e tab} $edges {
-                dict set d constraints $pin $kind $e [apply $rows $tab [dict get $spec caxis] [dict get $spec caxis]]
+                dict set d constraints $pin $kind $e [table_cut $tab [dict get $spec caxis] [dict get $spec caxis]]
             }
         }
     }
-    foreach lv {high low} { dict set d pulses $lv [apply $pick [dict get $d pulses $lv] [dict get $spec caxis]] }
+    foreach lv {high low} { dict set d pulses $lv [sample_pick [dict get $d pulses $lv] [dict get $spec caxis] caxis] }
     dict for {pin pw} [dict get $d pin_power] {
-        foreach e {rise fall} { dict set d pin_power $pin $e [apply $pick [dict get $pw $e] [dict get $spec caxis]] }
+        foreach e {rise fall} { dict set d pin_power $pin $e [sample_pick [dict get $pw $e] [dict get $spec caxis] caxis] }
     }
     set keep {}
     foreach l [dict get $d leakage] {
