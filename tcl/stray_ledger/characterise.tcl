@@ -505,7 +505,7 @@ proc ::stray_ledger::char::ramp_pwl {tm vdd from} {
 # 10 ps and 0.5 fF stopped at the input's first corner with 'timestep too small', and
 # at tmax / 10 its delays agree within 0.002 ps with a run whose edges start at 1 ns
 # (run 2026-12-20).
-proc ::stray_ledger::char::delay_job {cmd cell arc side si ci slew load {tmax ""}} {
+proc ::stray_ledger::char::delay_job {cmd cell arc side si ci slew load {tmax ""} {name ""}} {
     set kit [need $cmd kit]
     set vdd [dict get $kit vdd]
     set pin [dict get $arc pin]
@@ -533,7 +533,7 @@ proc ::stray_ledger::char::delay_job {cmd cell arc side si ci slew load {tmax ""
     foreach e {e1 e2} {
         foreach m {level t20 t50 t80 slew delay q i_static end} { lappend expect ${e}_$m }
     }
-    set name [format "%s.%s%s.s%02d.c%02d" $pin $out [spice::side_suffix $side] $si $ci]
+    if {$name eq ""} { set name [format "%s.%s%s.s%02d.c%02d" $pin $out [spice::side_suffix $side] $si $ci] }
     return [dict create name $name deck [spice::fill decks/characterise_delay.sp $params] \
         expect $expect timing $tm]
 }
@@ -797,6 +797,20 @@ proc ::stray_ledger::char::cell_data {cmd cell {sample 0}} {
             sense [dict get $arc sense] when [dict get $arc when] tables $tables]
     }
 
+    # tables between grid points
+    if {![dict size [sample_spec $cell $sample]]} {
+        lassign [between_runs $cmd $cell $dir $plan $slews $loads $vdd] wanted figures
+        set runs {}
+        foreach w $wanted {
+            lassign $w arc edge si ci slew load name
+            lassign [arc_tables $cmd $cell $arc $arcs_out] what tables
+            lappend runs [list $what $tables $edge $slew $load [dict get $figures $name $edge]]
+        }
+        set between [between_check $cmd $cell $runs $slews $loads]
+    } else {
+        set between {}
+    }
+
     # max_capacitance check
     #
     # The last point is a probe point, so every side state of an arc with several has run
@@ -835,7 +849,7 @@ proc ::stray_ledger::char::cell_data {cmd cell {sample 0}} {
     set tally [pool::tally]
     set stats [dict create runs [expr {[dict get $tally runs] - [dict get $pool_before runs]}] \
         core_seconds [expr {[dict get $tally seconds] - [dict get $pool_before seconds]}] \
-        wall_seconds [expr {([clock milliseconds] - $t0) / 1000.0}]]
+        wall_seconds [expr {([clock milliseconds] - $t0) / 1000.0}] between $between]
     return [dict create cell $cell area [lef_area $cmd $cell] function $functions inputs $inputs \
         outputs [dict get $truth outputs] caps $caps arcs $arcs_out leakage $leak \
         axes $ax max_capacitance $cmax stats $stats]
@@ -857,9 +871,10 @@ proc ::stray_ledger::char::points {cmd cell dir jobs jobinfo loads slews vdd {ot
         set again {}
         foreach j $todo {
             set name [dict get $j name]
-            lassign [dict get $jobinfo $name] arc side si ci
+            lassign [dict get $jobinfo $name] arc side si ci - slew load
+            if {$slew eq ""} { set slew [lindex $slews $si] }
+            if {$load eq ""} { set load [lindex $loads $ci] }
             set tm [dict get $j timing]
-            set load [lindex $loads $ci]
             set f [delay_result $cmd $cell $arc [dict get $r $name] $tm $load $vdd \
                 [file join $dir $name deck.sp]]
             set fast [dict get $f fastest]
@@ -869,8 +884,8 @@ proc ::stray_ledger::char::points {cmd cell dir jobs jobinfo loads slews vdd {ot
                         time step %.4g ps after %d runs (deck %s)" $cmd $cell $name [expr {$fast*1e12}] \
                         [expr {[dict get $tm tmax]*1e12}] $run [file join $dir $name deck.sp]]
                 }
-                lappend again [delay_job $cmd $cell $arc $side $si $ci [lindex $slews $si] $load \
-                    [expr {$fast / $rerun_points_per_edge}]]
+                lappend again [delay_job $cmd $cell $arc $side $si $ci $slew $load \
+                    [expr {$fast / $rerun_points_per_edge}] $name]
                 continue
             }
             dict set out $name $f
@@ -894,6 +909,160 @@ proc ::stray_ledger::char::lef_area {cmd cell} {
         fail "$cmd: MACRO $cell of $lib.lef has no SIZE"
     }
     return [expr {$w * $h}]
+}
+
+# ------------------------------------------------------------------------------------------
+# Tables between grid points
+# ------------------------------------------------------------------------------------------
+
+namespace eval ::stray_ledger::char {
+    # slew intervals checked, from the last
+    variable between_intervals 2
+
+    # bound, share of max(|ngspice|, floor)
+    variable between_bound 0.05
+    variable between_floor 40e-12
+}
+
+# points between grid points
+#
+# The middle of every load interval in each of the last slew intervals, where a table bends
+# hardest at light loads. Returns {slew_index load_index slew load}, the indices of each
+# interval's lower end.
+proc ::stray_ledger::char::between_points {slews loads} {
+    variable between_intervals
+    set ns [llength $slews]
+    if {$ns < $between_intervals + 1 || [llength $loads] < 2} {
+        fail "characterise: a grid of [llength $slews] slew(s) and [llength $loads] load(s) has no\
+              $between_intervals last slew intervals to check between its points"
+    }
+    set out {}
+    for {set si [expr {$ns - 1 - $between_intervals}]} {$si < $ns - 1} {incr si} {
+        for {set ci 0} {$ci < [llength $loads] - 1} {incr ci} {
+            lappend out [list $si $ci [expr {([lindex $slews $si] + [lindex $slews $si+1]) / 2.0}] \
+                [expr {([lindex $loads $ci] + [lindex $loads $ci+1]) / 2.0}]]
+        }
+    }
+    return $out
+}
+
+# interval that holds a point
+#
+# The index of the interval's lower end. A point outside the axis fails.
+proc ::stray_ledger::char::interval {axis x what} {
+    if {[llength $axis] < 2} { fail "characterise: $what has an axis of [llength $axis] point(s)" }
+    if {![rc::finite $x] || $x < [lindex $axis 0] || $x > [lindex $axis end]} {
+        fail "characterise: $what: '$x' lies outside its axis, [lindex $axis 0] to [lindex $axis end]"
+    }
+    for {set m 0} {$m < [llength $axis] - 2} {incr m} {
+        if {$x <= [lindex $axis $m+1]} { return $m }
+    }
+    return [expr {[llength $axis] - 2}]
+}
+
+# bilinear value of a table
+#
+# Linear in each axis between the two neighbouring index values, as OpenSTA reads a
+# table.
+proc ::stray_ledger::char::bilinear {axis1 axis2 rows x1 x2} {
+    foreach {axis x k} [list $axis1 $x1 1 $axis2 $x2 2] {
+        set i [interval $axis $x "bilinear's index_$k"]
+        set lo($k) $i
+        set t($k) [expr {($x - [lindex $axis $i]) / double([lindex $axis $i+1] - [lindex $axis $i])}]
+    }
+    set a [lindex $rows $lo(1) $lo(2)]
+    set b [lindex $rows $lo(1) [expr {$lo(2) + 1}]]
+    set c [lindex $rows [expr {$lo(1) + 1}] $lo(2)]
+    set d [lindex $rows [expr {$lo(1) + 1}] [expr {$lo(2) + 1}]]
+    foreach v [list $a $b $c $d] {
+        if {![rc::finite $v]} { fail "characterise: bilinear: the table holds '$v' at a corner, not a finite number" }
+    }
+    return [expr {(1 - $t(1)) * ((1 - $t(2)) * $a + $t(2) * $b) + $t(1) * ((1 - $t(2)) * $c + $t(2) * $d)}]
+}
+
+# error in % of max(|ngspice|, floor)
+proc ::stray_ledger::char::between_error {table ngspice} {
+    variable between_floor
+    foreach v [list $table $ngspice] {
+        if {![rc::finite $v]} { fail "characterise: between_error: '$v' is not a finite number" }
+    }
+    return [expr {100.0 * ($table - $ngspice) / max(abs($ngspice), $between_floor)}]
+}
+
+# delay runs between grid points
+#
+# Each edge is run in the side state its tables were taken from. Returns the wanted runs,
+# {arc edge slew_index load_index slew load name}, and the figures by name.
+proc ::stray_ledger::char::between_runs {cmd cell dir plan slews loads vdd} {
+    set jobs {}
+    set jobinfo [dict create]
+    set wanted {}
+    foreach arc $plan {
+        foreach edge {rise fall} {
+            set side [dict get $arc $edge]
+            foreach pt [between_points $slews $loads] {
+                lassign $pt si ci slew load
+                set name [format "between.%s.%s%s.s%02d.c%02d" [dict get $arc pin] [dict get $arc out] \
+                    [spice::side_suffix $side] $si $ci]
+                lappend wanted [list $arc $edge $si $ci $slew $load $name]
+                if {[dict exists $jobinfo $name]} { continue }
+                set j [delay_job $cmd $cell $arc $side $si $ci $slew $load "" $name]
+                lappend jobs $j
+                dict set jobinfo $name [list $arc $side $si $ci $j $slew $load]
+            }
+        }
+    }
+    return [list $wanted [points $cmd $cell $dir $jobs $jobinfo $loads $slews $vdd]]
+}
+
+# tables against the runs between grid points
+#
+# Each run is {what tables edge slew load figures}, with the arc's tables by Liberty's
+# names. A miss fails, naming the table, the point and the interval it lies in. Returns
+# the count of values checked and the greatest error, {count N worst PCT at TEXT}.
+proc ::stray_ledger::char::between_check {cmd cell runs slews loads} {
+    variable between_bound
+    set misses {}
+    set count 0
+    set worst 0.0
+    set at ""
+    foreach run $runs {
+        lassign $run what tables edge slew load f
+        set si [interval $slews $slew "$cell's slew axis"]
+        set ci [interval $loads $load "$cell's load axis"]
+        foreach {table key} [list cell_$edge delay ${edge}_transition transition] {
+            set v [bilinear $slews $loads [dict get $tables $table] $slew $load]
+            set err [between_error $v [dict get $f $key]]
+            set text [format "%s %s at %.4g ps and %.4g fF, between slews %.4g and %.4g ps and loads %.4g\
+                and %.4g fF: the table's bilinear value %.3f ps against ngspice's %.3f ps, %+.2f%% of\
+                max(|ngspice|, 40 ps)" $what $table [expr {$slew * 1e12}] [expr {$load * 1e15}] \
+                [expr {[lindex $slews $si] * 1e12}] [expr {[lindex $slews $si+1] * 1e12}] \
+                [expr {[lindex $loads $ci] * 1e15}] [expr {[lindex $loads $ci+1] * 1e15}] \
+                [expr {$v * 1e12}] [expr {[dict get $f $key] * 1e12}] $err]
+            incr count
+            if {abs($err) > abs($worst)} { set worst $err; set at $text }
+            if {abs($err) > 100.0 * $between_bound} { lappend misses $text }
+        }
+    }
+    if {[llength $misses]} {
+        fail "$cmd: $cell: [llength $misses] table value(s) between grid points miss\
+              [format %g [expr {100.0 * $between_bound}]]% or 2 ps of ngspice; the grid needs points\
+              there:\n  [join $misses "\n  "]"
+    }
+    return [dict create count $count worst $worst at $at]
+}
+
+# an arc's written tables
+proc ::stray_ledger::char::arc_tables {cmd cell arc arcs_out} {
+    foreach a $arcs_out {
+        if {[dict get $a pin] eq [dict get $arc pin] && [dict get $a out] eq [dict get $arc out] &&
+            [dict get $a sense] eq [dict get $arc sense] && [dict get $a when] eq [dict get $arc when]} {
+            set w [when_text [dict get $a when]]
+            return [list "$cell [dict get $a pin] to [dict get $a out][expr {$w eq "" ? "" : " when $w"}]" \
+                [dict get $a tables]]
+        }
+    }
+    fail "$cmd: $cell [dict get $arc pin] to [dict get $arc out]: no written arc for a run between grid points"
 }
 
 # ------------------------------------------------------------------------------------------
@@ -1007,6 +1176,14 @@ proc ::stray_ledger::characterise {args} {
         dict set stats $cell [dict get $d stats]
         puts stderr [format "characterise: %s: %d runs, %.2f core-minutes, %.1f s wall clock" $cell \
             [dict get $d stats runs] [expr {[dict get $d stats core_seconds] / 60.0}] [dict get $d stats wall_seconds]]
+        if {[dict size [dict get $d stats between]]} {
+            puts stderr [format "characterise: %s: %d table values between grid points, the greatest error %+.2f%%: %s" \
+                $cell [dict get $d stats between count] [dict get $d stats between worst] [dict get $d stats between at]]
+        }
+        if {[dict exists $d stats guard]} {
+            puts stderr [format "characterise: %s: the greatest guard on a setup or hold value is %.3f ps" \
+                $cell [expr {[dict get $d stats guard] * 1e12}]]
+        }
     }
     write_atomic [dict get $o out] [char::liberty $kit $data [dict get $o label] [file tail [dict get $o out]]]
     return $stats

@@ -352,7 +352,6 @@ proc ::stray_ledger::char::constraint_ends {dslew cslew} {
 
 # setup and hold evaluation
 proc ::stray_ledger::char::constraint_eval {cmd dir jobinfo ref points} {
-    variable ff_pushout
     variable ff_calls
     incr ff_calls
     set jobs {}
@@ -365,12 +364,25 @@ proc ::stray_ledger::char::constraint_eval {cmd dir jobinfo ref points} {
     foreach pt $points j $jobs {
         lassign $pt id x
         set f [dict get $rs [dict get $j name]]
-        set d [dict get $f delay]
-        set limit [expr {[dict exists $ref $id] ? (1 + $ff_pushout) * [dict get $ref $id] : 1e300}]
-        set ok [expr {[dict get $f started] && [dict get $f captured] && $d <= $limit}]
-        lappend out [dict merge $f [dict create ok $ok]]
+        lappend out [dict merge $f [dict create ok [holds $f [dget $ref $id ""]]]]
     }
     return $out
+}
+
+# criterion of a trial
+#
+# Q starts at its rail, captures, and CLK to Q is at most 1 + ff_pushout times REF, the
+# long margin's. With no REF, the trial is the long margin's own and capture decides.
+proc ::stray_ledger::char::holds {f ref} {
+    variable ff_pushout
+    foreach k {started captured delay} {
+        if {![dict exists $f $k]} { fail "characterise: a trial's figures lack $k: $f" }
+    }
+    if {![rc::finite [dict get $f delay]] || ($ref ne "" && ![rc::finite $ref])} {
+        fail "characterise: a trial's CLK to Q '[dict get $f delay]' or its reference '$ref' is not a finite number"
+    }
+    set limit [expr {$ref eq "" ? 1e300 : (1 + $ff_pushout) * $ref}]
+    return [expr {[dict get $f started] && [dict get $f captured] && [dict get $f delay] <= $limit}]
 }
 
 # evaluation call count
@@ -426,6 +438,7 @@ proc ::stray_ledger::char::ff_constraints {cmd cell ns dir} {
         lassign $key pin kind edge i j
         dict set out $pin $kind $edge cell($i,$j) $best
     }
+
     # tables
     set tables [dict create]
     dict for {pin kinds} $out {
@@ -485,6 +498,40 @@ proc ::stray_ledger::char::ff_clkq {cmd cell dir} {
         dict set out $qdir [dict create cell $rows(cell) transition $rows(transition) power $rows(power)]
     }
     return $out
+}
+
+# CLK to Q between grid points
+proc ::stray_ledger::char::ff_clkq_between {cmd cell dir clkq} {
+    set ax [ff_axes $cell table]
+    set slews [dict get $ax slew]
+    set loads [dict get $ax load]
+    set g [grid::cell $cell]
+    set jobs {}
+    set wanted {}
+    foreach pt [between_points $slews $loads] {
+        lassign $pt si ci cs c
+        set tmax [expr {max(log(4.0) * [dict get $g r_fast] * $c, [at_slew $cell edge $cs]) / 50.0}]
+        foreach qdir {rise fall} {
+            set name [format "between.clkq.%s.s%02d.c%02d" $qdir $si $ci]
+            lappend jobs [clocked_job $cmd $cell $name [clkq_inputs $cell $qdir $cs $c] $c $qdir \
+                [ff_check_time $cell $cs $c] $tmax "CLK to Q $qdir between grid points"]
+            lappend wanted [list $qdir $si $ci $cs $c $name]
+        }
+    }
+    set rs [clocked_runs $cmd $dir $jobs]
+    set runs {}
+    foreach w $wanted {
+        lassign $w qdir si ci cs c name
+        set f [dict get $rs $name]
+        if {![dict get $f started] || ![dict get $f captured]} {
+            fail "$cmd: $cell CLK to Q $qdir: Q did not start at its rail or did not reach the other\
+                  (deck [dict get $f deck])"
+        }
+        set tables [dict create cell_$qdir [dict get $clkq $qdir cell] ${qdir}_transition [dict get $clkq $qdir transition]]
+        set figures [dict create delay [dict get $f delay] transition [dict get $f slew]]
+        lappend runs [list "$cell CLK to [dict get $g q]" $tables $qdir $cs $c $figures]
+    }
+    return [between_check $cmd $cell $runs $slews $loads]
 }
 
 # ------------------------------------------------------------------------------------------
@@ -581,7 +628,6 @@ proc ::stray_ledger::char::ff_pulses {cmd cell ns dir} {
 
 # pulse width evaluation
 proc ::stray_ledger::char::pulse_eval {cmd cell dir info ref points} {
-    variable ff_pushout
     variable ff_calls
     incr ff_calls
     set jobs {}
@@ -594,9 +640,7 @@ proc ::stray_ledger::char::pulse_eval {cmd cell dir info ref points} {
     set out {}
     foreach pt $points j $jobs {
         set f [dict get $rs [dict get $j name]]
-        set id [lindex $pt 0]
-        set limit [expr {[dict exists $ref $id] ? (1 + $ff_pushout) * [dict get $ref $id] : 1e300}]
-        lappend out [dict merge $f [dict create ok [expr {[dict get $f started] && [dict get $f captured] && [dict get $f delay] <= $limit}]]]
+        lappend out [dict merge $f [dict create ok [holds $f [dget $ref [lindex $pt 0] ""]]]]
     }
     return $out
 }
@@ -797,6 +841,7 @@ proc ::stray_ledger::char::ff_cell_data {cmd cell {sample 0}} {
             within 1%%: liberty/grid.tcl's max_capacitance does not fit the netlist; run liberty/ff_figures.tcl again" \
             $cmd $cell [expr {[lindex [dict get $ax load] end]*1e15}] [expr {$worst*1e12}]]
     }
+    set between [expr {[dict size $ff_sample] ? {} : [ff_clkq_between $cmd $cell $dir $clkq]}]
     set constraints [ff_constraints $cmd $cell $ns $dir]
     set pulses [ff_pulses $cmd $cell $ns $dir]
     set pin_power [ff_pin_power $cmd $cell $ns $dir]
@@ -804,7 +849,7 @@ proc ::stray_ledger::char::ff_cell_data {cmd cell {sample 0}} {
     set tally [pool::tally]
     set stats [dict create runs [expr {[dict get $tally runs] - [dict get $pool_before runs]}] \
         core_seconds [expr {[dict get $tally seconds] - [dict get $pool_before seconds]}] \
-        wall_seconds [expr {([clock milliseconds] - $t0) / 1000.0}]]
+        wall_seconds [expr {([clock milliseconds] - $t0) / 1000.0}] between $between]
     return [dict create cell $cell area [lef_area $cmd $cell] \
         ff [dict create clocked_on $clk next_state [dict get $ns function]] clock $clk q [dict get $g q] \
         data_pins [dict get $ns pins] inputs $inputs outputs [list [dict get $g q]] caps $caps clkq $clkq \
