@@ -44,8 +44,49 @@ proc ::stray_ledger::grid::unseen_axes {cell} {
 # characterisation axes
 proc ::stray_ledger::grid::table_axes {cell} {
     set d [cell $cell]
-    return [dict create slew [geometric 10e-12 1.5e-9 [dict get $d n_slew]] \
-                load [geometric 0.5e-15 [dict get $d max_capacitance] [dict get $d n_load]]]
+    set slew [geometric 10e-12 1.5e-9 [dict get $d n_slew]]
+    set load [geometric 0.5e-15 [dict get $d max_capacitance] [dict get $d n_load]]
+    return [dict create slew [with_extra $cell slew $slew [dget $d slew_extra {}]] \
+                load [with_extra $cell load $load [dget $d load_extra {}]]]
+}
+
+# axis with its added points
+#
+# An added point must lie strictly inside the axis and apart from its points by more than
+# a relative 1e-6, so that no interval is empty.
+proc ::stray_ledger::grid::with_extra {cell name axis extra} {
+    set out $axis
+    foreach x $extra {
+        if {![rc::finite $x]} { fail "grid: $cell's ${name}_extra holds '$x', not a finite number" }
+        if {$x <= [lindex $axis 0] || $x >= [lindex $axis end]} {
+            fail [format "grid: %s's %s_extra point %.6g lies outside its axis, %.6g to %.6g" \
+                      $cell $name $x [lindex $axis 0] [lindex $axis end]]
+        }
+        foreach v $axis {
+            if {abs($x / $v - 1) <= 1e-6} {
+                fail [format "grid: %s's %s_extra point %.6g is the axis's point %.6g" $cell $name $x $v]
+            }
+        }
+        lappend out $x
+    }
+    return [lsort -real -unique $out]
+}
+
+# constraint axis of a clocked cell
+proc ::stray_ledger::grid::constraint_axis {cell} {
+    set d [cell $cell]
+    if {![dict exists $d constraint_axis]} { fail "grid: $cell has no constraint_axis; it is not a clocked cell" }
+    set axis [dict get $d constraint_axis]
+    set last ""
+    foreach x $axis {
+        if {![rc::finite $x]} { fail "grid: $cell's constraint_axis holds '$x', not a finite number" }
+        if {$last ne "" && $x <= $last} { fail "grid: $cell's constraint_axis is not increasing at '$x'" }
+        set last $x
+    }
+    if {[llength $axis] < 3 || [lindex $axis 0] != 10e-12 || [lindex $axis end] != 1.5e-9} {
+        fail "grid: $cell's constraint_axis {$axis} must hold 3 points or more from 10 ps to 1.5 ns"
+    }
+    return $axis
 }
 
 # a characterised cell's figures
@@ -131,11 +172,20 @@ dict set ::stray_ledger::grid::drivers sky130_fd_sc_hd__clkbuf_8 \
 # that added a221oi_1 and mux2i_2 printed the first three cells' figures again to the last
 # digit, and an earlier drive_resistance.tcl run, with fewer figures, printed the same
 # r_drive, r_fast and t_intrinsic for those three.
+#
+# A cell's slew and load axes are geometric, with the points of slew_extra and load_extra
+# added where its tables bend harder than the geometric axis follows. A clocked cell's
+# constraint_axis serves the setup, hold, pulse-width and input-energy tables on both of
+# their axes. It is denser towards 1.5 ns than a geometric axis, since setup grows
+# concavely with the data slew and hold with the CLK slew up to the last interval.
 
 # inv_4, A to Y
-# max_capacitance printed 5.629191119679403e-13
+# max_capacitance printed 5.629191119679403e-13. Its cell_fall bends hard at light loads
+# between 0.86 and 1.5 ns, where the output starts to fall before the input's 50% point;
+# there the geometric grid's bilinear value missed 5% (docs/commands.md section 14.12).
 dict set ::stray_ledger::grid::cells sky130_fd_sc_hd__inv_4    [dict create output Y \
     max_capacitance 562.919e-15  n_slew 10 n_load 10 \
+    slew_extra {651e-12 1136e-12} load_extra {3.52e-15 7.69e-15} \
     r_drive 1891.55 r_fast 599.905 t_intrinsic 986.368e-12 \
     t_intrinsic_10ps 185.906e-12 t_intrinsic_1500ps 986.368e-12 edge_10ps 4.83635e-12 edge_1500ps 121.214e-12]
 
@@ -176,7 +226,8 @@ dict set ::stray_ledger::grid::cells sky130_fd_sc_hd__mux2i_2  [dict create outp
 # Every figure from bin/stray-ledger liberty/ff_figures.tcl, run 2026-12-20, on CLK to Q
 # decks with D carrying the value. max_capacitance printed 1.415552841e-13.
 dict set ::stray_ledger::grid::cells sky130_fd_sc_hd__sdfxtp_1 [dict create output Q clock CLK q Q \
-    max_capacitance 141.555e-15  n_slew 10 n_load 10 n_constraint 3 \
+    max_capacitance 141.555e-15  n_slew 10 n_load 10 \
+    constraint_axis {10e-12 35e-12 110e-12 270e-12 550e-12 950e-12 1.5e-9} \
     r_drive 7564.06 r_fast 3036.36 t_intrinsic 630.328e-12 \
     t_intrinsic_10ps 630.328e-12 t_intrinsic_1500ps 0.0         edge_10ps 18.1677e-12 edge_1500ps 18.1565e-12]
 
@@ -195,7 +246,8 @@ dict set ::stray_ledger::grid::cells sky130_fd_sc_hd__nand2_1  [dict create outp
 # Every figure from bin/stray-ledger liberty/ff_figures.tcl sky130_fd_sc_hd__dfxtp_1, run
 # 2026-12-21. max_capacitance printed 1.415388772e-13.
 dict set ::stray_ledger::grid::cells sky130_fd_sc_hd__dfxtp_1  [dict create output Q clock CLK q Q \
-    max_capacitance 141.539e-15  n_slew 10 n_load 10 n_constraint 3 \
+    max_capacitance 141.539e-15  n_slew 10 n_load 10 \
+    constraint_axis {10e-12 35e-12 110e-12 270e-12 550e-12 950e-12 1.5e-9} \
     sample {slew {0 5 9} load {0 5 9} caxis {0} constraint_pins {D} leakage {{CLK 0}}} \
     r_drive 7563.91 r_fast 3035.94 t_intrinsic 635.059e-12 \
     t_intrinsic_10ps 635.059e-12 t_intrinsic_1500ps 0.0         edge_10ps 18.326e-12  edge_1500ps 18.3484e-12]

@@ -50,7 +50,7 @@ test at_slew-5 {every slew of every cell's grid and of sdfxtp_1's constraint axi
     foreach cell [dict keys $::stray_ledger::grid::cells] {
         if {[string match at_slew_* $cell]} { continue }
         set slews [dict get [::stray_ledger::grid::table_axes $cell] slew]
-        if {[dict exists [::stray_ledger::grid::cell $cell] n_constraint]} {
+        if {[dict exists [::stray_ledger::grid::cell $cell] constraint_axis]} {
             lappend slews {*}[::stray_ledger::char::constraint_axes $cell]
         }
         foreach s $slews {

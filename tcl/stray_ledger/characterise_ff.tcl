@@ -14,6 +14,9 @@ namespace eval ::stray_ledger::char {
     variable ff_steps   13
     variable ff_pushout 0.10
 
+    # guard on the estimated chord shortfall
+    variable ff_guard_factor 1.5
+
     # rail band, share of vdd
     variable ff_level 0.1
 }
@@ -299,7 +302,7 @@ proc ::stray_ledger::char::ns_value {ns levels} {
 
 # constraint axis
 proc ::stray_ledger::char::constraint_axes {cell} {
-    return [grid::geometric 10e-12 1.5e-9 [dict get [grid::cell $cell] n_constraint]]
+    return [grid::constraint_axis $cell]
 }
 
 # side states that sensitise a pin
@@ -439,8 +442,9 @@ proc ::stray_ledger::char::ff_constraints {cmd cell ns dir} {
         dict set out $pin $kind $edge cell($i,$j) $best
     }
 
-    # tables
+    # criterion's tables and guarded tables
     set tables [dict create]
+    set criterion [dict create]
     dict for {pin kinds} $out {
         dict for {kind edges} $kinds {
             dict for {edge cells} $edges {
@@ -450,11 +454,122 @@ proc ::stray_ledger::char::ff_constraints {cmd cell ns dir} {
                     for {set j 0} {$j < [llength $ax]} {incr j} { lappend row [lindex [dict get $cells cell($i,$j)] 0] }
                     lappend rows $row
                 }
-                dict set tables $pin $kind $edge $rows
+                dict set criterion $pin $kind $edge $rows
+                dict set tables $pin $kind $edge [constraint_guard $ax $ax $rows]
             }
         }
     }
-    return $tables
+    return [dict create tables $tables criterion $criterion]
+}
+
+# ------------------------------------------------------------------------------------------
+# Interpolation guard
+# ------------------------------------------------------------------------------------------
+
+# greatest raise over every table
+proc ::stray_ledger::char::guard_greatest {tables criterion} {
+    set g 0.0
+    dict for {pin kinds} $tables {
+        dict for {kind edges} $kinds {
+            dict for {edge rows} $edges {
+                foreach row $rows crow [dict get $criterion $pin $kind $edge] {
+                    foreach v $row c $crow { set g [expr {max($g, $v - $c)}] }
+                }
+            }
+        }
+    }
+    return $g
+}
+
+# chord shortfall of each interval
+#
+# Where the values are concave, the straight line between two grid points lies below the
+# curve by about |f''| h^2 / 8 at the interval's middle. f'' is taken from the second
+# divided differences at the interval's two ends, the more concave of them, and an
+# interval with no interior end (an axis of 2 points) gets none.
+proc ::stray_ledger::char::chord_shortfall {axis values} {
+    variable ff_guard_factor
+    set n [llength $axis]
+    if {[llength $values] != $n} {
+        fail "characterise: chord_shortfall has [llength $values] value(s) on an axis of $n point(s)"
+    }
+    foreach v [concat $axis $values] {
+        if {![rc::finite $v]} { fail "characterise: chord_shortfall: '$v' is not a finite number" }
+    }
+    for {set i 1} {$i < $n - 1} {incr i} {
+        set x0 [lindex $axis $i-1]
+        set x1 [lindex $axis $i]
+        set x2 [lindex $axis $i+1]
+        set s0 [expr {([lindex $values $i] - [lindex $values $i-1]) / ($x1 - $x0)}]
+        set s1 [expr {([lindex $values $i+1] - [lindex $values $i]) / ($x2 - $x1)}]
+        set d2($i) [expr {2.0 * ($s1 - $s0) / ($x2 - $x0)}]
+    }
+    set out {}
+    for {set k 0} {$k < $n - 1} {incr k} {
+        set curve 0.0
+        foreach i [list $k [expr {$k + 1}]] {
+            if {[info exists d2($i)]} { set curve [expr {min($curve, $d2($i))}] }
+        }
+        set h [expr {[lindex $axis $k+1] - [lindex $axis $k]}]
+        lappend out [expr {$curve < 0.0 ? $ff_guard_factor * -$curve * $h * $h / 8.0 : 0.0}]
+    }
+    return $out
+}
+
+# greatest shortfall of the intervals at each point
+proc ::stray_ledger::char::point_shortfall {axis values} {
+    set e [chord_shortfall $axis $values]
+    set out {}
+    for {set i 0} {$i < [llength $axis]} {incr i} {
+        set g 0.0
+        foreach k [list [expr {$i - 1}] $i] {
+            if {$k >= 0 && $k < [llength $e]} { set g [expr {max($g, [lindex $e $k])}] }
+        }
+        lappend out $g
+    }
+    return $out
+}
+
+# constraint table raised by its guard
+#
+# A concave table read bilinearly is optimistic between its grid points by the chord's
+# shortfall along each axis. Each value is raised by the greatest shortfall along index_1 in
+# its own and the neighbouring columns, plus the same along index_2 in its own and the
+# neighbouring rows, so that each corner of a cell carries the shortfall of every edge of it.
+proc ::stray_ledger::char::constraint_guard {axis1 axis2 rows} {
+    set n1 [llength $axis1]
+    set n2 [llength $axis2]
+    if {[llength $rows] != $n1} { fail "characterise: a constraint table has [llength $rows] row(s) for $n1 index_1 point(s)" }
+    foreach row $rows {
+        if {[llength $row] != $n2} { fail "characterise: a constraint table's row has [llength $row] value(s) for $n2 index_2 point(s)" }
+    }
+
+    # along index_2, row by row
+    for {set i 0} {$i < $n1} {incr i} {
+        set g2($i) [point_shortfall $axis2 [lindex $rows $i]]
+    }
+
+    # along index_1, column by column
+    for {set j 0} {$j < $n2} {incr j} {
+        set g1($j) [point_shortfall $axis1 [lmap row $rows { lindex $row $j }]]
+    }
+    set out {}
+    for {set i 0} {$i < $n1} {incr i} {
+        set row {}
+        for {set j 0} {$j < $n2} {incr j} {
+            set a 0.0
+            foreach jj [list [expr {$j - 1}] $j [expr {$j + 1}]] {
+                if {$jj >= 0 && $jj < $n2} { set a [expr {max($a, [lindex $g1($jj) $i])}] }
+            }
+            set b 0.0
+            foreach ii [list [expr {$i - 1}] $i [expr {$i + 1}]] {
+                if {$ii >= 0 && $ii < $n1} { set b [expr {max($b, [lindex $g2($ii) $j])}] }
+            }
+            lappend row [expr {[lindex $rows $i $j] + $a + $b}]
+        }
+        lappend out $row
+    }
+    return $out
 }
 
 # ------------------------------------------------------------------------------------------
@@ -842,18 +957,19 @@ proc ::stray_ledger::char::ff_cell_data {cmd cell {sample 0}} {
             $cmd $cell [expr {[lindex [dict get $ax load] end]*1e15}] [expr {$worst*1e12}]]
     }
     set between [expr {[dict size $ff_sample] ? {} : [ff_clkq_between $cmd $cell $dir $clkq]}]
-    set constraints [ff_constraints $cmd $cell $ns $dir]
+    set con [ff_constraints $cmd $cell $ns $dir]
     set pulses [ff_pulses $cmd $cell $ns $dir]
     set pin_power [ff_pin_power $cmd $cell $ns $dir]
     set leakage [ff_leakage $cmd $cell $ns $dir]
     set tally [pool::tally]
     set stats [dict create runs [expr {[dict get $tally runs] - [dict get $pool_before runs]}] \
         core_seconds [expr {[dict get $tally seconds] - [dict get $pool_before seconds]}] \
-        wall_seconds [expr {([clock milliseconds] - $t0) / 1000.0}] between $between]
+        wall_seconds [expr {([clock milliseconds] - $t0) / 1000.0}] between $between \
+        guard [guard_greatest [dict get $con tables] [dict get $con criterion]]]
     return [dict create cell $cell area [lef_area $cmd $cell] \
         ff [dict create clocked_on $clk next_state [dict get $ns function]] clock $clk q [dict get $g q] \
         data_pins [dict get $ns pins] inputs $inputs outputs [list [dict get $g q]] caps $caps clkq $clkq \
-        constraints $constraints pulses $pulses pin_power $pin_power leakage $leakage axes $ax \
+        constraints [dict get $con tables] criterion [dict get $con criterion] pulses $pulses pin_power $pin_power leakage $leakage axes $ax \
         caxis [ff_axes $cell caxis] max_capacitance [lindex [dict get $ax load] end] stats $stats]
 }
 
@@ -988,14 +1104,16 @@ proc ::stray_ledger::char::ff_slice {d spec} {
             dict set d clkq $e $k [table_cut [dict get $d clkq $e $k] [dict get $spec slew] [dict get $spec load]]
         }
     }
-    dict for {pin kinds} [dict get $d constraints] {
-        if {[dict exists $spec constraint_pins] && $pin ni [dict get $spec constraint_pins]} {
-            dict unset d constraints $pin
-            continue
-        }
-        dict for {kind edges} $kinds {
-            dict for {e tab} $edges {
-                dict set d constraints $pin $kind $e [table_cut $tab [dict get $spec caxis] [dict get $spec caxis]]
+    foreach key {constraints criterion} {
+        dict for {pin kinds} [dict get $d $key] {
+            if {[dict exists $spec constraint_pins] && $pin ni [dict get $spec constraint_pins]} {
+                dict unset d $key $pin
+                continue
+            }
+            dict for {kind edges} $kinds {
+                dict for {e tab} $edges {
+                    dict set d $key $pin $kind $e [table_cut $tab [dict get $spec caxis] [dict get $spec caxis]]
+                }
             }
         }
     }
