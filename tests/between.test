@@ -30,13 +30,6 @@ test between-1.2 {between_points: a grid of two slews has no two last intervals,
     ::stray_ledger::char::between_points {1 2} {1 3 5}
 } -returnCodes error -result {characterise: a grid of 2 slew(s) and 3 load(s) has no 2 last slew intervals to check between its points}
 
-test between-1.3 {interval: a point inside, on an inner point, at the last end; outside and not a number fail} -body {
-    list [::stray_ledger::char::interval {1 2 4} 3 a] [::stray_ledger::char::interval {1 2 4} 2 a] \
-         [::stray_ledger::char::interval {1 2 4} 4 a] \
-         [catch {::stray_ledger::char::interval {1 2 4} 4.5 a} m1] $m1 \
-         [catch {::stray_ledger::char::interval {1 2 4} x a} m2] $m2
-} -result {1 0 1 1 {characterise: a: '4.5' lies outside its axis, 1 to 4} 1 {characterise: a: 'x' lies outside its axis, 1 to 4}}
-
 test between-1.4 {bilinear: off the grid in both axes, in the last interval of each, by hand} -body {
     # slew 550 ps is t = 0.5 of 100..1000, load 7 fF t = 0.5 of 4..10:
     # 0.5 (0.5 x 45 + 0.5 x 70) + 0.5 (0.5 x 260 + 0.5 x 330) = 176.25 ps
@@ -49,10 +42,11 @@ test between-1.5 {bilinear: off the grid in the first intervals, unevenly placed
     format %.4f [expr {[::stray_ledger::char::bilinear $::slews $::loads $::rows 32.5e-12 2.5e-15] * 1e12}]
 } -result 20.6250
 
-test between-1.6 {bilinear: at a grid point the table's own value; a corner that is not a number fails} -body {
+test between-1.6 {bilinear: at a grid point the table's own value; a corner that is not a number and a point off the axis fail} -body {
     list [expr {[::stray_ledger::char::bilinear $::slews $::loads $::rows 100e-12 4e-15] * 1e12}] \
-         [catch {::stray_ledger::char::bilinear $::slews $::loads {{1 2 3} {4 nan 6} {7 8 9}} 50e-12 2e-15} m] $m
-} -result {45.0 1 {characterise: bilinear: the table holds 'nan' at a corner, not a finite number}}
+         [catch {::stray_ledger::char::bilinear $::slews $::loads {{1 2 3} {4 x 6} {7 8 9}} 50e-12 2e-15}] \
+         [catch {::stray_ledger::char::bilinear $::slews $::loads $::rows 2e-9 2e-15} m] [string match "*is outside the table's axis*" $m]
+} -result {45.0 1 1 1}
 
 test between-1.7 {between_error: in % of max(|ngspice|, 40 ps), both signs, and below the floor} -body {
     lmap p {{105e-12 100e-12} {95e-12 100e-12} {11.9e-12 10e-12} {-4e-12 -6e-12}} {
@@ -99,7 +93,7 @@ test between-2.5 {between_check: a run without a table, a figure that is not a n
     list [catch {::stray_ledger::char::between_check characterise c [list $notable] $::slews $::loads} m1] [string match "*key \"cell_rise\" not known*" $m1] \
          [catch {::stray_ledger::char::between_check characterise c [list [::run_at 550e-12 7e-15 Inf 176e-12]] $::slews $::loads} m2] $m2 \
          [catch {::stray_ledger::char::between_check characterise c [list [::run_at 2e-9 7e-15 176e-12 176e-12]] $::slews $::loads} m3] $m3
-} -result {1 1 1 {characterise: between_error: 'Inf' is not a finite number} 1 {characterise: c's slew axis: '2e-9' lies outside its axis, 10e-12 to 1000e-12}}
+} -result {1 1 1 {characterise: between_error: 'Inf' is not a finite number} 1 {liberty::lookup: cell c pin  a point between grid points: input_net_transition 2e-9 is outside the table's axis, 10e-12 to 1000e-12; no extrapolation}}
 
 # ------------------------------------------------------------------------------------------
 # inv_4 at 1.198 ns and 8.89 fF

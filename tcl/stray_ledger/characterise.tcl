@@ -946,38 +946,13 @@ proc ::stray_ledger::char::between_points {slews loads} {
     return $out
 }
 
-# interval that holds a point
-#
-# The index of the interval's lower end. A point outside the axis fails.
-proc ::stray_ledger::char::interval {axis x what} {
-    if {[llength $axis] < 2} { fail "characterise: $what has an axis of [llength $axis] point(s)" }
-    if {![rc::finite $x] || $x < [lindex $axis 0] || $x > [lindex $axis end]} {
-        fail "characterise: $what: '$x' lies outside its axis, [lindex $axis 0] to [lindex $axis end]"
-    }
-    for {set m 0} {$m < [llength $axis] - 2} {incr m} {
-        if {$x <= [lindex $axis $m+1]} { return $m }
-    }
-    return [expr {[llength $axis] - 2}]
-}
-
 # bilinear value of a table
 #
-# Linear in each axis between the two neighbouring index values, as OpenSTA reads a
-# table.
+# liberty::lookup, as OpenSTA reads a table, on the axes and rows in seconds and farads.
 proc ::stray_ledger::char::bilinear {axis1 axis2 rows x1 x2} {
-    foreach {axis x k} [list $axis1 $x1 1 $axis2 $x2 2] {
-        set i [interval $axis $x "bilinear's index_$k"]
-        set lo($k) $i
-        set t($k) [expr {($x - [lindex $axis $i]) / double([lindex $axis $i+1] - [lindex $axis $i])}]
-    }
-    set a [lindex $rows $lo(1) $lo(2)]
-    set b [lindex $rows $lo(1) [expr {$lo(2) + 1}]]
-    set c [lindex $rows [expr {$lo(1) + 1}] $lo(2)]
-    set d [lindex $rows [expr {$lo(1) + 1}] [expr {$lo(2) + 1}]]
-    foreach v [list $a $b $c $d] {
-        if {![rc::finite $v]} { fail "characterise: bilinear: the table holds '$v' at a corner, not a finite number" }
-    }
-    return [expr {(1 - $t(1)) * ((1 - $t(2)) * $a + $t(2) * $b) + $t(1) * ((1 - $t(2)) * $c + $t(2) * $d)}]
+    set table [dict create variable_1 input_net_transition variable_2 total_output_net_capacitance \
+        index_1 $axis1 index_2 $axis2 values $rows]
+    return [liberty::lookup $table $x1 $x2 -cell "a table between grid points" -pin "" -what "its bilinear value"]
 }
 
 # error in % of max(|ngspice|, floor)
@@ -1028,8 +1003,8 @@ proc ::stray_ledger::char::between_check {cmd cell runs slews loads} {
     set at ""
     foreach run $runs {
         lassign $run what tables edge slew load f
-        set si [interval $slews $slew "$cell's slew axis"]
-        set ci [interval $loads $load "$cell's load axis"]
+        set si [lindex [liberty::locate $slews $slew $cell "" "a point between grid points" input_net_transition] 0]
+        set ci [lindex [liberty::locate $loads $load $cell "" "a point between grid points" total_output_net_capacitance] 0]
         foreach {table key} [list cell_$edge delay ${edge}_transition transition] {
             set v [bilinear $slews $loads [dict get $tables $table] $slew $load]
             set err [between_error $v [dict get $f $key]]

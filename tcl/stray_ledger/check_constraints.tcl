@@ -7,9 +7,10 @@ namespace eval ::stray_ledger {
 }
 
 namespace eval ::stray_ledger::char {
-    # Fixed cases, each {cell pin kind edge side data_slew clk_slew}, with the side state
-    # as Liberty's when writes it ("" for none). They are the points at which the library of
-    # commit 9fb4d9c failed to capture or pushed CLK to Q out past 10%.
+    # Fixed cases, each {cell pin kind edge when data_slew clk_slew}. The when, as Liberty
+    # writes it, narrows the side states, and "" takes every state that lets the pin change
+    # the next state. They are points at which the library of commit 9fb4d9c failed to
+    # capture or pushed CLK to Q out past 10%.
     variable constraint_cases {
         {sky130_fd_sc_hd__dfxtp_1  D   setup fall {}         300e-12  40e-12}
         {sky130_fd_sc_hd__dfxtp_1  D   setup fall {}         600e-12  40e-12}
@@ -117,8 +118,9 @@ proc ::stray_ledger::char::constraint_tables {lib cell} {
 #
 # Each trial is {key cell ns pin kind edge side dslew cslew value}. A trial holds where Q
 # starts at its rail, captures, and CLK to Q is at most 1 + ff_pushout times its value at
-# the search's passing end, the long margin of section 14.7. The runs are named t0, t1 and
-# so on in the order of the trials, since a key holds characters that a run's name may not.
+# the search's passing end, the long margin of docs/commands.md section 14.7. The runs are
+# named t1, t2 and so on in the order of the trials, since a key holds characters that a
+# run's name may not.
 proc ::stray_ledger::char::constraint_trials {cmd dir trials} {
     set jobinfo [dict create]
     set ref_pts {}
@@ -149,7 +151,7 @@ proc ::stray_ledger::char::constraint_trials {cmd dir trials} {
     return [list $out $jobinfo $ref]
 }
 
-# criterion's values by the search of section 14.7
+# criterion's values by the search
 proc ::stray_ledger::char::constraint_search {cmd dir jobinfo ref ids} {
     variable ff_steps
     if {![llength $ids]} { return {} }
@@ -211,7 +213,7 @@ proc ::stray_ledger::char::pushout_greatest {rows left_out} {
 proc ::stray_ledger::check_constraints {args} {
     set cmd check_constraints
     set o [parse_options $cmd $args {-lib required -cells required -cases 1 -grid 1}]
-    set kit [need $cmd kit]
+    need $cmd kit
     if {![file readable [dict get $o lib]]} { fail "$cmd: -lib [dict get $o lib] is not a readable file" }
     foreach k {cases grid} {
         if {[dict get $o $k] ni {0 1}} { fail "$cmd: -$k '[dict get $o $k]' must be 0 or 1" }
@@ -226,6 +228,8 @@ proc ::stray_ledger::check_constraints {args} {
         if {![dict exists [grid::cell $cell] clock]} { fail "$cmd: $cell is not a clocked cell of liberty/grid.tcl" }
         set ns [char::next_state $cmd $cell [file join $dir $cell]]
         set tables [char::constraint_tables $lib $cell]
+
+        # points of each table
         set points [dict create]
         dict for {pin kinds} $tables {
             dict for {kind edges} $kinds {
@@ -240,6 +244,8 @@ proc ::stray_ledger::check_constraints {args} {
                 }
             }
         }
+
+        # the review's cases
         if {[dict get $o cases]} {
             foreach c $char::constraint_cases {
                 lassign $c ccell pin kind edge when dslew cslew
@@ -252,6 +258,8 @@ proc ::stray_ledger::check_constraints {args} {
                 dict set points $pin $kind $edge $list
             }
         }
+
+        # one trial a point and side state
         dict for {pin kinds} $points {
             dict for {kind edges} $kinds {
                 dict for {edge list} $edges {
