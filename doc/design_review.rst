@@ -561,3 +561,25 @@ figure holds by construction, since each node takes a share of it (review R1 at 
 dcc70a5), so it is an assertion, not a check. What guards the net is tests/spread.test,
 which holds every net of the five structures to a hand model of its drawing, each load's
 Elmore delay and the net's y2 within 2%.
+
+10. Review at commit 9fb4d9c
+----------------------------
+
+Issue 33 filed this finding and built its fix.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 24 6 32 32
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - V1
+     - Flip-flops miss capture at interpolated setup and hold; inv_4 cell_fall 7.8% short
+       at 1.198 ns, 8.89 fF.
+     - High
+     - Seven-point guarded constraint tables; inv_4 grid points; characterise checks
+       between grid points.
+     - Bench constraint_points; tests/between.test, tests/check_constraints.test.

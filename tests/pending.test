@@ -68,7 +68,20 @@ test pending-8 {each figure left out of a bench's gate has its pending row, and 
         if {[regexp {^stray-ledger:(pi_delay|pi_slew|twopole_step|ceff_delay|drive_slew|load_delay|sta_delay|sta_slew|sta_elmore):} $k]} { lappend have $k }
     }
     list [lsort [lmap k $want {expr {$k in $have ? [continue] : $k}}]] [lsort [lmap k $have {expr {$k in $want ? [continue] : $k}}]] [llength $want]
-} -result {{} {} 342}
+} -result {{} {} 350}
+
+test pending-8b {each point left out of the bench constraint_points has its pending row, and each such row a left-out point} -body {
+    set f [open [file join $::sl_root signoff benches constraint_points.tcl]]; set t [read $f]; close $f
+    if {![regexp {\nset left_out \{([^\}]*)\}\n} $t - body]} { error "constraint_points.tcl has no left_out list" }
+    set want [lmap k $body { string cat stray-ledger:constraint_points: $k }]
+    set f [open [file join $::sl_root signoff pending]]; set p [read $f]; close $f
+    set have {}
+    foreach line [split $p \n] {
+        set k [lindex [split [string trim $line]] 0]
+        if {[string match stray-ledger:constraint_points:* $k]} { lappend have $k }
+    }
+    list [lsort [lmap k $want {expr {$k in $have ? [continue] : $k}}]] [lsort [lmap k $have {expr {$k in $want ? [continue] : $k}}]]
+} -result {{} {}}
 
 # ------------------------------------------------------------------------------------------
 # rebuilt

@@ -38,6 +38,10 @@ set left_out {
         fanout4/f/f.l2
     }
     sta_delay {
+        cross_m1m2/a/sky130_fd_sc_hd__inv_4/full_dmp/p7/fall
+        cross_m1m2/a/sky130_fd_sc_hd__inv_4/full_arnoldi/p7/fall
+        cross_m1m2/b/sky130_fd_sc_hd__inv_4/full_dmp/p7/fall
+        cross_m1m2/b/sky130_fd_sc_hd__inv_4/full_arnoldi/p7/fall
         line_m1/w/sky130_fd_sc_hd__inv_4/full_arnoldi/p1/fall
         fanout4/f/sky130_fd_sc_hd__inv_4/full_dmp/p1/fall
         line_m1/w/sky130_fd_sc_hd__inv_4/full_arnoldi/p2/fall
@@ -361,6 +365,8 @@ set left_out {
     }
     ceff_delay {
         fanout4/f/sky130_fd_sc_hd__inv_4/p1/rise
+        cross_m1m2/a/sky130_fd_sc_hd__inv_4/p7/rise
+        cross_m1m2/b/sky130_fd_sc_hd__inv_4/p7/rise
     }
     drive_slew {
         line_m1/w/sky130_fd_sc_hd__inv_4/p3/rise
@@ -376,6 +382,8 @@ set left_out {
         line_m1/w/sky130_fd_sc_hd__clkbuf_8/p9/fall
     }
     load_delay {
+        cross_m1m2/a/sky130_fd_sc_hd__inv_4/p7/rise/a.l1
+        cross_m1m2/b/sky130_fd_sc_hd__inv_4/p7/rise/b.l1
         line_m1/w/sky130_fd_sc_hd__clkbuf_8/p3/rise/w.l1
         line_m1/w/sky130_fd_sc_hd__clkbuf_8/p6/rise/w.l1
         line_m1/w/sky130_fd_sc_hd__clkbuf_8/p9/rise/w.l1

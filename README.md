@@ -34,9 +34,9 @@ The project is built for sky130A at corner tt. The table lists the parts built s
 | Receivers | nand3_1, a221oi_1, mux2i_2 and sdfxtp_1 of sky130_fd_sc_hd |
 | Cells for mapping | nand2_1 and the flip-flop dfxtp_1 of sky130_fd_sc_hd, which a mapped design needs besides the six cells of the nets |
 | Stack | the sky130 tt stack, generated from the kit's files |
-| Commands | read_kit, read_stack, load_structure, extract_rc, check_capacitance with a 2D finite-element cross-section solver, reduce_net (moments, Elmore, the pi and the two-pole model), drive_net (Ceff through the driver's resistance, and a Thevenin driver), write_spef (full `*D_NET` and reduced `*R_NET`, with the structure's Verilog), spef_readback (OpenSTA reads the SPEF back), correlate, sta_path, characterise, write_liberty and map_design (Yosys maps a design with a Liberty, proves it equal to the RTL and OpenSTA times it) |
+| Commands | read_kit, read_stack, load_structure, extract_rc, check_capacitance with a 2D finite-element cross-section solver, reduce_net (moments, Elmore, the pi and the two-pole model), drive_net (Ceff through the driver's resistance, and a Thevenin driver), write_spef (full `*D_NET` and reduced `*R_NET`, with the structure's Verilog), spef_readback (OpenSTA reads the SPEF back), correlate, sta_path, characterise, write_liberty, check_constraints (a Liberty's setup and hold tried between grid points) and map_design (Yosys maps a design with a Liberty, proves it equal to the RTL and OpenSTA times it) |
 | Proofs | proof 1 (pi playback), proof 2 (the Elmore bound, with the two-pole step delay), proof 3 (OpenSTA against ngspice on the same path) and the exact cases of proof 4 (two round wires, a wire over a plane and two coplanar strips) |
-| Liberty | `liberty/sky130_tt.lib`, the NLDM Liberty of inv_4, clkbuf_8, nand3_1, a221oi_1, mux2i_2, nand2_1 and the flip-flops sdfxtp_1 and dfxtp_1 (CLK to Q, setup, hold and pulse width) at tt, from the project's own ngspice runs |
+| Liberty | `liberty/sky130_tt.lib`, the NLDM Liberty of inv_4, clkbuf_8, nand3_1, a221oi_1, mux2i_2, nand2_1 and the flip-flops sdfxtp_1 and dfxtp_1 (CLK to Q, setup, hold and pulse width) at tt, from the project's own ngspice runs, with every delay and transition table checked between its grid points in the last two slew intervals, and the setup and hold tables guarded against their interpolation and tried between their grid points |
 | Mapping | `tests/cases/counter8.v`, an 8-bit counter with enable, mapped by Yosys with the committed library and with CI's sample, proved equal to its RTL and timed by OpenSTA (section 4.6) |
 
 Findings on the kit, on Magic and on OpenSTA are in `docs/findings.md`. The review table,
@@ -108,7 +108,7 @@ The project has four configurations. The table gives what signoff judges in each
 | `signoff/sky130_nets.toml` | the benches of proofs 1 and 2 on the five structures, the cells' netlist match and three planted faults |
 | `signoff/sky130_drive.toml` | drive_net against ngspice on the full nets (Ceff delay, Thevenin slew and two-pole load delays), write_spef's SPEF read back by OpenSTA (reduced and full) and two planted faults |
 | `signoff/sky130_sta.toml` | proof 3, which is OpenSTA's driver delay and pin slew against ngspice on the same path (the reduced SPEF under dmp_ceff_elmore, the full SPEF under dmp_ceff_elmore and arnoldi), and sta::find_elmore against an ideal ramp at the root |
-| `signoff/sky130_cells.toml` | `liberty/sky130_tt.lib` for logic, liberty (OpenSTA and Yosys read it), arcs at and between grid points, pin capacitance, leakage, energy and the median error against the kit's tt tables, and `[[rebuilt]]`, which compares CI's sample with the committed cells |
+| `signoff/sky130_cells.toml` | `liberty/sky130_tt.lib` for logic, liberty (OpenSTA and Yosys read it), arcs at and between grid points, pin capacitance, leakage, energy and the median error against the kit's tt tables, and `[[rebuilt]]`, which compares CI's sample with the committed cells; the bench constraint_points, which tries the flip-flops' setup and hold between grid points |
 
 In the nets configuration, the fault elmore_no_downstream must fail the Elmore bound on
 fanout4, and pi_swapped must fail the pi's delay on line_m1. The fault
@@ -137,7 +137,8 @@ and `$PYTHON_EXE` is present. It runs the tests and then signoff on the nets. It
 characterises CI's sample at tt (`liberty/characterise_sample.tcl`), which is inv_4 on its
 whole grid and nand2_1, clkbuf_8 and dfxtp_1 on fixed subsets of theirs. It maps the
 counter with the committed library and with that sample (section 4.6). It then runs signoff
-on the cells, on drive_net and the SPEF, and on proof 3. Last, it prints `signoff/pending` through
+on the cells, with the flip-flops' setup and hold tried between grid points, on drive_net and
+the SPEF, and on proof 3. Last, it prints `signoff/pending` through
 `signoff/check_pending` and prints each part's wall clock and core-minutes.
 
 `signoff/check_pending` fails the run when the list holds a row keyed on an accuracy check
@@ -309,7 +310,12 @@ has no field solver.
 ### 8.1 Scope
 
 The Liberty exists at corner tt only, since the corners ss and ff are not built (section
-1.3). characterise handles combinational cells and one clocked cell, sdfxtp_1.
+1.3). characterise handles combinational cells and rising-edge flip-flops without set or
+reset, sdfxtp_1 and dfxtp_1.
+
+The setup and hold tables carry a guard against their interpolation, estimated from their
+own grid values, and check_constraints tries them at 8 points a table and at the review's
+cases (docs/commands.md, sections 14.7 and 14.13). The pulse-width tables carry no guard.
 
 ### 8.2 Extraction
 
@@ -351,10 +357,11 @@ f.l2 (6.02%). Both loads are left out of that gate and named in signoff/pending.
 ### 8.5 drive_net
 
 drive_net's delay, the pin's 50% crossing by the Ceff that takes the pi's charge through
-the driver's resistance, misses 5% at 1 of 288 point-edges, where the pi itself misses on
-the receivers' load. The plan's first form, kept beside it, missed at 40. The Thevenin slew
-misses 10% at 11, and the two-pole load delay behind it misses 5% at 7 of 396
-(docs/findings.md). Each is left out of its gate alone and named in signoff/pending.
+the driver's resistance, misses 5% at 3 of 288 point-edges, where the pi itself misses on
+the receivers' load. The plan's first form, kept beside it, misses at 42. The Thevenin slew
+misses 10% at 11, and the two-pole load delay behind it misses 5% at 9 of 396
+(docs/findings.md, sections 9 and 12). Each is left out of its gate alone and named in
+signoff/pending.
 
 The Thevenin resistance follows a rule made for CMOS drivers. A linear resistor driver's
 shielded slew comes out a quarter of its true value, which `tests/drive_net.test`
@@ -367,8 +374,9 @@ therefore judged on rising outputs and the full SPEF on both (docs/findings.md).
 
 Proof 3 runs at the nine unseen points, the extra load written into the SPEF at each
 load's node. OpenSTA's dmp_ceff_elmore misses the driver delay at 2 point-edges of the reduced
-SPEF and 4 of the full, by up to 10.12%, and the pin slew at 1 and 6, by up to 20.63%. All
-are on line_m1 with a far load but for one delay on fanout4, through the receivers' load. arnoldi misses the delay at 38 and the slew at
+SPEF and 6 of the full, by up to 10.12%, and the pin slew at 1 and 6, by up to 20.63%. All
+are on line_m1 with a far load but for one delay on fanout4 and two on cross_m1m2, through
+the receivers' load. arnoldi misses the delay at 40 and the slew at
 63, by up to 97.93% and 86.96%. sta::find_elmore is under the ideal-ramp delay at 101 loads
 and points of each dmp case with the receivers' netlists, and at none with their pin
 capacitance. Each is left out of its gate alone and named in signoff/pending

@@ -1381,7 +1381,7 @@ The clocked cell's groups and attributes are measured as the following table giv
 |---|---|
 | ff | clocked_on is CLK. next_state comes from clocking each data state in and reading Q. It is "(D&!SCE) \| (SCD&SCE)" for sdfxtp_1 and "D" for dfxtp_1 (tests/characterise_ff.test ff-3.1 and ff-3.4). |
 | Q timing | timing_type rising_edge and timing_sense non_unate, with cell_rise, cell_fall, rise_transition and fall_transition on the grid of CLK slew × Q load. |
-| setup_rising, hold_rising | For every data pin, rise_constraint (data rising) and fall_constraint on a 3 × 3 grid of data slew (index_1, constrained_pin_transition) × CLK slew (index_2), from 10 ps to 1.5 ns. Each is the greatest over the states of the other data pins that let the pin change the next state. |
+| setup_rising, hold_rising | For every data pin, rise_constraint (data rising) and fall_constraint on a 7 × 7 grid of data slew (index_1, constrained_pin_transition) × CLK slew (index_2), the constraint axis of section 14.9. Each is the greatest over the states of the other data pins that let the pin change the next state, raised by the guard of section 14.7. |
 | min_pulse_width | On CLK, rise_constraint is the high pulse and fall_constraint the low pulse, at each CLK slew of the same axis. Each is the greatest over every data state, 8 for sdfxtp_1 with the scan path's included and 2 for dfxtp_1. |
 | leakage_power | Every state of the inputs and Q, 32 for sdfxtp_1 and 8 for dfxtp_1 (section 14.8). |
 | internal_power | On Q, related to CLK, from the CLK to Q decks. On each input, its own edges with Q not switching, 1-D on its slew (section 14.8). |
@@ -1450,6 +1450,27 @@ points of one step of every search run in one pool (design review L3). The value
 passing point, and a final bracket wider than 1 ps and 1% of the value fails. Where two
 states give the same greatest value, the first in state order is kept.
 
+The setup and hold tables hold each value raised by a guard against their interpolation.
+Setup grows concavely with the data slew and hold with the CLK slew, and a concave value
+lies above the straight line between two grid points, so a bilinear reading between them is
+optimistic, and even a short chord misses the criterion. On dfxtp_1, 1 ps less than the
+criterion's setup with D falling at 300 ps and CLK at 40 ps took CLK to Q from 1.0996 to
+1.1088 times its long-margin value, and 1 ps less than its hold with D rising at 40 ps and
+CLK at 300 ps from 1.0952 to 1.1432 (a run of 2026-12-21 with this section's decks, made
+outside the project's scripts). Along each row and column of a table, the guard estimates
+the chord's shortfall in each interval as 1.5 |f''| h² / 8, where h is the interval's
+length and f'' the more concave of the second divided differences at its two ends. An
+interval convex at both ends has none. Each value is raised by the greatest shortfall along
+index_1 in its own and the neighbouring columns, plus the greatest along index_2 in its own
+and the neighbouring rows, so that each corner of a cell carries the shortfall of every
+edge of that cell. The factor 1.5 covers the estimate's error where the curvature changes
+within an interval. The same run searched dfxtp_1's setup at 11 data slews and its hold at
+11 CLK slews. On local cubics through those values, the estimate alone left the reading up
+to 0.43 ps below the criterion on one of the axes tried, and 1.5 times it on none. An axis
+of fewer than 3 points, as in CI's sample, has no guard. The pulse widths are written as
+the search gives them. The greatest guard of each clocked cell is in
+`reports/liberty_tt.md`.
+
 ### 14.8 Leakage and input energy of a clocked cell
 
 Each leakage state of the inputs and Q is a transient. The initial pulse clocks Q in by D,
@@ -1479,15 +1500,25 @@ after its end, less the static current's. A deck whose Q moved fails, naming it.
 
 ### 14.9 Grids
 
-Each cell's grid in `liberty/grid.tcl` is geometric, with 10 points on each axis. The
-input_net_transition axis, or the CLK slew of a clocked cell, runs from 10 ps to 1.5 ns.
-The total_output_net_capacitance axis runs from 0.5 fF to the cell's max_capacitance, as
-the following table gives. The clocked cells' constraint axis holds 3 geometric points from
-10 ps to 1.5 ns. `liberty/grid.tcl` also holds correlate's unseen points (section 13.2).
+Each cell's grid in `liberty/grid.tcl` has 10 geometric points on each axis, with the
+points of its slew_extra and load_extra added. The input_net_transition axis, or the CLK
+slew of a clocked cell, runs from 10 ps to 1.5 ns. The total_output_net_capacitance axis
+runs from 0.5 fF to the cell's max_capacitance, as the following table gives. inv_4 adds
+0.651 and 1.136 ns to its slew axis and 3.52 and 7.69 fF to its load axis, since its
+cell_fall bends hard at light loads between 0.86 and 1.5 ns, where the output starts to
+fall before the input's 50% point (section 14.12). An added point must lie inside its
+axis and apart from its points, or the grid fails, naming it.
+
+The clocked cells' constraint axis holds 7 points, 10, 35, 110, 270, 550, 950 and 1500 ps,
+and serves both axes of the setup and hold tables and the one axis of the pulse-width and
+input-energy tables. It is denser towards 1.5 ns than a geometric axis, since the setup's
+and hold's curves keep bending up to the last interval, and it holds none of the slews at
+which check_constraints tries the review's cases (section 14.13). `liberty/grid.tcl` also
+holds correlate's unseen points (section 13.2).
 
 | Cell | Load axis | max_capacitance measured by |
 |---|---|---|
-| inv_4 | 0.5 fF to 562.919 fF | `liberty/max_capacitance.tcl`, 2026-12-20 |
+| inv_4 | 0.5 fF to 562.919 fF, with 3.52 and 7.69 fF added | `liberty/max_capacitance.tcl`, 2026-12-20 |
 | clkbuf_8 | 0.5 fF to 1133.042 fF | the same run |
 | nand3_1 | 0.5 fF to 137.570 fF (pin C, the least of A, B and C) | the same run |
 | a221oi_1 | 0.5 fF to 42.112 fF (C1 with A1 and B1 high, the least of 21 inputs and side states) | the same run |
@@ -1581,15 +1612,97 @@ sdfxtp_1, nand3_1, a221oi_1 and mux2i_2 are not in the sample. A subset keeps ea
 first, centre and last points (indices 0, 5 and 9 of ten), so that the side states' probes
 of section 14.3 and the max_capacitance check of section 14.4 fall on the same points as in
 the library. A subset without one of them fails, and so does an index outside the grid of
-any cell, naming it. tests/characterise_checks.test holds the
-capacitance, leakage, energy and max_capacitance tighter than signoff's factor of 1.35,
-each at one point against a second simulation.
+any cell, naming it. tests/characterise_checks.test holds the capacitance, leakage, energy
+and max_capacitance tighter than signoff's factor of 1.35, each at one point against a
+second simulation.
+
+dfxtp_1's constraint tables in the sample hold one point, which has no neighbours and so no
+guard (section 14.7), while the committed cut holds the library's guarded value there. The
+two therefore differ by the library's guard at 10 ps and 10 ps, which is within
+[[rebuilt]]'s 0.5 ps and is given in `reports/liberty_tt.md`. The sample runs no check
+between grid points (section 14.12) on nand2_1, clkbuf_8 and dfxtp_1, and runs it on inv_4's
+whole grid.
 
 The following commands characterise inv_4 and nand3_1 at tt.
 
     read_kit -pdk sky130A -corner tt
     characterise -cells {sky130_fd_sc_hd__inv_4 sky130_fd_sc_hd__nand3_1} -corner tt \
         -out build/liberty/sample/sky130_tt.lib
+
+### 14.12 Tables between grid points
+
+characterise checks each delay and transition table between its grid points where it bends
+hardest, once the cell's grid has run. It runs the middle of every load interval in each
+of the last two slew intervals. Each arc and edge runs in the side state that its tables
+were taken from, and a clocked cell runs its CLK to Q decks. Each point runs as a grid point
+does (sections 14.2 and 14.6). The table's bilinear value there must lie within 5% or 2 ps
+of ngspice's, that is |table − ngspice| / max(|ngspice|, 40 ps) at most 5%. The floor takes
+|ngspice| because a delay can be negative. A miss fails characterise, naming the table, the
+point, the interval that holds it, both values and the error, so that the grid gains points
+there. characterise prints for each cell the number of values checked and the greatest
+error, and `reports/liberty_tt.md` gives them for the run that wrote the library.
+
+A cell on a subset of its grid, as in CI's sample, is not checked, since the subset's
+intervals are not the library's. `tests/between.test` holds the check's parts at and just
+past the bound, and inv_4 at 1.198 ns and 8.89 fF, the point of the review of commit
+9fb4d9c, where the library of that commit fails and the committed library holds.
+
+### 14.13 check_constraints
+
+check_constraints tries a Liberty's setup and hold tables between their grid points, with
+the decks and the criterion of section 14.7.
+
+    check_constraints -lib FILE -cells CELLS [-cases 0|1] [-grid 0|1]
+
+The switches are given in the following table.
+
+| Switch | Description |
+|---|---|
+| -lib | The Liberty file. A file that cannot be read fails. |
+| -cells | Clocked cells of `liberty/grid.tcl`. Another cell fails, naming it, and so does a cell of the file without a setup_rising or hold_rising table. |
+| -cases | 1 tries the fixed cases of the following table. The default is 1, and another value fails. |
+| -grid | 1 tries the points of each table. The default is 1, and another value fails. |
+
+The points of a table are the centres of the cells on its diagonal, and of the two corner
+cells that pair the last interval of one axis with the first of the other, on the table's
+own index values. Every point lies off the grid in both axes, every interval of both axes
+is crossed, and the last interval of each axis is tried at both ends of the other. Each
+point runs in every side state that lets the pin change the next state.
+
+The fixed cases are the points at which the library of commit 9fb4d9c failed to capture or
+pushed CLK to Q out past 10%, as the review of that commit found them. Each runs in every
+side state of its row that lets the pin change the next state. The cases are given in the
+following table.
+
+| Cell | Check | Data slew / CLK slew |
+|---|---|---|
+| dfxtp_1 | setup, D falling | 300 / 40 ps, 600 / 40 ps, 1000 / 40 ps |
+| dfxtp_1 | hold, D rising | 40 / 300 ps, 40 / 600 ps, 40 / 1000 ps |
+| dfxtp_1 | hold, D falling | 40 / 600 ps |
+| sdfxtp_1 | setup, D falling | 600 / 40 ps, 1000 / 40 ps |
+| sdfxtp_1 | setup, D rising | 600 / 40 ps |
+| sdfxtp_1 | hold, D rising | 40 / 300 ps, 40 / 600 ps, 40 / 1000 ps |
+| sdfxtp_1 | hold, SCD rising with SCE high | 40 / 600 ps |
+
+A trial puts the data edge at the Liberty's bilinear value at its point (liberty::lookup).
+It holds where Q starts at its rail, captures, and CLK to Q is at most 1.1 times its value
+at the search's passing end, which runs first. A long-margin run that does not capture
+fails. Where a trial misses, the search of section 14.7 gives the criterion's value. The
+trials run in one pool, and the searches in one pool a step.
+
+check_constraints returns a list with one dict a trial. The dict holds key, value, ok,
+captured, ratio (CLK to Q over its long-margin value), cell, pin, kind, edge, when,
+data_slew and clk_slew, and the criterion where the trial missed. A key reads
+CELL/PIN[@WHEN]/KIND_EDGE/dDATA_cCLK, with the cell's short name and the slews in ps, such
+as dfxtp_1/D/hold_rise/d40_c600.
+
+The bench constraint_points of `signoff/sky130_cells.toml` runs check_constraints on the
+committed library for dfxtp_1 and sdfxtp_1 (section 17.8). It prints a line for each trial,
+and then misses, the trials that miss outside its left-out list. The project's own row
+constraint_points_missed holds misses at 0. A left-out point that holds, or that names no
+trial, fails the bench. Its left-out list is empty. `tests/check_constraints.test` holds
+the parts, and dfxtp_1's hold with D rising at 40 / 600 ps, where the library of commit
+9fb4d9c gives -3.5 ps and Q does not capture, and the committed library holds.
 
 ## 15 write_liberty
 
@@ -1889,7 +2002,7 @@ every simulation). The four configurations are given in the following table.
 | `signoff/sky130_nets.toml` | The reduced net models (pi, Elmore and two-pole) against ngspice, and the cells' netlists. | pi_playback, elmore_bound, twopole_step, netlist_match, pi_playback_line_m1, elmore_bound_fanout4 |
 | `signoff/sky130_drive.toml` | drive_net and the SPEF that write_spef writes, on the nets of the sky130 wire structures, with the two drivers and the four receivers as its cells. | drive, spef_readback, spef_readback_line_m1 |
 | `signoff/sky130_sta.toml` | Proof 3, OpenSTA's timing of the structures on the project's Liberty and write_spef's SPEF, against ngspice. | sta_path |
-| `signoff/sky130_cells.toml` | The Liberty of the eight cells, `liberty/sky130_tt.lib`. | none of the project's (section 17.8) |
+| `signoff/sky130_cells.toml` | The Liberty of the eight cells, `liberty/sky130_tt.lib`, and the flip-flops' setup and hold between grid points. | constraint_points, netlist_match (section 17.8) |
 
 ### 17.2 Rows
 
@@ -1917,8 +2030,11 @@ project's own, most of them re-running a bench on the one structure that catches
 | sta_driver_delay_err | sta_path.driver_delay_err_pct | at most 5, point error | locked |
 | sta_driver_slew_err | sta_path.driver_slew_err_pct | at most 10, slew error | locked |
 | sta_elmore_bound | sta_path.elmore_ratio_min | at least 1.0 | locked |
+| constraint_points_missed | constraint_points.misses | at most 0 points | project's |
 
 A project's row that re-runs a bench has the bound of the locked row of the same figure.
+netlist_elements_differ stands in both `signoff/sky130_nets.toml` and
+`signoff/sky130_cells.toml`, each on its own configuration's cells.
 
 ### 17.3 Structures and runs
 
@@ -2045,7 +2161,9 @@ the leakage and the energy, and the median error against the kit's tt tables (re
 Its figures are in `reports/liberty_tt.md`. Its [[rebuilt]] entry compares CI's sample,
 characterised again at tt by `bin/stray-ledger liberty/characterise_sample.tcl` into
 `build/liberty/sample/sky130_tt.lib`, with the same cells of the committed
-`liberty/sample/sky130_tt.lib`, within 1% or 0.5 ps.
+`liberty/sample/sky130_tt.lib`, within 1% or 0.5 ps. Its bench constraint_points tries the
+flip-flops' setup and hold between grid points (section 14.13), and its bench netlist_match
+holds the two flip-flops' netlists that signoff gives equal to those that read_kit includes.
 
 ## 18 Planted faults
 
@@ -2117,7 +2235,7 @@ that commit, the commit carries "+changes". The reports are given in the followi
 |---|---|---|
 | `reports/CELL_tt.md`, for line_m1, pair_m1, cross_m1m2, fanout4 and ladder_via | `reports/CELL_tt.tcl`, through `reports/report.tcl` | A fresh session reads sky130A at tt, runs load_structure and extract_rc, and then reduce_net and correlate (proof 2, and proof 1 with each driver) on each net. For pair_m1 it also runs read_stack and check_capacitance -solver fem on its three nets, since the installed OpenROAD has no field solver. |
 | `reports/sta_tt.md` | `reports/sta_tt.tcl` | Proof 3 at tt on every net of the five structures with each driver, per delay calculator and SPEF form. It runs the bench sta_path's own computation. |
-| `reports/liberty_tt.md` | `reports/liberty_tt.tcl` | The cost of characterising each cell of `liberty/sky130_tt.lib` and of CI's sample, and what signoff found when it simulated the cells again. |
+| `reports/liberty_tt.md` | `reports/liberty_tt.tcl` | The cost of characterising each cell of `liberty/sky130_tt.lib` and of CI's sample, the grids, the checks between grid points, the setup and hold guards and the bench constraint_points, and what signoff found when it simulated the cells again. |
 | `reports/thevenin_fit.md` | `reports/thevenin_fit.tcl` | Two rules for drive_net's Thevenin resistance R_d, each against ngspice's 20–80% slew at the driver pin. |
 | `reports/drive_tt.md` | `reports/drive_tt.tcl` | The greatest driver-pin delay and slew errors of drive_net and of OpenSTA's dmp_ceff_elmore at tt, for every net of the five structures with each driver. |
 | `reports/drive_draw.md` | `reports/drive_draw.tcl` | drive_net against ngspice at points drawn at random from a seed. It is a score and gates nothing. |
@@ -2125,9 +2243,10 @@ that commit, the commit carries "+changes". The reports are given in the followi
 `reports/liberty_tt.tcl` reads `build/liberty/sky130_tt.cost` and
 `build/liberty/sample/cost`, written by `liberty/characterise_tt.tcl` and
 `liberty/characterise_sample.tcl`, the header of `liberty/sky130_tt.lib`, and
-`build/signoff/sky130_cells/report.json`, written by `signoff run signoff/sky130_cells.toml`.
-A missing file, a cost line that does not parse, or a report whose verdict is not PASS
-fails.
+`build/signoff/sky130_cells/report.json` with signoff's log of the bench constraint_points,
+both written by `signoff run signoff/sky130_cells.toml`. A missing file, a cost line that
+does not parse, a cell without its figures between grid points, a bench log without its
+figures, or a report whose verdict is not PASS fails.
 
 `reports/thevenin_fit.tcl` takes points that are not the unseen points of
 `liberty/grid.tcl`, which the bench drive gates. The points are on line_m1 w, pair_m1
@@ -2231,6 +2350,13 @@ characterised. Pin capacitance is taken with one side state only (section 14.1).
 is taken on the D path with SCE low. The scan path, with SCE high and SCD carrying the
 value, gave the same delays within 0.25 ps at four points from 10 ps and 0.5 fF to 1.5 ns
 and 141 fF (run 2026-12-20), and it is not characterised apart.
+
+The setup and hold tables are raised by a guard estimated from their own grid values
+(section 14.7), so a curve that bends within an interval more than its neighbours show can
+still read optimistic between grid points. check_constraints tries each table at 8 points
+and the review's cases, not every interval. The pulse widths carry no guard and are tried
+between grid points by neither check. characterise's check between grid points runs the
+last two slew intervals only.
 
 map_design times only paths from a flip-flop to a flip-flop, for setup, with an ideal
 clock. It sets no input or output delay, no input slew, no load on the outputs and no hold

@@ -162,7 +162,7 @@ Run: `signoff run signoff/sky130_drive.toml` at commit e2e4dc8, bench drive
 the five structures, with inv_4 and clkbuf_8, at the nine unseen points and both input
 edges (288 point-edges, 396 load figures), against ngspice on the full net with the
 receivers' netlists. The following table gives each figure's misses, the first form's in
-the same run.
+the same run. Section 12 gives what changed with the library whose inv_4 grid gained points.
 
 | Figure | Bound | Over it | Greatest |
 |---|---|---|---|
@@ -213,7 +213,8 @@ with inv_4 and with clkbuf_8, ran at the driver's nine unseen points (input slew
 185.9 and 988.0 ps, each at the net's own y1 and at two greater totals), both output edges.
 OpenSTA read liberty/sky130_tt.lib and write_spef's SPEF with the point's extra load at each
 load's node, and ngspice ran the driver's netlist, the full extracted net with the same
-extra load and the receivers' netlists. The following table gives each case's figures.
+extra load and the receivers' netlists. The following table gives each case's figures,
+and section 12 what changed with the library whose inv_4 grid gained points.
 
 | Case | Point-edges judged | Driver delay: greatest, over 5% | Pin slew: greatest, over 10% |
 |---|---|---|---|
@@ -282,3 +283,31 @@ user-defined primitives (`primitive ... table`), which Yosys does not read. With
 FUNCTIONAL defined and USE_POWER_PINS not, the eight cells of the library need three of
 them, and the project writes each as a module (`liberty/sky130_fd_sc_hd_udp.v`), checked
 against the kit's tables in every row without an x.
+
+## 12 A table's error that hid a model's
+
+The library of commit 9fb4d9c read inv_4's cell_fall about 3 ps short at a slew of 988 ps
+and light loads, in the interval from 0.86 to 1.5 ns where the table bends (docs/commands.md,
+section 14.12). Its bilinear value at cross_m1m2's p7, input rise, was therefore close to
+ngspice on the full net with the receiver's netlist, which the pi, with the receiver as a
+linear pin capacitance, overstates at the same point (section 4). With inv_4's slew axis
+holding 1.136 ns, the table holds within 5% there, and the figures read from it at those
+points miss instead. The following table gives them, from `signoff run
+signoff/sky130_drive.toml` and `signoff run signoff/sky130_sta.toml` on the library written
+at commit 02fd4b9.
+
+| Figure | Point | Model | Full net in ngspice | Error |
+|---|---|---|---|---|
+| drive_net's delay at the pin, corrected Ceff | cross_m1m2 a, p7, input rise | 33.79 ps | 30.82 ps | 7.43% |
+| drive_net's delay at the pin, corrected Ceff | cross_m1m2 b, p7, input rise | 37.21 ps | 34.21 ps | 7.49% |
+| OpenSTA's driver delay, full SPEF, dmp_ceff_elmore | cross_m1m2 a, p7, output fall | 33.77 ps | 30.82 ps | 7.38% |
+| OpenSTA's driver delay, full SPEF, dmp_ceff_elmore | cross_m1m2 b, p7, output fall | 37.18 ps | 34.21 ps | 7.43% |
+
+The two-pole load delays behind drive_net's pin and OpenSTA's arnoldi miss with them, and
+each figure is left out of its gate and stands in signoff/pending. In the drive bench the
+corrected Ceff now misses at 3 of 288 point-edges, the first form at 42, the table at the
+corrected Ceff at 12 (greatest 7.39%), and the load delay at 9 of 396. In proof 3 the full
+SPEF's driver delay misses at 6 point-edges under dmp_ceff_elmore and at 40 under arnoldi.
+Every other figure of sections 9 and 10 is unchanged but for arnoldi's pin slews at p8 and
+p9 of line_m1 and pair_m1 with inv_4, which moved by up to 0.55 points of their error and
+stand in signoff/pending with their new figures.
