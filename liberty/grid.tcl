@@ -227,7 +227,7 @@ dict set ::stray_ledger::grid::cells sky130_fd_sc_hd__mux2i_2  [dict create outp
 # decks with D carrying the value. max_capacitance printed 1.415552841e-13.
 dict set ::stray_ledger::grid::cells sky130_fd_sc_hd__sdfxtp_1 [dict create output Q clock CLK q Q \
     max_capacitance 141.555e-15  n_slew 10 n_load 10 \
-    constraint_axis {10e-12 35e-12 110e-12 270e-12 550e-12 950e-12 1.5e-9} \
+    constraint_axis {10e-12 35e-12 110e-12 270e-12 550e-12 950e-12 1200e-12 1.5e-9} \
     r_drive 7564.06 r_fast 3036.36 t_intrinsic 630.328e-12 \
     t_intrinsic_10ps 630.328e-12 t_intrinsic_1500ps 0.0         edge_10ps 18.1677e-12 edge_1500ps 18.1565e-12]
 
@@ -247,7 +247,7 @@ dict set ::stray_ledger::grid::cells sky130_fd_sc_hd__nand2_1  [dict create outp
 # 2026-12-21. max_capacitance printed 1.415388772e-13.
 dict set ::stray_ledger::grid::cells sky130_fd_sc_hd__dfxtp_1  [dict create output Q clock CLK q Q \
     max_capacitance 141.539e-15  n_slew 10 n_load 10 \
-    constraint_axis {10e-12 35e-12 110e-12 270e-12 550e-12 950e-12 1.5e-9} \
+    constraint_axis {10e-12 35e-12 110e-12 270e-12 550e-12 950e-12 1200e-12 1.5e-9} \
     sample {slew {0 5 9} load {0 5 9} caxis {0} constraint_pins {D} leakage {{CLK 0}}} \
     r_drive 7563.91 r_fast 3035.94 t_intrinsic 635.059e-12 \
     t_intrinsic_10ps 635.059e-12 t_intrinsic_1500ps 0.0         edge_10ps 18.326e-12  edge_1500ps 18.3484e-12]

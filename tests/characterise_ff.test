@@ -84,12 +84,12 @@ test ff-4.2 {ff_leak_kept: dfxtp_1's sample keeps the four states with CLK low, 
     list $kept $one $other [::stray_ledger::char::ff_leak_kept {CLK 1 D 1} 1]
 } -result {4 1 0 1}
 
-test ff-4.4 {ff_axes: a sample whose constraint index is just past the constraint axis's 7 points fails, naming it} -body {
-    set ::stray_ledger::char::ff_sample {slew {0 5 9} load {0 5 9} caxis {7}}
+test ff-4.4 {ff_axes: a sample whose constraint index is just past the constraint axis's 8 points fails, naming it} -body {
+    set ::stray_ledger::char::ff_sample {slew {0 5 9} load {0 5 9} caxis {8}}
     set r [list [catch {::stray_ledger::char::ff_axes sky130_fd_sc_hd__dfxtp_1 caxis} m] $m]
     set ::stray_ledger::char::ff_sample {}
     set r
-} -result {1 {characterise: the sample's caxis index '7' is outside the grid's 7 points}}
+} -result {1 {characterise: the sample's caxis index '8' is outside the grid's 8 points}}
 
 test ff-4.3 {sample_spec: sdfxtp_1 has no subset and runs its whole grid, as in the library} -body {
     ::stray_ledger::char::sample_spec sky130_fd_sc_hd__sdfxtp_1 1

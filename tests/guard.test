@@ -29,15 +29,16 @@ test guard-1.3 {inv_4's axes: 10 geometric points each, with 0.651 and 1.136 ns 
         [::round_list [lmap v [lrange [dict get $ax load] 2 6] { expr {$v * 1e15} }] 3]
 } -result {12 12 {492.6 651.0 859.6 1136.0 1500.0} {2.383 3.520 5.202 7.690 11.355}}
 
-test guard-1.4 {constraint_axis: both flip-flops hold 7 points from 10 ps to 1.5 ns, none of them the review's slews} -body {
+test guard-1.4 {constraint_axis: both flip-flops hold 8 points from 10 ps to 1.5 ns, none of them the slews of check_constraints's cases} -body {
     set out {}
     foreach cell {sky130_fd_sc_hd__dfxtp_1 sky130_fd_sc_hd__sdfxtp_1} {
         set ax [::stray_ledger::grid::constraint_axis $cell]
-        set hits [lmap v $ax { expr {round($v * 1e12) in {40 300 600 1000} ? $v : [continue]} }]
+        set hits {}
+        foreach v $ax { foreach x {22.5 40 300 600 1000 1225} { if {abs($v * 1e12 - $x) < 1e-6} { lappend hits $x } } }
         lappend out [::round_list [lmap v $ax { expr {$v * 1e12} }] 0] $hits
     }
     set out
-} -result {{10 35 110 270 550 950 1500} {} {10 35 110 270 550 950 1500} {}}
+} -result {{10 35 110 270 550 950 1200 1500} {} {10 35 110 270 550 950 1200 1500} {}}
 
 test guard-1.5 {constraint_axis: an axis not increasing, of 2 points, or not ending at 1.5 ns fails; a combinational cell has none} -body {
     set saved $::stray_ledger::grid::cells

@@ -9,8 +9,9 @@ namespace eval ::stray_ledger {
 namespace eval ::stray_ledger::char {
     # Fixed cases, each {cell pin kind edge when data_slew clk_slew}. The when, as Liberty
     # writes it, narrows the side states, and "" takes every state that lets the pin change
-    # the next state. They are points at which the library of commit 9fb4d9c failed to
-    # capture or pushed CLK to Q out past 10%.
+    # the next state. They are the points at which the library of commit 9fb4d9c failed to
+    # capture or pushed CLK to Q out past 10%, and the one at which the first library of
+    # issue 33 did (commit c868f5f).
     variable constraint_cases {
         {sky130_fd_sc_hd__dfxtp_1  D   setup fall {}         300e-12  40e-12}
         {sky130_fd_sc_hd__dfxtp_1  D   setup fall {}         600e-12  40e-12}
@@ -26,6 +27,7 @@ namespace eval ::stray_ledger::char {
         {sky130_fd_sc_hd__sdfxtp_1 D   hold  rise {}         40e-12   600e-12}
         {sky130_fd_sc_hd__sdfxtp_1 D   hold  rise {}         40e-12   1000e-12}
         {sky130_fd_sc_hd__sdfxtp_1 SCD hold  rise SCE        40e-12   600e-12}
+        {sky130_fd_sc_hd__sdfxtp_1 SCE hold  rise D&!SCD     22.5e-12 1225e-12}
     }
 }
 

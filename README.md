@@ -314,7 +314,7 @@ The Liberty exists at corner tt only, since the corners ss and ff are not built 
 reset, sdfxtp_1 and dfxtp_1.
 
 The setup and hold tables carry a guard against their interpolation, estimated from their
-own grid values, and check_constraints tries them at 8 points a table and at the review's
+own grid values, and check_constraints tries them at 9 points a table and at its fixed
 cases (docs/commands.md, sections 14.7 and 14.13). The pulse-width tables carry no guard.
 
 ### 8.2 Extraction

@@ -1381,7 +1381,7 @@ The clocked cell's groups and attributes are measured as the following table giv
 |---|---|
 | ff | clocked_on is CLK. next_state comes from clocking each data state in and reading Q. It is "(D&!SCE) \| (SCD&SCE)" for sdfxtp_1 and "D" for dfxtp_1 (tests/characterise_ff.test ff-3.1 and ff-3.4). |
 | Q timing | timing_type rising_edge and timing_sense non_unate, with cell_rise, cell_fall, rise_transition and fall_transition on the grid of CLK slew × Q load. |
-| setup_rising, hold_rising | For every data pin, rise_constraint (data rising) and fall_constraint on a 7 × 7 grid of data slew (index_1, constrained_pin_transition) × CLK slew (index_2), the constraint axis of section 14.9. Each is the greatest over the states of the other data pins that let the pin change the next state, raised by the guard of section 14.7. |
+| setup_rising, hold_rising | For every data pin, rise_constraint (data rising) and fall_constraint on an 8 × 8 grid of data slew (index_1, constrained_pin_transition) × CLK slew (index_2), the constraint axis of section 14.9. Each is the greatest over the states of the other data pins that let the pin change the next state, raised by the guard of section 14.7. |
 | min_pulse_width | On CLK, rise_constraint is the high pulse and fall_constraint the low pulse, at each CLK slew of the same axis. Each is the greatest over every data state, 8 for sdfxtp_1 with the scan path's included and 2 for dfxtp_1. |
 | leakage_power | Every state of the inputs and Q, 32 for sdfxtp_1 and 8 for dfxtp_1 (section 14.8). |
 | internal_power | On Q, related to CLK, from the CLK to Q decks. On each input, its own edges with Q not switching, 1-D on its slew (section 14.8). |
@@ -1509,11 +1509,11 @@ cell_fall bends hard at light loads between 0.86 and 1.5 ns, where the output st
 fall before the input's 50% point (section 14.12). An added point must lie inside its
 axis and apart from its points, or the grid fails, naming it.
 
-The clocked cells' constraint axis holds 7 points, 10, 35, 110, 270, 550, 950 and 1500 ps,
-and serves both axes of the setup and hold tables and the one axis of the pulse-width and
-input-energy tables. It is denser towards 1.5 ns than a geometric axis, since the setup's
-and hold's curves keep bending up to the last interval, and it holds none of the slews at
-which check_constraints tries the review's cases (section 14.13). `liberty/grid.tcl` also
+The clocked cells' constraint axis holds 8 points, 10, 35, 110, 270, 550, 950, 1200 and
+1500 ps, and serves both axes of the setup and hold tables and the one axis of the
+pulse-width and input-energy tables. It is denser towards 1.5 ns than a geometric axis,
+since the setup's and hold's curves keep bending up to the last interval, and it holds
+none of the slews at which check_constraints tries its fixed cases (section 14.13). `liberty/grid.tcl` also
 holds correlate's unseen points (section 13.2).
 
 | Cell | Load axis | max_capacitance measured by |
@@ -1670,7 +1670,9 @@ is crossed, and the last interval of each axis is tried at both ends of the othe
 point runs in every side state that lets the pin change the next state.
 
 The fixed cases are the points at which the library of commit 9fb4d9c failed to capture or
-pushed CLK to Q out past 10%, as the review of that commit found them. Each runs in every
+pushed CLK to Q out past 10%, as the review of that commit found them, and the point at
+which the library of commit c868f5f, on a constraint axis without 1200 ps, pushed CLK to Q
+to 1.1001 times its long-margin value. Each runs in every
 side state of its row that lets the pin change the next state. The cases are given in the
 following table.
 
@@ -1683,6 +1685,7 @@ following table.
 | sdfxtp_1 | setup, D rising | 600 / 40 ps |
 | sdfxtp_1 | hold, D rising | 40 / 300 ps, 40 / 600 ps, 40 / 1000 ps |
 | sdfxtp_1 | hold, SCD rising with SCE high | 40 / 600 ps |
+| sdfxtp_1 | hold, SCE rising with D high and SCD low | 22.5 / 1225 ps |
 
 A trial puts the data edge at the Liberty's bilinear value at its point (liberty::lookup).
 It holds where Q starts at its rail, captures, and CLK to Q is at most 1.1 times its value
@@ -2353,8 +2356,8 @@ and 141 fF (run 2026-12-20), and it is not characterised apart.
 
 The setup and hold tables are raised by a guard estimated from their own grid values
 (section 14.7), so a curve that bends within an interval more than its neighbours show can
-still read optimistic between grid points. check_constraints tries each table at 8 points
-and the review's cases, not every interval. The pulse widths carry no guard and are tried
+still read optimistic between grid points. check_constraints tries each table at 9 points
+and its fixed cases, not every interval. The pulse widths carry no guard and are tried
 between grid points by neither check. characterise's check between grid points runs the
 last two slew intervals only.
 
