@@ -1,7 +1,7 @@
 /*
  * sky130_tt.lib: NLDM Liberty of 4 sky130_fd_sc_hd cell(s) at sky130A corner tt (1.80 V, 25 C),
  * from stray-ledger's own ngspice runs. Generated file: made by characterise (tcl/stray_ledger/characterise.tcl); do not edit.
- * Made by: bin/stray-ledger liberty/characterise_tt.tcl at commit 02fd4b9 (CI's sample: these cells of liberty/sky130_tt.lib from the same run, each on its sample's subset of the grid)
+ * Made by: bin/stray-ledger liberty/characterise_tt.tcl at commit 56cdab9 (CI's sample: these cells of liberty/sky130_tt.lib from the same run, each on its sample's subset of the grid)
  * Cells: the kit's layout extracted with its capacitance (signoff extract), with the models of
  * libs.tech/combined. Delay from the input's 50% to the output's 50%; transition 20-80%;
  * the input a straight ramp. A delay is the slowest side state's that its when allows.

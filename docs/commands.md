@@ -1356,9 +1356,12 @@ of its CLK to Q grid, and its failure names `liberty/ff_figures.tcl`.
 Each cell has one pool, which holds every point and edge of every arc, the pin capacitances
 and the leakage states, with one ngspice thread a run. Progress goes to standard error as
 the runs done of the total and the slowest run. Each cell's run count, core-minutes and
-wall clock are printed. characterise returns a dict from each cell to its cost,
-{runs N core_seconds S wall_seconds S}. Core-seconds are the sum of the cell's runs' wall
-clock, one core a run.
+wall clock are printed, with the count and the greatest error of its values between grid
+points (section 14.12) and, for a clocked cell, its greatest guard (section 14.7).
+characterise returns a dict from each cell to its cost, {runs N core_seconds S
+wall_seconds S between {count N worst PCT at TEXT} guard S}, where between is empty for a
+cell on a subset of its grid and guard is given for a clocked cell only. Core-seconds are
+the sum of the cell's runs' wall clock, one core a run.
 
 ### 14.5 Clocked cells
 
