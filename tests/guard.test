@@ -61,10 +61,17 @@ test guard-2.1 {chord_shortfall: f = -8 x^2 on a unit axis gives 1.5 x 8 / 4 = 3
     ::round_list [::stray_ledger::char::chord_shortfall {0 1 2 3} {0 -8 -32 -72}]
 } -result {3.0000 3.0000 3.0000}
 
-test guard-2.2 {chord_shortfall: a convex row and a straight row give none} -body {
+test guard-2.2 {chord_shortfall: a convex row gives the concave row's guard, since the sign of a bend inside an interval is not known, and a straight row none} -body {
     list [::round_list [::stray_ledger::char::chord_shortfall {0 1 2 3} {0 8 32 72}]] \
          [::round_list [::stray_ledger::char::chord_shortfall {0 1 2 3} {5 4 3 2}]]
-} -result {{0.0000 0.0000 0.0000} {0.0000 0.0000 0.0000}}
+} -result {{3.0000 3.0000 3.0000} {0.0000 0.0000 0.0000}}
+
+test guard-2.2b {chord_shortfall: sdfxtp_1's SCE setup column of commit 56cdab9, convex at 1200 ps by its grid values, guards its last interval} -body {
+    # 382.13, 392.95 and 421.12 ps at 950, 1200 and 1500 ps: second difference
+    # 2 (28.17 / 300 - 10.82 / 250) / 550 = 1.8408e-4 /ps, and 1.5 x that x 300^2 / 8 = 3.106 ps,
+    # against the 0.79 ps by which the criterion stood above the chord at 1350 ps.
+    format %.3f [lindex [::stray_ledger::char::chord_shortfall {950 1200 1500} {382.13 392.95 421.12}] end]
+} -result 3.106
 
 test guard-2.3 {point_shortfall: each point takes the greater interval beside it, the wide interval first and last} -body {
     # f = -x^2: on {0 1 3} the intervals give 1.5 x 2 x 1 / 8 = 0.375 and 1.5 x 2 x 4 / 8 = 1.5;
@@ -73,10 +80,12 @@ test guard-2.3 {point_shortfall: each point takes the greater interval beside it
          [::round_list [::stray_ledger::char::point_shortfall {0 2 3} {0 -4 -9}]]
 } -result {{0.3750 1.5000 1.5000} {1.5000 1.5000 0.3750}}
 
-test guard-2.4 {chord_shortfall: an interval takes the more concave of its two ends} -body {
-    # second differences -2 at x = 1 and -8 at x = 2: the middle interval takes -8.
-    ::round_list [::stray_ledger::char::chord_shortfall {0 1 2 3} {0 -1 -4 -15}]
-} -result {0.3750 1.5000 1.5000}
+test guard-2.4 {chord_shortfall: an interval takes the greater bend of its two ends, in both orders} -body {
+    # second differences -2 at x = 1 and -8 at x = 2, then -8 and -2: the middle interval
+    # takes 8 both ways.
+    list [::round_list [::stray_ledger::char::chord_shortfall {0 1 2 3} {0 -1 -4 -15}]] \
+         [::round_list [::stray_ledger::char::chord_shortfall {0 1 2 3} {0 0 -8 -18}]]
+} -result {{0.3750 1.5000 1.5000} {1.5000 1.5000 0.3750}}
 
 test guard-2.5 {chord_shortfall: values of another length and a value that is not a number fail} -body {
     list [catch {::stray_ledger::char::chord_shortfall {0 1 2} {0 1}} m1] $m1 \
@@ -110,10 +119,10 @@ test guard-3.2 {constraint_guard: a point takes the greatest shortfall of the ne
          [::round_list [lmap row $gb crow $b { expr {[lindex $row 0] - [lindex $crow 0]} }] 2]
 } -result {{3.00 3.00 3.00 3.00} {3.00 3.00 3.00 3.00}}
 
-test guard-3.3 {constraint_guard: a convex table and a table of one point, as CI's sample cuts it, stay as they are} -body {
-    list [::stray_ledger::char::constraint_guard {0 1 2} {0 1 2} {{0 1 4} {1 2 5} {4 5 8}}] \
+test guard-3.3 {constraint_guard: a plane and a table of one point, as CI's sample cuts it, stay as they are} -body {
+    list [::stray_ledger::char::constraint_guard {0 1 2} {0 1 3} {{0 1 3} {2 3 5} {4 5 7}}] \
          [::stray_ledger::char::constraint_guard {10e-12} {10e-12} {{-3.1e-11}}]
-} -result {{{0.0 1.0 4.0} {1.0 2.0 5.0} {4.0 5.0 8.0}} -3.1e-11}
+} -result {{{0.0 1.0 3.0} {2.0 3.0 5.0} {4.0 5.0 7.0}} -3.1e-11}
 
 test guard-3.4 {constraint_guard: a table with a row too short or too many rows fails} -body {
     list [catch {::stray_ledger::char::constraint_guard {0 1} {0 1} {{0 1} {2}}} m1] $m1 \

@@ -484,9 +484,11 @@ proc ::stray_ledger::char::guard_greatest {tables criterion} {
 # chord shortfall of each interval
 #
 # Where the values are concave, the straight line between two grid points lies below the
-# curve by about |f''| h^2 / 8 at the interval's middle. f'' is taken from the second
-# divided differences at the interval's two ends, the more concave of them, and an
-# interval with no interior end (an axis of 2 points) gets none.
+# curve by about |f''| h^2 / 8 at the interval's middle. |f''| is the greater magnitude of
+# the second divided differences at the interval's two ends, whatever their sign: a curve
+# that the grid reads convex at an interval's end can turn concave inside it, as sdfxtp_1's
+# SCE setup and hold did in their last intervals. An interval with no interior end (an
+# axis of 2 points) gets none.
 proc ::stray_ledger::char::chord_shortfall {axis values} {
     variable ff_guard_factor
     set n [llength $axis]
@@ -506,12 +508,12 @@ proc ::stray_ledger::char::chord_shortfall {axis values} {
     }
     set out {}
     for {set k 0} {$k < $n - 1} {incr k} {
-        set curve 0.0
+        set bend 0.0
         foreach i [list $k [expr {$k + 1}]] {
-            if {[info exists d2($i)]} { set curve [expr {min($curve, $d2($i))}] }
+            if {[info exists d2($i)]} { set bend [expr {max($bend, abs($d2($i)))}] }
         }
         set h [expr {[lindex $axis $k+1] - [lindex $axis $k]}]
-        lappend out [expr {$curve < 0.0 ? $ff_guard_factor * -$curve * $h * $h / 8.0 : 0.0}]
+        lappend out [expr {$ff_guard_factor * $bend * $h * $h / 8.0}]
     }
     return $out
 }
@@ -532,8 +534,8 @@ proc ::stray_ledger::char::point_shortfall {axis values} {
 
 # constraint table raised by its guard
 #
-# A concave table read bilinearly is optimistic between its grid points by the chord's
-# shortfall along each axis. Each value is raised by the greatest shortfall along index_1 in
+# A table read bilinearly is optimistic between its grid points, where it is concave, by the
+# chord's shortfall along each axis. Each value is raised by the greatest shortfall along index_1 in
 # its own and the neighbouring columns, plus the same along index_2 in its own and the
 # neighbouring rows, so that each corner of a cell carries the shortfall of every edge of it.
 proc ::stray_ledger::char::constraint_guard {axis1 axis2 rows} {

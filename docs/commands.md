@@ -1462,17 +1462,18 @@ criterion's setup with D falling at 300 ps and CLK at 40 ps took CLK to Q from 1
 CLK at 300 ps from 1.0952 to 1.1432 (a run of 2026-12-21 with this section's decks, made
 outside the project's scripts). Along each row and column of a table, the guard estimates
 the chord's shortfall in each interval as 1.5 |f''| h² / 8, where h is the interval's
-length and f'' the more concave of the second divided differences at its two ends. An
-interval convex at both ends has none. Each value is raised by the greatest shortfall along
-index_1 in its own and the neighbouring columns, plus the greatest along index_2 in its own
-and the neighbouring rows, so that each corner of a cell carries the shortfall of every
-edge of that cell. The factor 1.5 covers the estimate's error where the curvature changes
-within an interval. The same run searched dfxtp_1's setup at 11 data slews and its hold at
-11 CLK slews. On local cubics through those values, the estimate alone left the reading up
-to 0.43 ps below the criterion on one of the axes tried, and 1.5 times it on none. An axis
-of fewer than 3 points, as in CI's sample, has no guard. The pulse widths are written as
-the search gives them. The greatest guard of each clocked cell is in
-`reports/liberty_tt.md`.
+length and |f''| the greater magnitude of the second divided differences at its two ends,
+whatever their sign. A curve that the grid reads convex at an interval's end can turn
+concave inside it, as sdfxtp_1's SCE setup and hold do in their last intervals. Each value
+is raised by the greatest shortfall along index_1 in its own and the neighbouring columns,
+plus the greatest along index_2 in its own and the neighbouring rows, so that each corner
+of a cell carries the shortfall of every edge of that cell. The factor 1.5 covers the
+estimate's error where the curvature changes within an interval. The same run searched
+dfxtp_1's setup at 11 data slews and its hold at 11 CLK slews. On local cubics through
+those values, the estimate alone left the reading up to 0.43 ps below the criterion on one
+of the axes tried, and 1.5 times it on none. An axis of fewer than 3 points, as in CI's
+sample, has no guard. The pulse widths are written as the search gives them. The greatest
+guard of each clocked cell is in `reports/liberty_tt.md`.
 
 ### 14.8 Leakage and input energy of a clocked cell
 
