@@ -110,6 +110,20 @@ lappend L "## 4 Setup and hold" "" "The greatest guard on a setup or hold value,
 dict for {cell c} $cost {
     if {[dict exists $c guard]} { lappend L [format "| %s | %.3f ps |" $cell [expr {[dict get $c guard] * 1e12}]] }
 }
+lappend L "" "CI's sample holds dfxtp_1's setup and hold at 10 ps and 10 ps alone, with no guard, against the\
+    committed cut's guarded value (docs/commands.md, section 14.11):" "" \
+    "| Table | Committed | Characterised again | Difference |" "|---|---|---|---|"
+set committed [::stray_ledger::char::constraint_tables [::stray_ledger::liberty::read_file liberty/sample/sky130_tt.lib] sky130_fd_sc_hd__dfxtp_1]
+set again     [::stray_ledger::char::constraint_tables [::stray_ledger::liberty::read_file build/liberty/sample/sky130_tt.lib] sky130_fd_sc_hd__dfxtp_1]
+dict for {pin kinds} $committed {
+    dict for {kind edges} $kinds {
+        dict for {edge t} $edges {
+            set a [expr {[lindex [dict get $t values] 0 0] * 1e12}]
+            set b [expr {[lindex [dict get $again $pin $kind $edge values] 0 0] * 1e12}]
+            lappend L [format "| %s %s, %s | %.3f ps | %.3f ps | %.3f ps |" $pin $kind $edge $a $b [expr {$a - $b}]]
+        }
+    }
+}
 lappend L "" "The bench constraint_points (docs/commands.md, section 14.13), from signoff's run above:" ""
 set n 0
 foreach line [split $bench \n] {

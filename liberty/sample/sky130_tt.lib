@@ -1,7 +1,7 @@
 /*
  * sky130_tt.lib: NLDM Liberty of 4 sky130_fd_sc_hd cell(s) at sky130A corner tt (1.80 V, 25 C),
  * from stray-ledger's own ngspice runs. Generated file: made by characterise (tcl/stray_ledger/characterise.tcl); do not edit.
- * Made by: bin/stray-ledger liberty/characterise_tt.tcl at commit 56cdab9 (CI's sample: these cells of liberty/sky130_tt.lib from the same run, each on its sample's subset of the grid)
+ * Made by: bin/stray-ledger liberty/characterise_tt.tcl at commit 5128572 (CI's sample: these cells of liberty/sky130_tt.lib from the same run, each on its sample's subset of the grid)
  * Cells: the kit's layout extracted with its capacitance (signoff extract), with the models of
  * libs.tech/combined. Delay from the input's 50% to the output's 50%; transition 20-80%;
  * the input a straight ramp. A delay is the slowest side state's that its when allows.
@@ -623,12 +623,12 @@ library ("stray_ledger_sky130_fd_sc_hd__tt_025C_1v80") {
                 rise_constraint ("con_dfxtp_1") {
                     index_1 ("0.01");
                     index_2 ("0.01");
-                    values ("0.0733978");
+                    values ("0.0736376");
                 }
                 fall_constraint ("con_dfxtp_1") {
                     index_1 ("0.01");
                     index_2 ("0.01");
-                    values ("0.113924");
+                    values ("0.114227");
                 }
             }
             timing () {
@@ -637,7 +637,7 @@ library ("stray_ledger_sky130_fd_sc_hd__tt_025C_1v80") {
                 rise_constraint ("con_dfxtp_1") {
                     index_1 ("0.01");
                     index_2 ("0.01");
-                    values ("-0.0311256");
+                    values ("-0.0310118");
                 }
                 fall_constraint ("con_dfxtp_1") {
                     index_1 ("0.01");

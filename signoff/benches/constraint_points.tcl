@@ -15,7 +15,6 @@ set cells {sky130_fd_sc_hd__dfxtp_1 sky130_fd_sc_hd__sdfxtp_1}
 
 # Each key stands in signoff/pending as stray-ledger:constraint_points:KEY with its figures.
 set left_out {
-    sdfxtp_1/SCE@!D&SCD/setup_rise/d1350_c22.5
 }
 
 # ------------------------------------------------------------------------------------------

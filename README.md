@@ -268,10 +268,11 @@ whole of `.ci/run`. tests/run was over that budget at a94a7fd, 78d74c7 and 3c664
 its row left signoff/pending with the revision.
 
 Outside `.ci/run`, the plan allows 60 core-minutes for the library of every cell at one
-corner. `bin/stray-ledger liberty/characterise_tt.tcl` at commit c00b436 took 286.97
+corner. `bin/stray-ledger liberty/characterise_tt.tcl` at commit 5128572 took 614.39
 core-minutes for the eight cells at tt, counted as the wall clock of its ngspice runs at one
-core a run, and 37 minutes of wall clock on 8 cores (reports/liberty_tt.md). nand2_1 took
-2.46 of them and dfxtp_1 26.20. signoff/pending holds it as budget:library_tt.
+core a run, and 79 minutes of wall clock on 8 cores (reports/liberty_tt.md). sdfxtp_1 took
+452.85 of them and dfxtp_1 62.33, most of it the setup and hold searches on the 8 × 8
+constraint grid. signoff/pending holds it as budget:library_tt.
 
 ## 6 Layout
 

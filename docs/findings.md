@@ -294,7 +294,7 @@ linear pin capacitance, overstates at the same point (section 4). With inv_4's s
 holding 1.136 ns, the table holds within 5% there, and the figures read from it at those
 points miss instead. The following table gives them, from `signoff run
 signoff/sky130_drive.toml` and `signoff run signoff/sky130_sta.toml` on the library written
-at commit 02fd4b9.
+at commit 5128572.
 
 | Figure | Point | Model | Full net in ngspice | Error |
 |---|---|---|---|---|
